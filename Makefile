@@ -1,0 +1,43 @@
+# Netlists, tests and sign-off of the five-level sigma-delta modulator
+
+PYTHON ?= python3
+XSCHEM ?= xschem
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all deps netlist symbols test signoff modulator clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem keeps its history under HOME, and several netlists may start at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	$(XSCHEM) -q -x -n -s --rcfile xschem/xschemrc -o build/xschem \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# Symbols are drawn by xschem from the schematic's pins
+symbols:
+	@mkdir -p "$(HOME)/.xschem"
+	for cell in $(CELLS); do \
+	  $(XSCHEM) -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    --command 'xschem make_symbol' xschem/$$cell.sch || exit 1; \
+	done
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/modulator.toml
+
+# Typical whole-modulator run in fast mode
+modulator: deps netlist
+	signoff sim signoff/modulator.toml modulator --corner tt --at lp=0
+
+clean:
+	rm -rf build

@@ -1,0 +1,155 @@
+"""Whole transistor modulator at a DC input: bitstream mean, analog current and the offset of integrator 1."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sdm import bitstream, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["integrator1", "integrator2", "quantizer", "halfref", "sd_modulator"]
+KIT_LIB = "/libs.tech/combined/sky130.lib.spice"
+
+DECK = """* whole modulator at {fraction} of full scale, lp = {lp}
+.include "{header}"
+.include "{netlist}"
+{levels}
+.param vref_p=1.3 vref_n=0.5 vcm_level=0.9 fraction={fraction}
+.param tclk={tclk} trelease={trelease}
+
+* supplies, references and input through their source impedances
+vdda_s vdda_src 0 {{vdd}}
+rdda vdda_src vdda 0.2
+vccd_s vccd_src 0 {{vccd}}
+rccd vccd_src vccd 0.2
+vrefp_s vrefp_src 0 {{vref_p}}
+rrefp vrefp_src vrefp 10
+crefp vrefp 0 1n
+vrefn_s vrefn_src 0 {{vref_n}}
+rrefn vrefn_src vrefn 10
+crefn vrefn 0 1n
+vcm_s vcm_src 0 {{vcm_level}}
+rcm vcm_src vcm 10
+ccm vcm 0 1n
+vinp_s vinp_src 0 {{vcm_level + fraction*(vref_p - vref_n)/2}}
+rinp vinp_src vinp 100
+vinn_s vinn_src 0 {{vcm_level - fraction*(vref_p - vref_n)/2}}
+rinn vinn_src vinn 100
+
+* clock, reset released at an arbitrary clock phase, mode pin
+vclk_s clk_src 0 pulse(0 {{vccd}} {{tclk/2}} 100p 100p {{tclk/2 - 100p}} {{tclk}})
+rclk clk_src clk 50
+vrst_s rst_src 0 pwl(0 0 {{trelease}} 0 {{trelease + 100p}} {{vccd}})
+rrst rst_src rst_n 50
+vlp_s lp_src 0 {{lp*vccd}}
+rlp lp_src lp 50
+
+xdut vdda 0 vccd vinp vinn vrefp vrefn vcm clk rst_n lp therm3 therm2 therm1 therm0 fs_clk sd_modulator
+
+* decimator inputs and routing
+ct3 therm3 0 10f
+ct2 therm2 0 10f
+ct1 therm1 0 10f
+ct0 therm0 0 10f
+cfs fs_clk 0 10f
+
+.save v(therm3) v(therm2) v(therm1) v(therm0) v(fs_clk) v(xdut.x1p) v(xdut.x1n) i(vdda_s) v(vrefp) v(vrefn) v(vinp) v(vinn)
+.options klu
+.tran 1n {tstop}
+.end
+"""
+
+
+def measure(waves, trelease, tclk, settle, length, supply):
+    """Figures of one run from its waveforms: the code's sinc2 mean against the input, vdda current, offset."""
+    time = waves["time"]
+    therm = [waves[f"v(therm{bit})"] for bit in range(4)]
+    edges, code = bitstream.codes(time, therm, waves["v(fs_clk)"], supply)
+    code, edges = code[edges > trelease], edges[edges > trelease]
+    mean_code = bitstream.sinc2_mean(code, length, settle)
+
+    window = (time >= edges[settle]) & (time <= edges[settle + length - 1])
+    span = time[window][-1] - time[window][0]
+    vr = np.trapezoid(waves["v(vrefp)"][window] - waves["v(vrefn)"][window], time[window]) / span
+    vin = np.trapezoid(waves["v(vinp)"][window] - waves["v(vinn)"][window], time[window]) / span
+    idda = -np.trapezoid(waves["i(vdda_s)"][window], time[window]) / span
+    offset = np.interp(trelease - 0.2 * tclk, time, waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"])
+
+    # the code stands for v Vr/2, so half its mean is the input over Vr
+    return {"code_mean": mean_code, "input_fs": vin / vr, "mean_error_pct": abs(mean_code / 2 - vin / vr) * 100,
+            "idda_ua": idda * 1e6, "ota1_offset_mv": offset * 1e3}
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
+    parser.add_argument("--settle", type=int, default=32, help="fs clocks after release before the mean")
+    parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
+    parser.add_argument("--reset", type=int, default=4, help="fs clocks in reset")
+    parser.add_argument("--lp", type=int, default=None, help="mode pin; default from SIGNOFF_LP, else 0")
+    parser.add_argument("--dir", default=None, help="run folder; default SIGNOFF_DIR, else build/modulator")
+    return parser.parse_args(argv)
+
+
+def standalone_files(folder, vdd, temp, lp):
+    """Header and cell netlist for a run outside the sign-off tool, at the typical corner."""
+    header = folder / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A{KIT_LIB} tt\n.temp {temp}\n"
+                      f".param vdd={vdd} vccd={vdd} lp={lp}\n"
+                      f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "xschem").glob("*.spice"))))
+    return header, netlist
+
+
+def main(argv=None):
+    args = parse(argv)
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "modulator")
+    folder.mkdir(parents=True, exist_ok=True)
+    lp = args.lp if args.lp is not None else int(float(os.environ.get("SIGNOFF_LP", "0")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        header, netlist = standalone_files(folder, vdd, 27, lp)
+
+    tclk = 100e-9 if lp else 25e-9
+    period = 4 * tclk
+    # release a third of the way into a clock period
+    trelease = args.reset * period + 0.37 * tclk
+    clocks = args.settle + args.length + 2
+    tstop = trelease + clocks * period
+    levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in LEVELS)
+    deck = folder / "modulator.sp"
+    deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
+                                tclk=tclk, trelease=trelease, tstop=tstop))
+
+    log = folder / "modulator.log"
+    result = folder / "modulator.raw"
+    result.unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "-r", str(result), str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                              cwd=folder)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines() if line.startswith("Error") or "simulation(s) aborted" in line
+                or "Timestep too small" in line]
+    if done.returncode != 0 or problems or not result.exists():
+        sys.stderr.write(f"ngspice failed (exit {done.returncode}): {problems[:3]}; see {log}\n")
+        return 1
+
+    waves = raw.read_raw(result)
+    if waves["time"][-1] < tstop * 0.999:
+        sys.stderr.write(f"the transient stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s\n")
+        return 1
+    supply = float(os.environ.get("SIGNOFF_VCCD", vdd))
+    for name, value in measure(waves, trelease, tclk, args.settle, args.length, supply).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

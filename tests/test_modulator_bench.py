@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from sdm.modulator_bench import measure
+
+SUPPLY = 1.8
+TCLK = 25e-9
+PERIOD = 4 * TCLK
+
+
+def waves_for(codes, vin=0.24, vr=0.8, current=1.2e-3, offset=1.5e-3, trelease=4 * PERIOD + 0.37 * TCLK):
+    """Waveforms of a modulator that puts out the given codes, one per fs clock after release."""
+    count = len(codes) + 6
+    time = np.arange(0, trelease + count * PERIOD, 0.5e-9)
+    clock = np.where(((time - trelease - 0.1 * PERIOD) % PERIOD) < PERIOD / 2, SUPPLY, 0.0)
+    clock[time < trelease] = 0.0
+    cycle = np.floor((time - trelease - 0.1 * PERIOD + 0.6 * PERIOD) / PERIOD).astype(int)
+    therm = [np.zeros_like(time) for _ in range(4)]
+    for n, code in enumerate(codes):
+        ones = code + 2
+        here = cycle == n
+        for bit in range(ones):
+            therm[bit][here] = SUPPLY
+    x1 = np.where(time < trelease, offset, 0.1)
+    return {"time": time, "v(therm0)": therm[0], "v(therm1)": therm[1], "v(therm2)": therm[2], "v(therm3)": therm[3],
+            "v(fs_clk)": clock, "v(xdut.x1p)": 0.9 + x1 / 2, "v(xdut.x1n)": 0.9 - x1 / 2,
+            "i(vdda_s)": np.full_like(time, -current), "v(vrefp)": np.full_like(time, 0.9 + vr / 2),
+            "v(vrefn)": np.full_like(time, 0.9 - vr / 2), "v(vinp)": np.full_like(time, 0.9 + vin / 2),
+            "v(vinn)": np.full_like(time, 0.9 - vin / 2)}, trelease
+
+
+def test_a_code_of_mean_0_6_meets_0_3_fs():
+    # 3 of every 5 codes are +1 and 2 are 0 ... mean 0.6, so half of it is 0.3 of full scale
+    codes = np.tile([1, 0, 1, 0, 1], 60)
+    waves, trelease = waves_for(codes)
+    figures = measure(waves, trelease, TCLK, 32, 256, SUPPLY)
+    assert figures["input_fs"] == pytest.approx(0.3)
+    assert figures["code_mean"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["mean_error_pct"] < 0.1
+    assert figures["idda_ua"] == pytest.approx(1200, rel=1e-6)
+    assert figures["ota1_offset_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_an_error_is_seen_with_its_size():
+    # mean code 0.64 against 0.6: 2 % of full scale
+    codes = np.tile((np.arange(25) * 16 // 25 != (np.arange(25) + 1) * 16 // 25).astype(int), 12)
+    waves, trelease = waves_for(codes)
+    figures = measure(waves, trelease, TCLK, 32, 256, SUPPLY)
+    expected = abs(np.mean(codes) / 2 - 0.3) * 100
+    assert figures["mean_error_pct"] == pytest.approx(expected, abs=0.1)
+    assert figures["mean_error_pct"] > 1
+
+
+def test_the_sign_of_the_code_counts():
+    waves, trelease = waves_for(np.tile([-1, 0, -1, 0, -1], 60))
+    figures = measure(waves, trelease, TCLK, 32, 256, SUPPLY)
+    assert figures["code_mean"] == pytest.approx(-0.6, abs=2e-3)
+    assert figures["mean_error_pct"] == pytest.approx(60, abs=0.2)
+
+
+def test_a_short_or_missing_record_fails():
+    waves, trelease = waves_for(np.tile([1, 0, 1, 0, 1], 20))
+    with pytest.raises(ValueError):
+        measure(waves, trelease, TCLK, 32, 256, SUPPLY)
+    waves, trelease = waves_for(np.tile([1, 0, 1, 0, 1], 60))
+    del waves["v(fs_clk)"]
+    with pytest.raises(KeyError):
+        measure(waves, trelease, TCLK, 32, 256, SUPPLY)
