@@ -75,6 +75,9 @@ xshnp vhn p1_b dacn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as
 xsmnn dacn p2 vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xsmnp vcm p2_b dacn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 
+* The level is read to a few microvolts, which the default reltol of 1e-3 does not resolve.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(vhp) v(vhn) v(vrefp) v(vrefn) v(xdut.xp) v(xdut.xn) i(vdda)

@@ -59,7 +59,7 @@ cfs fs_clk 0 10f
 
 .save v(therm3) v(therm2) v(therm1) v(therm0) v(fs_clk) v(xdut.x1p) v(xdut.x1n) i(vdda_s) v(vrefp) v(vrefn) v(vinp) v(vinn)
 .options klu
-.tran 1n {tstop}
+.tran {tstep} {tstop}
 .end
 """
 
@@ -126,7 +126,7 @@ def main(argv=None):
     levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in LEVELS)
     deck = folder / "modulator.sp"
     deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
-                                tclk=tclk, trelease=trelease, tstop=tstop))
+                                tclk=tclk, trelease=trelease, tstop=tstop, tstep=tclk / 5))
 
     log = folder / "modulator.log"
     result = folder / "modulator.raw"

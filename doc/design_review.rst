@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Their findings (R1 to R13) were worked into the plan, and two later cases found by reading the plan (C1, C2) were taken along with the first circuit. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. A status names the run that showed it; where a run is still missing the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - Transmission gates near vcm barely conduct at ss_cold (an nfet_01v8 of 1 um measures about 10 Mohm at 0.9 V), so the step 1 reset and the Cs1 sampling do not settle.
+     - serious
+     - Every switch is an nfet_01v8_lvt and pfet_01v8_lvt pair sized at ss_cold. The pfet bulks sit on vdda (see C2), which costs some width over a well on the source.
+     - Switch resistance sweeps at ss_cold in the networks' design note; halfref bench at ss_cold; dac_levels row.
+   * - R2
+     - Without an early opening at the slot 2 to 3 edge the ref switch charge of C1 lands on the level, and the p and n sides do not cancel (0.16 % of Vr).
+     - serious
+     - The sequencer makes s2e, which opens the generator's unity-gain reset before s2 moves C1 off ref and C2 to C4 off vcm.
+     - Row halfref_reset_lead (s2e leads s2 by 1 ns or more at every corner); halfref bench with the ref switches twice as wide, in the generator's design note.
+   * - R3
+     - The step 1 reset starts with the generator's outputs at +-0.2 V, and the kick at X leaves 0.01 % of Vr.
+     - serious
+     - The outputs are shorted differentially by sh in the gap before slot 2, Ch is 0.5 pF and halfref_ota has gm of about 1.3 mS.
+     - halfref bench prints x_reset_mv (X at the end of slot 2) and error_pct at every corner.
+   * - R4
+     - With s2 = 1/2 x2 reaches 0.75 V to 0.83 V at -1 dBFS, near the pfet rail at ss_cold.
+     - moderate
+     - The loop run sets s2 = 1/4, so x2 peaks at 0.42 V at -1 dBFS, with a 32-segment ladder.
+     - Loop run (doc/loop.md, tests/test_loop.py). The OTA2 swing sweep at ss_cold and the model with clipping are not built yet.
+   * - R5
+     - The model had no OTA offset, and a block run cannot reproduce a mismatch sample's offset.
+     - serious
+     - Reset shorts Ci1, so x1 is the offset of ota_int1 in unity gain; the modulator bench reads it at the end of reset.
+     - modulator bench prints ota1_offset_mv. model_agreement_mismatch waits for the model.
+   * - R6
+     - A beta multiplier starts on gmin and displacement current with no start-up branch, so bias_startup could not fail.
+     - serious
+     - The startup deck also starts from the zero-current state with the supply up (.ic, gmin 1e-15) and judges it after 2 us.
+     - Row bias_startup; planted fault tests/faults/no_startup.patch must fail it.
+   * - R7
+     - With every phase low in reset, nodes float, the generator rails and the latches keep power-up codes; a boundary decode ties vrefp, vcm and vrefn together.
+     - moderate
+     - Reset holds the slot 2 switch set, shorts Ci1 and Ci2, clears the latches to code 0 and releases into slot 3. level_select decodes by the count of ones.
+     - sequencer bench (reset_state_ok), dac_levels bench (all 16 codes from reset). The start from a vdda ramp with rst_n released at an arbitrary phase is not run yet.
+   * - R8
+     - lp is taken asynchronously by the decimator, and the half level was never judged in low-power mode.
+     - moderate
+     - halfref_error is run at lp = 0 and 1. The decimator is not built yet.
+     - halfref bench at both lp values. The Icarus run toggling lp waits for the decimator.
+   * - R9
+     - At +0.3 FS only codes -1 to +2 occur, so a miswired -Vr switch passes every row.
+     - moderate
+     - The dac_levels deck drives integrator 1 with the generator through all 16 codes and prints the error of each level.
+     - Row dac_levels; planted fault tests/faults/miswired_vrefn.patch must fail it.
+   * - R10
+     - A whole-modulator run takes about 40 minutes, not 8.
+     - serious
+     - The modulator bench has minutes = 60 and the runs start in one wave; the sequencer was cut from 489 to 330 transistors to bring one run near 40 minutes.
+     - CPU time of one whole run in each mode, in the README.
+   * - R11
+     - A pair sized only for offset gives in-band flicker of 2.3e-9 V^2.
+     - serious
+     - ota_int1 has an nfet_01v8_lvt pair of 158 um^2 per device.
+     - .noise of ota_int1 in its phase 1 network at tt and ff_hot, in the amplifiers' design note.
+   * - R12
+     - ota_int2 at 0.2 mS settles to 1.2 % in 40 ns, against 0.5 %.
+     - moderate
+     - gm 0.27 mS, and s2 = 1/4 raises the feedback factor to about 0.4.
+     - Integrator 2 step response at ss_cold in the amplifiers' design note (still missed, see there).
+   * - R13
+     - The loop runs gave 72.1 dB at OSR 32, not 73 dB.
+     - moderate
+     - The loop run here gives 71.1 dB, which goes into the noise budget.
+     - Loop run, doc/loop.md.
+   * - C1
+     - The half-level row is judged on the schematic, and nothing fails if the drawn generator has DRC or LVS errors or unequal parasitics.
+     - serious
+     - Not built yet: the generator is drawn in the next step, with halfref_ota and halfref_core as one generator and a configuration of kind analog whose limits come from the lock.
+     - Listed on signoff/pending under halfref_layout.
+   * - C2
+     - A switch pfet with its own well tied to the driven side is forward-biased while off (0.4 V to 0.6 V), which loads the half levels and risks latch-up at 85 C.
+     - serious
+     - No switch pfet has its own well: every switch pfet bulk is on vdda, and the switches are sized at ss_cold with that body effect.
+     - The networks' and the generator's schematics; dac_levels and halfref benches.
