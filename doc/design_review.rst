@@ -55,13 +55,13 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R9
      - At +0.3 FS only codes -1 to +2 occur, so a miswired -Vr switch passes every row.
      - moderate
-     - The dac_levels deck drives integrator 1 with the generator through all 16 codes and prints the error of each level.
-     - Row dac_levels; planted fault tests/faults/miswired_vrefn.patch must fail it.
+     - The dac_levels deck drives integrator 1 with the generator through all 16 codes, each from reset, and prints the step and level error of each code.
+     - Rows dac_levels (every code on its own level) and dac_linearity (0.02 % of Vr); planted fault tests/faults/miswired_vrefn.patch must fail dac_levels.
    * - R10
      - A whole-modulator run takes about 40 minutes, not 8.
      - serious
-     - The modulator bench has minutes = 60 and the runs start in one wave; the sequencer was cut from 489 to 330 transistors to bring one run near 40 minutes.
-     - CPU time of one whole run in each mode, in the README.
+     - The modulator bench has minutes = 60 and the runs start in one wave. The sequencer was cut from 489 to 330 transistors, and the bench uses KLU, which brought one run from about 75 to 44 minutes of CPU in fast mode and 50 in low-power mode.
+     - CPU time of one whole run in each mode, in the README and the modulator note. In the CI run the eight whole runs took 50 to 55 minutes each and the whole CI 78 minutes.
    * - R11
      - A pair sized only for offset gives in-band flicker of 2.3e-9 V^2.
      - serious

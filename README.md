@@ -22,26 +22,35 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-Figures from the schematics with estimated wire loads and junction areas, at the typical corner (tt, 1.8 V, 27 C). They come from `signoff sim signoff/modulator.toml BENCH --corner tt` (and `--at lp=0,1`) and from the whole-modulator runs named in the table. The model, decimator and flow are not built yet, so their rows have no figure.
+Figures from the schematics with estimated wire loads and junction areas. The typical corner is tt, 1.8 V, 27 C. The whole-modulator figures, the corner figures and the mismatch figures come from one run of `bash .ci/run` in a fresh clone (the sign-off tool running every bench), the block figures at tt from `signoff sim signoff/modulator.toml BENCH --corner tt --at lp=0,1`. The model, decimator and flow are not built yet, so their rows have no figure.
 
-| Row | Limit | Fast mode | Low-power mode | Source |
+| Row | Limit | Fast mode, tt | Low-power mode, tt | Source |
 |---|---|---|---|---|
-| dc_mean_tt, bitstream mean error at 0.3 FS | 1 % FS max | 0.081 % | LP_MEAN | schematic, modulator bench |
-| idd_fast, idd_lp, vdda current | 1500 / 400 uA max | 909 uA | LP_IDD | schematic, modulator bench |
+| dc_mean_tt, bitstream mean error at 0.3 FS | 1 % FS max | 0.106 % | 0.085 % | schematic, modulator bench |
+| idd_fast, idd_lp, vdda current | 1500 / 400 uA max | 924 uA | 242 uA | schematic, modulator bench |
 | halfref_error, worst of 5 mismatch samples | 0.02 % of Vr max | 0.0074 % | 0.0175 % | schematic, halfref bench |
 | halfref_gain | 70 dB min | 92.0 dB | 89.3 dB | schematic, halfref_ota bench |
 | halfref_pm / halfref_cm_pm | 60 / 45 deg min | 89.7 / 76.2 deg | 88.8 / 63.7 deg | schematic, halfref_ota bench |
 | ota1_pm / ota1_cm_pm | 60 / 45 deg min | 75.5 / 94.2 deg | 76.7 / 94.8 deg | schematic, ota1 bench |
 | ota2_pm / ota2_cm_pm | 60 / 45 deg min | 69.8 / 89.8 deg | 74.7 / 88.5 deg | schematic, ota2 bench |
 | bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | schematic, startup bench |
-| dac_levels, worst level error of the 16 codes | 0.02 % of Vr max | DAC_LEVELS | | schematic, dac_levels bench (a row of our own) |
+| dac_levels, codes whose step is off its own level | 0 | 0 of 16 | | schematic, dac_levels bench (a row of our own) |
+| dac_linearity, worst level error of the 16 codes | 0.02 % of Vr max | 0.27 % (unmet) | | schematic, dac_levels bench (a row of our own) |
 | phase_nonoverlap / halfref_reset_lead | 1 ns min | 2.86 / 1.55 ns | | schematic, sequencer bench (rows of our own) |
 | sndr_fast, sndr_lp, sfdr_lp | 66 / 76 / 85 dB | not built | not built | model |
 | model_agreement | 0.5 % FS max | not built | not built | model against schematic |
 
-The corners (ss_cold and ff_hot) and the mismatch samples run in CI and are listed with their figures in signoff/pending where they are missed. The whole-modulator figures come from one run of the modulator bench in each mode (`python3 -m sdm.modulator_bench`, tt, schematic). The sign-off tool judges the same bench again in CI.
+The whole modulator at the other corners and in mismatch, from the same CI run:
 
-One whole-modulator run (0.3 FS DC, 4 clocks of reset, 32 to settle, 256 for the sinc2 mean) costs CPU_FAST minutes of CPU in fast mode and CPU_LP minutes in low-power mode on the 8-core machine that CI uses, with other simulations running beside it. The circuit has about 1,000 transistors, two thirds of them logic, and the time goes into the 250 or so time points that the clock edges force in every sample. A whole CI run takes about CI_TIME minutes, which misses the 30-minute aim: the eight whole-modulator runs (three corners in both modes and two mismatch samples) start in one wave, and each takes most of an hour.
+| Run | mean_error_pct | idda_ua |
+|---|---|---|
+| ss_cold, fast / low-power | 0.059 % / 0.068 % | 594 / 151 uA |
+| ff_hot, fast / low-power | 0.005 % / 0.140 % | 1340 / 357 uA |
+| tt, fast, mismatch samples 1 and 2 | 0.341 % / 0.399 % | 939 / 868 uA |
+
+Rows that are missed at some corner are listed in signoff/pending with their figures. Plots of the two typical runs are in doc/modulator.md.
+
+One whole-modulator run (0.3 FS DC, 4 clocks of reset, 32 to settle, 256 for the sinc2 mean) took 44 minutes of CPU in fast mode and 50 minutes in low-power mode at tt, with four to six other simulations running beside it (before the bench's trtol of 10 was set). In the CI run the eight whole runs went side by side on the 8 cores and took 50 to 55 minutes each, against the bench's limit of 60. The circuit has about 1,000 transistors, half of them logic, and the time goes into the 300 or so time points that the clock edges force in every sample. One whole run of .ci/run took 78 minutes in a fresh clone on this machine (69 of them in the bench runs of the sign-off, 9 in its planted faults), which misses the 30-minute aim.
 
 ## Set-up and use
 

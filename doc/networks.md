@@ -111,4 +111,4 @@ Kickback onto x2 was read with x2 driven through 100 ohm and 0.3 pF per side. At
 
 ## Notes for integration
 
-The architecture document (section Blocks) places each pfet near vcm in its own well tied to the driven side. The switches here keep every pfet bulk on vdda instead, because such a well is forward-biased while the switch is off. The resistances in the table already include that choice. Its table of leaf cells also lists Ci2 as 0.25 pF, whereas the scaling s2 = 1/4 used here needs Ci2 = 0.5 pF.
+No switch pfet has a well of its own tied to the driven side. Such a well is forward-biased while the switch is off, so every pfet bulk is on vdda, and the resistances in the table include that body effect. Ci2 is 0.5 pF, as the scaling s2 = 1/4 needs.

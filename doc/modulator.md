@@ -1,0 +1,45 @@
+# Whole modulator
+
+spice/sd_modulator.sp joins the leaves through the levels integrator1, integrator2, halfref and quantizer, and adds estimated wire loads for the long routes: 60 fF on each phase line, 20 fF on the generator slots and the latch strobe, 30 fF on each DAC select, 80 fF on vrefp, vrefn and vcm, 40 fF on each bias line, 10 fF on x1 and x2 and 20 fF on each therm bit. The comparators' SR latches are cleared by the synchronised reset (rst_b of the sequencer), so the quantizer leaves reset on the same clock edge as the counter.
+
+## Modulator bench
+
+`python3 -m sdm.modulator_bench` writes one deck around sd_modulator with the plan's source impedances (references and vcm 10 ohm with 1 nF, the input 100 ohm per side, clk with 100 ps edges through 50 ohm, rst_n and lp through 50 ohm). The input is 0.3 of full scale DC (0.24 V differential). Reset is held for 4 fs clocks and released at 0.37 of a clock period, so the release falls at an arbitrary point of the clock. After 32 fs clocks to settle, the five-level code is read at each rising edge of fs_clk and averaged with sinc2 weights (a triangle spanning 256 clocks). The bench prints
+
+| Figure | Meaning |
+|---|---|
+| code_mean | sinc2 mean of v, the code in -2 to +2 |
+| input_fs | (vinp - vinn) / (vrefp - vrefn) at the pins, averaged over the window |
+| mean_error_pct | abs(code_mean / 2 - input_fs) in % of full scale |
+| idda_ua | mean vdda current over the window |
+| ota1_offset_mv | x1 at the end of reset, which is the offset of ota_int1 in unity gain |
+
+Under the sign-off tool the same script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs at each corner and mismatch sample. Run by hand it takes the typical corner and build/xschem.
+
+## Results at the typical corner
+
+Schematic, one run of the bench in each mode on this machine (ngspice 45, one thread, with four to six other simulations beside it), made before the bench's trtol was raised to 10.
+
+| Figure | Fast mode | Low-power mode |
+|---|---|---|
+| code_mean | 0.6014 | 0.6002 |
+| mean_error_pct | 0.081 % FS | 0.003 % FS |
+| idda_ua | 909 uA | 242 uA |
+| ota1_offset_mv | 0.000 (no mismatch) | 0.000 (no mismatch) |
+| CPU time of the run | 44 min | 50 min |
+
+![x1 and the code, fast mode](modulator_fast_tt.png)
+
+![x1 and the code, low-power mode](modulator_lp_tt.png)
+
+The plots are drawn from the raw files of the two runs above with `python3 -m sdm.plot_run build/modulator/modulator.raw PNG`.
+
+## Simulation time
+
+One whole run is about 300 fs clocks of a circuit of about 1,000 transistors, about half of them sky130_fd_sc_hd logic. ngspice's accounting of a 1.1 us window showed about 280 accepted time points in every fs clock, most of them at the clock edges, and close to six Newton iterations at each point. Almost all of the time is spent evaluating devices. Three changes brought a run from the first estimate of 75 minutes to the figures above: KLU in place of the default sparse solver (the matrix has 6,000 equations), a leaner sequencer (see the sequencer note), and a maximum step of a fifth of the clock period, since the step is set by the truncation error at every edge anyway. The bench uses a truncation-error tolerance (trtol) of 10 in place of ngspice's 7, which cut the Newton iterations by 9 % and moved x1 by about 1 mV in a six-clock comparison, with the same codes.
+
+## Design failures
+
+The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 32 clocks and was not affected.
+
+In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed because the deck saves only a few nodes, and ngspice looks such a pair up as a vector of its own. Differential probes (a unity VCVS on a node of the bench) now carry x1, Vr and the half level.
