@@ -58,7 +58,7 @@ ct0 therm0 0 10f
 cfs fs_clk 0 10f
 
 .save v(therm3) v(therm2) v(therm1) v(therm0) v(fs_clk) v(xdut.x1p) v(xdut.x1n) i(vdda_s) v(vrefp) v(vrefn) v(vinp) v(vinn)
-* KLU, and a truncation-error tolerance of 10 in place of 7, keep one whole run well inside its hour;
+* KLU, and a truncation-error tolerance of 10 in place of 7, keep one whole run inside its hour;
 * the looser tolerance moved x1 by about 1 mV in a six-clock comparison and the code not at all
 .options klu trtol=10
 .tran {tstep} {tstop}
