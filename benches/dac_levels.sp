@@ -16,7 +16,7 @@
 .param vdd=1.8 vccd=1.8 lp=0
 .param tclk={lp > 0.5 ? 100n : 25n}
 * code k is released from reset at trel(k) = tclk*(12k + 40.87) and read 7.2 clock periods later, after two
-* warm-up releases with code 0 (therm 0011) that let the CMFB and the generator leave their .op state
+* warm-up releases (therm 0000) that let the CMFB and the generator leave their .op state
 
 * supplies and references through their source impedances
 vdda_s vdda_src 0 {vdd}
