@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. Their findings (R1 to R13) were worked into the plan, and two later cases found by reading the plan (C1, C2) were taken along with the first circuit. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. A status names the run that showed it; where a run is still missing the row says so.
+Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
 
 .. list-table::
    :header-rows: 1
