@@ -43,3 +43,7 @@ One whole run is about 300 fs clocks of a circuit of about 1,000 transistors, ab
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 32 clocks and was not affected.
 
 In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed because the deck saves only a few nodes, and ngspice looks such a pair up as a vector of its own. Differential probes (a unity VCVS on a node of the bench) now carry x1, Vr and the half level.
+
+## Open
+
+The dac_levels bench reads every code from reset and fits a line through the +2 and -2 steps. All 16 codes land on their own level at every corner, but the level errors are far above 0.02 % of Vr: 0.27 % at tt, 1.64 % at ss_cold and 0.056 % at ff_hot (CI run of .ci/run, schematic). At tt the half level held on Ch reads 400.72 mV in this bench, with the real sequencer and bias_gen, where the halfref bench with its PWL phases and a plain 10 uA bias reads 399.97 mV. A run at reltol 1e-4 gave the same level, so it is not the solver. The +2 and -2 steps also differ by 0.44 mV. The next step is to run the halfref bench with the real sequencer, to separate the phase timing from the bias.
