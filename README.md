@@ -63,7 +63,7 @@ make test         # the measurement tests
 
 Both install the Python packages of requirements.txt and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also runs the whole sign-off.
 
-The project needs ngspice 45, xschem, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
+The project needs ngspice 45, xschem, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. Until the model, the decimator and the drawn generator exist, and while the rows listed there are missed, the expected last line of a CI run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
 
 ## Files
 
