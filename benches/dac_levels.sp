@@ -1,4 +1,4 @@
-* dac_levels: integrator 1 with the half-reference and level_select, each of the 16 therm codes from reset
+* dac_levels: integrator 1 with the half-reference and level_select, the 16 therm codes in clocked steady state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/bias_gen.spice
@@ -15,8 +15,13 @@
 .include spice/halfref.sp
 .param vdd=1.8 vccd=1.8 lp=0
 .param tclk={lp > 0.5 ? 100n : 25n}
-* code k is released from reset at trel(k) = tclk*(12k + 40.87) and read 7.2 clock periods later, after two
-* warm-up releases (therm 0000) that let the CMFB and the generator leave their .op state
+.csparam tclk={tclk}
+
+* Reset is released once, at 16.87 clk periods, and the clock runs on. Phase 1 of fs clock n then spans
+* clk periods 20.5 + 4n to 22.5 + 4n, and the code for it is set in slot 2 of the clock before.
+* Clocks 0 to 7 alternate v = +2 and -2 to bring the CMFB loops and the generator to their clocked
+* state. From clock 8 on, each code k is followed by its complement 15 - k, so x1 returns near zero
+* and every code is measured from the same x1, twice over the 32 clocks.
 
 * supplies and references through their source impedances
 vdda_s vdda_src 0 {vdd}
@@ -38,17 +43,57 @@ vlp_s lp_src 0 {lp*vccd}
 rlp lp_src lp 50
 vclk_s clk_src 0 pulse(0 {vccd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src clk 50
-vrst_s rst_src 0 pwl(0 0 {tclk*16.87} 0 {tclk*16.87+100p} {vccd} {tclk*24.17} {vccd} {tclk*24.17+100p} 0 {tclk*28.87} 0 {tclk*28.87+100p} {vccd} {tclk*36.17} {vccd} {tclk*36.17+100p} 0 {tclk*40.87} 0 {tclk*40.87+100p} {vccd} {tclk*48.17} {vccd} {tclk*48.17+100p} 0 {tclk*52.87} 0 {tclk*52.87+100p} {vccd} {tclk*60.17} {vccd} {tclk*60.17+100p} 0 {tclk*64.87} 0 {tclk*64.87+100p} {vccd} {tclk*72.17} {vccd} {tclk*72.17+100p} 0 {tclk*76.87} 0 {tclk*76.87+100p} {vccd} {tclk*84.17} {vccd} {tclk*84.17+100p} 0 {tclk*88.87} 0 {tclk*88.87+100p} {vccd} {tclk*96.17} {vccd} {tclk*96.17+100p} 0 {tclk*100.87} 0 {tclk*100.87+100p} {vccd} {tclk*108.17} {vccd} {tclk*108.17+100p} 0 {tclk*112.87} 0 {tclk*112.87+100p} {vccd} {tclk*120.17} {vccd} {tclk*120.17+100p} 0 {tclk*124.87} 0 {tclk*124.87+100p} {vccd} {tclk*132.17} {vccd} {tclk*132.17+100p} 0 {tclk*136.87} 0 {tclk*136.87+100p} {vccd} {tclk*144.17} {vccd} {tclk*144.17+100p} 0 {tclk*148.87} 0 {tclk*148.87+100p} {vccd} {tclk*156.17} {vccd} {tclk*156.17+100p} 0 {tclk*160.87} 0 {tclk*160.87+100p} {vccd} {tclk*168.17} {vccd} {tclk*168.17+100p} 0 {tclk*172.87} 0 {tclk*172.87+100p} {vccd} {tclk*180.17} {vccd} {tclk*180.17+100p} 0 {tclk*184.87} 0 {tclk*184.87+100p} {vccd} {tclk*192.17} {vccd} {tclk*192.17+100p} 0 {tclk*196.87} 0 {tclk*196.87+100p} {vccd} {tclk*204.17} {vccd} {tclk*204.17+100p} 0 {tclk*208.87} 0 {tclk*208.87+100p} {vccd} {tclk*216.17} {vccd} {tclk*216.17+100p} 0 {tclk*220.87} 0 {tclk*220.87+100p} {vccd} {tclk*228.17} {vccd} {tclk*228.17+100p} 0)
+vrst_s rst_src 0 pwl(0 0 {tclk*16.87} 0 {tclk*16.87+100p} {vccd})
 rrst rst_src rst_n 50
 
-* therm code k set during reset, 2 clock periods before release
-vt0_s t0_src 0 pwl(0 0 {tclk*38.87} 0 {tclk*38.87+100p} 0 {tclk*50.87} 0 {tclk*50.87+100p} {vccd} {tclk*62.87} {vccd} {tclk*62.87+100p} 0 {tclk*74.87} 0 {tclk*74.87+100p} {vccd} {tclk*86.87} {vccd} {tclk*86.87+100p} 0 {tclk*98.87} 0 {tclk*98.87+100p} {vccd} {tclk*110.87} {vccd} {tclk*110.87+100p} 0 {tclk*122.87} 0 {tclk*122.87+100p} {vccd} {tclk*134.87} {vccd} {tclk*134.87+100p} 0 {tclk*146.87} 0 {tclk*146.87+100p} {vccd} {tclk*158.87} {vccd} {tclk*158.87+100p} 0 {tclk*170.87} 0 {tclk*170.87+100p} {vccd} {tclk*182.87} {vccd} {tclk*182.87+100p} 0 {tclk*194.87} 0 {tclk*194.87+100p} {vccd} {tclk*206.87} {vccd} {tclk*206.87+100p} 0 {tclk*218.87} 0 {tclk*218.87+100p} {vccd})
+* therm codes 15 0 15 0 15 0 15 0, then 0 15 1 14 2 13 ... 14 1 15 0
+vt0_s t0_src 0 pwl(0 {vccd} {23*tclk} {vccd} {23*tclk+100p} 0 {27*tclk} 0 {27*tclk+100p} {vccd} {31*tclk} {vccd}
++ {31*tclk+100p} 0 {35*tclk} 0 {35*tclk+100p} {vccd} {39*tclk} {vccd} {39*tclk+100p} 0 {43*tclk} 0
++ {43*tclk+100p} {vccd} {47*tclk} {vccd} {47*tclk+100p} 0 {55*tclk} 0 {55*tclk+100p} {vccd} {63*tclk} {vccd}
++ {63*tclk+100p} 0 {71*tclk} 0 {71*tclk+100p} {vccd} {79*tclk} {vccd} {79*tclk+100p} 0 {87*tclk} 0
++ {87*tclk+100p} {vccd} {95*tclk} {vccd} {95*tclk+100p} 0 {103*tclk} 0 {103*tclk+100p} {vccd} {111*tclk} {vccd}
++ {111*tclk+100p} 0 {119*tclk} 0 {119*tclk+100p} {vccd} {127*tclk} {vccd} {127*tclk+100p} 0 {135*tclk} 0
++ {135*tclk+100p} {vccd} {143*tclk} {vccd} {143*tclk+100p} 0 {151*tclk} 0 {151*tclk+100p} {vccd} {159*tclk} {vccd}
++ {159*tclk+100p} 0 {167*tclk} 0 {167*tclk+100p} {vccd} {175*tclk} {vccd} {175*tclk+100p} 0)
+vt1_s t1_src 0 pwl(0 {vccd} {23*tclk} {vccd} {23*tclk+100p} 0 {27*tclk} 0 {27*tclk+100p} {vccd} {31*tclk} {vccd}
++ {31*tclk+100p} 0 {35*tclk} 0 {35*tclk+100p} {vccd} {39*tclk} {vccd} {39*tclk+100p} 0 {43*tclk} 0
++ {43*tclk+100p} {vccd} {47*tclk} {vccd} {47*tclk+100p} 0 {55*tclk} 0 {55*tclk+100p} {vccd} {59*tclk} {vccd}
++ {59*tclk+100p} 0 {63*tclk} 0 {63*tclk+100p} {vccd} {71*tclk} {vccd} {71*tclk+100p} 0 {75*tclk} 0
++ {75*tclk+100p} {vccd} {79*tclk} {vccd} {79*tclk+100p} 0 {87*tclk} 0 {87*tclk+100p} {vccd} {91*tclk} {vccd}
++ {91*tclk+100p} 0 {95*tclk} 0 {95*tclk+100p} {vccd} {103*tclk} {vccd} {103*tclk+100p} 0 {107*tclk} 0
++ {107*tclk+100p} {vccd} {111*tclk} {vccd} {111*tclk+100p} 0 {119*tclk} 0 {119*tclk+100p} {vccd} {123*tclk} {vccd}
++ {123*tclk+100p} 0 {127*tclk} 0 {127*tclk+100p} {vccd} {135*tclk} {vccd} {135*tclk+100p} 0 {139*tclk} 0
++ {139*tclk+100p} {vccd} {143*tclk} {vccd} {143*tclk+100p} 0 {151*tclk} 0 {151*tclk+100p} {vccd} {155*tclk} {vccd}
++ {155*tclk+100p} 0 {159*tclk} 0 {159*tclk+100p} {vccd} {167*tclk} {vccd} {167*tclk+100p} 0 {171*tclk} 0
++ {171*tclk+100p} {vccd} {175*tclk} {vccd} {175*tclk+100p} 0)
+vt2_s t2_src 0 pwl(0 {vccd} {23*tclk} {vccd} {23*tclk+100p} 0 {27*tclk} 0 {27*tclk+100p} {vccd} {31*tclk} {vccd}
++ {31*tclk+100p} 0 {35*tclk} 0 {35*tclk+100p} {vccd} {39*tclk} {vccd} {39*tclk+100p} 0 {43*tclk} 0
++ {43*tclk+100p} {vccd} {47*tclk} {vccd} {47*tclk+100p} 0 {55*tclk} 0 {55*tclk+100p} {vccd} {59*tclk} {vccd}
++ {59*tclk+100p} 0 {63*tclk} 0 {63*tclk+100p} {vccd} {67*tclk} {vccd} {67*tclk+100p} 0 {71*tclk} 0
++ {71*tclk+100p} {vccd} {75*tclk} {vccd} {75*tclk+100p} 0 {79*tclk} 0 {79*tclk+100p} {vccd} {87*tclk} {vccd}
++ {87*tclk+100p} 0 {91*tclk} 0 {91*tclk+100p} {vccd} {95*tclk} {vccd} {95*tclk+100p} 0 {99*tclk} 0
++ {99*tclk+100p} {vccd} {103*tclk} {vccd} {103*tclk+100p} 0 {107*tclk} 0 {107*tclk+100p} {vccd} {111*tclk} {vccd}
++ {111*tclk+100p} 0 {119*tclk} 0 {119*tclk+100p} {vccd} {123*tclk} {vccd} {123*tclk+100p} 0 {127*tclk} 0
++ {127*tclk+100p} {vccd} {131*tclk} {vccd} {131*tclk+100p} 0 {135*tclk} 0 {135*tclk+100p} {vccd} {139*tclk} {vccd}
++ {139*tclk+100p} 0 {143*tclk} 0 {143*tclk+100p} {vccd} {151*tclk} {vccd} {151*tclk+100p} 0 {155*tclk} 0
++ {155*tclk+100p} {vccd} {159*tclk} {vccd} {159*tclk+100p} 0 {163*tclk} 0 {163*tclk+100p} {vccd} {167*tclk} {vccd}
++ {167*tclk+100p} 0 {171*tclk} 0 {171*tclk+100p} {vccd} {175*tclk} {vccd} {175*tclk+100p} 0)
+vt3_s t3_src 0 pwl(0 {vccd} {23*tclk} {vccd} {23*tclk+100p} 0 {27*tclk} 0 {27*tclk+100p} {vccd} {31*tclk} {vccd}
++ {31*tclk+100p} 0 {35*tclk} 0 {35*tclk+100p} {vccd} {39*tclk} {vccd} {39*tclk+100p} 0 {43*tclk} 0
++ {43*tclk+100p} {vccd} {47*tclk} {vccd} {47*tclk+100p} 0 {55*tclk} 0 {55*tclk+100p} {vccd} {59*tclk} {vccd}
++ {59*tclk+100p} 0 {63*tclk} 0 {63*tclk+100p} {vccd} {67*tclk} {vccd} {67*tclk+100p} 0 {71*tclk} 0
++ {71*tclk+100p} {vccd} {75*tclk} {vccd} {75*tclk+100p} 0 {79*tclk} 0 {79*tclk+100p} {vccd} {83*tclk} {vccd}
++ {83*tclk+100p} 0 {87*tclk} 0 {87*tclk+100p} {vccd} {91*tclk} {vccd} {91*tclk+100p} 0 {95*tclk} 0
++ {95*tclk+100p} {vccd} {99*tclk} {vccd} {99*tclk+100p} 0 {103*tclk} 0 {103*tclk+100p} {vccd} {107*tclk} {vccd}
++ {107*tclk+100p} 0 {111*tclk} 0 {111*tclk+100p} {vccd} {119*tclk} {vccd} {119*tclk+100p} 0 {123*tclk} 0
++ {123*tclk+100p} {vccd} {127*tclk} {vccd} {127*tclk+100p} 0 {131*tclk} 0 {131*tclk+100p} {vccd} {135*tclk} {vccd}
++ {135*tclk+100p} 0 {139*tclk} 0 {139*tclk+100p} {vccd} {143*tclk} {vccd} {143*tclk+100p} 0 {147*tclk} 0
++ {147*tclk+100p} {vccd} {151*tclk} {vccd} {151*tclk+100p} 0 {155*tclk} 0 {155*tclk+100p} {vccd} {159*tclk} {vccd}
++ {159*tclk+100p} 0 {163*tclk} 0 {163*tclk+100p} {vccd} {167*tclk} {vccd} {167*tclk+100p} 0 {171*tclk} 0
++ {171*tclk+100p} {vccd} {175*tclk} {vccd} {175*tclk+100p} 0)
 rt0 t0_src therm0 50
-vt1_s t1_src 0 pwl(0 0 {tclk*38.87} 0 {tclk*38.87+100p} 0 {tclk*50.87} 0 {tclk*50.87+100p} 0 {tclk*62.87} 0 {tclk*62.87+100p} {vccd} {tclk*74.87} {vccd} {tclk*74.87+100p} {vccd} {tclk*86.87} {vccd} {tclk*86.87+100p} 0 {tclk*98.87} 0 {tclk*98.87+100p} 0 {tclk*110.87} 0 {tclk*110.87+100p} {vccd} {tclk*122.87} {vccd} {tclk*122.87+100p} {vccd} {tclk*134.87} {vccd} {tclk*134.87+100p} 0 {tclk*146.87} 0 {tclk*146.87+100p} 0 {tclk*158.87} 0 {tclk*158.87+100p} {vccd} {tclk*170.87} {vccd} {tclk*170.87+100p} {vccd} {tclk*182.87} {vccd} {tclk*182.87+100p} 0 {tclk*194.87} 0 {tclk*194.87+100p} 0 {tclk*206.87} 0 {tclk*206.87+100p} {vccd} {tclk*218.87} {vccd} {tclk*218.87+100p} {vccd})
 rt1 t1_src therm1 50
-vt2_s t2_src 0 pwl(0 0 {tclk*38.87} 0 {tclk*38.87+100p} 0 {tclk*50.87} 0 {tclk*50.87+100p} 0 {tclk*62.87} 0 {tclk*62.87+100p} 0 {tclk*74.87} 0 {tclk*74.87+100p} 0 {tclk*86.87} 0 {tclk*86.87+100p} {vccd} {tclk*98.87} {vccd} {tclk*98.87+100p} {vccd} {tclk*110.87} {vccd} {tclk*110.87+100p} {vccd} {tclk*122.87} {vccd} {tclk*122.87+100p} {vccd} {tclk*134.87} {vccd} {tclk*134.87+100p} 0 {tclk*146.87} 0 {tclk*146.87+100p} 0 {tclk*158.87} 0 {tclk*158.87+100p} 0 {tclk*170.87} 0 {tclk*170.87+100p} 0 {tclk*182.87} 0 {tclk*182.87+100p} {vccd} {tclk*194.87} {vccd} {tclk*194.87+100p} {vccd} {tclk*206.87} {vccd} {tclk*206.87+100p} {vccd} {tclk*218.87} {vccd} {tclk*218.87+100p} {vccd})
 rt2 t2_src therm2 50
-vt3_s t3_src 0 pwl(0 0 {tclk*38.87} 0 {tclk*38.87+100p} 0 {tclk*50.87} 0 {tclk*50.87+100p} 0 {tclk*62.87} 0 {tclk*62.87+100p} 0 {tclk*74.87} 0 {tclk*74.87+100p} 0 {tclk*86.87} 0 {tclk*86.87+100p} 0 {tclk*98.87} 0 {tclk*98.87+100p} 0 {tclk*110.87} 0 {tclk*110.87+100p} 0 {tclk*122.87} 0 {tclk*122.87+100p} 0 {tclk*134.87} 0 {tclk*134.87+100p} {vccd} {tclk*146.87} {vccd} {tclk*146.87+100p} {vccd} {tclk*158.87} {vccd} {tclk*158.87+100p} {vccd} {tclk*170.87} {vccd} {tclk*170.87+100p} {vccd} {tclk*182.87} {vccd} {tclk*182.87+100p} {vccd} {tclk*194.87} {vccd} {tclk*194.87+100p} {vccd} {tclk*206.87} {vccd} {tclk*206.87+100p} {vccd} {tclk*218.87} {vccd} {tclk*218.87+100p} {vccd})
 rt3 t3_src therm3 50
 
 xbias vdda 0 vccd lp ib1 ib2 ibh bias_gen
@@ -69,104 +114,68 @@ cfs fs_clk 0 10f
 clat lat 0 40f
 clatb lat_b 0 40f
 
-.tran 1n {tclk*(12*18 + 16)}
 * differential probes for the measures
 ex1 x1d 0 x1p x1n 1
 evr vrd 0 vrefp vrefn 1
 evh vhd 0 vhp vhn 1
-.save v(x1d) v(vrd) v(vhd)
 
-* x1 at the end of each reset and after its one phase 1
-.meas tran xb0 find v(x1d) at={tclk*40.67}
-.meas tran xa0 find v(x1d) at={tclk*48.07}
-.meas tran xb1 find v(x1d) at={tclk*52.67}
-.meas tran xa1 find v(x1d) at={tclk*60.07}
-.meas tran xb2 find v(x1d) at={tclk*64.67}
-.meas tran xa2 find v(x1d) at={tclk*72.07}
-.meas tran xb3 find v(x1d) at={tclk*76.67}
-.meas tran xa3 find v(x1d) at={tclk*84.07}
-.meas tran xb4 find v(x1d) at={tclk*88.67}
-.meas tran xa4 find v(x1d) at={tclk*96.07}
-.meas tran xb5 find v(x1d) at={tclk*100.67}
-.meas tran xa5 find v(x1d) at={tclk*108.07}
-.meas tran xb6 find v(x1d) at={tclk*112.67}
-.meas tran xa6 find v(x1d) at={tclk*120.07}
-.meas tran xb7 find v(x1d) at={tclk*124.67}
-.meas tran xa7 find v(x1d) at={tclk*132.07}
-.meas tran xb8 find v(x1d) at={tclk*136.67}
-.meas tran xa8 find v(x1d) at={tclk*144.07}
-.meas tran xb9 find v(x1d) at={tclk*148.67}
-.meas tran xa9 find v(x1d) at={tclk*156.07}
-.meas tran xb10 find v(x1d) at={tclk*160.67}
-.meas tran xa10 find v(x1d) at={tclk*168.07}
-.meas tran xb11 find v(x1d) at={tclk*172.67}
-.meas tran xa11 find v(x1d) at={tclk*180.07}
-.meas tran xb12 find v(x1d) at={tclk*184.67}
-.meas tran xa12 find v(x1d) at={tclk*192.07}
-.meas tran xb13 find v(x1d) at={tclk*196.67}
-.meas tran xa13 find v(x1d) at={tclk*204.07}
-.meas tran xb14 find v(x1d) at={tclk*208.67}
-.meas tran xa14 find v(x1d) at={tclk*216.07}
-.meas tran xb15 find v(x1d) at={tclk*220.67}
-.meas tran xa15 find v(x1d) at={tclk*228.07}
-.meas tran vr find v(vrd) at={tclk*228.07}
+.control
+set num_threads=1
+save v(x1d) v(vrd) v(vhd) v(p1)
+let tstop = 183*tclk
+let tmax = tclk/5
+tran 1n $&tstop 0 $&tmax
 
-* half level just before the summing-node switches open
-.meas tran vh0 find v(vhd) at={tclk*46.47}
-.meas tran vh1 find v(vhd) at={tclk*58.47}
-.meas tran vh2 find v(vhd) at={tclk*70.47}
-.meas tran vh3 find v(vhd) at={tclk*82.47}
-.meas tran vh4 find v(vhd) at={tclk*94.47}
-.meas tran vh5 find v(vhd) at={tclk*106.47}
-.meas tran vh6 find v(vhd) at={tclk*118.47}
-.meas tran vh7 find v(vhd) at={tclk*130.47}
-.meas tran vh8 find v(vhd) at={tclk*142.47}
-.meas tran vh9 find v(vhd) at={tclk*154.47}
-.meas tran vh10 find v(vhd) at={tclk*166.47}
-.meas tran vh11 find v(vhd) at={tclk*178.47}
-.meas tran vh12 find v(vhd) at={tclk*190.47}
-.meas tran vh13 find v(vhd) at={tclk*202.47}
-.meas tran vh14 find v(vhd) at={tclk*214.47}
-.meas tran vh15 find v(vhd) at={tclk*226.47}
+* x1 just before each phase 1, from clock 8 (the first measured code) to clock 40
+let x1 = vector(33)
+let index = 0
+repeat 33
+  let tread = (20.3 + 4*(8 + index))*tclk
+  meas tran xread find v(x1d) at=$&tread
+  let x1[index] = xread
+  let index = index + 1
+end
+* the half level at the end of the last phase 1
+let tlast = 182.5*tclk
+meas tran vr find v(vrd) at=$&tlast
+meas tran vh find v(vhd) at=$&tlast
 
-* endpoint fit: the v = +2 and -2 codes set the step of one Vr and the common offset
-.meas tran unit param='((xa0-xb0) - (xa15-xb15))/4'
-.meas tran common param='((xa0-xb0) + (xa15-xb15))/2'
-.meas tran level_error_pct_c0 param='((xa0-xb0) - common + (-2)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c1 param='((xa1-xb1) - common + (-1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c2 param='((xa2-xb2) - common + (-1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c3 param='((xa3-xb3) - common + (0)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c4 param='((xa4-xb4) - common + (-1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c5 param='((xa5-xb5) - common + (0)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c6 param='((xa6-xb6) - common + (0)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c7 param='((xa7-xb7) - common + (1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c8 param='((xa8-xb8) - common + (-1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c9 param='((xa9-xb9) - common + (0)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c10 param='((xa10-xb10) - common + (0)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c11 param='((xa11-xb11) - common + (1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c12 param='((xa12-xb12) - common + (0)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c13 param='((xa13-xb13) - common + (1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c14 param='((xa14-xb14) - common + (1)*unit)/(2*unit)*100'
-.meas tran level_error_pct_c15 param='((xa15-xb15) - common + (2)*unit)/(2*unit)*100'
-.meas tran step_per_vr param='2*unit/vr'
-* decode: a code whose step is off its own level by more than a quarter of the half step (ideal s1 v Vr/2 = 0.1 v)
-.meas tran wrong_c0 param='abs((xa0-xb0) + (-2)*0.1) > 0.025'
-.meas tran wrong_c1 param='abs((xa1-xb1) + (-1)*0.1) > 0.025'
-.meas tran wrong_c2 param='abs((xa2-xb2) + (-1)*0.1) > 0.025'
-.meas tran wrong_c3 param='abs((xa3-xb3) + (0)*0.1) > 0.025'
-.meas tran wrong_c4 param='abs((xa4-xb4) + (-1)*0.1) > 0.025'
-.meas tran wrong_c5 param='abs((xa5-xb5) + (0)*0.1) > 0.025'
-.meas tran wrong_c6 param='abs((xa6-xb6) + (0)*0.1) > 0.025'
-.meas tran wrong_c7 param='abs((xa7-xb7) + (1)*0.1) > 0.025'
-.meas tran wrong_c8 param='abs((xa8-xb8) + (-1)*0.1) > 0.025'
-.meas tran wrong_c9 param='abs((xa9-xb9) + (0)*0.1) > 0.025'
-.meas tran wrong_c10 param='abs((xa10-xb10) + (0)*0.1) > 0.025'
-.meas tran wrong_c11 param='abs((xa11-xb11) + (1)*0.1) > 0.025'
-.meas tran wrong_c12 param='abs((xa12-xb12) + (0)*0.1) > 0.025'
-.meas tran wrong_c13 param='abs((xa13-xb13) + (1)*0.1) > 0.025'
-.meas tran wrong_c14 param='abs((xa14-xb14) + (1)*0.1) > 0.025'
-.meas tran wrong_c15 param='abs((xa15-xb15) + (2)*0.1) > 0.025'
-.meas tran wrong_codes param='wrong_c0 + wrong_c1 + wrong_c2 + wrong_c3 + wrong_c4 + wrong_c5 + wrong_c6 + wrong_c7 + wrong_c8 + wrong_c9 + wrong_c10 + wrong_c11 + wrong_c12 + wrong_c13 + wrong_c14 + wrong_c15'
+* each code's step, averaged over its two places in the sequence
+compose sequence values 0 15 1 14 2 13 3 12 4 11 5 10 6 9 7 8 8 7 9 6 10 5 11 4 12 3 13 2 14 1 15 0
+let step = vector(16)*0
+let index = 0
+repeat 32
+  let code = sequence[index]
+  let step[code] = step[code] + (x1[index + 1] - x1[index])/2
+  let index = index + 1
+end
 
-.meas tran error_pct param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(level_error_pct_c0), abs(level_error_pct_c1)), abs(level_error_pct_c2)), abs(level_error_pct_c3)), abs(level_error_pct_c4)), abs(level_error_pct_c5)), abs(level_error_pct_c6)), abs(level_error_pct_c7)), abs(level_error_pct_c8)), abs(level_error_pct_c9)), abs(level_error_pct_c10)), abs(level_error_pct_c11)), abs(level_error_pct_c12)), abs(level_error_pct_c13)), abs(level_error_pct_c14)), abs(level_error_pct_c15))'
+* level v of each code from its count of ones
+compose ones values 0 1 1 2 1 2 2 3 1 2 2 3 2 3 3 4
+let level = ones - 2
+
+* endpoint fit: the +2 and -2 codes set the step of one Vr/2 (s1 Vr/2 = 0.1 V) and the common offset
+let unit = (step[0] - step[15])/4
+let common = (step[0] + step[15])/2
+let error = (step - common + level*unit)/(2*unit)*100
+let error_pct = vecmax(abs(error))
+let wrong = abs(step + level*0.1) gt 0.025
+let wrong_codes = mean(wrong)*16
+let step_per_vr = 2*unit/vr
+let vh_mv = vh*1000
+let vh_error_pct = (vh - vr/2)/vr*100
+
+let code = 0
+repeat 16
+  let value = error[code]
+  echo "level_error_pct_c$&code = $&value"
+  let code = code + 1
+end
+echo "step_per_vr = $&step_per_vr"
+echo "vh_mv = $&vh_mv"
+echo "vh_error_pct = $&vh_error_pct"
+echo "wrong_codes = $&wrong_codes"
+echo "error_pct = $&error_pct"
+.endc
+
 .end
