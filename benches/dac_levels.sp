@@ -97,11 +97,11 @@ rt2 t2_src therm2 50
 rt3 t3_src therm3 50
 
 xbias vdda 0 vccd lp ib1 ib2 ibh bias_gen
-xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b lat lat_b rst rst_b
+xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b s3e s3e_b sh sh_b lat lat_b rst rst_b
 + fs_clk sequencer
 xsel vccd 0 therm3 therm2 therm1 therm0 p1 dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b uap uap_b uaz uaz_b
 + uam uam_b ubp ubp_b ubz ubz_b ubm ubm_b level_select
-xhalf vdda 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
+xhalf vdda 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
 xint1 vdda 0 vinp vinn vcm vrefp vrefn vhp vhn ib1 x1p x1n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
 + dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b integrator1
 * next stage: integrator 2 samples x1 in phase 2
@@ -135,24 +135,39 @@ repeat 33
   let x1[index] = xread
   let index = index + 1
 end
+
+* the half level just before each phase 1 ends, as integrator 1 samples it
+let vhloaded = vector(32)
+let index = 0
+repeat 32
+  let tread = (22.5 + 4*(8 + index))*tclk
+  meas tran vhread find v(vhd) at=$&tread
+  let vhloaded[index] = vhread
+  let index = index + 1
+end
 * the half level at the end of the last phase 1
 let tlast = 182.5*tclk
 meas tran vr find v(vrd) at=$&tlast
 meas tran vh find v(vhd) at=$&tlast
 
-* each code's step, averaged over its two places in the sequence
+* level v of each code from its count of ones
+compose ones values 0 1 1 2 1 2 2 3 1 2 2 3 2 3 3 4
+let level = ones - 2
+
+* each code's step, averaged over its two places in the sequence, and the half level
+* averaged over the 16 clocks that load it (v = +1 or -1)
 compose sequence values 0 15 1 14 2 13 3 12 4 11 5 10 6 9 7 8 8 7 9 6 10 5 11 4 12 3 13 2 14 1 15 0
 let step = vector(16)*0
+let vhsum = 0
 let index = 0
 repeat 32
   let code = sequence[index]
   let step[code] = step[code] + (x1[index + 1] - x1[index])/2
+  if abs(level[code]) eq 1
+    let vhsum = vhsum + vhloaded[index]/16
+  end
   let index = index + 1
 end
-
-* level v of each code from its count of ones
-compose ones values 0 1 1 2 1 2 2 3 1 2 2 3 2 3 3 4
-let level = ones - 2
 
 * endpoint fit: the +2 and -2 codes set the step of one Vr/2 (s1 Vr/2 = 0.1 V) and the common offset
 let unit = (step[0] - step[15])/4
@@ -164,6 +179,7 @@ let wrong_codes = mean(wrong)*16
 let step_per_vr = 2*unit/vr
 let vh_mv = vh*1000
 let vh_error_pct = (vh - vr/2)/vr*100
+let vh_loaded_error_pct = (vhsum - vr/2)/vr*100
 
 let code = 0
 repeat 16
@@ -174,6 +190,7 @@ end
 echo "step_per_vr = $&step_per_vr"
 echo "vh_mv = $&vh_mv"
 echo "vh_error_pct = $&vh_error_pct"
+echo "vh_loaded_error_pct = $&vh_loaded_error_pct"
 echo "wrong_codes = $&wrong_codes"
 echo "error_pct = $&error_pct"
 .endc

@@ -29,8 +29,8 @@ ibias ib 0 {ibias}
 * Slot 3 starts at ts-10n, slot 0 at 2*ts-10n and slot 2 at 4*ts-10n.
 vp1 p1_src 0 pulse(0 {vccd} {2*ts-7.55n} 0.1n 0.1n {2*ts-1.1n} {per})
 vp1b p1b_src 0 pulse({vccd} 0 {2*ts-7.55n} 0.1n 0.1n {2*ts-1.1n} {per})
-vp1e p1e_src 0 pulse(0 {vccd} {2*ts-8.05n} 0.1n 0.1n {2*ts-1.6n} {per})
-vp1eb p1eb_src 0 pulse({vccd} 0 {2*ts-8.05n} 0.1n 0.1n {2*ts-1.6n} {per})
+vs3e s3e_src 0 pulse(0 {vccd} {ts-7.55n} 0.1n 0.1n {ts-3.1n} {per})
+vs3eb s3eb_src 0 pulse({vccd} 0 {ts-7.55n} 0.1n 0.1n {ts-3.1n} {per})
 vsh sh_src 0 pulse(0 {vccd} {4*ts-8.05n} 0.1n 0.1n 2.4n {per})
 vshb shb_src 0 pulse({vccd} 0 {4*ts-8.05n} 0.1n 0.1n 2.4n {per})
 vs3 s3_src 0 pulse(0 {vccd} {ts-7.55n} 0.1n 0.1n {ts-2.1n} {per})
@@ -43,8 +43,8 @@ vs2 s2_src 0 pulse({vccd} 0 {ts-8.55n} 0.1n 0.1n {3*ts+3.9n} {per})
 vs2b s2b_src 0 pulse(0 {vccd} {ts-8.55n} 0.1n 0.1n {3*ts+3.9n} {per})
 rp1 p1_src p1 50
 rp1b p1b_src p1_b 50
-rp1e p1e_src p1e 50
-rp1eb p1eb_src p1e_b 50
+rs3e s3e_src s3e 50
+rs3eb s3eb_src s3e_b 50
 rsh sh_src sh 50
 rshb shb_src sh_b 50
 rs3 s3_src s3 50
@@ -56,7 +56,7 @@ rs2eb s2eb_src s2e_b 50
 rs2 s2_src s2 50
 rs2b s2b_src s2_b 50
 
-xdut vdda 0 vrefp vrefn vcm ib vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
+xdut vdda 0 vrefp vrefn vcm ib vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
 
 * DAC load: Cd1 of integrator 1 on each side, onto vhp/vhn in phase 1 and to vcm in phase 2,
 * its far plate on a virtual ground held at vcm

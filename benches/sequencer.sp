@@ -12,8 +12,8 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {7.3*tclk} 0 {7.3*tclk+100p} {vccd})
 rrst rst_s rst_n 50
 
-xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b lat lat_b rst rst_b fs_clk
-+ sequencer
+xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b s3e s3e_b sh sh_b lat lat_b rst rst_b
++ fs_clk sequencer
 
 * phase line loads: switch gates and wire
 cp1 p1 0 400f
@@ -30,6 +30,8 @@ cs2e s2e 0 50f
 cs2eb s2e_b 0 50f
 cs3 s3 0 100f
 cs3b s3_b 0 100f
+cs3e s3e 0 50f
+cs3eb s3e_b 0 50f
 csh sh 0 50f
 cshb sh_b 0 50f
 clat lat 0 40f
@@ -57,11 +59,15 @@ cfs fs_clk 0 20f
 .meas tran ts2f when v(s2)={vccd/2} fall=last from={12*tclk} to={24*tclk}
 .meas tran ts2er when v(s2e)={vccd/2} rise=last from={12*tclk} to={24*tclk}
 .meas tran ts3r when v(s3)={vccd/2} rise=last from={12*tclk} to={24*tclk}
+.meas tran ts3ef when v(s3e)={vccd/2} fall=last from={12*tclk} to={24*tclk}
+.meas tran ts3br when v(s3_b)={vccd/2} rise=last from={12*tclk} to={24*tclk}
 .meas tran tshf when v(sh)={vccd/2} fall=last from={12*tclk} to={24*tclk}
 .meas tran phase_1_to_2_gap_ns param='(tp2er-tp1f)*1e9'
 .meas tran phase_2_to_1_gap_ns param='(tp1er-tp2f)*1e9'
 .meas tran p1e_lead_ns param='(tp1f-tp1ef)*1e9'
 .meas tran s2e_lead_ns param='(ts2f-ts2ef)*1e9'
+* C4 must be off before the leading complement of s3 starts to open C1 and C2
+.meas tran s3e_lead_ns param='(ts3br-ts3ef)*1e9'
 .meas tran s2_to_s3_gap_ns param='(ts3r-ts2f)*1e9'
 .meas tran sh_to_s2e_gap_ns param='(ts2er-tshf)*1e9'
 .meas tran nonoverlap_ns param='min(phase_1_to_2_gap_ns, phase_2_to_1_gap_ns)'

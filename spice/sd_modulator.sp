@@ -3,10 +3,10 @@
 .subckt sd_modulator vdda vss vccd vinp vinn vrefp vrefn vcm clk rst_n lp therm3 therm2 therm1 therm0 fs_clk
 
 xbias vdda vss vccd lp ib1 ib2 ibh bias_gen
-xseq vccd vss clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b lat lat_b rst rst_b fs_clk sequencer
+xseq vccd vss clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b s3e s3e_b sh sh_b lat lat_b rst rst_b fs_clk sequencer
 xsel vccd vss therm3 therm2 therm1 therm0 p1 dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b
 + uap uap_b uaz uaz_b uam uam_b ubp ubp_b ubz ubz_b ubm ubm_b level_select
-xhalf vdda vss vrefp vrefn vcm ibh vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
+xhalf vdda vss vrefp vrefn vcm ibh vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
 xint1 vdda vss vinp vinn vcm vrefp vrefn vhp vhn ib1 x1p x1n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
 + dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b integrator1
 xint2 vdda vss x1p x1n vcm vrefp vrefn ib2 x2p x2n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
@@ -30,6 +30,8 @@ cws2e s2e vss 20f
 cws2e_b s2e_b vss 20f
 cws3 s3 vss 20f
 cws3_b s3_b vss 20f
+cws3e s3e vss 20f
+cws3e_b s3e_b vss 20f
 cwsh sh vss 20f
 cwsh_b sh_b vss 20f
 cwlat lat vss 20f

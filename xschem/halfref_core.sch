@@ -4,6 +4,32 @@ K {}
 V {}
 S {}
 E {}
+T {s3e opens C4's feedback switches first, because C4 floats through step 3 and keeps the charge it holds then} -200 -60 0 0 0.2 0.2 {}
+T {1 pF, four 0.25 pF units} 440 -60 0 0 0.2 0.2 {}
+T {1 pF} 1480 -60 0 0 0.2 0.2 {}
+T {0.5 pF} 440 140 0 0 0.2 0.2 {}
+T {0.5 pF, floats in phase 1} 960 140 0 0 0.2 0.2 {}
+T {hold, 0.5 pF} 1480 140 0 0 0.2 0.2 {}
+T {unity-gain reset, opens first} 2000 140 0 0 0.2 0.2 {}
+T {ref switch, sized at ss_cold} 440 340 0 0 0.2 0.2 {}
+T {vcm switch, about 1 kohm at ss_cold} 960 340 0 0 0.2 0.2 {}
+T {in the loop, pole well above the unity gain} 440 740 0 0 0.2 0.2 {}
+T {hold and DAC load} 2000 740 0 0 0.2 0.2 {}
+T {est. wire} 440 940 0 0 0.2 0.2 {}
+T {est. wire} 700 940 0 0 0.2 0.2 {}
+T {est. wire} 960 940 0 0 0.2 0.2 {}
+T {est. wire} 1220 940 0 0 0.2 0.2 {}
+T {est. wire} 1480 940 0 0 0.2 0.2 {}
+T {est. wire} 1740 940 0 0 0.2 0.2 {}
+T {est. wire} 2000 940 0 0 0.2 0.2 {}
+T {est. wire} 2260 1940 0 0 0.2 0.2 {}
+T {est. wire} 440 2140 0 0 0.2 0.2 {}
+T {est. wire} 700 2140 0 0 0.2 0.2 {}
+T {est. wire} 960 2140 0 0 0.2 0.2 {}
+T {est. wire} 1220 2140 0 0 0.2 0.2 {}
+T {est. wire} 1480 2140 0 0 0.2 0.2 {}
+T {est. wire} 1740 2140 0 0 0.2 0.2 {}
+T {output short before slot 2} 2000 2140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=vrefp}
@@ -17,8 +43,8 @@ C {devices/opin.sym} -200 200 0 0 {name=p10 lab=vhp}
 C {devices/opin.sym} -200 220 0 0 {name=p11 lab=vhn}
 C {devices/ipin.sym} -200 240 0 0 {name=p12 lab=p1}
 C {devices/ipin.sym} -200 260 0 0 {name=p13 lab=p1_b}
-C {devices/ipin.sym} -200 280 0 0 {name=p14 lab=p1e}
-C {devices/ipin.sym} -200 300 0 0 {name=p15 lab=p1e_b}
+C {devices/ipin.sym} -200 280 0 0 {name=p14 lab=s3e}
+C {devices/ipin.sym} -200 300 0 0 {name=p15 lab=s3e_b}
 C {devices/ipin.sym} -200 320 0 0 {name=p16 lab=s2}
 C {devices/ipin.sym} -200 340 0 0 {name=p17 lab=s2_b}
 C {devices/ipin.sym} -200 360 0 0 {name=p18 lab=s2e}
@@ -27,11 +53,9 @@ C {devices/ipin.sym} -200 400 0 0 {name=p20 lab=s3}
 C {devices/ipin.sym} -200 420 0 0 {name=p21 lab=s3_b}
 C {devices/ipin.sym} -200 440 0 0 {name=p22 lab=sh}
 C {devices/ipin.sym} -200 460 0 0 {name=p23 lab=sh_b}
-T {p1e is not used here: no summing-node switch opens at the end of phase 1} -200 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1P1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l1 lab=xp}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l2 lab=b1p}
-T {1 pF, four 0.25 pF units} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 0 0 0 {name=C1P2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l4 lab=b1p}
@@ -44,7 +68,6 @@ C {devices/lab_pin.sym} 1180 30 0 0 {name=l8 lab=b1p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=C2P1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l9 lab=xp}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l10 lab=b2p}
-T {1 pF} 1480 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C2P2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l11 lab=xp}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l12 lab=b2p}
@@ -57,21 +80,18 @@ C {devices/lab_pin.sym} 2220 30 0 0 {name=l16 lab=b2p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C3P1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l17 lab=xp}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l18 lab=b3p}
-T {0.5 pF} 440 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 200 0 0 {name=C3P2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 0 {name=l19 lab=xp}
 C {devices/lab_pin.sym} 660 230 0 0 {name=l20 lab=b3p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 200 0 0 {name=C4P1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l21 lab=xp}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l22 lab=b4p}
-T {0.5 pF, floats in phase 1} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 200 0 0 {name=C4P2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l23 lab=xp}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l24 lab=b4p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 200 0 0 {name=CHP1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 170 0 0 {name=l25 lab=vhp}
 C {devices/lab_pin.sym} 1440 230 0 0 {name=l26 lab=vss}
-T {hold, 0.5 pF} 1480 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 200 0 0 {name=CHP2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l27 lab=vhp}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l28 lab=vss}
@@ -83,7 +103,6 @@ C {devices/lab_pin.sym} 1980 170 0 1 {name=l29 lab=xp}
 C {devices/lab_pin.sym} 1940 200 0 0 {name=l30 lab=s2e}
 C {devices/lab_pin.sym} 1980 230 0 1 {name=l31 lab=op}
 C {devices/lab_pin.sym} 1980 200 0 1 {name=l32 lab=vss}
-T {unity-gain reset, opens first} 2000 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 200 0 0 {name=MXPp W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,7 +119,6 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=b1p}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=s2}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=vrefp}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=vss}
-T {ref switch, sized at ss_cold} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 400 0 0 {name=M1RPp W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +135,6 @@ C {devices/lab_pin.sym} 940 370 0 1 {name=l45 lab=b2p}
 C {devices/lab_pin.sym} 900 400 0 0 {name=l46 lab=s2}
 C {devices/lab_pin.sym} 940 430 0 1 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 940 400 0 1 {name=l48 lab=vss}
-T {vcm switch, about 1 kohm at ss_cold} 960 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 400 0 0 {name=M2CPp W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,7 +228,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1980 570 0 1 {name=l93 lab=b4p}
-C {devices/lab_pin.sym} 1940 600 0 0 {name=l94 lab=s3}
+C {devices/lab_pin.sym} 1940 600 0 0 {name=l94 lab=s3e}
 C {devices/lab_pin.sym} 1980 630 0 1 {name=l95 lab=op}
 C {devices/lab_pin.sym} 1980 600 0 1 {name=l96 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 600 0 0 {name=M4OPp W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -219,7 +236,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2240 630 0 1 {name=l97 lab=op}
-C {devices/lab_pin.sym} 2200 600 0 0 {name=l98 lab=s3_b}
+C {devices/lab_pin.sym} 2200 600 0 0 {name=l98 lab=s3e_b}
 C {devices/lab_pin.sym} 2240 570 0 1 {name=l99 lab=b4p}
 C {devices/lab_pin.sym} 2240 600 0 1 {name=l100 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=M1OPn W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -230,7 +247,6 @@ C {devices/lab_pin.sym} 420 770 0 1 {name=l101 lab=b1p}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l102 lab=p1}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l103 lab=op}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l104 lab=vss}
-T {in the loop, pole well above the unity gain} 440 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 800 0 0 {name=M1OPp W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -279,7 +295,6 @@ C {devices/lab_pin.sym} 1980 770 0 1 {name=l125 lab=op}
 C {devices/lab_pin.sym} 1940 800 0 0 {name=l126 lab=p1}
 C {devices/lab_pin.sym} 1980 830 0 1 {name=l127 lab=vhp}
 C {devices/lab_pin.sym} 1980 800 0 1 {name=l128 lab=vss}
-T {hold and DAC load} 2000 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 800 0 0 {name=MHPp W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -291,31 +306,24 @@ C {devices/lab_pin.sym} 2240 800 0 1 {name=l132 lab=vdda}
 C {devices/capa.sym} 400 1000 0 0 {name=Cwxp m=1 value=16f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l133 lab=xp}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l134 lab=vss}
-T {est. wire} 440 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 660 1000 0 0 {name=Cwop m=1 value=16f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 660 970 0 0 {name=l135 lab=op}
 C {devices/lab_pin.sym} 660 1030 0 0 {name=l136 lab=vss}
-T {est. wire} 700 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 920 1000 0 0 {name=Cwvhp m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l137 lab=vhp}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l138 lab=vss}
-T {est. wire} 960 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1180 1000 0 0 {name=Cwb1p m=1 value=24f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1180 970 0 0 {name=l139 lab=b1p}
 C {devices/lab_pin.sym} 1180 1030 0 0 {name=l140 lab=vss}
-T {est. wire} 1220 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1440 1000 0 0 {name=Cwb2p m=1 value=24f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1440 970 0 0 {name=l141 lab=b2p}
 C {devices/lab_pin.sym} 1440 1030 0 0 {name=l142 lab=vss}
-T {est. wire} 1480 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 1000 0 0 {name=Cwb3p m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 970 0 0 {name=l143 lab=b3p}
 C {devices/lab_pin.sym} 1700 1030 0 0 {name=l144 lab=vss}
-T {est. wire} 1740 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1960 1000 0 0 {name=Cwb4p m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1960 970 0 0 {name=l145 lab=b4p}
 C {devices/lab_pin.sym} 1960 1030 0 0 {name=l146 lab=vss}
-T {est. wire} 2000 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1000 0 0 {name=C1N1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 970 0 0 {name=l147 lab=xn}
 C {devices/lab_pin.sym} 2220 1030 0 0 {name=l148 lab=b1n}
@@ -491,7 +499,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 1770 0 1 {name=l239 lab=b4n}
-C {devices/lab_pin.sym} 1680 1800 0 0 {name=l240 lab=s3}
+C {devices/lab_pin.sym} 1680 1800 0 0 {name=l240 lab=s3e}
 C {devices/lab_pin.sym} 1720 1830 0 1 {name=l241 lab=on}
 C {devices/lab_pin.sym} 1720 1800 0 1 {name=l242 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 1800 0 0 {name=M4ONp W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -499,7 +507,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1980 1830 0 1 {name=l243 lab=on}
-C {devices/lab_pin.sym} 1940 1800 0 0 {name=l244 lab=s3_b}
+C {devices/lab_pin.sym} 1940 1800 0 0 {name=l244 lab=s3e_b}
 C {devices/lab_pin.sym} 1980 1770 0 1 {name=l245 lab=b4n}
 C {devices/lab_pin.sym} 1980 1800 0 1 {name=l246 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2220 1800 0 0 {name=M1ONn W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -569,31 +577,24 @@ C {devices/lab_pin.sym} 1980 2000 0 1 {name=l278 lab=vdda}
 C {devices/capa.sym} 2220 2000 0 0 {name=Cwxn m=1 value=16f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2220 1970 0 0 {name=l279 lab=xn}
 C {devices/lab_pin.sym} 2220 2030 0 0 {name=l280 lab=vss}
-T {est. wire} 2260 1940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 2200 0 0 {name=Cwon m=1 value=16f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 2170 0 0 {name=l281 lab=on}
 C {devices/lab_pin.sym} 400 2230 0 0 {name=l282 lab=vss}
-T {est. wire} 440 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 660 2200 0 0 {name=Cwvhn m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 660 2170 0 0 {name=l283 lab=vhn}
 C {devices/lab_pin.sym} 660 2230 0 0 {name=l284 lab=vss}
-T {est. wire} 700 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 920 2200 0 0 {name=Cwb1n m=1 value=24f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 920 2170 0 0 {name=l285 lab=b1n}
 C {devices/lab_pin.sym} 920 2230 0 0 {name=l286 lab=vss}
-T {est. wire} 960 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1180 2200 0 0 {name=Cwb2n m=1 value=24f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1180 2170 0 0 {name=l287 lab=b2n}
 C {devices/lab_pin.sym} 1180 2230 0 0 {name=l288 lab=vss}
-T {est. wire} 1220 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1440 2200 0 0 {name=Cwb3n m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1440 2170 0 0 {name=l289 lab=b3n}
 C {devices/lab_pin.sym} 1440 2230 0 0 {name=l290 lab=vss}
-T {est. wire} 1480 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 2200 0 0 {name=Cwb4n m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 2170 0 0 {name=l291 lab=b4n}
 C {devices/lab_pin.sym} 1700 2230 0 0 {name=l292 lab=vss}
-T {est. wire} 1740 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 2200 0 0 {name=MSHn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -602,7 +603,6 @@ C {devices/lab_pin.sym} 1980 2170 0 1 {name=l293 lab=op}
 C {devices/lab_pin.sym} 1940 2200 0 0 {name=l294 lab=sh}
 C {devices/lab_pin.sym} 1980 2230 0 1 {name=l295 lab=on}
 C {devices/lab_pin.sym} 1980 2200 0 1 {name=l296 lab=vss}
-T {output short before slot 2} 2000 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 2200 0 0 {name=MSHp W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

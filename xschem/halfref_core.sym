@@ -45,12 +45,12 @@ T {p1} -125 -84 0 0 0.2 0.2 {}
 B 5 -152.5 -62.5 -147.5 -57.5 {name=p1_b dir=in}
 L 4 -150 -60 -130 -60 {}
 T {p1_b} -125 -64 0 0 0.2 0.2 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=p1e dir=in}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=s3e dir=in}
 L 4 -150 -40 -130 -40 {}
-T {p1e} -125 -44 0 0 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=p1e_b dir=in}
+T {s3e} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=s3e_b dir=in}
 L 4 -150 -20 -130 -20 {}
-T {p1e_b} -125 -24 0 0 0.2 0.2 {}
+T {s3e_b} -125 -24 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=s2 dir=in}
 L 4 -150 0 -130 0 {}
 T {s2} -125 -4 0 0 0.2 0.2 {}

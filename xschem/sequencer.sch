@@ -1,10 +1,24 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
 T {Slot counter, non-overlap and half-reference slots (sky130_fd_sc_hd on vccd)} 0 -700 0 0 0.3 0.3 {}
+T {async assert, sync release} -40 30 0 0 0.2 0.2 {}
+T {reset to slot 2 (11)} -40 230 0 0 0.2 0.2 {}
+T {one bit moves an edge, so decodes do not glitch} 260 230 0 0 0.2 0.2 {}
+T {phase 1 waits for p2 low} -40 630 0 0 0.2 0.2 {}
+T {3 delays: 1 ns non-overlap at ff_hot} 260 630 0 0 0.2 0.2 {}
+T {early to late} 1160 630 0 0 0.2 0.2 {}
+T {phase 2 waits for p1 low} -40 830 0 0 0.2 0.2 {}
+T {sh to s2e gap} 1460 830 0 0 0.2 0.2 {}
+T {output short from p1 low to p2 late} 260 1030 0 0 0.2 0.2 {}
+T {3 delays: reset opens 1 ns before C1 leaves ref} 860 1030 0 0 0.2 0.2 {}
+T {step 2 after s2 low} 560 1230 0 0 0.2 0.2 {}
+T {4 delays: C4 leaves the output 1 ns before C1 and C2 leave vcm and ref} 860 1280 0 0 0.2 0.2 {}
+T {line driver} 2060 30 0 0 0.2 0.2 {}
+T {decimator clock} 2360 2230 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vccd}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
@@ -23,6 +37,8 @@ C {devices/opin.sym} -400 -320 0 0 {name=p15 lab=s2e}
 C {devices/opin.sym} -400 -300 0 0 {name=p16 lab=s2e_b}
 C {devices/opin.sym} -400 -280 0 0 {name=p17 lab=s3}
 C {devices/opin.sym} -400 -260 0 0 {name=p18 lab=s3_b}
+C {devices/opin.sym} -400 -250 0 0 {name=p26 lab=s3e}
+C {devices/opin.sym} -400 -245 0 0 {name=p27 lab=s3e_b}
 C {devices/opin.sym} -400 -240 0 0 {name=p19 lab=sh}
 C {devices/opin.sym} -400 -220 0 0 {name=p20 lab=sh_b}
 C {devices/opin.sym} -400 -200 0 0 {name=p21 lab=lat}
@@ -35,7 +51,6 @@ C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 sig_type=std_logic lab=vccd}
 C {devices/lab_pin.sym} -90 20 0 0 {name=l3 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 90 -20 0 1 {name=l4 sig_type=std_logic lab=sync1}
-T {async assert, sync release} -40 30 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 300 0 0 0 {name=xsync2 VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 210 -20 0 0 {name=l5 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 210 0 0 0 {name=l6 sig_type=std_logic lab=sync1}
@@ -46,13 +61,11 @@ C {devices/lab_pin.sym} -90 180 0 0 {name=l9 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -90 200 0 0 {name=l10 sig_type=std_logic lab=q1_n}
 C {devices/lab_pin.sym} -90 220 0 0 {name=l11 sig_type=std_logic lab=rsync_n}
 C {devices/lab_pin.sym} 90 180 0 1 {name=l12 sig_type=std_logic lab=q0}
-T {reset to slot 2 (11)} -40 230 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfstp_1.sym} 300 200 0 0 {name=xq1 VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 210 180 0 0 {name=l13 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 210 200 0 0 {name=l14 sig_type=std_logic lab=q0}
 C {devices/lab_pin.sym} 210 220 0 0 {name=l15 sig_type=std_logic lab=rsync_n}
 C {devices/lab_pin.sym} 390 180 0 1 {name=l16 sig_type=std_logic lab=q1}
-T {one bit moves an edge, so decodes do not glitch} 260 230 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 600 200 0 0 {name=xq1inv VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 200 0 0 {name=l17 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l18 sig_type=std_logic lab=q1_n}
@@ -67,11 +80,9 @@ C {sky130_stdcells/nor2_1.sym} 0 600 0 0 {name=xnov1 VGND=vss VNB=vss VPB=vccd V
 C {devices/lab_pin.sym} -60 580 0 0 {name=l24 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -60 620 0 0 {name=l25 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 60 600 0 1 {name=l26 sig_type=std_logic lab=x1}
-T {phase 1 waits for p2 low} -40 630 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 300 600 0 0 {name=xd1a VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 260 600 0 0 {name=l27 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 340 600 0 1 {name=l28 sig_type=std_logic lab=x1a}
-T {3 delays: 1 ns non-overlap at ff_hot} 260 630 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 600 600 0 0 {name=xd1b VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 560 600 0 0 {name=l29 sig_type=std_logic lab=x1a}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l30 sig_type=std_logic lab=x1b}
@@ -81,12 +92,10 @@ C {devices/lab_pin.sym} 940 600 0 1 {name=l32 sig_type=std_logic lab=e1}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 600 0 0 {name=xd1d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 600 0 0 {name=l33 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 1240 600 0 1 {name=l34 sig_type=std_logic lab=l1}
-T {early to late} 1160 630 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 0 800 0 0 {name=xnov2 VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -60 780 0 0 {name=l35 sig_type=std_logic lab=q1_n}
 C {devices/lab_pin.sym} -60 820 0 0 {name=l36 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 60 800 0 1 {name=l37 sig_type=std_logic lab=x2}
-T {phase 2 waits for p1 low} -40 830 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 300 800 0 0 {name=xd2a VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 260 800 0 0 {name=l38 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 340 800 0 1 {name=l39 sig_type=std_logic lab=x2a}
@@ -102,7 +111,6 @@ C {devices/lab_pin.sym} 1240 800 0 1 {name=l45 sig_type=std_logic lab=l2}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1500 800 0 0 {name=xd2e VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 800 0 0 {name=l46 sig_type=std_logic lab=l2}
 C {devices/lab_pin.sym} 1540 800 0 1 {name=l47 sig_type=std_logic lab=l2d}
-T {sh to s2e gap} 1460 830 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1000 0 0 {name=xx2i VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1000 0 0 {name=l48 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 40 1000 0 1 {name=l49 sig_type=std_logic lab=x2_n}
@@ -110,7 +118,6 @@ C {sky130_stdcells/nor2_1.sym} 300 1000 0 0 {name=xsh VGND=vss VNB=vss VPB=vccd 
 C {devices/lab_pin.sym} 240 980 0 0 {name=l50 sig_type=std_logic lab=x2_n}
 C {devices/lab_pin.sym} 240 1020 0 0 {name=l51 sig_type=std_logic lab=l2}
 C {devices/lab_pin.sym} 360 1000 0 1 {name=l52 sig_type=std_logic lab=shr}
-T {output short from p1 low to p2 late} 260 1030 0 0 0.2 0.2 {}
 C {sky130_stdcells/and3_1.sym} 600 1000 0 0 {name=xs2e VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 540 960 0 0 {name=l53 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l54 sig_type=std_logic lab=q0}
@@ -119,7 +126,6 @@ C {devices/lab_pin.sym} 660 1000 0 1 {name=l56 sig_type=std_logic lab=s2er}
 C {sky130_stdcells/dlygate4sd3_1.sym} 900 1000 0 0 {name=xd3a VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 860 1000 0 0 {name=l57 sig_type=std_logic lab=s2er}
 C {devices/lab_pin.sym} 940 1000 0 1 {name=l58 sig_type=std_logic lab=s2a}
-T {3 delays: reset opens 1 ns before C1 leaves ref} 860 1030 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 1000 0 0 {name=xd3b VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 1000 0 0 {name=l59 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 1240 1000 0 1 {name=l60 sig_type=std_logic lab=s2b2}
@@ -130,14 +136,27 @@ C {sky130_stdcells/nor2_1.sym} 600 1200 0 0 {name=xs3 VGND=vss VNB=vss VPB=vccd 
 C {devices/lab_pin.sym} 540 1180 0 0 {name=l63 sig_type=std_logic lab=slot3r_b}
 C {devices/lab_pin.sym} 540 1220 0 0 {name=l64 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 660 1200 0 1 {name=l65 sig_type=std_logic lab=s3x}
-T {step 2 after s2 low} 560 1230 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 900 1200 0 0 {name=xd4 VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l66 sig_type=std_logic lab=s3x}
-C {devices/lab_pin.sym} 940 1200 0 1 {name=l67 sig_type=std_logic lab=s3r}
+C {devices/lab_pin.sym} 940 1200 0 1 {name=l67 sig_type=std_logic lab=s3d1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1100 1200 0 0 {name=xd4b VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1060 1200 0 0 {name=l110 sig_type=std_logic lab=s3d1}
+C {devices/lab_pin.sym} 1140 1200 0 1 {name=l111 sig_type=std_logic lab=s3d2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1300 1200 0 0 {name=xd4c VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l112 sig_type=std_logic lab=s3d2}
+C {devices/lab_pin.sym} 1340 1200 0 1 {name=l113 sig_type=std_logic lab=s3d3}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1500 1200 0 0 {name=xd4d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1460 1200 0 0 {name=l118 sig_type=std_logic lab=s3d3}
+C {devices/lab_pin.sym} 1540 1200 0 1 {name=l119 sig_type=std_logic lab=s3r}
+C {sky130_stdcells/inv_2.sym} 2100 1500 0 0 {name=xs3e_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2060 1500 0 0 {name=l114 sig_type=std_logic lab=s3x}
+C {devices/lab_pin.sym} 2140 1500 0 1 {name=l115 sig_type=std_logic lab=s3e_b}
+C {sky130_stdcells/inv_2.sym} 2400 1500 0 0 {name=xs3e_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2360 1500 0 0 {name=l116 sig_type=std_logic lab=s3e_b}
+C {devices/lab_pin.sym} 2440 1500 0 1 {name=l117 sig_type=std_logic lab=s3e}
 C {sky130_stdcells/inv_2.sym} 2100 0 0 0 {name=xp1e_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l68 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 2140 0 0 1 {name=l69 sig_type=std_logic lab=p1e_b}
-T {line driver} 2060 30 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 2400 0 0 0 {name=xp1e_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l70 sig_type=std_logic lab=p1e_b}
 C {devices/lab_pin.sym} 2440 0 0 1 {name=l71 sig_type=std_logic lab=p1e}
@@ -198,4 +217,3 @@ C {devices/lab_pin.sym} 2440 2000 0 1 {name=l107 sig_type=std_logic lab=rst_b}
 C {sky130_stdcells/buf_2.sym} 2400 2200 0 0 {name=xfs VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2360 2200 0 0 {name=l108 sig_type=std_logic lab=l1}
 C {devices/lab_pin.sym} 2440 2200 0 1 {name=l109 sig_type=std_logic lab=fs_clk}
-T {decimator clock} 2360 2230 0 0 0.2 0.2 {}

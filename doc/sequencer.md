@@ -6,11 +6,11 @@ Both cells are sky130_fd_sc_hd gates on vccd, drawn in xschem.
 
 A two-flop Johnson counter on clk steps through the four slots, (q1 q0) = 00, 01, 11, 10 for slots 0 to 3. Only one bit moves on each edge, so the slot decodes do not glitch. Phase 1 is q1 low and phase 2 is q1 high. Each phase comes out of a cross-coupled NOR pair with a delay line behind each NOR: three dlygate4sd3 cells to the early tap and one more to the late tap. A phase can only rise after the other phase's late line has fallen, so the non-overlap covers the driver delays too.
 
-The half-reference slots are derived from the phase 2 line. sh is high from the rise of the phase 2 NOR until the late tap p2 rises, so the generator's outputs are shorted in the gap after phase 1. s2e is slot 2 (q1 and q0 high) gated by p2 delayed once more, so it starts after sh has ended. s2 is s2e delayed by three cells, which opens the unity-gain reset at least 1 ns before C1 leaves ref. s3 waits for s2 to fall and is delayed once, and lat is slot 3.
+The half-reference slots are derived from the phase 2 line. sh is high from the rise of the phase 2 NOR until the late tap p2 rises, so the generator's outputs are shorted in the gap after phase 1. s2e is slot 2 (q1 and q0 high) gated by p2 delayed once more, so it starts after sh has ended. s2 is s2e delayed by three cells, which opens the unity-gain reset at least 1 ns before C1 leaves ref. s3e rises once s2 has fallen in slot 3, and s3 is s3e delayed by four cells. s3e drives only the switches that put C4 on the generator's output, so C4 is let go at least 1 ns before the leading complement s3_b starts to open the other step 2 switches. lat is slot 3.
 
 Every output has a complement. Each pair is driven by two inv_2 cells in series, so the true output trails its complement by one inverter.
 
-rst_n is taken through two reset flops. Reset is asserted at once and released on a clk edge. While it is held, both counter flops are set to slot 2, which keeps p2, p2e, s2 and s2e high, p1, p1e, s3, sh and lat low, and rst high. The first clk edge after the release enters slot 3, so the comparators latch before the first phase 1.
+rst_n is taken through two reset flops. Reset is asserted at once and released on a clk edge. While it is held, both counter flops are set to slot 2, which keeps p2, p2e, s2 and s2e high, p1, p1e, s3, s3e, sh and lat low, and rst high. The first clk edge after the release enters slot 3, so the comparators latch before the first phase 1.
 
 | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -18,7 +18,8 @@ rst_n is taken through two reset flops. Reset is asserted at once and released o
 | non-overlap, phase 2 to phase 1 | 2.86 ns | 3.90 ns | 2.16 ns |
 | p1e before p1 | 1.91 ns | 2.97 ns | 1.49 ns |
 | s2e before s2 | 1.55 ns | 1.71 ns | 1.18 ns |
-| s2 falling to s3 rising | 1.26 ns | 1.77 ns | 0.96 ns |
+| s3e falling before s3_b rising | 1.56 ns | 1.40 ns | 1.17 ns |
+| s2 falling to s3 rising | 2.51 ns | 2.77 ns | 1.86 ns |
 | sh falling to s2e rising | 0.44 ns | 0.34 ns | 0.33 ns |
 
 These come from benches/sequencer.sp through `signoff sim` on the schematic, with 400 fF on p1 and p2 and the other lines loaded as in the bench, in fast mode.
