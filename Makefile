@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols test signoff modulator clean
+.PHONY: all deps netlist symbols test signoff modulator crossings clean
 
 all: netlist
 
@@ -18,10 +18,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
-# Symbols are drawn by xschem from the schematic's pins
+# Symbols are drawn by xschem from the schematic's pins. make_symbol keeps a symbol that exists, so each is removed first.
 symbols:
 	@mkdir -p "$(HOME)/.xschem"
 	for cell in $(CELLS); do \
+	  rm -f xschem/$$cell.sym; \
 	  $(XSCHEM) -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    --command 'xschem make_symbol' xschem/$$cell.sch || exit 1; \
 	done
@@ -38,6 +39,26 @@ signoff: netlist
 # Typical whole-modulator run in fast mode
 modulator: deps netlist
 	signoff sim signoff/modulator.toml modulator --corner tt --at lp=0
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI.
+# Each crossing is a corner of signoff or of crossings/crossings.toml, moved in supply and temperature.
+CROSSING_BENCHES := halfref_ota ota1 ota2 startup sequencer halfref dac_levels
+CROSSINGS := \
+  slow_hot:ss_cold:1.62:85 \
+  slow_cold_high_supply:ss_cold:1.98:-40 \
+  fast_hot_low_supply:ff_hot:1.62:85 \
+  ss_passives_low_cold:ss_passives_low_cold:1.62:-40 \
+  ff_passives_high_hot:ff_passives_high_hot:1.98:85
+CROSSING_CORES ?= 6
+
+crossings: netlist
+	@mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr : ' '); \
+	  echo "== $$1: signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 --at temp=$$4 --at lp=0,1"; \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 \
+	    --at temp=$$4 --at lp=0,1 -j $(CROSSING_CORES) --out build/crossings/$$1 | tee build/crossings/$$1.log; \
+	done
 
 clean:
 	rm -rf build

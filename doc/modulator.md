@@ -34,6 +34,22 @@ Schematic, one run of the bench in each mode on this machine (ngspice 45, one th
 
 The plots are drawn from the raw files of the two runs above with `python3 -m sdm.plot_run build/modulator/modulator.raw PNG`.
 
+## DAC level bench
+
+benches/dac_levels.sp runs integrator 1 with the generator, level_select, the sequencer and bias_gen, and integrator 2 as its load, and forces the therm code from the bench through 50 ohm. Reset is released once and the clock runs on. The first eight fs clocks alternate v = +2 and -2, so the CMFB loops and the generator reach their clocked state. Then every code k is followed by its complement 15 - k, which brings x1 back near zero, so each code is applied from the same x1 and appears twice in 32 clocks. x1 is read just before each phase 1, and each code's step is the mean of its two steps.
+
+The steps are fitted through the +2 and -2 codes, which give the step of one Vr/2 (0.1 V at x1) and the common offset. The row dac_linearity is the worst level error of the 16 codes in % of Vr, and dac_levels counts the codes whose step is more than a quarter of a level off its own. The bench also prints step_per_vr (the gain s1 with the real capacitors, 0.2504 at tt) and the half level as integrator 1 sees it, averaged over the 16 clocks with v = +1 or -1 (vh_loaded_error_pct).
+
+Two scratch copies of the deck show that it reads a known error (signoff sim at tt, schematic, before the s3e change below):
+
+| Copy | Expected | Read |
+|---|---|---|
+| none | | error_pct 0.1366, step_per_vr 0.25043 |
+| the p-side Cd1 1 % small (W = L = 22.098 um) | gain 0.5 % low, levels unchanged | step_per_vr 0.24917 (-0.50 %), error_pct 0.144 |
+| 0.8 mV (0.1 % of Vr) in series with vhp at integrator 1 | +0.1 % on every v = +1 and -1 code | those codes moved by 0.0996 to 0.0999 % |
+
+The first cut read every code as the first step after a reset release. That step is short while the CMFB of ota_int1 leaves its held state, and the readings were 0.27 % at tt and 1.64 % at ss_cold. In clocked steady state the same circuits read 0.137 %, 0.045 % and 0.013 % at tt, ss_cold and ff_hot.
+
 ## Simulation time
 
 One whole run is about 300 fs clocks of a circuit of about 1,000 transistors, about half of them sky130_fd_sc_hd logic. ngspice's accounting of a 1.1 us window showed about 280 accepted time points in every fs clock, most of them at the clock edges, and close to six Newton iterations at each point. Almost all of the time is spent evaluating devices. Three changes brought a run from the first estimate of 75 minutes to the figures above: KLU in place of the default sparse solver (the matrix has 6,000 equations), a leaner sequencer (see the sequencer note), and a maximum step of a fifth of the clock period, since the step is set by the truncation error at every edge anyway. The bench uses a truncation-error tolerance (trtol) of 10 in place of ngspice's 7, which cut the Newton iterations by 9 % and moved x1 by about 1 mV in a six-clock comparison, with the same codes.
@@ -43,6 +59,8 @@ One whole run is about 300 fs clocks of a circuit of about 1,000 transistors, ab
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 32 clocks and was not affected.
 
 In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed because the deck saves only a few nodes, and ngspice looks such a pair up as a vector of its own. Differential probes (a unity VCVS on a node of the bench) now carry x1, Vr and the half level.
+
+The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV for Vr = 799.81 mV, while the halfref bench with PWL phases read 399.97 mV. Giving the generator references of its own did not change it. In the PWL bench, delaying each true phase line by 0.15 ns behind its complement, as the sequencer's drivers do, moved the level to 400.88 mV, and the s3 pair alone did it (400.87 mV). At the end of step 2 the leading s3_b opens the pfet halves of every step 2 switch while the nfet halves still conduct. The p-side C2 plate (on vrefp, carried by its pfet) floats first and takes the injection of its pfet, while the loop is still closed through the nfet halves of the C3 and C4 feedback switches, so the OTA moves charge onto C4. C4 floats through step 3 and keeps that charge, which enters the level. The fix is an early s3 (s3e, four delay cells ahead of s3) that drives only C4's feedback switches, so C4 is let go first. With it the PWL bench with the skew reads 399.98 mV, and the dac_levels deck reads the level at 399.97 mV for Vr = 799.98 mV at tt. The row halfref_hold_lead holds s3e at least 1 ns ahead of s3_b.
 
 ## Open
 
