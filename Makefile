@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols test signoff modulator clean
+.PHONY: all deps netlist symbols layout test signoff modulator clean
 
 all: netlist
 
@@ -25,6 +25,22 @@ symbols:
 	  $(XSCHEM) -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    --command 'xschem make_symbol' xschem/$$cell.sch || exit 1; \
 	done
+
+# Layout of the half-reference generator, drawn by Magic from layout/*.tcl.
+# Every run starts from an empty build/layout, because the scripts share device cells.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := halfref_core
+
+layout: build/layout/.done
+
+build/layout/.done: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	for cell in $(LAYOUTS); do \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/$$cell.magic.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	done
+	touch $@
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -288,34 +288,6 @@ C {devices/lab_pin.sym} 2240 830 0 1 {name=l129 lab=vhp}
 C {devices/lab_pin.sym} 2200 800 0 0 {name=l130 lab=p1_b}
 C {devices/lab_pin.sym} 2240 770 0 1 {name=l131 lab=op}
 C {devices/lab_pin.sym} 2240 800 0 1 {name=l132 lab=vdda}
-C {devices/capa.sym} 400 1000 0 0 {name=Cwxp m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l133 lab=xp}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l134 lab=vss}
-T {est. wire} 440 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 660 1000 0 0 {name=Cwop m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 660 970 0 0 {name=l135 lab=op}
-C {devices/lab_pin.sym} 660 1030 0 0 {name=l136 lab=vss}
-T {est. wire} 700 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 920 1000 0 0 {name=Cwvhp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 920 970 0 0 {name=l137 lab=vhp}
-C {devices/lab_pin.sym} 920 1030 0 0 {name=l138 lab=vss}
-T {est. wire} 960 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1180 1000 0 0 {name=Cwb1p m=1 value=24f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1180 970 0 0 {name=l139 lab=b1p}
-C {devices/lab_pin.sym} 1180 1030 0 0 {name=l140 lab=vss}
-T {est. wire} 1220 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 1000 0 0 {name=Cwb2p m=1 value=24f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 970 0 0 {name=l141 lab=b2p}
-C {devices/lab_pin.sym} 1440 1030 0 0 {name=l142 lab=vss}
-T {est. wire} 1480 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1000 0 0 {name=Cwb3p m=1 value=14f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 970 0 0 {name=l143 lab=b3p}
-C {devices/lab_pin.sym} 1700 1030 0 0 {name=l144 lab=vss}
-T {est. wire} 1740 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 1000 0 0 {name=Cwb4p m=1 value=14f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1960 970 0 0 {name=l145 lab=b4p}
-C {devices/lab_pin.sym} 1960 1030 0 0 {name=l146 lab=vss}
-T {est. wire} 2000 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1000 0 0 {name=C1N1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 970 0 0 {name=l147 lab=xn}
 C {devices/lab_pin.sym} 2220 1030 0 0 {name=l148 lab=b1n}
@@ -566,34 +538,6 @@ C {devices/lab_pin.sym} 1980 2030 0 1 {name=l275 lab=vhn}
 C {devices/lab_pin.sym} 1940 2000 0 0 {name=l276 lab=p1_b}
 C {devices/lab_pin.sym} 1980 1970 0 1 {name=l277 lab=on}
 C {devices/lab_pin.sym} 1980 2000 0 1 {name=l278 lab=vdda}
-C {devices/capa.sym} 2220 2000 0 0 {name=Cwxn m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2220 1970 0 0 {name=l279 lab=xn}
-C {devices/lab_pin.sym} 2220 2030 0 0 {name=l280 lab=vss}
-T {est. wire} 2260 1940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 2200 0 0 {name=Cwon m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 2170 0 0 {name=l281 lab=on}
-C {devices/lab_pin.sym} 400 2230 0 0 {name=l282 lab=vss}
-T {est. wire} 440 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 660 2200 0 0 {name=Cwvhn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 660 2170 0 0 {name=l283 lab=vhn}
-C {devices/lab_pin.sym} 660 2230 0 0 {name=l284 lab=vss}
-T {est. wire} 700 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 920 2200 0 0 {name=Cwb1n m=1 value=24f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 920 2170 0 0 {name=l285 lab=b1n}
-C {devices/lab_pin.sym} 920 2230 0 0 {name=l286 lab=vss}
-T {est. wire} 960 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1180 2200 0 0 {name=Cwb2n m=1 value=24f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1180 2170 0 0 {name=l287 lab=b2n}
-C {devices/lab_pin.sym} 1180 2230 0 0 {name=l288 lab=vss}
-T {est. wire} 1220 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 2200 0 0 {name=Cwb3n m=1 value=14f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 2170 0 0 {name=l289 lab=b3n}
-C {devices/lab_pin.sym} 1440 2230 0 0 {name=l290 lab=vss}
-T {est. wire} 1480 2140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 2200 0 0 {name=Cwb4n m=1 value=14f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 2170 0 0 {name=l291 lab=b4n}
-C {devices/lab_pin.sym} 1700 2230 0 0 {name=l292 lab=vss}
-T {est. wire} 1740 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 2200 0 0 {name=MSHn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,292 @@
+# Half-reference core: common-centroid MIM array, hold capacitors and switch rows
+
+set builddir build/layout
+source layout/lib.tcl
+
+# Unit capacitors
+#
+# An active unit has its bottom plate reached on metal3 beside the top plate.
+# A dummy keeps the generator's bottom contact and has its top plate tied to it.
+
+proc mimcell {name dummy} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11.03 l 11.03}]
+    if {$dummy} {
+        rect m4 4.5 -1 6.0 1
+    } else {
+        box values 5.9um -5.7um 6.5um 5.7um
+        erase via3
+        erase m4
+        rect m3 5.9 -5.715 6.445 5.715
+    }
+    save $name
+}
+mimcell mim_unit 0
+mimcell mim_dummy 1
+set topcell halfref_core
+load halfref_core -silent
+
+# Switch table, p side, listed from the centre outward: name type W L fingers {d g s}
+# The n side is its mirror image with xp, vrefp, b1p..b4p, op and vhp renamed.
+set nrow {
+    MXPn  nfet_01v8_lvt  4 0.15 1 {-xp s2e op}
+    MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}
+    M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}
+    M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}
+    M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}
+    M4OPn nfet_01v8_lvt  6 0.15 2 {b4p s3 op}
+    M1RPn nfet_01v8_lvt  6 0.15 2 {b1p s2 vrefp}
+    M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}
+    M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}
+    M2CPn nfet_01v8_lvt  8 0.15 2 {b2p s2 vcm}
+    M3CPn nfet_01v8_lvt  8 0.15 2 {b3p s2 vcm}
+    M4CPn nfet_01v8_lvt  8 0.15 2 {b4p s2 vcm}
+    M3PPn nfet_01v8_lvt  8 0.15 2 {b3p p1 vcm}
+}
+set prow {
+    MXPp  pfet_01v8_lvt  8 0.35 2 {op s2e_b -xp}
+    MHPp  pfet_01v8_lvt 32 0.35 8 {vhp p1_b op}
+    M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}
+    M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}
+    M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}
+    M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p}
+    M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}
+    M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}
+    M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}
+    M2CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b2p}
+    M3CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b3p}
+    M4CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b4p}
+    M3PPp pfet_01v8_lvt 16 0.35 4 {vcm p1_b b3p}
+}
+set nshort {MSHn nfet_01v8_lvt 2 0.15 1 {on sh op}}
+set pshort {MSHp pfet_01v8_lvt 4 0.35 1 {on sh_b op}}
+
+proc nside {net} { string map {xp xn vrefp vrefn 1p 1n 2p 2n 3p 3n 4p 4n op on vhp vhn} $net }
+
+# Whole row: p side reversed with its sources outward, the short, the n side mirrored
+proc fullrow {table short} {
+    set left {}
+    set right {}
+    foreach {name type w l nf nets} $table {
+        set left [linsert $left 0 [list $name $type $w $l $nf 1 $nets]]
+        set nname [string map {P N} $name]
+        lappend right [list $nname $type $w $l $nf -1 [lmap n $nets {nside $n}]]
+    }
+    lassign $short name type w l nf nets
+    concat $left [list [list $name $type $w $l $nf 1 $nets]] $right
+}
+proc rowspan {entries} {
+    set x 0
+    foreach e $entries {
+        lassign $e name type w l nf
+        set x [expr {$x + 2 * [devwidth $type $w $l $nf] + 0.35}]
+    }
+    expr {$x - 0.35}
+}
+
+set ntracks {s2e s2 s3 p1 sh vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} {b4p b4n} vss}
+set ptracks {s2e_b s2_b s3_b p1_b sh_b vdda vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} {b4p b4n}}
+
+# Floorplan heights: array row 0 centred on y = 0, rows of switches below it
+set px 16.0
+set py 16.5
+set yjog -7.4
+set nring_top -9.0
+set nentries [fullrow $nrow $nshort]
+set pentries [fullrow $prow $pshort]
+set hn [rowheight $nentries]
+set hp [rowheight $pentries]
+set yn [expr {$nring_top - $hn - 1.0}]
+set nring_bot [expr {$yn - 1.3}]
+set ych_n [expr {$nring_bot - 0.9}]
+set ych_nlast [expr {$ych_n - ([llength $ntracks] - 1) * 0.8}]
+set ych_p [expr {$ych_nlast - 1.4 - ([llength $ptracks] - 1) * 0.8}]
+set pring_top [expr {$ych_p - 0.9}]
+set yp [expr {$pring_top - 1.35}]
+set pring_bot [expr {$yp - $hp - 1.0}]
+
+# Switch rows and their tap rings
+set wn [rowspan $nentries]
+set wp [rowspan $pentries]
+row $nentries [expr {-$wn / 2.0}] $yn -1
+row $pentries [expr {-$wp / 2.0}] $yp 1
+set xnr [expr {$wn / 2.0 + 1.0}]
+set xpr [expr {$wp / 2.0 + 1.0}]
+ring p -$xnr $nring_bot $xnr $nring_top
+ring n -$xpr $pring_bot $xpr $pring_top
+vias -$xnr $nring_bot 1 3
+stub vss -$xnr $nring_bot
+vias -$xpr $pring_top 1 3
+stub vdda -$xpr $pring_top
+
+# Array: dummies on the border, each side's 12 units in common centroid
+set pattern {
+    {1 2 3}
+    {2 1 4}
+    {4 1 2}
+    {3 2 1}
+}
+proc ycol {r} { expr {$r * $::py} }
+proc xcol {c} { expr {($c - 3.5) * $::px} }
+for {set r 0} {$r < 6} {incr r} {
+    for {set c 0} {$c < 4} {incr c} {
+        set dummy [expr {$r == 0 || $r == 5 || $c == 0}]
+        set cell [expr {$dummy ? "mim_dummy" : "mim_unit"}]
+        foreach s {1 -1} {
+            place $cell [expr {$s * [xcol $c]}] [ycol $r]
+            if {$s < 0} { sideways }
+        }
+    }
+}
+
+# Dummy ring joined on metal3 and tied to vss below the corner
+foreach s {1 -1} {
+    for {set c 0} {$c < 4} {incr c} {
+        set xa [expr {$s * ([xcol $c] + 6.4)}]
+        set xb [expr {$s * ([xcol [expr {$c + 1}]] - 6.4)}]
+        if {$c == 3} { set xb 0 }
+        foreach r {0 5} { rect m3 $xa [expr {[ycol $r] - 1}] $xb [expr {[ycol $r] + 1}] }
+    }
+    for {set r 0} {$r < 5} {incr r} {
+        set x [expr {$s * [xcol 0]}]
+        rect m3 [expr {$x - 1}] [ycol $r] [expr {$x + 1}] [ycol [expr {$r + 1}]]
+    }
+}
+stub vss [expr {[xcol 0] - 5.6}] -5.4
+
+# Bottom plates: a metal3 tab from each unit down to its net's metal2 track
+# below the row, tracks run out to a riser beyond the dummies on each side.
+set xzone [expr {min([xcol 0] - 6.445 - 1.2, -$xpr - 1.2)}]
+proc slot {} {
+    set x $::xzone
+    set ::xzone [expr {$::xzone - 0.9}]
+    return $x
+}
+foreach i {1 2 3 4} { set riser($i) [slot] }
+foreach net {vcm vrefp op vhp b1p b2p b3p b4p} { set linkx($net) [slot] }
+for {set r 1} {$r <= 4} {incr r} {
+    set pat [lindex $pattern [expr {$r - 1}]]
+    foreach i {1 2 3 4} { set tabmax($i) -1e9 }
+    for {set c 1} {$c <= 3} {incr c} {
+        set i [lindex $pat [expr {$c - 1}]]
+        set yt [expr {[ycol $r] - 5.715 - 0.8 * $i}]
+        set xt [expr {[xcol $c] + 5.6}]
+        foreach s {1 -1} {
+            wire m3 [expr {$s * $xt}] [expr {[ycol $r] - 5.0}] [expr {$s * $xt}] $yt 0.5
+            vias [expr {$s * $xt}] $yt 2 3
+        }
+        set tabmax($i) [expr {max($tabmax($i), $xt)}]
+    }
+    foreach i {1 2 3 4} {
+        if {$tabmax($i) < -1e8} { continue }
+        set yt [expr {[ycol $r] - 5.715 - 0.8 * $i}]
+        foreach s {1 -1} {
+            wire m2 [expr {$s * ($riser($i) - 0.19)}] $yt [expr {$s * ($tabmax($i) + 0.19)}] $yt 0.4
+            vias [expr {$s * $riser($i)}] $yt 2 3
+        }
+    }
+}
+foreach i {1 2 3 4} {
+    set ytop [expr {[ycol 4] - 5.715 - 0.8 * $i}]
+    stub b${i}p $riser($i) $ytop
+    stub b${i}n [expr {-$riser($i)}] $ytop
+}
+
+# Top plates: each side's units joined on metal4, with one exit between
+# columns 2 and 3 that runs from the array's top edge down to the X switch
+set xexit [expr {[xcol 2] + 8.19}]
+foreach s {1 -1} {
+    for {set r 1} {$r <= 4} {incr r} {
+        for {set c 1} {$c <= 3} {incr c} {
+            set x [expr {[xcol $c] - 0.73}]
+            if {$c < 3} {
+                rect m4 [expr {$s * ([xcol $c] + 4.5)}] [expr {[ycol $r] - 1}] \
+                    [expr {$s * ([xcol [expr {$c + 1}]] - 5.9)}] [expr {[ycol $r] + 1}]
+            }
+            if {$r < 4} {
+                rect m4 [expr {$s * ($x - 1)}] [expr {[ycol $r] + 5.2}] \
+                    [expr {$s * ($x + 1)}] [expr {[ycol [expr {$r + 1}]] - 5.2}]
+            }
+        }
+    }
+    wire m4 [expr {$s * $xexit}] $yjog [expr {$s * $xexit}] [expr {[ycol 5] + 5.715}] 1.0
+}
+
+# X switch: nfet drain and pfet source joined on metal4 over the switch itself
+lassign $at(MXPn) - - xn_d yn_d
+lassign $at(MXPp) xp_s yp_s
+lassign $at(MXNn) - - xn_d2
+lassign $at(MXNp) xp_s2
+foreach {xd xs} [list $xn_d $xp_s $xn_d2 $xp_s2] {
+    vias $xd $yn_d 2 4
+    vias $xs $yp_s 2 4
+    wire m4 $xs $yp_s $xs $yn_d 0.4
+    wire m4 [expr {min($xs, $xd) - 0.2}] $yn_d [expr {max($xs, $xd) + 0.2}] $yn_d 0.4
+    wire m4 $xd $yn_d $xd $yjog 0.4
+    set xe [expr {$xd < 0 ? $xexit : -$xexit}]
+    wire m4 [expr {min($xd, $xe) - 0.2}] $yjog [expr {max($xd, $xe) + 0.2}] $yjog 0.4
+}
+
+# Hold capacitors beside the risers, top plate on vh, bottom plate on vss
+set xch [expr {[slot] - 8.0}]
+foreach s {1 -1} {
+    set x [expr {$s * $xch}]
+    foreach r {2 3} {
+        place mim_unit $x [ycol $r]
+        if {$s < 0} { sideways }
+    }
+    rect m3 [expr {$x - 1}] [ycol 2] [expr {$x + 1}] [ycol 3]
+    rect m4 [expr {$x - $s * 0.73 - 1}] [ycol 2] [expr {$x - $s * 0.73 + 1}] [ycol 3]
+    set xv [expr {$x - $s * 0.73}]
+    wire m4 $xv [ycol 2] $xv $yjog 1.0
+    vias $xv $yjog 3 4
+    set xg [expr {$x + $s * 5.6}]
+    wire m3 $xg [expr {[ycol 2] - 5.0}] $xg $yjog 0.5
+}
+stub vhp [expr {$xch - 0.73}] $yjog
+stub vhn [expr {-$xch + 0.73}] $yjog
+stub vss [expr {$xch + 5.6}] $yjog
+stub vss [expr {-$xch - 5.6}] $yjog
+
+# Channels, then each shared net's two tracks joined beyond the rows
+channel $ych_n -1 $ntracks
+channel $ych_p 1 $ptracks
+unrouted
+foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
+    set x $linkx($net)
+    set nn [nside $net]
+    link $net $x $ych_n $ych_p
+    if {$nn ne $net} { link $nn [expr {-$x}] $ych_n $ych_p }
+}
+
+# Ports
+foreach net {s2e s2 s3 p1 sh vcm vrefp op vss} {
+    lassign $track($net,$ych_n) xa xb yt
+    pin $net m2 [expr {$xa - 0.17}] $yt
+}
+foreach net {vrefn on} {
+    lassign $track($net,$ych_n) xa xb yt
+    pin $net m2 [expr {$xb + 0.17}] $yt
+}
+foreach net {s2e_b s2_b s3_b p1_b sh_b vdda} {
+    lassign $track($net,$ych_p) xa xb yt
+    pin $net m2 [expr {$xa - 0.17}] $yt
+}
+pin xp m4 $xexit [expr {[ycol 5] + 5.715}]
+pin xn m4 [expr {-$xexit}] [expr {[ycol 5] + 5.715}]
+pin vhp m4 [expr {$xch - 0.73}] [ycol 3]
+pin vhn m4 [expr {-$xch + 0.73}] [ycol 3]
+
+# p1e is a port of the cell that no device uses
+set xu [expr {-$wp / 2.0}]
+foreach net {p1e p1e_b} {
+    set yu [expr {$pring_bot - 1.5}]
+    rect m2 $xu [expr {$yu - 0.2}] [expr {$xu + 1.0}] [expr {$yu + 0.2}]
+    pin $net m2 [expr {$xu + 0.5}] $yu
+    set xu [expr {$xu + 2.0}]
+}
+
+finish halfref_core
+quit -noprompt
