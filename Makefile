@@ -30,12 +30,12 @@ symbols:
 # Every run starts from an empty build/layout, because the scripts share device cells.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := halfref_core
+LAYOUTS := halfref_core halfref_ota
 
 layout: build/layout/.done
 
 build/layout/.done: $(wildcard layout/*.tcl)
-	rm -rf build/layout
+	rm -rf build/layout && mkdir -p build
 	for cell in $(LAYOUTS); do \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/$$cell.magic.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \

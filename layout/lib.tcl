@@ -74,12 +74,14 @@ proc devcell {type w l nf} {
     set h [expr {double($w) / $nf}]
     set fh [open $::builddir/$name.mag]
     set inside 0
+    set unit 100.0
     foreach line [split [read $fh] \n] {
+        if {[lindex $line 0] eq "magscale"} { set unit [expr {100.0 * [lindex $line 2] / [lindex $line 1]}] }
         if {[string match "<< *" $line]} { set inside [string equal $line "<< viali >>"] ; continue }
         if {$inside && [lindex $line 0] eq "rect"} {
             lassign [lrange $line 1 4] x1 y1 x2 y2
-            set xc [expr {($x1 + $x2) / 400.0}]
-            set yc [expr {($y1 + $y2) / 400.0}]
+            set xc [expr {($x1 + $x2) / 2 / $unit}]
+            set yc [expr {($y1 + $y2) / 2 / $unit}]
             if {abs($yc) < $h / 2.0} { lappend strips $xc } else { lappend gates $xc $yc }
         }
     }

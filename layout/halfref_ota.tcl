@@ -1,0 +1,215 @@
+# Half-reference OTA: nfet row, two channels and pfet row, drawn from the device table
+
+set builddir build/layout
+source layout/lib.tcl
+set topcell halfref_ota
+load halfref_ota -silent
+
+# Devices: name type W L fingers {d g s}. Bulks are vss for nfets and vdda for pfets.
+set devices {
+    MPB   pfet_01v8_lvt  10   1    2 {ib ib vdda}
+    MPR1  pfet_01v8_lvt  10   1    2 {vbref ib vdda}
+    MPR2  pfet_01v8_lvt   5   0.5  1 {vbn vbrc vbref}
+    MPRC  pfet_01v8_lvt   1   1    1 {vbrc vbrc vdda}
+    MPBC  pfet_01v8_lvt   2   2    1 {vbpc vbpc vdda}
+    MNR   nfet_01v8      10   1    2 {vbn vbn vss}
+    MNRC  nfet_01v8      10   1    2 {vbrc vbn vss}
+    MNBC  nfet_01v8      10   1    2 {vbpc vbn vss}
+
+    MTAIL nfet_01v8     160   1   32 {tail vbn vss}
+    MINP  nfet_01v8_lvt  40   0.5  8 {folda inp tail}
+    MINN  nfet_01v8_lvt  40   0.5  8 {foldb inn tail}
+    MPSA  pfet_01v8_lvt 180   1   20 {folda ib vdda}
+    MPSB  pfet_01v8_lvt 180   1   20 {foldb ib vdda}
+    MPCA  pfet_01v8_lvt 100   0.5 16 {outn gpa folda}
+    MPCB  pfet_01v8_lvt 100   0.5 16 {outp gpb foldb}
+    MNCA  nfet_01v8_lvt  60   0.5 12 {outn gna srca}
+    MNCB  nfet_01v8_lvt  60   0.5 12 {outp gnb srcb}
+    MNMA  nfet_01v8      53   0.25 20 {srca vcmfb vss}
+    MNMB  nfet_01v8      53   0.25 20 {srcb vcmfb vss}
+
+    MBNA  nfet_01v8_lvt  20   1    4 {gna srca vss}
+    MBLA  pfet_01v8_lvt   5   1    1 {gna ib vdda}
+    MTTA  nfet_01v8      10   1    2 {bta vbn vss}
+    MTIA1 nfet_01v8       4   0.5  1 {bua1 folda bta}
+    MTIA2 nfet_01v8       4   0.5  1 {bua2 vbref bta}
+    MTPA1 pfet_01v8_lvt  10   1    2 {bua1 ib vdda}
+    MTPA2 pfet_01v8_lvt  10   1    2 {bua2 ib vdda}
+    MTCA1 pfet_01v8_lvt   5   0.5  1 {gpa vbpc bua1}
+    MTCA2 pfet_01v8_lvt   5   0.5  1 {bda vbpc bua2}
+    MTMA1 nfet_01v8       4   1    1 {gpa bda vss}
+    MTMA2 nfet_01v8       4   1    1 {bda bda vss}
+    MBNB  nfet_01v8_lvt  20   1    4 {gnb srcb vss}
+    MBLB  pfet_01v8_lvt   5   1    1 {gnb ib vdda}
+    MTTB  nfet_01v8      10   1    2 {btb vbn vss}
+    MTIB1 nfet_01v8       4   0.5  1 {bub1 foldb btb}
+    MTIB2 nfet_01v8       4   0.5  1 {bub2 vbref btb}
+    MTPB1 pfet_01v8_lvt  10   1    2 {bub1 ib vdda}
+    MTPB2 pfet_01v8_lvt  10   1    2 {bub2 ib vdda}
+    MTCB1 pfet_01v8_lvt   5   0.5  1 {gpb vbpc bub1}
+    MTCB2 pfet_01v8_lvt   5   0.5  1 {bdb vbpc bub2}
+    MTMB1 nfet_01v8       4   1    1 {gpb bdb vss}
+    MTMB2 nfet_01v8       4   1    1 {bdb bdb vss}
+
+    MCT1  nfet_01v8      10   1    2 {ct1 vbn vss}
+    MCT2  nfet_01v8      10   1    2 {ct2 vbn vss}
+    MC1   nfet_01v8_lvt   1   2    1 {cms outp ct1}
+    MC2   nfet_01v8_lvt   1   2    1 {cmr vcm ct1}
+    MC3   nfet_01v8_lvt   1   2    1 {cms outn ct2}
+    MC4   nfet_01v8_lvt   1   2    1 {cmr vcm ct2}
+    MCD   nfet_01v8      10   0.25 2 {vcmfb vcmfb vss}
+    MCLS  pfet_01v8_lvt   5   0.5  1 {cms cms vdda}
+    MCLR  pfet_01v8_lvt   5   0.5  1 {cmr cmr vdda}
+    MCM   pfet_01v8_lvt  10   0.5  2 {vcmfb cms vdda}
+}
+
+# Rows from left to right: bias, the A side (mirrored into the B side), the centre,
+# then the CMFB group. In the centre {X Y n} interleaves n units of each in ABBA order,
+# and {X n} splits X into n units at the two ends.
+set nrow {
+    bias   {MNR MNRC MNBC}
+    side   {MBNA MTMA1 MTMA2 MTTA MTIA1 MTIA2}
+    centre {{MTAIL 2} {MNMA MNMB 4} {MNCA MNCB 4} {MINP MINN 4}}
+    cmfb   {MCT1 MC1 MC2 MC3 MC4 MCT2 MCD}
+}
+set prow {
+    bias   {MPB MPR1 MPR2 MPRC MPBC}
+    side   {MBLA MTPA1 MTPA2 MTCA1 MTCA2}
+    centre {{MPSA MPSB 4} {MPCA MPCB 4}}
+    cmfb   {MCLS MCLR MCM}
+}
+
+foreach {name type w l nf nets} $devices { set dev($name) [list $type $w $l $nf $nets] }
+
+proc unit {name k n mx} {
+    lassign $::dev($name) type w l nf nets
+    list ${name}_$k $type [expr {double($w) / $n}] $l [expr {$nf / $n}] $mx $nets
+}
+
+# Returns {entries axis}: the row's devices and the offset of its mirror axis
+proc rowlist {spec} {
+    set bias {}
+    foreach n [dict get $spec bias] { lappend bias [unit $n 0 1 1] }
+    set left {}
+    set right {}
+    foreach n [dict get $spec side] {
+        set left [linsert $left 0 [unit $n 0 1 1]]
+        lappend right [unit [string map {A B} $n] 0 1 -1]
+    }
+    set head {}
+    set mid {}
+    set tail {}
+    foreach g [dict get $spec centre] {
+        if {[llength $g] == 2} {
+            lassign $g a n
+            lappend head [unit $a 0 $n 1]
+            set tail [linsert $tail 0 [unit $a 1 $n -1]]
+            continue
+        }
+        lassign $g a b n
+        set order {}
+        for {set k 0} {$k < $n} {incr k} {
+            lappend order {*}[expr {$k % 2 ? [list $b $a] : [list $a $b]}]
+        }
+        set i 0
+        foreach name $order {
+            set mx [expr {$i < [llength $order] / 2 ? 1 : -1}]
+            lappend mid [unit $name [incr cnt($name)] $n $mx]
+            incr i
+        }
+    }
+    set cmfb {}
+    foreach n [dict get $spec cmfb] { lappend cmfb [unit $n 0 1 1] }
+    set body [concat $left $head $mid $tail $right]
+    list [concat $bias $body $cmfb] [expr {[span $bias] + 0.35 + [span $body] / 2.0}]
+}
+proc span {entries} {
+    set x 0
+    foreach e $entries {
+        lassign $e name type w l nf
+        set x [expr {$x + 2 * [devwidth $type $w $l $nf] + 0.35}]
+    }
+    expr {$x - 0.35}
+}
+
+proc nets {entries extra} {
+    set out $extra
+    foreach e $entries {
+        foreach n [lindex $e 6] { if {$n ni $out} { lappend out $n } }
+    }
+    return $out
+}
+
+# Floorplan: nfet row at the bottom, its channel, the pfet channel, pfet row on top.
+# Both rows are placed so that their mirror axes fall on x = 0.
+lassign [rowlist $nrow] nentries naxis
+lassign [rowlist $prow] pentries paxis
+set ntracks [nets $nentries vss]
+set ptracks [nets $pentries vdda]
+set hn [rowheight $nentries]
+set hp [rowheight $pentries]
+set yn 0.0
+set nring_top [expr {$yn + 1.3}]
+set nring_bot [expr {$yn - $hn - 1.0}]
+set ych_n [expr {$nring_top + 0.9}]
+set ych_p [expr {$ych_n + ([llength $ntracks] - 1) * 0.8 + 1.4 + ([llength $ptracks] - 1) * 0.8}]
+set pring_bot [expr {$ych_p + 0.9}]
+set yp [expr {$pring_bot + 1.35}]
+set pring_top [expr {$yp + $hp + 1.0}]
+
+set xn0 [expr {-$naxis}]
+set xp0 [expr {-$paxis}]
+set xn1 [row $nentries $xn0 $yn 1]
+set xp1 [row $pentries $xp0 $yp -1]
+set xl [expr {min($xn0, $xp0) - 1.0}]
+set xr [expr {max($xn1, $xp1) + 1.0}]
+ring p $xl $nring_bot $xr $nring_top
+ring n $xl $pring_bot $xr $pring_top
+vias $xl $nring_top 1 3
+stub vss $xl $nring_top
+vias $xl $pring_bot 1 3
+stub vdda $xl $pring_bot
+
+channel $ych_n 1 $ntracks
+channel $ych_p -1 $ptracks
+unrouted
+
+# Nets on both rows are joined beyond the left end of the rows
+set xzone [expr {$xl - 1.2}]
+proc slot {} {
+    set x $::xzone
+    set ::xzone [expr {$::xzone - 0.9}]
+    return $x
+}
+foreach net $ntracks {
+    if {$net in $ptracks} { link $net [slot] $ych_n $ych_p }
+}
+
+# Ports on metal3 drops at the ends: inn and outp on the left, inp and outn on
+# the right, at equal distance from the axis so that the two sides route alike.
+set edge [expr {max(-$xzone, $xr + 1.2) + 1.0}]
+foreach {net x} [list inn -$edge outp [expr {-$edge - 0.9}] inp $edge outn [expr {$edge + 0.9}]] {
+    set y0 [expr {[info exists track($net,$ych_n)] ? $ych_n : $ych_p}]
+    lassign $track($net,$y0) xa xb yt
+    wire m2 [expr {min($x, $xa) - 0.19}] $yt [expr {max($x, $xb) + 0.19}] $yt 0.4
+    vias $x $yt 2 3
+    wire m3 $x $yt $x [expr {$nring_bot - 1.5}] 0.3
+    pin $net m3 $x [expr {$nring_bot - 1.5}]
+}
+foreach net {vcm ib vss vdda} {
+    set y0 [expr {[info exists track($net,$ych_n)] ? $ych_n : $ych_p}]
+    lassign $track($net,$y0) xa xb yt
+    pin $net m2 [expr {$xa - 0.17}] $yt
+}
+
+# p1 and p2 are ports that no device of this OTA uses
+set x [expr {$xl}]
+foreach net {p1 p1_b p2 p2_b} {
+    set y [expr {$pring_top + 1.5}]
+    rect m2 $x [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 0.2}]
+    pin $net m2 [expr {$x + 0.5}] $y
+    set x [expr {$x + 2.0}]
+}
+
+finish halfref_ota
+quit -noprompt
