@@ -30,7 +30,7 @@ symbols:
 # Every run starts from an empty build/layout, because the scripts share device cells.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := halfref_core halfref_ota
+LAYOUTS := halfref_core halfref_ota halfref
 
 layout: build/layout/.done
 

@@ -166,6 +166,8 @@ proc slot {} {
 }
 foreach i {1 2 3 4} { set riser($i) [slot] }
 foreach net {vcm vrefp op vhp b1p b2p b3p b4p} { set linkx($net) [slot] }
+set upnets {op vss vdda vcm p1 p1_b}
+foreach net $upnets { set upx($net) [slot] }
 for {set r 1} {$r <= 4} {incr r} {
     set pat [lindex $pattern [expr {$r - 1}]]
     foreach i {1 2 3 4} { set tabmax($i) -1e9 }
@@ -261,16 +263,33 @@ foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
     if {$nn ne $net} { link $nn [expr {-$x}] $ych_n $ych_p }
 }
 
+# Nets that the generator takes to the OTA rise on metal4 to the top edge,
+# in the same order from the axis outward as the OTA's ports
+set ytop [expr {[ycol 5] + 5.715}]
+foreach net $upnets {
+    foreach s {1 -1} {
+        set n [expr {$s > 0 ? $net : [nside $net]}]
+        if {$s < 0 && $n eq $net} { continue }
+        set x [expr {$s * $upx($net)}]
+        set y0 [expr {[info exists track($n,$ych_n)] ? $ych_n : $ych_p}]
+        lassign $track($n,$y0) xa xb yt
+        wire m2 [expr {min($x, $xa) - 0.19}] $yt [expr {max($x, $xb) + 0.19}] $yt 0.4
+        vias $x $yt 2 4
+        wire m4 $x $yt $x $ytop 0.4
+        pin $n m4 $x $ytop
+    }
+}
+
 # Ports
-foreach net {s2e s2 s3 p1 sh vcm vrefp op vss} {
+foreach net {s2e s2 s3 sh vrefp} {
     lassign $track($net,$ych_n) xa xb yt
     pin $net m2 [expr {$xa - 0.17}] $yt
 }
-foreach net {vrefn on} {
+foreach net {vrefn} {
     lassign $track($net,$ych_n) xa xb yt
     pin $net m2 [expr {$xb + 0.17}] $yt
 }
-foreach net {s2e_b s2_b s3_b p1_b sh_b vdda} {
+foreach net {s2e_b s2_b s3_b sh_b} {
     lassign $track($net,$ych_p) xa xb yt
     pin $net m2 [expr {$xa - 0.17}] $yt
 }

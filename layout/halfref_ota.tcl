@@ -185,30 +185,27 @@ foreach net $ntracks {
     if {$net in $ptracks} { link $net [slot] $ych_n $ych_p }
 }
 
-# Ports on metal3 drops at the ends: inn and outp on the left, inp and outn on
-# the right, at equal distance from the axis so that the two sides route alike.
+# Ports on metal3 drops to the bottom edge, in the order of the core's rising nets,
+# at equal distance from the axis on both sides so that the two sides route alike
 set edge [expr {max(-$xzone, $xr + 1.2) + 1.0}]
-foreach {net x} [list inn -$edge outp [expr {-$edge - 0.9}] inp $edge outn [expr {$edge + 0.9}]] {
-    set y0 [expr {[info exists track($net,$ych_n)] ? $ych_n : $ych_p}]
-    lassign $track($net,$y0) xa xb yt
-    wire m2 [expr {min($x, $xa) - 0.19}] $yt [expr {max($x, $xb) + 0.19}] $yt 0.4
-    vias $x $yt 2 3
-    wire m3 $x $yt $x [expr {$nring_bot - 1.5}] 0.3
-    pin $net m3 $x [expr {$nring_bot - 1.5}]
-}
-foreach net {vcm ib vss vdda} {
-    set y0 [expr {[info exists track($net,$ych_n)] ? $ych_n : $ych_p}]
-    lassign $track($net,$y0) xa xb yt
-    pin $net m2 [expr {$xa - 0.17}] $yt
-}
-
-# p1 and p2 are ports that no device of this OTA uses
-set x [expr {$xl}]
-foreach net {p1 p1_b p2 p2_b} {
-    set y [expr {$pring_top + 1.5}]
-    rect m2 $x [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 0.2}]
-    pin $net m2 [expr {$x + 0.5}] $y
-    set x [expr {$x + 2.0}]
+set ybot [expr {$nring_bot - 1.5}]
+set k 0
+foreach {left right} {inn inp outp outn vss {} vdda {} vcm {} p1 {} p1_b {} ib {} p2 {} p2_b {}} {
+    foreach net [list $left $right] s {-1 1} {
+        if {$net eq ""} { continue }
+        set x [expr {$s * ($edge + 0.9 * $k)}]
+        if {[info exists track($net,$ych_n)] || [info exists track($net,$ych_p)]} {
+            set y0 [expr {[info exists track($net,$ych_n)] ? $ych_n : $ych_p}]
+            lassign $track($net,$y0) xa xb yt
+            wire m2 [expr {min($x, $xa) - 0.19}] $yt [expr {max($x, $xb) + 0.19}] $yt 0.4
+            vias $x $yt 2 3
+        } else {
+            set yt [expr {$ybot + 1.0}]
+        }
+        wire m3 $x $yt $x $ybot 0.3
+        pin $net m3 $x $ybot
+    }
+    incr k
 }
 
 finish halfref_ota
