@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols layout test signoff modulator clean
+.PHONY: all deps netlist symbols layout layout-png test signoff modulator clean
 
 all: netlist
 
@@ -41,6 +41,12 @@ build/layout/.done: $(wildcard layout/*.tcl)
 	  test -s build/layout/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
 	done
 	touch $@
+
+# Pictures of the drawn cells for the layout note
+layout-png: layout
+	for cell in $(LAYOUTS); do \
+	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

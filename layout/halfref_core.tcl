@@ -30,35 +30,37 @@ load halfref_core -silent
 
 # Switch table, p side, listed from the centre outward: name type W L fingers {d g s}
 # The n side is its mirror image with xp, vrefp, b1p..b4p, op and vhp renamed.
+# The X switch sits at the outer end, so that X crosses the channels clear of op, and
+# has metal1 on a fifth of its fingers to keep the X-to-op coupling under 1 fF.
 set nrow {
-    MXPn  nfet_01v8_lvt  4 0.15 1 {-xp s2e op}
-    MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}
-    M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}
-    M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}
-    M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}
-    M4OPn nfet_01v8_lvt  6 0.15 2 {b4p s3 op}
-    M1RPn nfet_01v8_lvt  6 0.15 2 {b1p s2 vrefp}
-    M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}
-    M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}
-    M2CPn nfet_01v8_lvt  8 0.15 2 {b2p s2 vcm}
-    M3CPn nfet_01v8_lvt  8 0.15 2 {b3p s2 vcm}
-    M4CPn nfet_01v8_lvt  8 0.15 2 {b4p s2 vcm}
-    M3PPn nfet_01v8_lvt  8 0.15 2 {b3p p1 vcm}
+    {MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}}
+    {M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}}
+    {M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}}
+    {M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}}
+    {M4OPn nfet_01v8_lvt  6 0.15 2 {b4p s3 op}}
+    {M1RPn nfet_01v8_lvt  6 0.15 2 {b1p s2 vrefp}}
+    {M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}}
+    {M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}}
+    {M2CPn nfet_01v8_lvt  8 0.15 2 {b2p s2 vcm}}
+    {M3CPn nfet_01v8_lvt  8 0.15 2 {b3p s2 vcm}}
+    {M4CPn nfet_01v8_lvt  8 0.15 2 {b4p s2 vcm}}
+    {M3PPn nfet_01v8_lvt  8 0.15 2 {b3p p1 vcm}}
+    {MXPn  nfet_01v8_lvt  4 0.15 1 {op s2e -xp} {viasrc 20 viadrn 20}}
 }
 set prow {
-    MXPp  pfet_01v8_lvt  8 0.35 2 {op s2e_b -xp}
-    MHPp  pfet_01v8_lvt 32 0.35 8 {vhp p1_b op}
-    M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}
-    M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}
-    M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}
-    M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p}
-    M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}
-    M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}
-    M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}
-    M2CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b2p}
-    M3CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b3p}
-    M4CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b4p}
-    M3PPp pfet_01v8_lvt 16 0.35 4 {vcm p1_b b3p}
+    {MHPp  pfet_01v8_lvt 32 0.35 8 {vhp p1_b op}}
+    {M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}}
+    {M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}}
+    {M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}}
+    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p}}
+    {M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}}
+    {M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}}
+    {M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}}
+    {M2CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b2p}}
+    {M3CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b3p}}
+    {M4CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b4p}}
+    {M3PPp pfet_01v8_lvt 16 0.35 4 {vcm p1_b b3p}}
+    {MXPp  pfet_01v8_lvt  8 0.35 1 {op s2e_b -xp} {viasrc 20 viadrn 20}}
 }
 set nshort {MSHn nfet_01v8_lvt 2 0.15 1 {on sh op}}
 set pshort {MSHp pfet_01v8_lvt 4 0.35 1 {on sh_b op}}
@@ -69,10 +71,11 @@ proc nside {net} { string map {xp xn vrefp vrefn 1p 1n 2p 2n 3p 3n 4p 4n op on v
 proc fullrow {table short} {
     set left {}
     set right {}
-    foreach {name type w l nf nets} $table {
-        set left [linsert $left 0 [list $name $type $w $l $nf 1 $nets]]
+    foreach e $table {
+        lassign $e name type w l nf nets extra
+        set left [linsert $left 0 [list $name $type $w $l $nf 1 $nets $extra]]
         set nname [string map {P N} $name]
-        lappend right [list $nname $type $w $l $nf -1 [lmap n $nets {nside $n}]]
+        lappend right [list $nname $type $w $l $nf -1 [lmap n $nets {nside $n}] $extra]
     }
     lassign $short name type w l nf nets
     concat $left [list [list $name $type $w $l $nf 1 $nets]] $right
@@ -80,8 +83,8 @@ proc fullrow {table short} {
 proc rowspan {entries} {
     set x 0
     foreach e $entries {
-        lassign $e name type w l nf
-        set x [expr {$x + 2 * [devwidth $type $w $l $nf] + 0.35}]
+        lassign $e name type w l nf mx nets extra
+        set x [expr {$x + 2 * [devwidth $type $w $l $nf $extra] + 0.35}]
     }
     expr {$x - 0.35}
 }
@@ -166,7 +169,7 @@ proc slot {} {
 }
 foreach i {1 2 3 4} { set riser($i) [slot] }
 foreach net {vcm vrefp op vhp b1p b2p b3p b4p} { set linkx($net) [slot] }
-set upnets {op vss vdda vcm p1 p1_b}
+set upnets {vss op vdda vcm p1 p1_b}
 foreach net $upnets { set upx($net) [slot] }
 for {set r 1} {$r <= 4} {incr r} {
     set pat [lindex $pattern [expr {$r - 1}]]
@@ -216,20 +219,39 @@ foreach s {1 -1} {
     wire m4 [expr {$s * $xexit}] $yjog [expr {$s * $xexit}] [expr {[ycol 5] + 5.715}] 1.0
 }
 
-# X switch: nfet drain and pfet source joined on metal4 over the switch itself
-lassign $at(MXPn) - - xn_d yn_d
-lassign $at(MXPp) xp_s yp_s
-lassign $at(MXNn) - - xn_d2
-lassign $at(MXNp) xp_s2
-foreach {xd xs} [list $xn_d $xp_s $xn_d2 $xp_s2] {
-    vias $xd $yn_d 2 4
-    vias $xs $yp_s 2 4
-    wire m4 $xs $yp_s $xs $yn_d 0.4
-    wire m4 [expr {min($xs, $xd) - 0.2}] $yn_d [expr {max($xs, $xd) + 0.2}] $yn_d 0.4
-    wire m4 $xd $yn_d $xd $yjog 0.4
-    set xe [expr {$xd < 0 ? $xexit : -$xexit}]
-    wire m4 [expr {min($xd, $xe) - 0.2}] $yjog [expr {max($xd, $xe) + 0.2}] $yjog 0.4
+# X switch: both halves meet X at the outer end of their rows, and X runs on
+# metal4 past the channels' ends to the array exit
+foreach side {P N} {
+    lassign $at(MX${side}n) xn yn
+    lassign $at(MX${side}p) xq yq
+    set xe [expr {$xn < 0 ? $xexit : -$xexit}]
+    foreach {x y} [list $xn $yn $xq $yq] {
+        vias $x $y 2 4
+        wire m4 $x $y $x $yjog 0.4
+    }
+    set xa [expr {min($xn, $xq, $xe) - 0.2}]
+    set xb [expr {max($xn, $xq, $xe) + 0.2}]
+    wire m4 $xa $yjog $xb $yjog 0.4
 }
+
+# Each output couples into the far side's X over a length comp, to cancel the
+# X-to-output coupling of the near side. An X-to-output capacitance acts as a
+# feedback capacitor in step 3 and lowers the level by Vr/2 times its share of
+# C1 + C2 (1 fF is 0.024 % of Vr), while the cross term acts with the opposite sign.
+# The two runs are metal5 over the X jogs; on changes to metal5 beside the
+# axis, where it passes under op.
+set comp 11.7
+lassign $at(MSHn) xop yop xon yon
+vias $xop $yop 3 5
+wire m5 $xop $yop $xop $yjog 1.6
+wire m5 [expr {$xop - 0.8}] $yjog [expr {-$xexit + 0.5 + $comp}] $yjog 1.6
+set xv [expr {$xop - 4.2}]
+vias $xon $yon 3 4
+wire m4 $xon $yon $xon [expr {$yjog - 2.4}] 0.4
+wire m4 [expr {$xv - 0.7}] [expr {$yjog - 2.4}] [expr {$xon + 0.2}] [expr {$yjog - 2.4}] 0.4
+vias $xv [expr {$yjog - 2.4}] 4 5
+wire m5 $xv [expr {$yjog - 2.4}] $xv $yjog 1.6
+wire m5 [expr {$xexit - 0.5 - $comp}] $yjog [expr {$xv + 0.8}] $yjog 1.6
 
 # Hold capacitors beside the risers, top plate on vh, bottom plate on vss
 set xch [expr {[slot] - 8.0}]
@@ -264,12 +286,13 @@ foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
 }
 
 # Nets that the generator takes to the OTA rise on metal4 to the top edge,
-# in the same order from the axis outward as the OTA's ports
+# in the same order from the axis outward as the OTA's ports. vss rises on both
+# sides, where it runs between X and the outputs.
 set ytop [expr {[ycol 5] + 5.715}]
 foreach net $upnets {
     foreach s {1 -1} {
         set n [expr {$s > 0 ? $net : [nside $net]}]
-        if {$s < 0 && $n eq $net} { continue }
+        if {$s < 0 && $n eq $net && $net ne "vss"} { continue }
         set x [expr {$s * $upx($net)}]
         set y0 [expr {[info exists track($n,$ych_n)] ? $ych_n : $ych_p}]
         lassign $track($n,$y0) xa xb yt

@@ -6,61 +6,62 @@ set topcell halfref_ota
 load halfref_ota -silent
 
 # Devices: name type W L fingers {d g s}. Bulks are vss for nfets and vdda for pfets.
+# The input gates (-inp, -inn) are taken straight down to their own buses, away from the channels.
 set devices {
-    MPB   pfet_01v8_lvt  10   1    2 {ib ib vdda}
-    MPR1  pfet_01v8_lvt  10   1    2 {vbref ib vdda}
+    MPB   pfet_01v8_lvt  10   1    1 {ib ib vdda}
+    MPR1  pfet_01v8_lvt  10   1    1 {vbref ib vdda}
     MPR2  pfet_01v8_lvt   5   0.5  1 {vbn vbrc vbref}
     MPRC  pfet_01v8_lvt   1   1    1 {vbrc vbrc vdda}
     MPBC  pfet_01v8_lvt   2   2    1 {vbpc vbpc vdda}
-    MNR   nfet_01v8      10   1    2 {vbn vbn vss}
-    MNRC  nfet_01v8      10   1    2 {vbrc vbn vss}
-    MNBC  nfet_01v8      10   1    2 {vbpc vbn vss}
+    MNR   nfet_01v8      10   1    1 {vbn vbn vss}
+    MNRC  nfet_01v8      10   1    1 {vbrc vbn vss}
+    MNBC  nfet_01v8      10   1    1 {vbpc vbn vss}
 
-    MTAIL nfet_01v8     160   1   32 {tail vbn vss}
-    MINP  nfet_01v8_lvt  40   0.5  8 {folda inp tail}
-    MINN  nfet_01v8_lvt  40   0.5  8 {foldb inn tail}
-    MPSA  pfet_01v8_lvt 180   1   20 {folda ib vdda}
-    MPSB  pfet_01v8_lvt 180   1   20 {foldb ib vdda}
-    MPCA  pfet_01v8_lvt 100   0.5 16 {outn gpa folda}
-    MPCB  pfet_01v8_lvt 100   0.5 16 {outp gpb foldb}
-    MNCA  nfet_01v8_lvt  60   0.5 12 {outn gna srca}
-    MNCB  nfet_01v8_lvt  60   0.5 12 {outp gnb srcb}
-    MNMA  nfet_01v8      53   0.25 20 {srca vcmfb vss}
-    MNMB  nfet_01v8      53   0.25 20 {srcb vcmfb vss}
+    MTAIL nfet_01v8     160   1   16 {tail vbn vss}
+    MINP  nfet_01v8_lvt  40   0.5  4 {folda -inp tail}
+    MINN  nfet_01v8_lvt  40   0.5  4 {foldb -inn tail}
+    MPSA  pfet_01v8_lvt 180   1   18 {folda ib vdda}
+    MPSB  pfet_01v8_lvt 180   1   18 {foldb ib vdda}
+    MPCA  pfet_01v8_lvt 100   0.5 10 {outn gpa folda}
+    MPCB  pfet_01v8_lvt 100   0.5 10 {outp gpb foldb}
+    MNCA  nfet_01v8_lvt  60   0.5  6 {outn gna srca}
+    MNCB  nfet_01v8_lvt  60   0.5  6 {outp gnb srcb}
+    MNMA  nfet_01v8      53   0.25  5 {srca vcmfb vss}
+    MNMB  nfet_01v8      53   0.25  5 {srcb vcmfb vss}
 
-    MBNA  nfet_01v8_lvt  20   1    4 {gna srca vss}
+    MBNA  nfet_01v8_lvt  20   1    1 {gna srca vss}
     MBLA  pfet_01v8_lvt   5   1    1 {gna ib vdda}
-    MTTA  nfet_01v8      10   1    2 {bta vbn vss}
+    MTTA  nfet_01v8      10   1    1 {bta vbn vss}
     MTIA1 nfet_01v8       4   0.5  1 {bua1 folda bta}
     MTIA2 nfet_01v8       4   0.5  1 {bua2 vbref bta}
-    MTPA1 pfet_01v8_lvt  10   1    2 {bua1 ib vdda}
-    MTPA2 pfet_01v8_lvt  10   1    2 {bua2 ib vdda}
+    MTPA1 pfet_01v8_lvt  10   1    1 {bua1 ib vdda}
+    MTPA2 pfet_01v8_lvt  10   1    1 {bua2 ib vdda}
     MTCA1 pfet_01v8_lvt   5   0.5  1 {gpa vbpc bua1}
     MTCA2 pfet_01v8_lvt   5   0.5  1 {bda vbpc bua2}
     MTMA1 nfet_01v8       4   1    1 {gpa bda vss}
     MTMA2 nfet_01v8       4   1    1 {bda bda vss}
-    MBNB  nfet_01v8_lvt  20   1    4 {gnb srcb vss}
+    MBNB  nfet_01v8_lvt  20   1    1 {gnb srcb vss}
     MBLB  pfet_01v8_lvt   5   1    1 {gnb ib vdda}
-    MTTB  nfet_01v8      10   1    2 {btb vbn vss}
+    MTTB  nfet_01v8      10   1    1 {btb vbn vss}
     MTIB1 nfet_01v8       4   0.5  1 {bub1 foldb btb}
     MTIB2 nfet_01v8       4   0.5  1 {bub2 vbref btb}
-    MTPB1 pfet_01v8_lvt  10   1    2 {bub1 ib vdda}
-    MTPB2 pfet_01v8_lvt  10   1    2 {bub2 ib vdda}
+    MTPB1 pfet_01v8_lvt  10   1    1 {bub1 ib vdda}
+    MTPB2 pfet_01v8_lvt  10   1    1 {bub2 ib vdda}
     MTCB1 pfet_01v8_lvt   5   0.5  1 {gpb vbpc bub1}
     MTCB2 pfet_01v8_lvt   5   0.5  1 {bdb vbpc bub2}
     MTMB1 nfet_01v8       4   1    1 {gpb bdb vss}
     MTMB2 nfet_01v8       4   1    1 {bdb bdb vss}
 
-    MCT1  nfet_01v8      10   1    2 {ct1 vbn vss}
-    MCT2  nfet_01v8      10   1    2 {ct2 vbn vss}
+    MCT1  nfet_01v8      10   1    1 {ct1 vbn vss}
+    MCT2  nfet_01v8      10   1    1 {ct2 vbn vss}
     MC1   nfet_01v8_lvt   1   2    1 {cms outp ct1}
     MC2   nfet_01v8_lvt   1   2    1 {cmr vcm ct1}
     MC3   nfet_01v8_lvt   1   2    1 {cms outn ct2}
     MC4   nfet_01v8_lvt   1   2    1 {cmr vcm ct2}
-    MCD   nfet_01v8      10   0.25 2 {vcmfb vcmfb vss}
+    MCD   nfet_01v8      10   0.25 1 {vcmfb vcmfb vss}
     MCLS  pfet_01v8_lvt   5   0.5  1 {cms cms vdda}
     MCLR  pfet_01v8_lvt   5   0.5  1 {cmr cmr vdda}
-    MCM   pfet_01v8_lvt  10   0.5  2 {vcmfb cms vdda}
+    MCM   pfet_01v8_lvt  10   0.5  1 {vcmfb cms vdda}
 }
 
 # Rows from left to right: bias, the A side (mirrored into the B side), the centre,
@@ -69,13 +70,13 @@ set devices {
 set nrow {
     bias   {MNR MNRC MNBC}
     side   {MBNA MTMA1 MTMA2 MTTA MTIA1 MTIA2}
-    centre {{MTAIL 2} {MNMA MNMB 4} {MNCA MNCB 4} {MINP MINN 4}}
+    centre {{MTAIL 2} {MNMA MNMB 1} {MNCA MNCB 2} {MINP MINN 2}}
     cmfb   {MCT1 MC1 MC2 MC3 MC4 MCT2 MCD}
 }
 set prow {
     bias   {MPB MPR1 MPR2 MPRC MPBC}
     side   {MBLA MTPA1 MTPA2 MTCA1 MTCA2}
-    centre {{MPSA MPSB 4} {MPCA MPCB 4}}
+    centre {{MPSA MPSB 2} {MPCA MPCB 2}}
     cmfb   {MCLS MCLR MCM}
 }
 
@@ -185,12 +186,30 @@ foreach net $ntracks {
     if {$net in $ptracks} { link $net [slot] $ych_n $ych_p }
 }
 
-# Ports on metal3 drops to the bottom edge, in the order of the core's rising nets,
-# at equal distance from the axis on both sides so that the two sides route alike
+# Input gates: metal4 down over each unit to a metal3 bus below the row, one bus per
+# input, so that X never runs beside another net of the OTA
 set edge [expr {max(-$xzone, $xr + 1.2) + 1.0}]
-set ybot [expr {$nring_bot - 1.5}]
-set k 0
-foreach {left right} {inn inp outp outn vss {} vdda {} vcm {} p1 {} p1_b {} ib {} p2 {} p2_b {}} {
+set ybot [expr {$nring_bot - 4.5}]
+foreach {net name yb side} [list inn MINN [expr {$nring_bot - 1.2}] -1 inp MINP [expr {$nring_bot - 2.4}] 1] {
+    set xs {}
+    foreach key [array names at ${name}_*] {
+        lassign $at($key) - - - - xg yg
+        vias $xg $yg 3 4
+        wire m4 $xg $yg $xg $yb 0.4
+        vias $xg $yb 3 4
+        lappend xs $xg
+    }
+    set xe [expr {$side * $edge}]
+    set xs [lsort -real [concat $xs $xe]]
+    wire m3 [expr {[lindex $xs 0] - 0.25}] $yb [expr {[lindex $xs end] + 0.25}] $yb 0.5
+    wire m3 $xe $yb $xe $ybot 0.3
+    pin $net m3 $xe $ybot
+}
+
+# Other ports on metal3 drops to the bottom edge, in the order of the core's rising
+# nets, at equal distance from the axis on both sides
+set k 1
+foreach {left right} {vss vss outp outn vdda {} vcm {} p1 {} p1_b {} ib {} p2 {} p2_b {}} {
     foreach net [list $left $right] s {-1 1} {
         if {$net eq ""} { continue }
         set x [expr {$s * ($edge + 0.9 * $k)}]

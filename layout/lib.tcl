@@ -41,6 +41,7 @@ proc vias {x y from to} {
             1 { sq m1 $x $y 0.32; sq m2 $x $y 0.32; sq via1 $x $y 0.26 }
             2 { sq m2 $x $y 0.38; sq m3 $x $y 0.5; sq via2 $x $y 0.28 }
             3 { sq m3 $x $y 0.38; sq m4 $x $y 0.40; sq via3 $x $y 0.32 }
+            4 { sq m4 $x $y 1.4; sq m5 $x $y 1.6; sq via4 $x $y 1.18 }
         }
     }
 }
@@ -56,15 +57,16 @@ proc pin {name layer x y {side c}} {
 # Every transistor comes from the kit's generator with contacts on both gate ends.
 # The S/D strip and gate contact centres are read back from the saved cell.
 
-proc devcell {type w l nf} {
+proc devcell {type w l nf {extra {}}} {
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    if {$extra ne ""} { append name _[string map {" " "" . p} $extra] }
     if {[info exists ::devinfo($name)]} { return $name }
     if {![file exists $name.mag]} {
         load $name -silent
         box values 0 0 0 0
         set gen sky130::sky130_fd_pr__${type}
         set par [dict merge [${gen}_defaults] \
-            [list w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc 1 botc 1]]
+            [list w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc 1 botc 1] $extra]
         ${gen}_draw $par
         save $name
         load $::topcell
@@ -98,15 +100,15 @@ proc place {cell x y {name ""}} {
 # A row device: its diffusion edge toward the channel is at y0, dir is +1 when the
 # channel is above the row and -1 when below. mx = -1 mirrors the terminals.
 # nets is {drain gate source}. Returns the half width of its footprint.
-proc devwidth {type w l nf} {
-    set cell [devcell $type $w $l $nf]
+proc devwidth {type w l nf {extra {}}} {
+    set cell [devcell $type $w $l $nf $extra]
     set xs [lindex $::devinfo($cell) 1]
     expr {[lindex $xs end] + 1.25}
 }
 
-proc mos {type w l nf x y0 dir mx nets} {
+proc mos {type w l nf x y0 dir mx nets {extra {}}} {
     lassign $nets dnet gnet snet
-    set cell [devcell $type $w $l $nf]
+    set cell [devcell $type $w $l $nf $extra]
     lassign $::devinfo($cell) h xs gates
     set yc [expr {$y0 - $dir * $h / 2.0}]
     place $cell $x $yc
@@ -150,7 +152,7 @@ proc mos {type w l nf x y0 dir mx nets} {
     stub $dnet $xdrn $yd
     stub $snet $xsrc $ys
     stub $gnet $x $ygv
-    list $xsrc $ys $xdrn $yd
+    list $xsrc $ys $xdrn $yd $x $ygv
 }
 
 # Stubs and channels
@@ -235,10 +237,10 @@ proc ring {kind x1 y1 x2 y2} {
 proc row {entries x0 y0 dir {gap 0.35}} {
     set x $x0
     foreach e $entries {
-        lassign $e name type w l nf mx nets
-        set hw [devwidth $type $w $l $nf]
+        lassign $e name type w l nf mx nets extra
+        set hw [devwidth $type $w $l $nf $extra]
         set x [expr {$x + $hw}]
-        set ::at($name) [mos $type $w $l $nf $x $y0 $dir $mx $nets]
+        set ::at($name) [mos $type $w $l $nf $x $y0 $dir $mx $nets $extra]
         set x [expr {$x + $hw + $gap}]
     }
     return [expr {$x - $gap}]
