@@ -30,15 +30,18 @@ load halfref_core -silent
 
 # Switch table, p side, listed from the centre outward: name type W L fingers {d g s}
 # The n side is its mirror image with xp, vrefp, b1p..b4p, op and vhp renamed.
-# The X switch sits at the outer end, so that X crosses the channels clear of op, and
-# has metal1 on a fifth of its fingers to keep the X-to-op coupling under 1 fF.
+# The X switch sits at the outer end, so that X crosses the channels clear of op.
+# The X switch and the C4 output switch have metal1 on a fifth of their fingers only,
+# because a coupling from X, or from C4's floating plate, to op acts as a feedback
+# capacitor in step 3. For the same reason the C4 switches and their neighbours turn
+# their quiet terminals (b4p, vrefp) toward each other.
 set nrow {
     {MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}}
     {M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}}
     {M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}}
     {M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}}
-    {M4OPn nfet_01v8_lvt  6 0.15 2 {b4p s3 op}}
-    {M1RPn nfet_01v8_lvt  6 0.15 2 {b1p s2 vrefp}}
+    {M4OPn nfet_01v8_lvt  6 0.15 2 {op s3 b4p} {viasrc 20 viadrn 20}}
+    {M1RPn nfet_01v8_lvt  6 0.15 2 {vrefp s2 b1p}}
     {M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}}
     {M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}}
     {M2CPn nfet_01v8_lvt  8 0.15 2 {b2p s2 vcm}}
@@ -52,7 +55,7 @@ set prow {
     {M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}}
     {M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}}
     {M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}}
-    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p}}
+    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p} {viasrc 20 viadrn 20}}
     {M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}}
     {M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}}
     {M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}}
@@ -89,12 +92,13 @@ proc rowspan {entries} {
     expr {$x - 0.35}
 }
 
-set ntracks {s2e s2 s3 p1 sh vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} {b4p b4n} vss}
-set ptracks {s2e_b s2_b s3_b p1_b sh_b vdda vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} {b4p b4n}}
+# C4's plates (b4p, b4n) float in step 3, so their tracks lie between static nets.
+set ntracks {s2e s2 s3 p1 sh {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vcm {b4p b4n} vss}
+set ptracks {s2e_b s2_b s3_b p1_b sh_b vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
 
 # Floorplan heights: array row 0 centred on y = 0, rows of switches below it
 set px 16.0
-set py 16.5
+set py 17.5
 set yjog -7.4
 set nring_top -9.0
 set nentries [fullrow $nrow $nshort]
@@ -161,13 +165,16 @@ stub vss [expr {[xcol 0] - 5.6}] -5.4
 
 # Bottom plates: a metal3 tab from each unit down to its net's metal2 track
 # below the row, tracks run out to a riser beyond the dummies on each side.
+# The b4 track keeps an empty place between itself and the others (track 5).
 set xzone [expr {min([xcol 0] - 6.445 - 1.2, -$xpr - 1.2)}]
 proc slot {} {
     set x $::xzone
     set ::xzone [expr {$::xzone - 0.9}]
     return $x
 }
-foreach i {1 2 3 4} { set riser($i) [slot] }
+set riser(4) [slot]
+slot
+foreach i {3 2 1} { set riser($i) [slot] }
 foreach net {vcm vrefp op vhp b1p b2p b3p b4p} { set linkx($net) [slot] }
 set upnets {vss op vdda vcm p1 p1_b}
 foreach net $upnets { set upx($net) [slot] }
@@ -176,7 +183,7 @@ for {set r 1} {$r <= 4} {incr r} {
     foreach i {1 2 3 4} { set tabmax($i) -1e9 }
     for {set c 1} {$c <= 3} {incr c} {
         set i [lindex $pat [expr {$c - 1}]]
-        set yt [expr {[ycol $r] - 5.715 - 0.8 * $i}]
+        set yt [expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
         set xt [expr {[xcol $c] + 5.6}]
         foreach s {1 -1} {
             wire m3 [expr {$s * $xt}] [expr {[ycol $r] - 5.0}] [expr {$s * $xt}] $yt 0.5
@@ -186,15 +193,27 @@ for {set r 1} {$r <= 4} {incr r} {
     }
     foreach i {1 2 3 4} {
         if {$tabmax($i) < -1e8} { continue }
-        set yt [expr {[ycol $r] - 5.715 - 0.8 * $i}]
+        set yt [expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
         foreach s {1 -1} {
             wire m2 [expr {$s * ($riser($i) - 0.19)}] $yt [expr {$s * ($tabmax($i) + 0.19)}] $yt 0.4
             vias [expr {$s * $riser($i)}] $yt 2 3
         }
     }
 }
+# C4's floating plate sees op and b1 rise in step 3 while b2 falls, so a
+# coupling from b4 to b2 cancels those from b4 to op and to b1. A b2 finger of
+# length comp4 runs in the empty place beside the b4 riser.
+set comp4 20.0
+set xf [expr {$riser(4) - 0.9}]
+foreach s {1 -1} {
+    vias [expr {$s * $riser(2)}] 0 2 3
+    vias [expr {$s * $xf}] 0 2 3
+    wire m2 [expr {$s * $riser(2)}] 0 [expr {$s * $xf}] 0 0.4
+    wire m3 [expr {$s * $xf}] 0 [expr {$s * $xf}] $comp4 0.3
+}
+
 foreach i {1 2 3 4} {
-    set ytop [expr {[ycol 4] - 5.715 - 0.8 * $i}]
+    set ytop [expr {[ycol 4] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
     stub b${i}p $riser($i) $ytop
     stub b${i}n [expr {-$riser($i)}] $ytop
 }

@@ -9,4 +9,6 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
+box = view.active_cellview().layout().top_cell().dbbox()
+print(f"{gds}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
 view.save_image(png, 900, 675)
