@@ -22,11 +22,13 @@ def main(path):
         total[a] += c
         total[b] += c
         pair[frozenset((a, b))] += c
-    print("| Net | Wiring (fF) |")
-    print("|---|---|")
+    print("| Net | Wiring (fF) | to vss and vdda (fF) | to the bottom plates (fF) |")
+    print("|---|---|---|---|")
     for net in NETS:
         if net in total:
-            print(f"| {net} | {total[net] * 1e15:.2f} |")
+            supply = sum(pair[frozenset((net, s))] for s in ("vss", "vdda"))
+            plates = sum(c for k, c in pair.items() if net in k and any("_b" in n and n[-2].isdigit() for n in k))
+            print(f"| {net} | {total[net] * 1e15:.2f} | {supply * 1e15:.2f} | {plates * 1e15:.2f} |")
     print()
     print("| Phase line | into xp (aF) | into xn (aF) |")
     print("|---|---|---|")
@@ -35,6 +37,15 @@ def main(path):
             cp = pair[frozenset((net, "xp"))] * 1e18
             cn = pair[frozenset((net, "xn"))] * 1e18
             print(f"| {net} | {cp:.2f} | {cn:.2f} |")
+    print()
+    print("| Pair | fF |")
+    print("|---|---|")
+    for a, b in [("xp", "op"), ("xp", "on"), ("xn", "on"), ("xn", "op")]:
+        print(f"| {a} to {b} | {pair[frozenset((a, b))] * 1e15:.3f} |")
+    for side, out in (("p", "op"), ("n", "on")):
+        b4 = "xcore_b4" + side
+        net = sum(pair[frozenset((b4, n))] for n in (out, "xcore_b1" + side)) - pair[frozenset((b4, "xcore_b2" + side))]
+        print(f"| b4{side} to {out} and b1{side}, less b2{side} | {net * 1e15:.3f} |")
 
 
 if __name__ == "__main__":
