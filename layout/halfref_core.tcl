@@ -203,7 +203,7 @@ for {set r 1} {$r <= 4} {incr r} {
 # C4's floating plate sees op and b1 rise in step 3 while b2 falls, so a
 # coupling from b4 to b2 cancels those from b4 to op and to b1. A b2 finger of
 # length comp4 runs in the empty place beside the b4 riser.
-set comp4 30.0
+set comp4 24.0
 set xf [expr {$riser(4) - 0.9}]
 foreach s {1 -1} {
     vias [expr {$s * $riser(2)}] 0 2 3
