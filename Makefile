@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols test signoff modulator crossings clean
+.PHONY: all deps netlist symbols layout layout-png test signoff modulator crossings clean
 
 all: netlist
 
@@ -25,6 +25,28 @@ symbols:
 	  rm -f xschem/$$cell.sym; \
 	  $(XSCHEM) -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    --command 'xschem make_symbol' xschem/$$cell.sch || exit 1; \
+	done
+
+# Layout of the half-reference generator, drawn by Magic from layout/*.tcl.
+# Every run starts from an empty build/layout, because the scripts share device cells.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := halfref_core halfref_ota halfref
+
+layout: build/layout/.done
+
+build/layout/.done: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build
+	for cell in $(LAYOUTS); do \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/$$cell.magic.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	done
+	touch $@
+
+# Pictures of the drawn cells for the layout note
+layout-png: layout
+	for cell in $(LAYOUTS); do \
+	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
 
 deps:
