@@ -3,6 +3,8 @@ First-integrator OTA loop gain in its switched-capacitor network, both phases
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/bias_gen.spice
 .include build/xschem/ota_int1.spice
+.include build/xschem/int1_network.spice
+.include build/xschem/int2_network.spice
 .param vdd=1.8 vccd=1.8 lp=0
 
 * The differential loop is broken at the OTA inputs by Middlebrook's double injection, one
@@ -45,83 +47,23 @@ cnulln xota.nn vss {cnull}
 bservo servo vss v = v(xota.vbn) + 50 * (0.5 * (v(outp) + v(outn)) - v(vcm))
 lservo servo xota.cmfb 1e12
 
-* network, per side: Cs1 and Cd1 1 pF, Ci1 4 pF
-xcs1p sp bsp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcs1n sn bsn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcd1p dp bdp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcd1n dn bdn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xci1p sump outp sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1 m=1
-xci1n sumn outn sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1 m=1
+* int1_network with its phases held, DAC at code 0 and reset open
+vdz dz vss {ph*vccd}
+vdzb dz_b vss {(1-ph)*vccd}
+xnetwork vdda vss vin vin vcm vcm vcm vcm vcm sump sumn outp outn p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd
++ vss vccd vss vccd dz dz_b vss vccd vss vccd int1_network
 lci1p outp sump 1e12
 lci1n outn sumn 1e12
 
-* switches: phase 1 into the summing node, phase 2 sampling
-xs1 bsp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs2 bsp p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs3 sp p1 sump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs4 sp p1_b sump vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs5 bsp p2 vin vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs6 bsp p2_b vin vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs7 sp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs8 sp p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs11 bsn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs12 bsn p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs13 sn p1 sumn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs14 sn p1_b sumn vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs15 bsn p2 vin vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs16 bsn p2_b vin vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xs17 sn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs18 sn p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+* next stage: int2_network samples x1 in phase 2, its summing node and output at vcm
+xload vdda vss outp outn vcm vcm vcm vcm vcm vcm vcm p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd
++ vss vccd dz dz_b vss vccd vss vccd dz dz_b vss vccd int2_network
 
-* DAC plates at code 0: vcm in both phases
-xd1 bdp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd2 bdp p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd3 dp p1 sump vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd4 dp p1_b sump vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd5 bdp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd6 bdp p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd7 dp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd8 dp p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd11 bdn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd12 bdn p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd13 dn p1 sumn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd14 dn p1_b sumn vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd15 bdn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd16 bdn p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xd17 dn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xd18 dn p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-
-* reset switches, off
-xr1 sump vss outp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xr2 sump vdda outp vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xr3 sumn vss outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xr4 sumn vdda outn vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-
-* next stage: Cs2 of integrator 2 samples x1 in phase 2
-xcs2p bcp cp sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xcs2n bcn cn sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xl1 cp p2 outp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xl2 cp p2_b outp vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xl3 cn p2 outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xl4 cn p2_b outn vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xl5 cp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xl6 cp p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xl7 cn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xl8 cn p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-rl1 bcp vcm 200
-rl2 bcn vcm 200
-
-* est. wire: 2 % of each MIM on its bottom plate, 2 fF per 10 um of route
-cw1 bsp vss 20f
-cw2 bsn vss 20f
-cw3 bdp vss 20f
-cw4 bdn vss 20f
-cw5 outp vss 120f
-cw6 outn vss 120f
-cw7 sump vss 20f
-cw8 sumn vss 20f
-cw9 cp vss 10f
-cw10 cn vss 10f
+* est. wire, network to OTA and x1 to integrator 2
+cw1 sump vss 6f
+cw2 sumn vss 6f
+cw3 outp vss 18f
+cw4 outn vss 18f
 .ends
 
 * supplies, references and input

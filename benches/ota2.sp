@@ -3,6 +3,7 @@ Second-integrator OTA loop gain in its switched-capacitor network, both phases
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/bias_gen.spice
 .include build/xschem/ota_int2.spice
+.include build/xschem/int2_network.spice
 .param vdd=1.8 vccd=1.8 lp=0
 
 * The differential loop is broken at the OTA inputs by Middlebrook's double injection, one
@@ -45,91 +46,23 @@ cnulln xota.nn vss {cnull}
 bservo servo vss v = v(xota.vbn) + 50 * (0.5 * (v(outp) + v(outn)) - v(vcm))
 lservo servo xota.cmfb 1e12
 
-* network, per side: Cs2 0.5 pF, Cd2 two units of 0.125 pF, Ci2 0.5 pF
-xcs2p sp bsp sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xcs2n sn bsn sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xcd2ap dap bdap sky130_fd_pr__cap_mim_m3_1 W=7.8 L=7.8 MF=1 m=1
-xcd2bp dbp bdbp sky130_fd_pr__cap_mim_m3_1 W=7.8 L=7.8 MF=1 m=1
-xcd2an dan bdan sky130_fd_pr__cap_mim_m3_1 W=7.8 L=7.8 MF=1 m=1
-xcd2bn dbn bdbn sky130_fd_pr__cap_mim_m3_1 W=7.8 L=7.8 MF=1 m=1
-xci2p sump outp sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xci2n sumn outn sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+* int2_network with its phases held, DAC units at code 0 and reset open
+vuz uz vss {ph*vccd}
+vuzb uz_b vss {(1-ph)*vccd}
+xnetwork vdda vss vin vin vcm vcm vcm sump sumn outp outn p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd
++ vss vccd uz uz_b vss vccd vss vccd uz uz_b vss vccd int2_network
 lci2p outp sump 1e12
 lci2n outn sumn 1e12
 
-* switches: phase 1 into the summing node, phase 2 sampling x1
-xs1pn bsp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs1pp bsp p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs2pn sp p1 sump vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs2pp sp p1_b sump vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs3pn bsp p2 vin vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs3pp bsp p2_b vin vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs4pn sp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs4pp sp p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs1nn bsn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs1np bsn p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs2nn sn p1 sumn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs2np sn p1_b sumn vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs3nn bsn p2 vin vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs3np bsn p2_b vin vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xs4nn sn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xs4np sn p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* next stage: four comparator inputs per side, 3.6 fF each while lat is low (the lighter load)
+cq1 outp vss 14.4f
+cq2 outn vss 14.4f
 
-* DAC units at code 0: vcm in both phases
-xd1apn bdap p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd1app bdap p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd2apn dap p1 sump vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd2app dap p1_b sump vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd3apn bdap p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd3app bdap p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd4apn dap p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd4app dap p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd1bpn bdbp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd1bpp bdbp p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd2bpn dbp p1 sump vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd2bpp dbp p1_b sump vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd3bpn bdbp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd3bpp bdbp p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd4bpn dbp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd4bpp dbp p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd1ann bdan p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd1anp bdan p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd2ann dan p1 sumn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd2anp dan p1_b sumn vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd3ann bdan p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd3anp bdan p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd4ann dan p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd4anp dan p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd1bnn bdbn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd1bnp bdbn p1_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd2bnn dbn p1 sumn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd2bnp dbn p1_b sumn vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd3bnn bdbn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd3bnp bdbn p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xd4bnn dbn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd4bnp dbn p2_b vcm vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-
-* reset switches, off
-xrpn sump vss outp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xrpp sump vdda outp vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xrnn sumn vss outn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xrnp sumn vdda outn vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-
-* next stage: four comparator inputs, 50 fF per side (estimate)
-cq1 outp vss 50f
-cq2 outn vss 50f
-
-* est. wire: 2 % of each MIM on its bottom plate, 2 fF per 10 um of route
-cw1 bsp vss 10f
-cw2 bsn vss 10f
-cw3 bdap vss 3f
-cw4 bdbp vss 3f
-cw5 bdan vss 3f
-cw6 bdbn vss 3f
-cw7 outp vss 50f
-cw8 outn vss 50f
-cw9 sump vss 20f
-cw10 sumn vss 20f
+* est. wire, network to OTA and x2 through the quantizer
+cw1 sump vss 4f
+cw2 sumn vss 4f
+cw3 outp vss 36f
+cw4 outn vss 36f
 .ends
 
 * supplies, references and input

@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
 T {one unit, 10 uA} 1650 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPBC W=1.65 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPBC W=10 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l25 lab=vbpc}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l27 lab=vdda}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l28 lab=vdda}
-T {narrow diode keeps top sources in saturation} 50 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MT W=60 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+T {pfet_01v8 diode, its higher threshold holds the top sources in saturation in both modes} 50 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MT W=100 L=1 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 340 190 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 340 250 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 340 220 0 1 {name=l32 lab=vss}
-T {tail, sets the input gm} 370 150 0 0 0.2 0.2 {}
+T {tail, 160 uA sets the slew rate} 370 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 220 0 0 {name=MI1 W=105 L=1.5 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 980 190 0 1 {name=l37 lab=fp}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l38 lab=inn}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 980 220 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 220 0 0 {name=MS1 W=260 L=2 nf=52 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 220 0 0 {name=MS1 W=440 L=2 nf=88 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 1300 250 0 1 {name=l41 lab=fp}
 C {devices/lab_pin.sym} 1260 220 0 0 {name=l42 lab=ib}
 C {devices/lab_pin.sym} 1300 190 0 1 {name=l43 lab=vdda}
 C {devices/lab_pin.sym} 1300 220 0 1 {name=l44 lab=vdda}
-T {top sources, 2 um for gain} 1330 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 220 0 0 {name=MS2 W=260 L=2 nf=52 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {top sources, 2 um for gain, above the tail for slewing} 1330 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 220 0 0 {name=MS2 W=440 L=2 nf=88 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 1620 250 0 1 {name=l45 lab=fn}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=ib}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l47 lab=vdda}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MC1 W=60 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MC1 W=100 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=vbpc}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l51 lab=fp}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l52 lab=vdda}
 T {pmos cascodes, wide for the fold pole} 50 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 440 0 0 {name=MC2 W=60 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 440 0 0 {name=MC2 W=100 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 340 470 0 1 {name=l53 lab=outn}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l54 lab=vbpc}
 C {devices/lab_pin.sym} 340 410 0 1 {name=l55 lab=fn}
 C {devices/lab_pin.sym} 340 440 0 1 {name=l56 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MC3 W=10 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MC3 W=35 L=1 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -147,8 +147,8 @@ C {devices/lab_pin.sym} 660 410 0 1 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l58 lab=vbnc}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l59 lab=np}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l60 lab=vss}
-T {nmos cascodes, 0.5 um is enough} 690 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 440 0 0 {name=MC4 W=10 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {nmos cascodes, 1 um for gain} 690 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 440 0 0 {name=MC4 W=35 L=1 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 980 410 0 1 {name=l61 lab=outn}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l62 lab=vbnc}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l63 lab=nn}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MK1 W=50 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MK1 W=90 L=2 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1260 440 0 0 {name=l66 lab=cmfb}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l68 lab=vss}
 T {sinks, gate from CMFB, 2 um for gain} 1330 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MK2 W=50 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MK2 W=90 L=2 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
