@@ -113,7 +113,7 @@ ehalf half 0 vccd 0 0.5
 .control
 set num_threads=1
 
-* fast run at the real clock, then the reference with every slot four times longer
+* run at the real clock, then a reference with every slot four times longer
 let tstep = trun / 3250
 tran $&tstep $&trun
 wrdata settling_wave v(x1d) v(x2d) v(p1e) v(p2e)
@@ -124,6 +124,8 @@ let to = trun * 64.5 / 65
 meas tran isum integ i(vdda_s) from=$&from to=$&to
 let idda_ua = -isum / (to - from) * 1e6
 set idda = "$&idda_ua"
+
+* reference run
 alterparam stretch=4
 reset
 let tstep = tstep * 4

@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 340 190 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 340 250 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 340 220 0 1 {name=l32 lab=vss}
-T {tail, 160 uA sets the slew rate} 370 150 0 0 0.2 0.2 {}
+T {tail, 200 uA sets the slew rate} 370 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 220 0 0 {name=MI1 W=105 L=1.5 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,9 +4,13 @@
 
 bias_gen is a self-biased beta multiplier. The nfet diode MN1 and the four-times-wider MN2 with R1 (res_high_po, 0.35 x 6.6 um) in its source set about 10 uA in each branch, and the pfet_01v8_lvt mirror MP1/MP2 closes the loop. The start-up device MS3 connects the pfet gate line vp to the nfet gate line vn while the node st is high. st is pulled up by the long pfet MS1 and pulled down by MS2 once vn rises, so MS3 is off in normal operation. Each output (ib1, ib2, ibh) is four nfet legs of 2.5 uA mirrored from vn, each with a series switch. Leg 0 is always on and legs 1 to 3 are gated by lp_b from a sky130_fd_sc_hd__inv_1 on vccd, so an output sinks 10 uA in fast mode and 2.5 uA with lp = 1. The core current does not scale with lp.
 
-ota_int1 and ota_int2 share one topology. The nfet_01v8_lvt input pair folds into pfet_01v8_lvt top sources, with pfet cascodes above the outputs and nfet cascodes over the sinks below. The diode MB sits between vdda and ib and carries the current that bias_gen sinks. Everything else is mirrored from it: the top sources directly, and the nfet reference vbn and both cascode gate lines through 10 uA branches. The cascode gates come from narrow diodes, so the top sources and sinks keep about 0.1 V of margin over their Vdsat.
+ota_int1 and ota_int2 share one topology. The nfet_01v8_lvt input pair folds into pfet_01v8_lvt top sources, with pfet cascodes above the outputs and nfet cascodes over the sinks below. The diode MB sits between vdda and ib and carries the current that bias_gen sinks. Everything else is mirrored from it: the top sources directly, and the nfet reference vbn and both cascode gate lines through 10 uA branches. The nfet cascode gate comes from a narrow diode, which leaves the sinks about 0.1 V over their Vdsat.
 
-The common mode is controlled by a switched-capacitor CMFB on the sink gates (cmfb). Two MIM sense capacitors CS1, CS2 tie the outputs to cmfb. Four MIM refresh capacitors are charged to vcm and vbn on their two plates, set a in p1 and set b in p2, and each set is connected between an output and cmfb during the other phase. The outputs therefore see the same load in both phases. The output common mode settles within about 30 mV of vcm, because the sinks need a gate voltage slightly different from vbn.
+The pfet cascode gate of ota_int1 comes from a diode of the standard pfet_01v8. Its threshold sits well above that of the lvt cascodes, and that step does not shrink with the current, so the top sources keep 0.35 to 0.5 V across them in both modes and at every corner. A narrow lvt diode, as the first cut had, gives a margin that follows the current, and left the top sources 0.17 V at ss_cold in low-power mode, where the gain fell to 58 dB. ota_int2 keeps a narrow lvt diode, because its output swing matters more than its gain.
+
+The top sources carry more than the tail in both amplifiers (220 against 200 uA in ota_int1, 87 against 80 uA in ota_int2, at tt in fast mode), so a fully steered pair never starves a fold node and the outputs slew with the whole tail current.
+
+The common mode is controlled by a switched-capacitor CMFB on the sink gates (cmfb). Two MIM sense capacitors CS1, CS2 tie the outputs to cmfb. Four MIM refresh capacitors are charged to vcm and vbn on their two plates, set a in p1 and set b in p2, and each set is connected between an output and cmfb during the other phase. The outputs therefore see the same load in both phases. The sinks are sized to carry their current with cmfb within about 20 mV of vbn at every corner, which is what puts the output common mode close to vcm.
 
 ## Ports
 
@@ -18,35 +22,38 @@ The common mode is controlled by a switched-capacitor CMFB on the sink gates (cm
 
 ## Sizes and operating points
 
-Typical corner, fast mode, from the transient and .op runs described under Results.
+Typical corner, fast mode, from .op runs of the ota1 and ota2 decks with their phase 1 network (ib at 10.2 uA).
 
 | Device | ota_int1 | ota_int2 |
 |---|---|---|
-| input pair MI1, MI2 (nfet_01v8_lvt) | 105 / 1.5 um, nf 15 (158 um^2), 60 uA, gm 1.09 mS | 4 / 0.5 um, 20 uA, gm 0.27 mS |
-| top sources MS1, MS2 (pfet_01v8_lvt) | 260 / 2 um, 130 uA | 40 / 1 um, 39 uA |
-| pfet cascodes MC1, MC2 | 60 / 1 um | 15 / 1 um |
-| nfet cascodes MC3, MC4 | 10 / 0.5 um | 5 / 0.5 um |
-| sinks MK1, MK2 (gate cmfb) | 50 / 2 um, 69 uA | 16 / 2 um, 18.5 uA |
-| tail MT | 60 / 1 um, 121 uA | 20 / 1 um, 41 uA |
+| input pair MI1, MI2 (nfet_01v8_lvt) | 105 / 1.5 um, nf 15 (158 um^2), 80 uA, gm 1.59 mS | 4 / 0.5 um, 40 uA, gm 0.40 mS |
+| top sources MS1, MS2 (pfet_01v8_lvt) | 440 / 2 um, nf 88, 220 uA | 90 / 1 um, nf 18, 87 uA |
+| pfet cascodes MC1, MC2 | 100 / 1 um | 36 / 0.75 um |
+| nfet cascodes MC3, MC4 | 35 / 1 um | 10 / 0.5 um |
+| sinks MK1, MK2 (gate cmfb) | 90 / 2 um, 120 uA | 35 / 2 um, 47 uA |
+| tail MT | 100 / 1 um, 200 uA | 40 / 1 um, 80 uA |
+| pfet cascode bias diode MPBC | pfet_01v8, 10 / 1 um | pfet_01v8_lvt, 2 / 2 um |
+| nfet cascode bias diode MNBC | 1 / 3 um | 1 / 3 um |
 | CMFB sense / refresh caps (MIM) | 10 x 10 um / 7 x 7 um | 5 x 5 um / 3.5 x 3.5 um |
-| fold node / sink drain / tail node | 1.41 V / 0.27 V / 0.33 V | 1.40 V / 0.31 V / 0.23 V |
+| fold node / sink drain / tail node | 1.39 V / 0.30 V / 0.31 V | 1.42 V / 0.30 V / 0.18 V |
 
-The CMFB switches are transmission gates of nfet_01v8_lvt 1 / 0.15 um and pfet_01v8_lvt 1 / 0.35 um. In ota_int2 the top-source unit is 10 / 1 um rather than 20 / 2 um, which lowers the fold-node capacitance and helps the phase 2 margin.
+The CMFB switches are transmission gates of nfet_01v8_lvt 1 / 0.15 um and pfet_01v8_lvt 1 / 0.35 um. In ota_int2 the top sources are 1 um long and the pfet cascodes 0.75 um, both to keep the fold-node capacitance low for the phase 2 margin.
 
 bias_gen: MN1 8 / 2 um (nf 4), MN2 32 / 2 um (nf 16), MP1 and MP2 pfet_01v8_lvt 20 / 2 um, output legs 2 / 2 um each with a 1 / 0.15 um series switch. At tt the vn line is at 0.73 V and the ib pin of an OTA sits at 1.14 V in fast mode and 1.27 V in low-power mode.
 
 ## Supply current
 
-Transient at tt, CMFB clocked, OTAs in unity-gain feedback, averaged over 4 us (scratch deck, not a project bench).
+The amplifier currents come from the same .op runs at tt, each with its three 10 uA bias branches and its reference diode. The whole analog current comes from the settling bench, which holds every analog block of the modulator (bias_gen, the half-reference generator, both integrators and the quantizer) with the real sequencer. It is averaged over its four measured clocks at tt (`signoff sim signoff/modulator.toml settling --corner tt --at lp=0,1`, schematic).
 
 | Block | Fast mode | lp = 1 |
 |---|---|---|
-| bias_gen core | 20.4 uA | 20.4 uA |
-| ota_int1 (with its 10 uA reference) | 301 uA | 74 uA |
-| ota_int2 (with its 10 uA reference) | 120 uA | 30 uA |
-| ibh leg into the halfref_ota diode | 10.2 uA | 2.6 uA |
+| ota_int1 | 482 uA (first cut 301) | 122 uA (first cut 74) |
+| ota_int2 | 217 uA (first cut 120) | 53 uA (first cut 30) |
+| vdda current of the settling bench | 1202 uA | 313 uA |
 
-The bias current follows res_high_po and the mobility. The held instance in the startup bench carries 6.9 uA at ss_cold and 14.4 uA at ff_hot, against 10.2 uA at tt, and every OTA current scales with it.
+The first cut measured 924 and 242 uA in the modulator bench, and the two amplifiers add 278 and 71 uA to that, so the settling bench agrees with the sum. The limits are 1500 and 400 uA. We kept the whole at 1300 and 350 uA or less, so that the modulator bench keeps a margin. The modulator bench itself was not rerun with these amplifiers.
+
+The bias current follows res_high_po and the mobility. The held instance in the startup bench carries 6.9 uA at ss_cold and 14.4 uA at ff_hot, against 10.2 uA at tt, and every OTA current scales with it. The settling bench draws 777 uA at ss_cold and 1738 uA at ff_hot in fast mode.
 
 ## Results
 
@@ -54,51 +61,83 @@ All figures are from the schematics with `signoff sim signoff/modulator.toml BEN
 
 | Bench | Figure | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
 |---|---|---|---|---|---|---|---|---|
-| ota1 | pm_deg | 75.5 | 76.7 | 78.7 | 85.8 | 70.2 | 73.3 | 60 min |
-| ota1 | cm_pm_deg | 94.2 | 94.8 | 101.4 | 97.8 | 93.1 | 94.6 | 45 min |
-| ota1 | gain_db | 64.5 | 61.4 | 62.7 | 58.0 | 64.4 | 63.1 | 60 design |
-| ota1 | ugf_mhz, phase 1 / phase 2 | 47 / 84 | 15 / 27 | 76 / 90 | 11 / 21 | 58 / 101 | 20 / 36 | |
-| ota2 | pm_deg | 69.8 | 74.7 | 77.8 | 80.6 | 65.7 | 70.5 | 60 min |
-| ota2 | cm_pm_deg | 89.8 | 88.5 | 85.7 | 87.4 | 92.1 | 89.3 | 45 min |
-| ota2 | gain_db | 59.6 | 60.4 | 58.6 | 57.1 | 59.1 | 62.3 | 50 design |
-| startup | start_ratio, ramp and zero start | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 0.98 to 1.02 |
+| ota1 | pm_deg | 71.9 | 74.7 | 71.4 | 84.8 | 65.9 | 70.1 | 60 min |
+| ota1 | cm_pm_deg | 93.1 | 96.5 | 93.3 | 96.2 | 93.9 | 96.9 | 45 min |
+| ota1 | gain_db | 64.6 | 66.1 | 64.1 | 64.0 | 63.9 | 67.3 | 60 design |
+| ota1 | ugf_mhz, phase 1 / phase 2 | 61 / 118 | 22 / 42 | 60 / 134 | 17 / 36 | 74 / 135 | 29 / 53 | |
+| ota2 | pm_deg | 69.5 | 70.9 | 75.2 | 77.8 | 65.2 | 66.4 | 60 min |
+| ota2 | cm_pm_deg | 95.1 | 93.3 | 94.3 | 90.9 | 101.3 | 93.3 | 45 min |
+| ota2 | gain_db | 53.6 | 54.2 | 52.3 | 51.1 | 53.3 | 56.0 | 50 design |
+| ota2 | ugf_mhz, phase 1 / phase 2 | 45 / 265 | 20 / 118 | 44 / 251 | 14 / 89 | 54 / 305 | 27 / 152 | |
+| ota2_swing | swing_6db_v | 0.55 | 0.96 | 0.55 | 0.84 | 0.53 | 1.05 | above the 0.42 V peak of x2 |
+| settling | int1_window_error_pct | 0.010 | 0.006 | 0.045 | 0.004 | 0.006 | 0.019 | 0.05 max |
+| settling | int2_window_error_pct | 0.307 | 0.010 | 0.251 | 0.193 | 0.117 | 0.074 | 0.5 max |
+| settling | idda_ua | 1202 | 313 | 777 | 198 | 1738 | 460 | 1300 / 350 at tt, our own margin |
+| startup | start_ratio, ramp and zero start | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 0.98 to 1.02 (first cut, not rerun) |
 
-In both OTA benches the worst phase is phase 2 (holding), where the feedback factor is highest and the load lightest.
+In both OTA decks the worst phase is phase 2 (holding), where the feedback factor is highest and the load lightest. The margins dropped from the first cut's figures partly because the decks now carry the real networks and the measured comparator load, which is lighter than the 50 fF per side the first cut assumed.
 
-With tests/faults/no_startup.patch applied to a copy, bias_startup is missed at every corner in both modes. At tt and ss_cold both cases stay near zero (start_ratio from 2e-9 to 1.4e-5). At ff_hot the ramp case still starts on leakage and reads 1, but the zero start reads 1.2e-6 (fast) and 4.6e-6 (lp), so the row fails there too.
+With tests/faults/no_startup.patch applied to a copy, bias_startup is missed at every corner in both modes. At tt and ss_cold both cases stay near zero (start_ratio from 2e-9 to 1.4e-5). At ff_hot the ramp case still starts on leakage and reads 1, but the zero start reads 1.2e-6 (fast) and 4.6e-6 (lp), so the row fails there too. The startup bench and the fault were not rerun, because bias_gen did not change.
 
 ## How the benches measure
 
-benches/ota1.sp and benches/ota2.sp build the integrator network of each phase around the OTA from MIM capacitors and real transmission gates held on or off, with a real bias_gen. Integrator 1 has Cs1 = Cd1 = 1 pF and Ci1 = 4 pF per side and drives Cs2 = 0.5 pF of integrator 2 in phase 2. Integrator 2 has Cs2 = 0.5 pF, Cd2 = 2 x 0.125 pF and Ci2 = 0.5 pF and drives four comparator inputs, taken as 50 fF per side. Wire loads are the estimated capacitors. The DAC plates sit at code 0. The switch sizes in the benches (4 / 8 um and 2 / 4 um) are our guesses and should follow int1_network and int2_network once those are final.
+benches/ota1.sp and benches/ota2.sp place the OTA in its own network leaf, int1_network or int2_network, with the phase lines held for one phase through 50 ohm and a real bias_gen, so the switches and capacitors are the ones the modulator has. The DAC sits at code 0 and the reset switches are open. Integrator 1 drives int2_network as its next stage, whose Cs2 takes x1 in phase 2, with the summing node and output of integrator 2 on vcm. Integrator 2 drives four comparator inputs per side at 3.6 fF each, their load while lat is low, which is the lighter of the two and so the worse for the margin. The wire loads of the integrator and modulator levels are added as capacitors.
 
 The differential loop is broken at the OTA inputs with Middlebrook's double injection (a series voltage run and a shunt current run, T = (Tv Ti - 1) / (Tv + Ti + 2)). The CMFB loop is inside the OTA and has no port to break it, so we take its return ratio from the impedance of the cmfb node (Blackman), once closed and once with the sink drains held at AC ground by 1 F capacitors, T = Znull / Zclosed - 1. The operating point needs two DC-only helpers. A 1e12 H inductor across each Ci stands for the charge that reset leaves, and a servo through a 1e12 H inductor stands for the steady state of the switched CMFB, because the cmfb node has no DC path. Each deck runs one copy of the network eight times (two phases, four injections) with alterparam and reset. The sweep starts at 1 kHz so that the servo does not disturb the CM return ratio, and gain_db is read at 1 kHz, well below the open-loop pole.
+
+benches/settling.sp runs both integrators in their networks with bias_gen, the sequencer, level_select, the half-reference generator and the quantizer, all as in the modulator, and drives the thermometer code and the input from the bench. After six clocks at code 0 the pattern (u, v) = (+0.04 V, -2), (-0.04 V, +2), (-0.04 V, +2), (+0.04 V, -2) repeats twice. It injects 0.84 V differential through Cs1 and Cd1, the largest step of the loop equations at -1 dBFS (u = 0.036 V with v = -2), so x1 moves by 0.21 V and x2 by 0.4 V and 0.19 V. That is more than the 0.30 V that the loop equations give as the largest x2 step. The same deck then runs again with every slot four times longer, and each error is the step of the real clock less the step of the slow one, as a share of the step. The deck prints the worst of the last four steps at the end of phase 1 (p1e falling), when Cs2 samples x1 (p2e falling) and when the quantizer latches x2 (lat rising), and 40 ns after p1e rises (160 ns in low-power mode). The clock edge that ends phase 1 moves both outputs by about 0.1 % some 2 ns before p1e falls, in both runs alike, so the 40 ns error is taken against the slow run 5 ns before its p1e falls. The deck also writes the fast run's waveforms and prints the vdda current. No row reads its figures, and it is run by hand with `signoff sim`.
+
+benches/ota2_swing.sp moves the differential output of ota_int2 in its phase 1 network with a DC level in the series injection sources, in 20 mV steps, and reads the gain at 1 kHz at each level. It prints the gain at zero swing and the level at which the gain has fallen by 6 dB, found by linear interpolation between steps.
 
 benches/startup.sp runs three bias_gen instances, each loaded by an OTA reference diode. One is held on by .ic, one starts with a 100 us ramp of vdda and vccd, and one starts with the supply up and vn = 0, vp = vdd. With gmin = 1e-15 it prints the ratio of the ib1 current of each started instance to the held one, at 139 us for the ramp and at 2 us for the zero start. In subthreshold the loop gain of the multiplier is about K = 4, so the zero state is not truly stable, and at ff_hot leakage alone starts it after 5 to 10 us. Judging the zero start at 2 us asks the start-up device for a prompt start, which it gives in well under 1 us at every corner, and keeps the planted fault visible at ff_hot.
 
 ## Noise
 
-.noise of ota_int1 in its phase 1 network, referred to the series source at the OTA input, integrated from 10 Hz (scratch decks built from benches/ota1.sp, hsa mode, the kit's tt and ff sections with typical resistors and capacitors, 27 C and 85 C). The modulator-input column multiplies by 4 in power, because the OTA noise enters integrator 1 through both Cs1 and Cd1. Note that .noise is a continuous-time estimate and does not fold the sampled thermal noise.
+.noise of ota_int1 in its phase 1 network, referred to the series source at the OTA input, integrated from 10 Hz. These are scratch decks built from the ota1 deck that `signoff sim` writes (hsa mode, the kit's tt and ff sections with typical resistors and capacitors, 27 C and 85 C), with the .control part replaced by the noise analysis. The modulator-input column multiplies by 4 in power, because the OTA noise enters integrator 1 through both Cs1 and Cd1. Note that .noise is a continuous-time estimate and does not fold the sampled thermal noise.
 
 | Corner, mode | Density at 1 kHz / 100 kHz | 10 Hz to 156 kHz | 10 Hz to 19.5 kHz | At the modulator input, own band |
 |---|---|---|---|---|
-| tt, fast | 120 / 21 nV/rtHz | 1.81e-10 V^2 | 1.06e-10 V^2 | 7.2e-10 V^2 |
-| tt, lp | 121 / 27 nV/rtHz | 2.22e-10 V^2 | 1.10e-10 V^2 | 4.4e-10 V^2 |
-| ff_hot, fast | 123 / 22 nV/rtHz | 1.94e-10 V^2 | 1.12e-10 V^2 | 7.8e-10 V^2 |
-| ff_hot, lp | 123 / 29 nV/rtHz | 2.41e-10 V^2 | 1.15e-10 V^2 | 4.6e-10 V^2 |
+| tt, fast | 117 / 20 nV/rtHz | 1.67e-10 V^2 | 0.99e-10 V^2 | 6.7e-10 V^2 |
+| tt, lp | 117 / 26 nV/rtHz | 1.98e-10 V^2 | 1.01e-10 V^2 | 4.0e-10 V^2 |
+| ff_hot, fast | 124 / 21 nV/rtHz | 1.88e-10 V^2 | 1.13e-10 V^2 | 7.5e-10 V^2 |
+| ff_hot, lp | 120 / 26 nV/rtHz | 2.09e-10 V^2 | 1.06e-10 V^2 | 4.2e-10 V^2 |
 
-Flicker dominates below about 30 kHz. The fast-mode figure includes the OTA thermal noise, so it is within the sum of the flicker line (7e-10) and the OTA thermal line (1.2e-9), but slightly above the flicker line on its own. The low-power figure is below its line of 5e-10.
+The input pair is unchanged, and the larger currents lower the thermal part a little. The first-cut ota_int1 in the same decks gives 1.75e-10 and 1.06e-10 V^2 at tt (fast and lp, own band), so the noise is no worse. Flicker dominates below about 30 kHz. The fast-mode figure is within the sum of the flicker line (7e-10) and the OTA thermal line (1.2e-9), and the low-power figure is below its line of 5e-10.
 
 ## Settling
 
-Step of the held phase 1 network, fast mode, with a 100 ps step on the input plates through the switches. The steps are the largest we expect: 0.6 V differential on Cs1 (0.15 V at x1) and 0.5 V differential on Cs2 (0.5 V at x2). Scratch decks built from the bench networks, with the corner models of the sign-off tool.
+Both integrators in their networks with the real sequencer, bias and quantizer, from benches/settling.sp (`signoff sim signoff/modulator.toml settling --corner C --at lp=0,1`, schematic). Each figure is the worst error of the last four steps, as a share of the step. Integrator 1 steps by 0.21 V at x1 and integrator 2 by 0.4 V and 0.19 V at x2. In fast mode p1e is high for 47 ns, in low-power mode for 197 ns.
 
-| Integrator, corner | Error at 20 ns | Error at 40 ns | Target |
-|---|---|---|---|
-| 1, tt | 1.4 % | 0.006 % | 0.05 % in about 20 ns |
-| 1, ss_cold | 14 % | 1.4 % | 0.05 % |
-| 2, ss_cold | 24 % | 3.6 % | 0.5 % in 40 ns |
+| Corner, mode | int1 at 40 ns (160 ns) | int1 at the end of phase 1 | int1 when Cs2 samples it | int2 at 40 ns (160 ns) | int2 at the end of phase 1 | int2 when the quantizer latches |
+|---|---|---|---|---|---|---|
+| tt, fast | 0.010 % | 0.014 % | 0.015 % | 0.31 % | 0.30 % | 0.19 % |
+| tt, lp | 0.006 % | 0.009 % | 0.006 % | 0.010 % | 0.042 % | 0.006 % |
+| ss_cold, fast | 0.045 % | 0.009 % | 0.009 % | 0.25 % | 0.17 % | 0.12 % |
+| ss_cold, lp | 0.004 % | 0.004 % | 0.004 % | 0.19 % | 0.18 % | 0.13 % |
+| ff_hot, fast | 0.006 % | 0.006 % | 0.002 % | 0.12 % | 0.12 % | 0.12 % |
+| ff_hot, lp | 0.019 % | 0.020 % | 0.019 % | 0.074 % | 0.089 % | 0.053 % |
+| target | 0.05 % | | | 0.5 % | | |
 
-Both integrators slew. The summing node takes a kick of about 0.1 to 0.2 V differential, which steers the whole tail current, and the output first moves the wrong way through Ci before it slews back. At ss_cold the bias falls to 69 % of typical, so the slew rate falls with it. These settling targets are not met. The cheapest fixes are a bias current that does not fall at ss_cold, a larger tail current in ota_int2 (its three 10 uA bias branches take a third of its 120 uA), and a softer switch edge than this bench applies.
+Both targets are met at every corner in both modes, with the least margin for integrator 1 at ss_cold in fast mode. The plot shows the ss_cold step responses of both modes, from the schematic. It was made after the ss_cold run by `python3 -m sdm.plot_settling build/signoff/modulator.sim.settling/spec/settling/ss_cold_lp_0.0/settling_wave build/signoff/modulator.sim.settling/spec/settling/ss_cold_lp_1.0/settling_wave doc/settling_ss_cold.png --title "Integrator step responses at ss_cold, schematic"`.
+
+![Step responses at ss_cold](settling_ss_cold.png)
+
+The response is linear, not slewing. The summing node takes a kick of about 0.2 V differential when p1 closes, and the output first moves the wrong way through Ci. From about 5 ns on, the error of integrator 1 falls by about a decade every 9 ns at ss_cold in fast mode. The first cut missed its targets because its phase 1 loop bandwidth was 48 MHz at ss_cold (60 MHz now), and because the top sources of ota_int2 were smaller than its tail. More current in both amplifiers was the fix. The switches and the sequencer's edges were not changed.
+
+## Output swing of ota_int2
+
+benches/ota2_swing.sp (`signoff sim signoff/modulator.toml ota2_swing --corner C --at lp=0,1`, schematic) gives the differential output level at which the gain of ota_int2 has fallen by 6 dB from its value at zero swing.
+
+| Corner, mode | Gain at zero swing | Swing at -6 dB |
+|---|---|---|
+| ss_cold, fast | 52.3 dB | 0.55 V |
+| ss_cold, lp | 51.1 dB | 0.84 V |
+| tt, fast | 53.6 dB | 0.55 V |
+| tt, lp | 54.2 dB | 0.96 V |
+| ff_hot, fast | 53.3 dB | 0.53 V |
+| ff_hot, lp | 56.0 dB | 1.05 V |
+
+The loop run peaks at 0.42 V at x2 at -1 dBFS. At ss_cold the real-number model clips x2 at 0.55 V in fast mode and 0.84 V in low-power mode, which leaves 0.13 V and 0.42 V of margin. The smallest swing of all is 0.53 V at ff_hot in fast mode, still 0.11 V above the peak. The output runs out at the top, where the pfet cascodes leave saturation, so the swing trades against the gain through the pfet cascode bias. In a trial with MPBC at 4 / 2 um and 18 / 0.75 um cascodes the swing was 0.64 V and the gain 45 dB.
 
 ## Design failures and fixes
 
@@ -114,7 +153,17 @@ Both integrators slew. The summing node takes a kick of about 0.1 to 0.2 V diffe
 | CM margin of 1.6 deg in phase 2 | the servo loop crossed the CM return ratio near 10 Hz | sweep from 1 kHz, servo inductor 1e12 H |
 | Planted fault passed at ff_hot | leakage restarts the multiplier within 10 us at 85 C, well before the 139 us reading | zero start judged at 2 us |
 | Sensed leg currents wandered by 30 % with steady node voltages | trapezoidal ringing in the 0 V sense sources | Gear integration in the startup bench |
+| ota_int1 gain 58.0 dB at ss_cold in low-power mode | the narrow lvt diode of the pfet cascode gate left the top sources 0.17 V in low-power mode, where their output conductance was 21 uS at 28 uA | pfet cascode bias from a pfet_01v8 diode (10 / 1 um), whose threshold step holds 0.35 to 0.5 V in both modes, 63.9 dB worst |
+| ota_int1 gain 40 dB in fast mode with a narrower lvt diode (1 / 5 um) tried first | the diode's margin grows with the current, so in fast mode it pushed the pfet cascodes out of saturation | the threshold step above, which does not scale with the current |
+| settling missed at ss_cold (int1 1.4 %, int2 3.6 % in the first cut's scratch decks) | phase 1 loop bandwidth of 48 MHz at ss_cold, and ota_int2's top sources (39 uA) below its tail (41 uA), so a steered pair starved a fold node | ota_int1 tail 200 uA, top sources 220 uA, ota_int2 tail 80 uA, top sources 87 uA |
+| ota_int2 phase 2 margin 57.7 deg at ff_hot once the deck carried int2_network and the measured comparator load | the load fell from 100 to 50 fF per side, and the phase 2 loop bandwidth reached 266 MHz against the fold-node pole | pfet cascodes 0.75 um long, which lowers the fold-node capacitance, 65 deg worst |
+| ota_int2 gain 47 dB at ff_hot with 0.5 um pfet cascodes | output resistance of the short cascodes | 0.75 um, 51 dB worst |
+| ota_int2 swing 0.445 V at ss_cold in fast mode | the pfet cascodes' Vdsat of 0.14 V left too little room above vcm at 1.62 V | wider pfet cascodes (36 / 0.75 um) and a slightly wider cascode bias diode (2 / 2 um), 0.55 V |
+| ota_int2 output CM offset, cmfb 15 to 22 mV below vbn | sinks too wide for their share of the current | sinks trimmed to 35 / 2 um at 47 uA |
+| ota1 deck lost its operating point at ss_cold in low-power mode with a 150 / 1 um input pair | .op did not converge with the wider, shorter pair | input pair kept at 105 / 1.5 um |
+| settling bench took over 30 minutes in low-power mode | eight times longer reference slots, 20 clocks and a fixed step of 1/20000 of the run | four times longer reference, 14 clocks, largest step a fiftieth of a slot |
+| int1 error at 40 ns read 0.14 % at ss_cold while the end of phase read 0.009 % | the clock edge that ends phase 1 moves both outputs by about 0.1 % some 2 ns before p1e falls, in the reference run too | the 40 ns error is taken against the reference 5 ns before its p1e falls |
 
 ## Open points
 
-ota_int1 gain is 58.0 dB at ss_cold in low-power mode (60 dB design target). Longer cascodes would recover it. The settling targets above are not met at ss_cold. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply.
+The int1 error at 40 ns at ss_cold in fast mode (0.045 %) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench (idd_fast, idd_lp and the DC mean) was not rerun with these amplifiers.

@@ -96,6 +96,8 @@ The int1 residue of 0.18 % at the end of phase 1 at ss_cold is set by the stand-
 
 One run at tt used the transistor ota_int1 as it stood. The first two clocks after rst falls came out wrong (x1 moved by -0.016 V and then +0.163 V against -0.14 V and +0.26 V), and every later step matched the ideal recurrence within 1e-4 V. The lost charge stays in x1 as a 0.034 V offset. This points at the OTA's common-mode loop or bias settling after reset rather than at the network, and is left to the OTA's own checks.
 
+Both integrators were later run with their transistor amplifiers in these networks, with the real sequencer, bias and quantizer, at tt, ss_cold and ff_hot in both modes (benches/settling.sp). Integrator 1 settles within 0.045 % at 40 ns and integrator 2 within 0.31 %, with the switch sizes above. The figures are in the note on the integrator amplifiers and bias, section Settling.
+
 Kickback onto x2 was read with x2 driven through 100 ohm and 0.3 pF per side. At the latch edge x2p dips by 1.4 mV and x2n by 3 mV, and both recover within 1 ns. This is a common-mode kick mostly. ota_int2 has a higher output impedance than 100 ohm, so the kick on x2 in the modulator will be larger and must be checked there.
 
 ## Design failures
