@@ -10,7 +10,7 @@ The pfet cascode gate of ota_int1 comes from a diode of the standard pfet_01v8. 
 
 The top sources carry more than the tail in both amplifiers (220 against 200 uA in ota_int1, 87 against 80 uA in ota_int2, at tt in fast mode), so a fully steered pair never starves a fold node and the outputs slew with the whole tail current.
 
-The common mode is controlled by a switched-capacitor CMFB on the sink gates (cmfb). Two MIM sense capacitors CS1, CS2 tie the outputs to cmfb. Four MIM refresh capacitors are charged to vcm and vbn on their two plates, set a in p1 and set b in p2, and each set is connected between an output and cmfb during the other phase. The outputs therefore see the same load in both phases. The sinks are sized to carry their current with cmfb within about 20 mV of vbn at every corner, which is what puts the output common mode close to vcm.
+The common mode is controlled by a switched-capacitor CMFB on the sink gates (cmfb). Two MIM sense capacitors CS1, CS2 tie the outputs to cmfb. Four MIM refresh capacitors are charged to vcm and vbn on their two plates, set a in p1 and set b in p2, and each set is connected between an output and cmfb during the other phase. The outputs therefore see the same load in both phases. The sinks are sized to carry their current with cmfb close to vbn, which is what puts the output common mode close to vcm. At tt cmfb sits 5 and 8 mV below vbn in ota_int1 (fast and lp) and 7 and 21 mV below in ota_int2.
 
 ## Ports
 
@@ -155,13 +155,11 @@ The loop run peaks at 0.42 V at x2 at -1 dBFS. At ss_cold the real-number model 
 | Sensed leg currents wandered by 30 % with steady node voltages | trapezoidal ringing in the 0 V sense sources | Gear integration in the startup bench |
 | ota_int1 gain 58.0 dB at ss_cold in low-power mode | the narrow lvt diode of the pfet cascode gate left the top sources 0.17 V in low-power mode, where their output conductance was 21 uS at 28 uA | pfet cascode bias from a pfet_01v8 diode (10 / 1 um), whose threshold step holds 0.35 to 0.5 V in both modes, 63.9 dB worst |
 | ota_int1 gain 40 dB in fast mode with a narrower lvt diode (1 / 5 um) tried first | the diode's margin grows with the current, so in fast mode it pushed the pfet cascodes out of saturation | the threshold step above, which does not scale with the current |
-| settling missed at ss_cold (int1 1.4 %, int2 3.6 % in the first cut's scratch decks) | phase 1 loop bandwidth of 48 MHz at ss_cold, and ota_int2's top sources (39 uA) below its tail (41 uA), so a steered pair starved a fold node | ota_int1 tail 200 uA, top sources 220 uA, ota_int2 tail 80 uA, top sources 87 uA |
+| settling missed at ss_cold in fast mode (the first cut read 1.4 % and 3.6 % at 40 ns in scratch decks with a 100 ps step, and 0.087 % and 0.60 % at the end of phase 1 in an early version of the settling bench) | phase 1 loop bandwidth of 48 MHz at ss_cold, and ota_int2's top sources (39 uA) below its tail (41 uA), so a steered pair starved a fold node | ota_int1 tail 200 uA, top sources 220 uA, ota_int2 tail 80 uA, top sources 87 uA |
 | ota_int2 phase 2 margin 57.7 deg at ff_hot once the deck carried int2_network and the measured comparator load | the load fell from 100 to 50 fF per side, and the phase 2 loop bandwidth reached 266 MHz against the fold-node pole | pfet cascodes 0.75 um long, which lowers the fold-node capacitance, 65 deg worst |
 | ota_int2 gain 47 dB at ff_hot with 0.5 um pfet cascodes | output resistance of the short cascodes | 0.75 um, 51 dB worst |
 | ota_int2 swing 0.445 V at ss_cold in fast mode | the pfet cascodes' Vdsat of 0.14 V left too little room above vcm at 1.62 V | wider pfet cascodes (36 / 0.75 um) and a slightly wider cascode bias diode (2 / 2 um), 0.55 V |
-| ota_int2 output CM offset, cmfb 15 to 22 mV below vbn | sinks too wide for their share of the current | sinks trimmed to 35 / 2 um at 47 uA |
 | ota1 deck lost its operating point at ss_cold in low-power mode with a 150 / 1 um input pair | .op did not converge with the wider, shorter pair | input pair kept at 105 / 1.5 um |
-| settling bench took over 30 minutes in low-power mode | eight times longer reference slots, 20 clocks and a fixed step of 1/20000 of the run | four times longer reference, 14 clocks, largest step a fiftieth of a slot |
 | int1 error at 40 ns read 0.14 % at ss_cold while the end of phase read 0.009 % | the clock edge that ends phase 1 moves both outputs by about 0.1 % some 2 ns before p1e falls, in the reference run too | the 40 ns error is taken against the reference 5 ns before its p1e falls |
 
 ## Open points
