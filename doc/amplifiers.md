@@ -51,7 +51,7 @@ The amplifier currents come from the same .op runs at tt, each with its three 10
 | ota_int2 | 217 uA (first cut 120) | 53 uA (first cut 30) |
 | vdda current of the settling bench | 1202 uA | 313 uA |
 
-The first cut measured 924 and 242 uA in the modulator bench, and the two amplifiers add 278 and 71 uA to that, so the settling bench agrees with the sum. The whole transistor modulator with these amplifiers (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0,1 --samples 0`, schematic) draws 1202 uA in fast mode and 313 uA in low-power mode, against the limits of 1500 and 400 uA and our own ceiling of 1300 and 350 uA. The same runs give a bitstream mean error of 0.097 % and 0.091 % of full scale at 0.3 FS (first cut 0.106 % and 0.085 %). The modulator bench was not run at the other corners or with mismatch.
+The first cut measured 924 and 242 uA in the modulator bench, and the two amplifiers add 278 and 71 uA to that, so the settling bench agrees with the sum. The whole transistor modulator with these amplifiers (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0,1 --samples 0`, schematic) draws 1202 uA in fast mode and 313 uA in low-power mode, against the limits of 1500 and 400 uA and our own ceiling of 1300 and 350 uA. The same runs give a bitstream mean error of 0.097 % and 0.091 % of full scale at 0.3 FS (first cut 0.106 % and 0.085 %). At ss_cold (`--corner ss_cold` with the same options) the modulator draws 777 and 198 uA and its mean error is 0.0005 % and 0.050 %. The modulator bench was not run at ff_hot or with mismatch.
 
 The bias current follows res_high_po and the mobility. The held instance in the startup bench carries 6.9 uA at ss_cold and 14.4 uA at ff_hot, against 10.2 uA at tt, and every OTA current scales with it. The settling bench draws 777 uA at ss_cold and 1738 uA at ff_hot in fast mode.
 
@@ -164,4 +164,4 @@ The loop run peaks at 0.42 V at x2 at -1 dBFS. At ss_cold the real-number model 
 
 ## Open points
 
-The int1 error at 40 ns at ss_cold in fast mode (0.045 %) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench was run at tt alone with these amplifiers, so idd and the DC mean at ss_cold, ff_hot and under mismatch are still the first cut's.
+The int1 error at 40 ns at ss_cold in fast mode (0.045 %) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench was run at tt and ss_cold with these amplifiers, so its figures at ff_hot and under mismatch are still the first cut's.
