@@ -164,4 +164,4 @@ The loop run peaks at 0.42 V at x2 at -1 dBFS. At ss_cold the real-number model 
 
 ## Open points
 
-The int1 error at 40 ns at ss_cold in fast mode (0.045 %) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench was run at tt and ss_cold with these amplifiers, so its figures at ff_hot and under mismatch are still the first cut's.
+The int1 error at 40 ns at ss_cold in fast mode (0.045 %) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench was run at tt and ss_cold with these amplifiers, so its figures at ff_hot and under mismatch are still the first cut's. The dac_levels bench, which reads each code as the first step after a reset release, reads 1.22 % of Vr at tt and 1.73 % at ss_cold with these amplifiers (`signoff sim signoff/modulator.toml dac_levels --corner C`, schematic), against 0.27 % and 1.64 % with the first cut, while the settling bench shows both integrators accurate in clocked steady state. The larger sink gates put more capacitance on cmfb against the unchanged sense capacitors, which would slow the CMFB on its way out of the held reset state, but this was not traced.
