@@ -63,7 +63,7 @@ modulator: deps netlist
 	signoff sim signoff/modulator.toml modulator --corner tt --at lp=0
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
-# Each crossing is a corner of signoff or of crossings/crossings.toml, moved in supply and temperature.
+# Each crossing is a corner of signoff or of benches/design.toml, moved in supply and temperature.
 CROSSING_BENCHES := halfref_ota ota1 ota2 startup sequencer halfref dac_levels
 CROSSINGS := \
   slow_hot:ss_cold:1.62:85 \
@@ -77,8 +77,8 @@ crossings: netlist
 	@mkdir -p build/crossings
 	for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr : ' '); \
-	  echo "== $$1: signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 --at temp=$$4 --at lp=0,1"; \
-	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 \
+	  echo "== $$1: signoff sim benches/design.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 --at temp=$$4 --at lp=0,1"; \
+	  signoff sim benches/design.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 \
 	    --at temp=$$4 --at lp=0,1 -j $(CROSSING_CORES) --out build/crossings/$$1 | tee build/crossings/$$1.log; \
 	done
 
