@@ -1,17 +1,30 @@
-* Half-reference generator with its hold and a DAC load, 20 clocks, level error at the end of the last phase 1
+* Half-reference generator with its hold and a DAC load, bias from bias_gen and phases from the sequencer,
+* level error at the end of the last phase 1
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/xschem/bias_gen.spice
+.include build/xschem/sequencer.spice
 .include build/xschem/halfref_ota.spice
 .include build/xschem/halfref_core.spice
 .include spice/halfref.sp
 
 .param vdd=1.8 vccd=1.8 lp=0
-.param ts={25n*(1+3*lp)} per={4*ts} ibias={10u/(1+3*lp)}
-.csparam ts={ts}
-.csparam per={per}
+* clk at 40 MHz (10 MHz with lp), four clocks per sample. Reset is released a third of the way into
+* the fifth clock, and 16 samples follow.
+.param tclk={lp > 0.5 ? 100n : 25n}
+.param trelease={4.37*tclk}
+.param tstop={trelease + 67*tclk}
+.param tstep={tclk/250}
+.csparam tclk={tclk}
+.csparam tstop={tstop}
+.csparam tstep={tstep}
 
-* supplies and references
-vdda vdda 0 {vdd}
+* supplies and references through their source impedances
+vdda_s vdda_src 0 {vdd}
+rdda vdda_src vdda 0.2
+vccd_s vccd_src 0 {vccd}
+rccd vccd_src vccd 0.2
 vvrefp refp_src 0 1.3
 rrefp refp_src vrefp 10
 crefp vrefp 0 1n
@@ -22,41 +35,59 @@ vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 10
 cvcm vcm 0 1n
 
-* bias_gen stand-in: a plain sink from ib to vss, 10 uA or 2.5 uA with lp
-ibias ib 0 {ibias}
+* clock, reset and mode pin
+vclk_s clk_src 0 pulse(0 {vccd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_src clk 50
+vrst_s rst_src 0 pwl(0 0 {trelease} 0 {trelease+100p} {vccd})
+rrst rst_src rst_n 50
+vlp_s lp_src 0 {lp*vccd}
+rlp lp_src lp 50
 
-* Phases, with time zero 10 ns into slot 2 so that the operating point is the step 1 reset.
-* Slot 3 starts at ts-10n, slot 0 at 2*ts-10n and slot 2 at 4*ts-10n.
-vp1 p1_src 0 pulse(0 {vccd} {2*ts-7.55n} 0.1n 0.1n {2*ts-1.1n} {per})
-vp1b p1b_src 0 pulse({vccd} 0 {2*ts-7.55n} 0.1n 0.1n {2*ts-1.1n} {per})
-vp1e p1e_src 0 pulse(0 {vccd} {2*ts-8.05n} 0.1n 0.1n {2*ts-1.6n} {per})
-vp1eb p1eb_src 0 pulse({vccd} 0 {2*ts-8.05n} 0.1n 0.1n {2*ts-1.6n} {per})
-vsh sh_src 0 pulse(0 {vccd} {4*ts-8.05n} 0.1n 0.1n 2.4n {per})
-vshb shb_src 0 pulse({vccd} 0 {4*ts-8.05n} 0.1n 0.1n 2.4n {per})
-vs3 s3_src 0 pulse(0 {vccd} {ts-7.55n} 0.1n 0.1n {ts-2.1n} {per})
-vs3b s3b_src 0 pulse({vccd} 0 {ts-7.55n} 0.1n 0.1n {ts-2.1n} {per})
-vp2 p2_src 0 pulse({vccd} 0 {2*ts-8.55n} 0.1n 0.1n {2*ts-0.1n} {per})
-vp2b p2b_src 0 pulse(0 {vccd} {2*ts-8.55n} 0.1n 0.1n {2*ts-0.1n} {per})
-vs2e s2e_src 0 pulse({vccd} 0 {ts-9.55n} 0.1n 0.1n {3*ts+4.4n} {per})
-vs2eb s2eb_src 0 pulse(0 {vccd} {ts-9.55n} 0.1n 0.1n {3*ts+4.4n} {per})
-vs2 s2_src 0 pulse({vccd} 0 {ts-8.55n} 0.1n 0.1n {3*ts+3.9n} {per})
-vs2b s2b_src 0 pulse(0 {vccd} {ts-8.55n} 0.1n 0.1n {3*ts+3.9n} {per})
-rp1 p1_src p1 50
-rp1b p1b_src p1_b 50
-rp1e p1e_src p1e 50
-rp1eb p1eb_src p1e_b 50
-rsh sh_src sh 50
-rshb shb_src sh_b 50
-rs3 s3_src s3 50
-rs3b s3b_src s3_b 50
-rp2 p2_src p2 50
-rp2b p2b_src p2_b 50
-rs2e s2e_src s2e 50
-rs2eb s2eb_src s2e_b 50
-rs2 s2_src s2 50
-rs2b s2b_src s2_b 50
+* bias: the generator's ibh leg; ib1 and ib2 return to vdda
+xbias vdda 0 vccd lp ib1 ib2 ibh bias_gen
+vib1 ib1 vdda 0
+vib2 ib2 vdda 0
 
-xdut vdda 0 vrefp vrefn vcm ib vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
+* phases
+xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b lat lat_b rst rst_b
++ fs_clk sequencer
+
+* phase line loads of the modulator: est. wire of spice/sd_modulator.sp
+cwp1 p1 0 60f
+cwp1_b p1_b 0 60f
+cwp1e p1e 0 60f
+cwp1e_b p1e_b 0 60f
+cwp2 p2 0 60f
+cwp2_b p2_b 0 60f
+cwp2e p2e 0 60f
+cwp2e_b p2e_b 0 60f
+cws2 s2 0 20f
+cws2_b s2_b 0 20f
+cws2e s2e 0 20f
+cws2e_b s2e_b 0 20f
+cws3 s3 0 20f
+cws3_b s3_b 0 20f
+cwsh sh 0 20f
+cwsh_b sh_b 0 20f
+cwlat lat 0 20f
+cwlat_b lat_b 0 20f
+* switch gates of int1_network and int2_network (doc/networks.md), summed per line
+cgp1 p1 0 140f
+cgp1_b p1_b 0 530f
+cgp1e p1e 0 140f
+cgp1e_b p1e_b 0 530f
+cgp2 p2 0 100f
+cgp2_b p2_b 0 390f
+cgp2e p2e 0 80f
+cgp2e_b p2e_b 0 340f
+* comparator strobes and the decimator clock, as in benches/dac_levels.sp
+clat lat 0 40f
+clatb lat_b 0 40f
+cfs fs_clk 0 10f
+
+* the generator, its supply current sensed alone
+vsense vdda vdda_h 0
+xdut vdda_h 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
 
 * DAC load: Cd1 of integrator 1 on each side, onto vhp/vhn in phase 1 and to vcm in phase 2,
 * its far plate on a virtual ground held at vcm
@@ -80,32 +111,49 @@ xsmnp vcm p2_b dacn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as
 
 .control
 set num_threads=1
-save v(vhp) v(vhn) v(vrefp) v(vrefn) v(xdut.xp) v(xdut.xn) i(vdda)
-let tstop = 20*per
-tran 0.1n $&tstop
+save v(vhp) v(vhn) v(vrefp) v(vrefn) v(xdut.xp) v(xdut.xn) v(p1e) v(p1e_b) v(s2e_b) v(vccd) i(vsense)
+tran $&tstep $&tstop
 
-* last clock: slot 2 ends at ts-10n, phase 1 ends at 4*ts-9.5n
-let t0 = 19*per
-let tx = t0 + ts - 10.2n
-let th = t0 + 4*ts - 10n
+* The level is read 0.2 ns before the first edge that ends the last phase 1 (p1e_b leaves vss),
+* and x 0.2 ns before the first edge that ends the slot 2 before it (s2e_b leaves vss). The
+* complement lines lead the true lines by one inverter and rise slowly under their gate loads,
+* so vh_edge_mv also reads the level where p1e crosses vccd/2, as integrator 1 sees it.
+let vth = v(vccd)[0]/2
+let vlo = v(vccd)[0]/10
+meas tran tpe when v(p1e)=$&vth fall=last
+meas tran tpeb when v(p1e_b)=$&vlo rise=last
+meas tran tseb when v(s2e_b)=$&vlo rise=last to=$&tpeb
+let th = tpeb - 0.2n
+let tx = tseb - 0.2n
+meas tran vhpe find v(vhp) at=$&tpe
+meas tran vhne find v(vhn) at=$&tpe
+let th0 = th - 4*tclk
+let t0 = tpe - 4*tclk
 meas tran xp_end find v(xdut.xp) at=$&tx
 meas tran xn_end find v(xdut.xn) at=$&tx
 meas tran vhp_end find v(vhp) at=$&th
 meas tran vhn_end find v(vhn) at=$&th
+meas tran vhp_prev find v(vhp) at=$&th0
+meas tran vhn_prev find v(vhn) at=$&th0
 meas tran vrefp_end find v(vrefp) at=$&th
 meas tran vrefn_end find v(vrefn) at=$&th
-let t1 = t0 + per
-meas tran idd_avg avg i(vdda) from=$&t0 to=$&t1
+meas tran idd_avg avg i(vsense) from=$&t0 to=$&tpe
 
 let vr = vrefp_end - vrefn_end
 let vh = vhp_end - vhn_end
 let error_pct = abs(vh - vr/2)/vr*100
 let x_reset_mv = (xp_end - xn_end)*1000
 let vh_mv = vh*1000
-let idd_ua = -idd_avg*1e6
+let vh_edge_mv = (vhpe - vhne)*1000
+let drift_uv = (vh - (vhp_prev - vhn_prev))*1e6
+let cm_mv = (vhp_end + vhn_end)*500
+let idd_ua = idd_avg*1e6
 echo "error_pct = $&error_pct"
 echo "x_reset_mv = $&x_reset_mv"
 echo "vh_mv = $&vh_mv"
+echo "vh_edge_mv = $&vh_edge_mv"
+echo "drift_uv = $&drift_uv"
+echo "cm_mv = $&cm_mv"
 echo "idd_ua = $&idd_ua"
 .endc
 
