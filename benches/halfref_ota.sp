@@ -10,7 +10,10 @@
 * One generator held in one step by DC phase levels, with Ch and the DAC load of integrator 1.
 * The injection sources sit between the summing nodes and the amplifier inputs: dd sets the output
 * differential at DC and acd the differential test signal. acc drives a test current into the CMFB
-* gate line, and kill grounds the CMFB sense node for AC.
+* gate line (vcmfb), and kill holds the drains of the CMFB sinks at AC ground, which breaks the CM loop.
+* The switched-capacitor CMFB holds its phase set like the other switches. Its gate line has no DC
+* path, so a servo through a 1e12 H inductor stands for the steady state of the switched loop at DC
+* only (as in benches/ota1.sp); the CM loop is read from 1 kHz up, above the servo.
 .subckt step vdda vss
 + pv=0 pev=0 p2v=0 s2v=0 s2ev=0 s3v=0 dd=0 acd=0 acc=0 kill=0
 ibias ib vss {ibias}
@@ -44,7 +47,10 @@ rdcp op xp 1G
 rdcn on xn 1G
 
 icm vss xota.vcmfb dc 0 ac {acc}
-ckill xota.cms vss {kill+1e-18}
+ckillp xota.srca vss {kill+1e-18}
+ckilln xota.srcb vss {kill+1e-18}
+bservo servo vss v = max(0, min(1.2, v(xota.vbcm) + 50*(0.5*(v(op) + v(on)) - v(vcm))))
+lservo servo xota.vcmfb 1e12
 
 * static phases
 vp1 p1 vss {pv*vccd}
@@ -86,7 +92,7 @@ xd2 vdda 0 step p2v=1 s3v=1 acd=1
 xd3 vdda 0 step pv=1 pev=1 dd=0.4 acd=1
 
 * CM loops by Blackman's impedance relation at the CMFB gate line, T = Zkilled/Zclosed - 1,
-* with step 3 also at the full swing, where the CMFB pairs lose gain
+* with step 3 also at the full swing
 xc1 vdda 0 step p2v=1 s2v=1 s2ev=1 acc=1
 xc1k vdda 0 step p2v=1 s2v=1 s2ev=1 acc=1 kill=1
 xc2 vdda 0 step p2v=1 s3v=1 acc=1
@@ -95,6 +101,9 @@ xc3 vdda 0 step pv=1 pev=1 acc=1
 xc3k vdda 0 step pv=1 pev=1 acc=1 kill=1
 xc3s vdda 0 step pv=1 pev=1 dd=0.4 acc=1
 xc3sk vdda 0 step pv=1 pev=1 dd=0.4 acc=1 kill=1
+
+* The switched CMFB leaves floating plates at DC; a 1e12 ohm shunt on every node helps .op converge.
+.options rshunt=1e12
 
 .control
 set num_threads=1
@@ -126,10 +135,10 @@ let c1 = v(xc1k.xota.vcmfb)/v(xc1.xota.vcmfb) - 1
 let c2 = v(xc2k.xota.vcmfb)/v(xc2.xota.vcmfb) - 1
 let c3 = v(xc3k.xota.vcmfb)/v(xc3.xota.vcmfb) - 1
 let c3s = v(xc3sk.xota.vcmfb)/v(xc3s.xota.vcmfb) - 1
-meas ac fc1 when vdb(c1)=0 fall=1
-meas ac fc2 when vdb(c2)=0 fall=1
-meas ac fc3 when vdb(c3)=0 fall=1
-meas ac fc3s when vdb(c3s)=0 fall=1
+meas ac fc1 when vdb(c1)=0 fall=1 from=1e3
+meas ac fc2 when vdb(c2)=0 fall=1 from=1e3
+meas ac fc3 when vdb(c3)=0 fall=1 from=1e3
+meas ac fc3s when vdb(c3s)=0 fall=1 from=1e3
 let pc1 = 180/pi*cph(c1)
 let pc2 = 180/pi*cph(c2)
 let pc3 = 180/pi*cph(c3)
