@@ -20,13 +20,19 @@ The X-side reset (s2e) opens 1 ns before the slot 2 switches open, so the charge
 | halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 p1_b p1e p1e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 | halfref (spice/halfref.sp) | vdda vss vrefp vrefn vcm ib vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 
-In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA does not use p1 and p2, and the core does not use p1e, because no summing-node switch opens at the end of phase 1.
+In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. The core does not use p1e, because no summing-node switch opens at the end of phase 1.
 
 ## OTA
 
 The OTA is a folded cascode with an nfet_01v8_lvt input pair and gain boosting on both cascodes. The pfet cascodes are regulated by single-ended boosters, each an nfet-input folded cascode that holds its fold node at vbref. We use a regular nfet_01v8 pair in these boosters because its higher threshold leaves room between their tail and their output, which must reach 0.5 V at ss_cold. vbref comes from a replica of the top source and its cascode, and the same replica branch makes the nfet bias, so that the top sources and the tail track each other in both modes. The nfet cascodes are regulated cascodes with a single common-source booster, which puts their sources at one Vgs (0.47 V at tt). Everything is mirrored from the diode on ib, so lp scales every current by four.
 
-The CMFB is continuous. Two long nfet pairs (W/L = 1/2) compare outp and outn with vcm, and their summed current drives the whole bottom sink through a 1:2 pfet mirror and a 1:5 nfet mirror. We chose this over a switched-capacitor CMFB because it gives a defined operating point in .op and in the AC bench, injects nothing onto the outputs at phase edges, and needs no running clock while reset holds the phases still. Its weak point is gain at full swing in low-power mode, described under Open issues.
+The CMFB is switched-capacitor, after the integrators' (xschem/ota_int1.sch, doc/amplifiers.md), and is clocked by p1 and p2. Two sense capacitors CS1 and CS2 (MIM, 10 x 10 um, 0.21 pF) tie outp and outn to the gate line vcmfb. Four refresh capacitors (7 x 7 um, 0.10 pF) are charged to vcm on the output side and to vbcm on the gate side, set a in p1 and set b in p2, and each set sits between an output and vcmfb in the other phase, so the outputs see the same load in both phases. The steady state is V(vcmfb) - Vcm,out = vbcm - vcm, and the averaging is linear in the outputs, so the CM loop keeps its gain over the whole +-0.2 V per side swing at every corner. vbcm is the gate voltage of a diode (MCD, one sink finger) that carries the sink current of the nominal design: a copy of the top source (MCR, 1/4.5 of MPSA) less a copy of half the tail (MCS, 1/8 of MTAIL), so it tracks the folded current in both modes.
+
+Only two of the five sink fingers on each side (MNMA, MNMB) are on vcmfb; the other three (MNFA, MNFB) sit on vbcm. With the whole sink on vcmfb the CM loop crossed at 600 MHz with 53 degrees in step 1 at ss_cold: in that step the outputs drive the capacitor array through the X reset switch, whose resistance flattens the CM output impedance, and the loop gain had a 12 dB shelf above 30 MHz. Putting two fifths of the sink on vcmfb and adding CF (15.5 x 15.5 um, 0.49 pF) from vcmfb to vss lowers the CM loop gain by about 10 dB, which brings the crossing to 16 to 45 MHz in fast mode and 2.4 to 7 MHz in low-power mode, at every corner. vbcm needs to be right only to within the range of the two CMFB fingers, which can make up a reference error of tens of percent.
+
+The gate line has no DC path of its own (only the switches' junctions), so the cell has no defined operating point for the CM in .op. In a transient the switched loop pulls it in from wherever .op leaves it: the halfref bench starts from its reset .op and its level moves by less than 1 uV over the 16th sample at tt. While reset holds the phases still (slot 2: p2 high), set a stays across the outputs and vcmfb and the CM is held on the capacitors; nothing refreshes it, so a reset of many microseconds at 85 C leaves the CM to leakage until the clocks start. benches/halfref_ota.sp holds the phases static like the other switches and stands in for the switched loop's DC steady state with a servo through a 1e12 H inductor on vcmfb (clamped to 0 to 1.2 V so that the twelve copies' .op converges), as benches/ota1.sp does, and reads the CM loop from 1 kHz up, above the servo. Its CM loop is broken by holding the drains of the CMFB sinks (srca, srcb) at AC ground.
+
+xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middle (top sources, boosted pfet cascodes, outputs, boosted nfet cascodes and sinks, with the input pair and tail between the halves), the pfet-cascode boosters outside each half, the nfet-cascode boosters beside the nfet cascodes, the bias and replica branch on the left, and the CMFB reference, sense capacitors and the four refresh cells (capacitor with its four transmission gates) below. Wires carry the stacks, diodes, fold nodes, outputs, tail and the booster loops; labels carry vdda, vss, the bias lines and the phases across the sheet. Its netlist is the same as before the redraw (sorted device lines compared), and `make symbols` draws the same symbol.
 
 | Device | Type | W/L (um) | Role | tt, fast mode |
 |---|---|---|---|---|
@@ -35,13 +41,17 @@ The CMFB is continuous. Two long nfet pairs (W/L = 1/2) compare outp and outn wi
 | MPSA, MPSB | pfet_01v8_lvt | 180/1 | top sources | 172 uA, fold nodes at 1.42 V |
 | MPCA, MPCB | pfet_01v8_lvt | 100/0.5 | boosted cascodes | 99 uA, gates at 0.82 V |
 | MNCA, MNCB | nfet_01v8_lvt | 60/0.5 | boosted cascodes | 99 uA, gates at 1.10 V |
-| MNMA, MNMB | nfet_01v8 | 53/0.25 | sinks under CMFB | 99 uA, drains at 0.47 V |
+| MNMA, MNMB | nfet_01v8 | 21.2/0.25, nf=2 | sinks under CMFB (vcmfb) | about 40 uA |
+| MNFA, MNFB | nfet_01v8 | 31.8/0.25, nf=3 | fixed sinks (vbcm) | about 60 uA; 99 uA per side in all, drains at 0.47 V |
 | MBNA, MBNB | nfet_01v8_lvt | 20/1 | nfet-cascode boosters | 5.5 uA |
 | MTIx1, MTIx2 | nfet_01v8 | 4/0.5 | pfet-cascode booster pairs | 10 uA tail each booster |
-| MC1 to MC4 | nfet_01v8_lvt | 1/2 | CMFB pairs | 10 uA tail each pair |
+| MCR | pfet_01v8_lvt | 40/1, nf=4 | CMFB reference, top-source copy | 38 uA |
+| MCS | nfet_01v8 | 20/1, nf=2 | CMFB reference, half-tail copy | 18 uA |
+| MCD | nfet_01v8 | 10.6/0.25 | vbcm diode, one sink finger | 20 uA |
+| CMFB switches | nfet_01v8_lvt / pfet_01v8_lvt | 1/0.15 and 1/0.35 | sixteen transmission gates | |
 | MPB | pfet_01v8_lvt | 10/1 | ib diode | 10 uA (2.5 uA with lp) |
 
-The supply current of the OTA is 470 uA at tt in fast mode and 114 uA in low-power mode, both from the operating point and the halfref transient.
+The supply current of the OTA is 485 uA at tt in fast mode and 119 uA in low-power mode (halfref bench, bias from bias_gen, no mismatch). It follows the bias current of bias_gen, which is 31 % low at ss_cold and 44 % high at ff_hot, so the OTA draws about 300 uA at ss_cold and about 700 uA at ff_hot in fast mode; see Open issues.
 
 ## Capacitors and switches
 
@@ -59,21 +69,53 @@ Every switch is a transmission gate of nfet_01v8_lvt (L = 0.15 um) and pfet_01v8
 | output to vhp/vhn (MHP, MHN) | 16/32 | p1 |
 | output short (MSH) | 2/4 | sh |
 
+## Bench
+
+benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held), reset is released 4.37 clocks in, and 16 samples follow (1.7 us in fast mode, 6.9 us with lp). The level changes by less than 1 uV from the 15th to the 16th sample at tt.
+
+The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
+
 ## Results
 
-All figures are from the schematics with estimated wire loads. Each mismatch sample is one seeded draw of the sign-off tool, five per corner and mode.
+All figures are from the schematics with estimated wire loads. Each mismatch sample is one seeded draw of the sign-off tool, five per corner and mode; a "no mismatch" figure is one run with MC_MM_SWITCH = 0.
 
-| Figure | Deck | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
-|---|---|---|---|---|---|---|---|---|
-| gain_db | benches/halfref_ota.sp | 92.0 | 89.3 | 85.5 | 85.1 | 92.7 | 89.2 | 70 min |
-| pm_deg | benches/halfref_ota.sp | 89.7 | 88.8 | 94.5 | 90.0 | 88.0 | 88.2 | 60 min |
-| cm_pm_deg | benches/halfref_ota.sp | 76.2 | 63.7 | 91.6 | 78.0 | 68.9 | 53.1 | 45 min |
-| error_pct, worst of 5 samples | benches/halfref.sp | 0.0074 | 0.0175 | 0.0446 | 0.0091 | 0.0166 | 0.0299 | 0.02 max |
-| error_pct, no mismatch | benches/halfref.sp | 0.0036 | 0.0060 | | | | | |
+Amplifier, `signoff sim signoff/modulator.toml halfref_ota --corner C --at lp=0,1` (benches/halfref_ota.sp):
 
-Two of the thirty samples miss the limit (ss_cold fast, sample 5, and ff_hot lp, sample 2). The gain is the lower of the value at rest and at the full 0.4 V output swing, and the phase margin is the lowest of the three step networks, with step 3 at full swing. The CM margin is found with Blackman's impedance relation at the CMFB gate line, comparing that node's impedance with the CMFB sense node grounded for AC and without.
+| Figure | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
+|---|---|---|---|---|---|---|---|
+| gain_db | 92.0 | 89.9 | 87.8 | 85.7 | 93.3 | 90.9 | 70 min |
+| pm_deg | 86.7 | 87.9 | 81.7 | 85.4 | 86.4 | 87.8 | 60 min |
+| cm_pm_deg | 90.9 | 89.7 | 93.6 | 90.3 | 90.1 | 89.5 | 45 min |
+| CM loop crossing, lowest step (MHz) | 15.7 | 2.6 | 19.9 | 2.4 | 15.6 | 2.6 | |
 
-At tt in fast mode, vh drops to 160 mV when Cd1 (charged to vcm) joins the hold capacitors, and it is within 80 uV (0.01 % of Vr) of its final value 25 ns after p1 rises and within 8 uV after 31 ns, out of 48 ns. In low-power mode the same points are 130 ns and 185 ns out of 198 ns. Doubling the ref switches (C1 and C2 to vrefp and vrefn) moves the level by +37 uV in fast mode and +29 uV in low-power mode at tt, that is 0.0046 % and 0.0036 % of Vr, against the 0.002 % we aimed for. Because the shift is about the same with four times the settling time, it is charge and not settling, but its path to X has not been found yet.
+Generator, halfref_error, worst of 5 samples in % of Vr:
+
+| Circuit and bench | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
+|---|---|---|---|---|---|---|---|
+| old OTA (continuous CMFB), PWL phases and 10 uA sink, from the first cut | 0.0074 | 0.0175 | 0.0446 | 0.0091 | 0.0166 | 0.0299 | 0.02 max |
+| old OTA, sequencer and bias_gen (this bench) | 0.110 | 0.069 | 0.559 | 0.058 | 0.141 | 0.071 | 0.02 max |
+| new OTA (switched CMFB), PWL phases and 10 uA sink (the first cut's bench, scratch run) | not run | not run | 0.0120 | not run | not run | 0.0235 | 0.02 max |
+| new OTA, sequencer and bias_gen (this bench), `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | SEQ_SS0 | SEQ_SS1 | 0.128 | 0.094 | 0.02 max |
+
+The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
+
+| Run | fast | lp |
+|---|---|---|
+| old OTA, PWL phases, ideal 10 uA sink (the first cut's bench) | 399.971 | |
+| old OTA, sequencer and bias_gen, read before the end-of-phase-1 edges | 400.725 | 400.421 |
+| old OTA, sequencer and an ideal 10 uA sink | 400.715 | |
+| old OTA, sequencer and bias_gen, read where p1e crosses vccd/2 (vh_edge_mv) | 419.20 | 425.11 |
+| new OTA, sequencer and bias_gen, read before the edges | 400.758 | 400.610 |
+| new OTA, sequencer and bias_gen, vh_edge_mv | 418.75 | 428.44 |
+| new OTA, sequencer, C1/C2 ref switches twice as wide (scratch) | 401.075 | 400.730 |
+
+Under mismatch the new amplifier holds the output CM much tighter: on this bench the CM of vh spreads by 6.6 mV (sigma) in fast mode and 12.8 mV in low-power mode at tt, against 32.6 mV and 51.6 mV with the old one, and the level itself by 59 and 63 uV against 132 and 131 uV. What is left of halfref_error is the systematic shift below.
+
+So the sequencer's edges move the settled level by +0.75 mV (0.094 % of Vr) in fast mode and +0.45 mV (0.056 %) in low-power mode, and the bias does not (an ideal sink in place of bias_gen gives the same level within 10 uV). At the moment integrator 1 opens its summing node the level is a further 18 to 28 mV high, because the slow rise of p1_b releases the channel charge of the pfets of the hold and output switches (MHP, MHN, 32 um, and the p1 pfets of C1 and C2) into vh while their nfets still conduct and the amplifier has 3 ns to absorb it.
+
+Where the +0.75 mV comes from. Summing the charge on the plates around X (C1 to C4, from the saved plate and X voltages) shows the charge on X conserved to within 0.1 fC from the end of slot 2 to the end of phase 1 in both benches, and Vo2 at the end of slot 3 right in both (0.08 and 0.10 mV). What changes is the charge held on the floating C4 through phase 1: C4(Vb4 - VX), differential, is -0.04 fC with the PWL phases and -1.57 fC with the sequencer, and it jumps at the end of slot 3. With 2 pF (C1 + C2) on the output in phase 1, 1.5 fC is 0.75 mV. At the end of slot 3, s3_b rises over about 3 ns before s3 falls. The pfets of the C1 vcm switch, the C2 ref switch and the C3 and C4 output switches turn off at different points of that ramp (the C2 pfet at vrefn first, the one at vrefp last), so the network around X opens piece by piece, the amplifier loses its feedback, and its output moves while the C4 switch is still closing. C4 takes that movement with it into phase 1.
+
+Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfet 12 um, pfet 24 um, scratch copy of the core netlist, same device names), the level at tt moves by +317 uV in fast mode (0.040 % of Vr) and +120 uV in low-power mode (0.015 %), with the sequencer and the new OTA; the first cut measured +37 uV and +29 uV with PWL phases. It misses the aim of 0.002 %. The trace points to the C4 path above: in a shorter scratch run with the wide switches (5 samples, new OTA, not fully settled) the C4 charge jump at the end of slot 3 grows from -1.6 fC to -2.2 fC and Vo2 from 0.1 to 0.7 mV, so the ref switches act through the C2 and C1 bottom plates as their switches open, while C4 is still connected. The ref switches' own size matters only because the network opens piece by piece; with one clean edge (PWL) the shift was ten times smaller.
 
 ## Problems met and their fixes
 
@@ -85,11 +127,21 @@ At tt in fast mode, vh drops to 160 mV when Cd1 (charged to vcm) joins the hold 
 | 25 degree margin and a 90 MHz resonance in step 3 | the copies in the AC bench shared reference nodes, so the CM test current of one copy reached another copy's loop | each copy has its own references |
 | CM margin 33 degrees in step 2 at ff_hot in low-power mode | slow CMFB mirror nodes at a quarter current | sinks at L = 0.25 um and smaller pfet mirrors, giving 53 degrees |
 | error_pct 0.006 % against 0.019 % for the same circuit | ngspice's default reltol of 1e-3 | reltol = 1e-4 in the deck, equal to the sign-off setting, and checked against 1e-5 |
+| halfref_error 0.0446 % at ss_cold fast and 0.0299 % at ff_hot lp (PWL bench) | the continuous CMFB lost its gain at 0.2 V per side, the output CM spread by 40 to 70 mV and a cascode left saturation | switched-capacitor CMFB, 0.0120 % and 0.0235 % on the same bench |
+| CM margin 53 degrees in step 1 at ss_cold with the first switched CMFB, crossing at 600 MHz | whole sink on vcmfb: in step 1 the X reset switch makes the CM output impedance resistive above 30 MHz, so the loop gain had a 12 dB shelf up to where the cascode poles add their phase | two of five sink fingers on vcmfb, three on vbcm, and CF = 0.49 pF on vcmfb: 89 to 94 degrees, crossing 2.4 to 20 MHz |
+| AC bench .op failed (NaN, "timestep too small") at tt once the sink was split | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
+| halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
+| Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | not fixed: needs an early phase for the C4 switches (opening before every other slot 3 switch, as s2e does for X) or equal edges on the true and complement lines; sequencer and halfref_core, outside this block |
+| Level 4 to 5 mV high at ss_cold fast with the sequencer (0.50 % of Vr without mismatch), both amplifiers | not traced yet; not the bias (an ideal 10 uA sink gives the same 0.50 %); x at the end of slot 2 is 1.1 mV off without mismatch and the level still drifts by 0.2 mV per sample after 16 samples, so step 1 does not settle under the sequencer's ss_cold timing | open |
 
 ## Open issues
 
-The output CM is the main weakness. Under mismatch the CM at the end of phase 1 spreads by about 40 mV (sigma) in fast mode and 55 to 70 mV in low-power mode, and in low-power mode it also drifts by up to 100 mV during phase 1, because the CMFB pairs lose most of their gain at 0.2 V per side when their current is a quarter. Both failing samples sit at the edge of the output range (vhp at 1.23 V at ss_cold, vhn at 0.55 V at ff_hot), where one cascode leaves saturation. A CMFB whose sensing does not depend on the bias current, such as a switched-capacitor CMFB with a defined DC path, or CMFB control on the top sources as well, is the next step. The ss_cold and ff_hot figures above were run once, without any further tuning.
+The generator does not meet halfref_error on this bench at any corner. Everything that misses is a systematic shift that the sequencer's edges bring (+0.75 mV at tt, +4 to 5 mV at ss_cold fast), and it is the same with the old and the new amplifier. The new amplifier meets the row on the first cut's bench with PWL phases at ss_cold fast (0.0120 %), where the old one missed, but not at ff_hot lp (0.0235 % worst, 0.0113 % without mismatch, against 0.0299 % before). Moving the output CM of the ff_hot lp case from 853 mV to 885 mV (MCR 36 um, scratch) did not change it, so its cause is not the CM; it is still to be found.
 
-The ref-switch check above is not met yet. The ref switches open after X is isolated, so their own injection should not reach the level, and the path is still to be traced (for example by probing the charge on X across the slot 3 and slot 0 edges).
+What the phases need, as far as traced: the C4 output switches must open before any other slot 3 switch (an s3e like s2e), or the complement lines must not lead the true lines by one inverter with a 3 ns edge. The same skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is likely part of the DAC level error of the modulator note (dac_linearity). The ss_cold fast shift is untraced.
+
+The supply current follows bias_gen: about 700 uA in fast mode at ff_hot (old amplifier 643 to 742 uA over the samples), against the 580 uA budget, which was set with a fixed 10 uA. The new amplifier draws about as much as the old one (485 against 480 uA at tt). Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
+
+The ss_cold and ff_hot runs of the new amplifier on the PWL bench cover only the two cases that failed before.
 
 Running a deck by hand needs the PDK's ngspice start-up file (libs.tech/ngspice/spinit, which sets ngbehavior=hsa) as .spiceinit, for example through SPICE_USERINIT_DIR. The sign-off tool writes its own.
