@@ -95,7 +95,7 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | old OTA (continuous CMFB), PWL phases and 10 uA sink, from the first cut | 0.0074 | 0.0175 | 0.0446 | 0.0091 | 0.0166 | 0.0299 | 0.02 max |
 | old OTA, sequencer and bias_gen (this bench) | 0.110 | 0.069 | 0.559 | 0.058 | 0.141 | 0.071 | 0.02 max |
 | new OTA (switched CMFB), PWL phases and 10 uA sink (the first cut's bench, scratch run) | not run | not run | 0.0120 | not run | not run | 0.0235 | 0.02 max |
-| new OTA, sequencer and bias_gen (this bench), `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | SEQ_SS0 | SEQ_SS1 | 0.128 | 0.094 | 0.02 max |
+| new OTA, sequencer and bias_gen (this bench), `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -132,11 +132,11 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | AC bench .op failed (NaN, "timestep too small") at tt once the sink was split | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
 | halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
 | Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | not fixed: needs an early phase for the C4 switches (opening before every other slot 3 switch, as s2e does for X) or equal edges on the true and complement lines; sequencer and halfref_core, outside this block |
-| Level 4 to 5 mV high at ss_cold fast with the sequencer (0.50 % of Vr without mismatch), both amplifiers | not traced yet; not the bias (an ideal 10 uA sink gives the same 0.50 %); x at the end of slot 2 is 1.1 mV off without mismatch and the level still drifts by 0.2 mV per sample after 16 samples, so step 1 does not settle under the sequencer's ss_cold timing | open |
+| Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | not traced to the end. Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | open |
 
 ## Open issues
 
-The generator does not meet halfref_error on this bench at any corner. Everything that misses is a systematic shift that the sequencer's edges bring (+0.75 mV at tt, +4 to 5 mV at ss_cold fast), and it is the same with the old and the new amplifier. The new amplifier meets the row on the first cut's bench with PWL phases at ss_cold fast (0.0120 %), where the old one missed, but not at ff_hot lp (0.0235 % worst, 0.0113 % without mismatch, against 0.0299 % before). Moving the output CM of the ff_hot lp case from 853 mV to 885 mV (MCR 36 um, scratch) did not change it, so its cause is not the CM; it is still to be found.
+The generator does not meet halfref_error on this bench at any corner. Everything that misses is a systematic shift that the sequencer's edges bring (+0.75 mV at tt, +4 to 6.6 mV at ss_cold fast), with the old and the new amplifier alike; at ss_cold fast the new amplifier is worse (0.82 % against 0.56 %), and at ss_cold lp one sample still moves by 0.25 mV over the 16th sample, so 16 samples are not enough there. The new amplifier meets the row on the first cut's bench with PWL phases at ss_cold fast (0.0120 %), where the old one missed, but not at ff_hot lp (0.0235 % worst, 0.0113 % without mismatch, against 0.0299 % before). Moving the output CM of the ff_hot lp case from 853 mV to 885 mV (MCR 36 um, scratch) did not change it, so its cause is not the CM; it is still to be found.
 
 What the phases need, as far as traced: the C4 output switches must open before any other slot 3 switch (an s3e like s2e), or the complement lines must not lead the true lines by one inverter with a 3 ns edge. The same skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is likely part of the DAC level error of the modulator note (dac_linearity). The ss_cold fast shift is untraced.
 
