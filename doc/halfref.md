@@ -26,9 +26,9 @@ In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA u
 
 The OTA is a folded cascode with an nfet_01v8_lvt input pair and gain boosting on both cascodes. The pfet cascodes are regulated by single-ended boosters, each an nfet-input folded cascode that holds its fold node at vbref. We use a regular nfet_01v8 pair in these boosters because its higher threshold leaves room between their tail and their output, which must reach 0.5 V at ss_cold. vbref comes from a replica of the top source and its cascode, and the same replica branch makes the nfet bias, so that the top sources and the tail track each other in both modes. The nfet cascodes are regulated cascodes with a single common-source booster, which puts their sources at one Vgs (0.47 V at tt). Everything is mirrored from the diode on ib, so lp scales every current by four.
 
-The CMFB is switched-capacitor, after the integrators' (xschem/ota_int1.sch, doc/amplifiers.md), and is clocked by p1 and p2. Two sense capacitors CS1 and CS2 (MIM, 10 x 10 um, 0.21 pF) tie outp and outn to the gate line vcmfb. Four refresh capacitors (7 x 7 um, 0.10 pF) are charged to vcm on the output side and to vbcm on the gate side, set a in p1 and set b in p2, and each set sits between an output and vcmfb in the other phase, so the outputs see the same load in both phases. The steady state is V(vcmfb) - Vcm,out = vbcm - vcm, and the averaging is linear in the outputs, so the CM loop keeps its gain over the whole +-0.2 V per side swing at every corner. vbcm is the gate voltage of a diode (MCD, one sink finger) that carries the sink current of the nominal design: a copy of the top source (MCR, 1/4.5 of MPSA) less a copy of half the tail (MCS, 1/8 of MTAIL), so it tracks the folded current in both modes.
+The CMFB is switched-capacitor, after the integrators' (xschem/ota_int1.sch, doc/amplifiers.md), and is clocked by p1 and p2. Two sense capacitors CS1 and CS2 (MIM, 10 x 10 um, 0.21 pF) tie outp and outn to the gate line vcmfb. Four refresh capacitors (7 x 7 um, 0.10 pF) are charged to vcm on the output side and to vbcm on the gate side, set a in p1 and set b in p2, and each set sits between an output and vcmfb in the other phase, so the outputs see the same load in both phases. The steady state is V(vcmfb) - Vcm,out = vbcm - vcm, and the averaging is linear in the outputs, so the CM loop keeps its gain over the whole +-0.2 V per side swing at every corner. vbcm is the gate voltage of a diode (MCD, one sink finger) that carries a fifth of the sink current of the nominal design: a copy of the top source (MCR, 1/4.5 of MPSA) less a copy of half the tail (MCS, 1/8 of MTAIL), so it tracks the folded current in both modes.
 
-Only two of the five sink fingers on each side (MNMA, MNMB) are on vcmfb; the other three (MNFA, MNFB) sit on vbcm. With the whole sink on vcmfb the CM loop crossed at 600 MHz with 53 degrees in step 1 at ss_cold: in that step the outputs drive the capacitor array through the X reset switch, whose resistance flattens the CM output impedance, and the loop gain had a 12 dB shelf above 30 MHz. Putting two fifths of the sink on vcmfb and adding CF (15.5 x 15.5 um, 0.49 pF) from vcmfb to vss lowers the CM loop gain by about 10 dB, which brings the crossing to 16 to 45 MHz in fast mode and 2.4 to 7 MHz in low-power mode, at every corner. vbcm needs to be right only to within the range of the two CMFB fingers, which can make up a reference error of tens of percent.
+The whole sink (MNMA, MNMB) is on vcmfb, as in the continuous design, and CF (15.5 x 15.5 um, 0.49 pF) from vcmfb to vss sets the CM loop gain. In step 1 the outputs drive the capacitor array through the X reset switch, whose resistance makes the CM output impedance resistive above about 30 MHz, so the CM loop gain has a shelf there and crosses late at ss_cold (350 MHz in fast mode); CF keeps that crossing at 80 degrees. A variant with only two of the five sink fingers on vcmfb and three on vbcm crossed at 16 to 45 MHz with 90 degrees, but under mismatch it spoiled the generator's offset cancellation (see Problems), so it was dropped.
 
 The gate line has no DC path of its own (only the switches' junctions), so the cell has no defined operating point for the CM in .op. In a transient the switched loop pulls it in from wherever .op leaves it: the halfref bench starts from its reset .op and its level moves by less than 1 uV over the 16th sample at tt. While reset holds the phases still (slot 2: p2 high), set a stays across the outputs and vcmfb and the CM is held on the capacitors; nothing refreshes it, so a reset of many microseconds at 85 C leaves the CM to leakage until the clocks start. benches/halfref_ota.sp holds the phases static like the other switches and stands in for the switched loop's DC steady state with a servo through a 1e12 H inductor on vcmfb (clamped to 0 to 1.2 V so that the twelve copies' .op converges), as benches/ota1.sp does, and reads the CM loop from 1 kHz up, above the servo. Its CM loop is broken by holding the drains of the CMFB sinks (srca, srcb) at AC ground.
 
@@ -41,8 +41,7 @@ xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middl
 | MPSA, MPSB | pfet_01v8_lvt | 180/1 | top sources | 172 uA, fold nodes at 1.42 V |
 | MPCA, MPCB | pfet_01v8_lvt | 100/0.5 | boosted cascodes | 99 uA, gates at 0.82 V |
 | MNCA, MNCB | nfet_01v8_lvt | 60/0.5 | boosted cascodes | 99 uA, gates at 1.10 V |
-| MNMA, MNMB | nfet_01v8 | 21.2/0.25, nf=2 | sinks under CMFB (vcmfb) | about 40 uA |
-| MNFA, MNFB | nfet_01v8 | 31.8/0.25, nf=3 | fixed sinks (vbcm) | about 60 uA; 99 uA per side in all, drains at 0.47 V |
+| MNMA, MNMB | nfet_01v8 | 53/0.25, nf=5 | sinks under CMFB (vcmfb) | 99 uA, drains at 0.47 V |
 | MBNA, MBNB | nfet_01v8_lvt | 20/1 | nfet-cascode boosters | 5.5 uA |
 | MTIx1, MTIx2 | nfet_01v8 | 4/0.5 | pfet-cascode booster pairs | 10 uA tail each booster |
 | MCR | pfet_01v8_lvt | 40/1, nf=4 | CMFB reference, top-source copy | 38 uA |
@@ -51,7 +50,7 @@ xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middl
 | CMFB switches | nfet_01v8_lvt / pfet_01v8_lvt | 1/0.15 and 1/0.35 | sixteen transmission gates | |
 | MPB | pfet_01v8_lvt | 10/1 | ib diode | 10 uA (2.5 uA with lp) |
 
-The supply current of the OTA is 485 uA at tt in fast mode and 119 uA in low-power mode (halfref bench, bias from bias_gen, no mismatch). It follows the bias current of bias_gen, which is 31 % low at ss_cold and 44 % high at ff_hot, so the OTA draws about 300 uA at ss_cold and about 700 uA at ff_hot in fast mode; see Open issues.
+The supply current of the OTA is about 485 uA at tt in fast mode and 119 uA in low-power mode (halfref bench, bias from bias_gen, no mismatch). It follows the bias current of bias_gen, which is 31 % low at ss_cold and 44 % high at ff_hot, so the OTA draws about 300 uA at ss_cold and about 700 uA at ff_hot in fast mode; see Open issues.
 
 ## Capacitors and switches
 
@@ -84,9 +83,9 @@ Amplifier, `signoff sim signoff/modulator.toml halfref_ota --corner C --at lp=0,
 | Figure | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
 |---|---|---|---|---|---|---|---|
 | gain_db | 92.0 | 89.9 | 87.8 | 85.7 | 93.3 | 90.9 | 70 min |
-| pm_deg | 86.7 | 87.9 | 81.7 | 85.4 | 86.4 | 87.8 | 60 min |
-| cm_pm_deg | 90.9 | 89.7 | 93.6 | 90.3 | 90.1 | 89.5 | 45 min |
-| CM loop crossing, lowest step (MHz) | 15.7 | 2.6 | 19.9 | 2.4 | 15.6 | 2.6 | |
+| pm_deg | 86.7 | 87.9 | 81.8 | 85.4 | 86.4 | 87.8 | 60 min |
+| cm_pm_deg | 88.8 | 87.8 | 80.2 | 91.0 | 87.1 | 87.2 | 45 min |
+| CM loop crossing, lowest step (MHz) | 48 | 11 | 53 | 15 | 42 | 11 | |
 
 Generator, halfref_error, worst of 5 samples in % of Vr:
 
@@ -94,8 +93,10 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 |---|---|---|---|---|---|---|---|
 | old OTA (continuous CMFB), PWL phases and 10 uA sink, from the first cut | 0.0074 | 0.0175 | 0.0446 | 0.0091 | 0.0166 | 0.0299 | 0.02 max |
 | old OTA, sequencer and bias_gen (this bench) | 0.110 | 0.069 | 0.559 | 0.058 | 0.141 | 0.071 | 0.02 max |
-| new OTA (switched CMFB), PWL phases and 10 uA sink (the first cut's bench, scratch run) | not run | not run | 0.0120 | not run | not run | 0.0235 | 0.02 max |
-| new OTA, sequencer and bias_gen (this bench), `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
+| switched CMFB, split sink (dropped variant), PWL phases and 10 uA sink (the first cut's bench, scratch runs) | 0.0185 | 0.0115 | 0.0120 | 0.0062 | 0.0208 | 0.0235 | 0.02 max |
+| switched CMFB, split sink (dropped variant), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
+| switched CMFB, whole sink (final), PWL phases and 10 uA sink (scratch runs) | 0.0089 | 0.0056 | 0.0068 | 0.0069 | 0.0094 | 0.0142 | 0.02 max |
+| switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | F_ST0 | F_ST1 | F_SS0 | F_SS1 | F_SF0 | F_SF1 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -105,17 +106,17 @@ The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 | old OTA, sequencer and bias_gen, read before the end-of-phase-1 edges | 400.725 | 400.421 |
 | old OTA, sequencer and an ideal 10 uA sink | 400.715 | |
 | old OTA, sequencer and bias_gen, read where p1e crosses vccd/2 (vh_edge_mv) | 419.20 | 425.11 |
-| new OTA, sequencer and bias_gen, read before the edges | 400.758 | 400.610 |
-| new OTA, sequencer and bias_gen, vh_edge_mv | 418.75 | 428.44 |
-| new OTA, sequencer, C1/C2 ref switches twice as wide (scratch) | 401.075 | 400.730 |
+| new OTA (split-sink variant), sequencer and bias_gen, read before the edges | 400.758 | 400.610 |
+| new OTA (split-sink variant), sequencer and bias_gen, vh_edge_mv | 418.75 | 428.44 |
+| new OTA (split-sink variant), sequencer, C1/C2 ref switches twice as wide (scratch) | 401.075 | 400.730 |
 
-Under mismatch the new amplifier holds the output CM much tighter: on this bench the CM of vh spreads by 6.6 mV (sigma) in fast mode and 12.8 mV in low-power mode at tt, against 32.6 mV and 51.6 mV with the old one, and the level itself by 59 and 63 uV against 132 and 131 uV. What is left of halfref_error is the systematic shift below.
+Under mismatch the switched CMFB holds the output CM much tighter: on this bench, with the split-sink variant, the CM of vh spreads by 6.6 mV (sigma) in fast mode and 12.8 mV in low-power mode at tt, against 32.6 mV and 51.6 mV with the old one, and the level itself by 59 and 63 uV against 132 and 131 uV. What is left of halfref_error is the systematic shift below.
 
 So the sequencer's edges move the settled level by +0.75 mV (0.094 % of Vr) in fast mode and +0.45 mV (0.056 %) in low-power mode, and the bias does not (an ideal sink in place of bias_gen gives the same level within 10 uV). At the moment integrator 1 opens its summing node the level is a further 18 to 28 mV high, because the slow rise of p1_b releases the channel charge of the pfets of the hold and output switches (MHP, MHN, 32 um, and the p1 pfets of C1 and C2) into vh while their nfets still conduct and the amplifier has 3 ns to absorb it.
 
 Where the +0.75 mV comes from. Summing the charge on the plates around X (C1 to C4, from the saved plate and X voltages) shows the charge on X conserved to within 0.1 fC from the end of slot 2 to the end of phase 1 in both benches, and Vo2 at the end of slot 3 right in both (0.08 and 0.10 mV). What changes is the charge held on the floating C4 through phase 1: C4(Vb4 - VX), differential, is -0.04 fC with the PWL phases and -1.57 fC with the sequencer, and it jumps at the end of slot 3. With 2 pF (C1 + C2) on the output in phase 1, 1.5 fC is 0.75 mV. At the end of slot 3, s3_b rises over about 3 ns before s3 falls. The pfets of the C1 vcm switch, the C2 ref switch and the C3 and C4 output switches turn off at different points of that ramp (the C2 pfet at vrefn first, the one at vrefp last), so the network around X opens piece by piece, the amplifier loses its feedback, and its output moves while the C4 switch is still closing. C4 takes that movement with it into phase 1.
 
-Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfet 12 um, pfet 24 um, scratch copy of the core netlist, same device names), the level at tt moves by +317 uV in fast mode (0.040 % of Vr) and +120 uV in low-power mode (0.015 %), with the sequencer and the new OTA; the first cut measured +37 uV and +29 uV with PWL phases. It misses the aim of 0.002 %. The trace points to the C4 path above: in a shorter scratch run with the wide switches (5 samples, new OTA, not fully settled) the C4 charge jump at the end of slot 3 grows from -1.6 fC to -2.2 fC and Vo2 from 0.1 to 0.7 mV, so the ref switches act through the C2 and C1 bottom plates as their switches open, while C4 is still connected. The ref switches' own size matters only because the network opens piece by piece; with one clean edge (PWL) the shift was ten times smaller.
+Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfet 12 um, pfet 24 um, scratch copy of the core netlist, same device names), the level at tt moves by +317 uV in fast mode (0.040 % of Vr) and +120 uV in low-power mode (0.015 %), with the sequencer and the split-sink variant of the new OTA; the first cut measured +37 uV and +29 uV with PWL phases. It misses the aim of 0.002 %. The trace points to the C4 path above: in a shorter scratch run with the wide switches (5 samples, new OTA, not fully settled) the C4 charge jump at the end of slot 3 grows from -1.6 fC to -2.2 fC and Vo2 from 0.1 to 0.7 mV, so the ref switches act through the C2 and C1 bottom plates as their switches open, while C4 is still connected. The ref switches' own size matters only because the network opens piece by piece; with one clean edge (PWL) the shift was ten times smaller.
 
 ## Problems met and their fixes
 
@@ -127,21 +128,20 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | 25 degree margin and a 90 MHz resonance in step 3 | the copies in the AC bench shared reference nodes, so the CM test current of one copy reached another copy's loop | each copy has its own references |
 | CM margin 33 degrees in step 2 at ff_hot in low-power mode | slow CMFB mirror nodes at a quarter current | sinks at L = 0.25 um and smaller pfet mirrors, giving 53 degrees |
 | error_pct 0.006 % against 0.019 % for the same circuit | ngspice's default reltol of 1e-3 | reltol = 1e-4 in the deck, equal to the sign-off setting, and checked against 1e-5 |
-| halfref_error 0.0446 % at ss_cold fast and 0.0299 % at ff_hot lp (PWL bench) | the continuous CMFB lost its gain at 0.2 V per side, the output CM spread by 40 to 70 mV and a cascode left saturation | switched-capacitor CMFB, 0.0120 % and 0.0235 % on the same bench |
-| CM margin 53 degrees in step 1 at ss_cold with the first switched CMFB, crossing at 600 MHz | whole sink on vcmfb: in step 1 the X reset switch makes the CM output impedance resistive above 30 MHz, so the loop gain had a 12 dB shelf up to where the cascode poles add their phase | two of five sink fingers on vcmfb, three on vbcm, and CF = 0.49 pF on vcmfb: 89 to 94 degrees, crossing 2.4 to 20 MHz |
-| AC bench .op failed (NaN, "timestep too small") at tt once the sink was split | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
+| halfref_error 0.0446 % at ss_cold fast and 0.0299 % at ff_hot lp (PWL bench) | the continuous CMFB lost its gain at 0.2 V per side, the output CM spread by 40 to 70 mV and a cascode left saturation | switched-capacitor CMFB: 0.0068 % and 0.0142 % on the same bench, 0.0094 % worst of all corners in fast mode |
+| CM margin 53 degrees in step 1 at ss_cold with the first switched CMFB, crossing at 600 MHz | in step 1 the X reset switch makes the CM output impedance resistive above 30 MHz, so the loop gain had a 12 dB shelf up to where the cascode poles add their phase | CF = 0.49 pF from vcmfb to vss: 80 degrees at 350 MHz |
+| halfref_error 0.0185 % at tt fast and 0.0208 % at ff_hot fast (PWL bench, 5 samples) with two of five sink fingers on vcmfb and three on vbcm (the first fix of the row above, which gave 89 to 94 degrees of CM margin) | the fixed sinks on vbcm, a high-impedance diode line that the refresh capacitors load every phase, made the amplifier's offset differ between the steps under mismatch, so it no longer cancelled; a larger CF did not help (0.0168 %) | whole sink back on vcmfb, CF kept: 0.0022 % and 0.0007 % for the same samples |
+| AC bench .op failed (NaN, "timestep too small") at tt with the split sink | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
 | halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
 | Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | not fixed: needs an early phase for the C4 switches (opening before every other slot 3 switch, as s2e does for X) or equal edges on the true and complement lines; sequencer and halfref_core, outside this block |
 | Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | not traced to the end. Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | open |
 
 ## Open issues
 
-The generator does not meet halfref_error on this bench at any corner. Everything that misses is a systematic shift that the sequencer's edges bring (+0.75 mV at tt, +4 to 6.6 mV at ss_cold fast), with the old and the new amplifier alike; at ss_cold fast the new amplifier is worse (0.82 % against 0.56 %), and at ss_cold lp one sample still moves by 0.25 mV over the 16th sample, so 16 samples are not enough there. The new amplifier meets the row on the first cut's bench with PWL phases at ss_cold fast (0.0120 %), where the old one missed, but not at ff_hot lp (0.0235 % worst, 0.0113 % without mismatch, against 0.0299 % before). Moving the output CM of the ff_hot lp case from 853 mV to 885 mV (MCR 36 um, scratch) did not change it, so its cause is not the CM; it is still to be found.
+The amplifier now meets halfref_error with margin on the first cut's bench (PWL phases, ideal 10 uA sink): 0.0094 % worst in fast mode and 0.0142 % in low-power mode (ff_hot) over the three corners, five samples each, against 0.0446 % and 0.0299 % with the continuous CMFB. The generator does not meet the row on the present bench, with the sequencer and bias_gen, at any corner. What misses there is a systematic shift that the sequencer's edges bring (+0.75 mV at tt, +4 to 6.6 mV at ss_cold fast), with the old and the new amplifier alike, and at ss_cold lp one sample still moves by 0.25 mV over the 16th sample, so 16 samples are not enough there. The ff_hot lp case carries a systematic 90 uV (0.0113 % without mismatch, split-sink variant; the old amplifier gives 0.0118 %, and ff models at 27 C 0.0123 %), so it is neither the CMFB nor leakage; at tt lp it is 0.0026 %. Moving the output CM of that case from 853 mV to 885 mV (MCR 36 um, scratch) did not change it. Its cause is still to be found, and it is what is left between 0.0142 % and the 0.015 % aim.
 
 What the phases need, as far as traced: the C4 output switches must open before any other slot 3 switch (an s3e like s2e), or the complement lines must not lead the true lines by one inverter with a 3 ns edge. The same skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is likely part of the DAC level error of the modulator note (dac_linearity). The ss_cold fast shift is untraced.
 
-The supply current follows bias_gen: about 700 uA in fast mode at ff_hot (old amplifier 643 to 742 uA over the samples), against the 580 uA budget, which was set with a fixed 10 uA. The new amplifier draws about as much as the old one (485 against 480 uA at tt). Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
-
-The ss_cold and ff_hot runs of the new amplifier on the PWL bench cover only the two cases that failed before.
+The supply current follows bias_gen: about 700 uA in fast mode at ff_hot (old amplifier 643 to 742 uA over the samples), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
 Running a deck by hand needs the PDK's ngspice start-up file (libs.tech/ngspice/spinit, which sets ngbehavior=hsa) as .spiceinit, for example through SPICE_USERINIT_DIR. The sign-off tool writes its own.
