@@ -96,7 +96,7 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | switched CMFB, split sink (dropped variant), PWL phases and 10 uA sink (the first cut's bench, scratch runs) | 0.0185 | 0.0115 | 0.0120 | 0.0062 | 0.0208 | 0.0235 | 0.02 max |
 | switched CMFB, split sink (dropped variant), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
 | switched CMFB, whole sink (final), PWL phases and 10 uA sink (scratch runs) | 0.0089 | 0.0056 | 0.0068 | 0.0069 | 0.0094 | 0.0142 | 0.02 max |
-| switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | F_ST0 | F_ST1 | F_SS0 | F_SS1 | F_SF0 | F_SF1 | 0.02 max |
+| switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | F_SS0 | F_SS1 | F_SF0 | F_SF1 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -110,7 +110,7 @@ The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 | new OTA (split-sink variant), sequencer and bias_gen, vh_edge_mv | 418.75 | 428.44 |
 | new OTA (split-sink variant), sequencer, C1/C2 ref switches twice as wide (scratch) | 401.075 | 400.730 |
 
-Under mismatch the switched CMFB holds the output CM much tighter: on this bench, with the split-sink variant, the CM of vh spreads by 6.6 mV (sigma) in fast mode and 12.8 mV in low-power mode at tt, against 32.6 mV and 51.6 mV with the old one, and the level itself by 59 and 63 uV against 132 and 131 uV. What is left of halfref_error is the systematic shift below.
+Under mismatch the switched CMFB holds the output CM much tighter: on this bench at tt the CM of vh spreads by 1.2 mV (sigma) in fast mode and 1.0 mV in low-power mode with the final amplifier (889 and 882 mV), against 32.6 mV and 51.6 mV with the old one, and the level itself by 45 and 48 uV against 132 and 131 uV. What is left of halfref_error there is the systematic shift below.
 
 So the sequencer's edges move the settled level by +0.75 mV (0.094 % of Vr) in fast mode and +0.45 mV (0.056 %) in low-power mode, and the bias does not (an ideal sink in place of bias_gen gives the same level within 10 uV). At the moment integrator 1 opens its summing node the level is a further 18 to 28 mV high, because the slow rise of p1_b releases the channel charge of the pfets of the hold and output switches (MHP, MHN, 32 um, and the p1 pfets of C1 and C2) into vh while their nfets still conduct and the amplifier has 3 ns to absorb it.
 
