@@ -96,7 +96,7 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | switched CMFB, split sink (dropped variant), PWL phases and 10 uA sink (the first cut's bench, scratch runs) | 0.0185 | 0.0115 | 0.0120 | 0.0062 | 0.0208 | 0.0235 | 0.02 max |
 | switched CMFB, split sink (dropped variant), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
 | switched CMFB, whole sink (final), PWL phases and 10 uA sink (scratch runs) | 0.0089 | 0.0056 | 0.0068 | 0.0069 | 0.0094 | 0.0142 | 0.02 max |
-| switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | F_SS0 | F_SS1 | F_SF0 | F_SF1 | 0.02 max |
+| switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | F_SS0 | F_SS1 | 0.113 | 0.092 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -142,6 +142,6 @@ The amplifier now meets halfref_error with margin on the first cut's bench (PWL 
 
 What the phases need, as far as traced: the C4 output switches must open before any other slot 3 switch (an s3e like s2e), or the complement lines must not lead the true lines by one inverter with a 3 ns edge. The same skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is likely part of the DAC level error of the modulator note (dac_linearity). The ss_cold fast shift is untraced.
 
-The supply current follows bias_gen: about 700 uA in fast mode at ff_hot (old amplifier 643 to 742 uA over the samples), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
+The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
 Running a deck by hand needs the PDK's ngspice start-up file (libs.tech/ngspice/spinit, which sets ngbehavior=hsa) as .spiceinit, for example through SPICE_USERINIT_DIR. The sign-off tool writes its own.
