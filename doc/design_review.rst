@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
+Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The review of the first cut added F1 to F8 and V1 to V7; the ones that this round of work covers (F1 to F7, V1 to V3 and V6) are at the end. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,58 @@ Before design work started, three independent reviews of the plan, each given on
      - serious
      - No switch pfet has its own well: every switch pfet bulk is on vdda, and the switches are sized at ss_cold with that body effect.
      - The networks' and the generator's schematics; dac_levels and halfref benches.
+   * - F1
+     - The halfref bench took its bias from an ideal 10 uA sink and its phases from PWL sources, so the half level was judged at a current and a timing that the generator never sees (bias_gen gives 6.9 uA at ss_cold and 14.4 uA at ff_hot).
+     - serious
+     - The bench takes ibh from bias_gen and every phase from the sequencer, both schematic and included as plain SPICE, with the modulator's phase-line loads. With the real edges the level moved by +0.75 mV at tt, which led to F3's cause below.
+     - halfref bench in signoff/halfref.toml at every corner in both modes (on the schematic until the layout matches, see signoff/pending).
+   * - F2
+     - The plan still asked for switch pfets in wells tied to the driven side, which are forward-biased while off.
+     - moderate
+     - Already so in the circuit: every switch pfet bulk is on vdda, sized at ss_cold. The plan was corrected.
+     - Switch resistance sweeps at ss_cold in the networks' design note.
+   * - F3
+     - dac_linearity read 0.27 % of Vr at tt and 1.64 % at ss_cold against 0.02 %.
+     - serious
+     - Two causes were found. The deck read every code as the first step after a reset release, so it now reads each code in clocked steady state (checked on scratch copies with one Cd1 1 % small and with 0.1 % of Vr added to vhp). The generator's level followed the complement skew of s3, because C4 floated with charge that the OTA had moved while the other step 2 switches opened, so C4 now leaves the output first on an early s3 (s3e). What is left (0.045 % to 0.117 %) comes as phase 1 ends and is open.
+     - Rows dac_linearity and halfref_hold_lead; the DAC level bench in the modulator note. dac_linearity stays on signoff/pending.
+   * - F4
+     - Integrator 1 settled to 1.4 % and integrator 2 to 3.6 % in 40 ns at ss_cold, against 0.05 % and 0.5 %.
+     - serious
+     - More tail and top-source current in both OTAs (482 and 217 uA at tt in fast mode), a top source larger than its tail, and a standard-threshold pfet cascode bias diode in ota_int1, which also brought its gain to 64 dB at ss_cold in low-power mode. idda is 1202 uA at tt in fast mode.
+     - benches/settling.sp at every corner in both modes, recorded in the amplifiers' design note (0.045 % and 0.25 % worst at ss_cold in fast mode).
+   * - F5
+     - The first integrations after reset were short, so the first valid code after reset was unknown.
+     - moderate
+     - benches/reset_ramp.sp starts the whole modulator from a 2 us supply ramp with the clock running and releases rst_n at an arbitrary phase. With the first-cut generator it found the generator's outputs stuck at the supply through reset and the half level missing for 13 fs clocks after release, which the switched-capacitor CMFB of halfref_ota was designed to avoid.
+     - Row reset_one_level (one DAC level per side in every phase 1, none in phase 2, both modes, every corner); the bench prints valid_clock, the first clock after which every integration follows the loop equations within 1 %.
+   * - F6
+     - CI would outgrow its 120 minutes, and the README's time came from a loaded machine.
+     - moderate
+     - .ci/run prints its cores, the minutes after each stage, the CPU minutes of every bench and its own CPU time; the README keeps the table. Short comparisons of simulator options are in the modulator note.
+     - The CI run of every landing.
+   * - F7
+     - The leaf schematics were grids of devices joined by labels, so no reader could see a topology.
+     - moderate
+     - halfref_ota and halfref_core are redrawn with wires on the signal path. The amplifiers, bias and comparator are not redrawn yet.
+     - Reading the schematics.
+   * - V1
+     - The locked half-level row had samples but no corners, so it ran at tt alone.
+     - serious
+     - The locked row names tt, ss_cold and ff_hot.
+     - halfref:spec:halfref_error, 30 runs.
+   * - V2
+     - In kind analog a listed cell without a layout fails its row whatever its value.
+     - serious
+     - signoff/halfref.toml lists the drawn generator alone; the halfref deck includes bias_gen and the sequencer as plain SPICE.
+     - signoff run signoff/halfref.toml (open until the layout matches the schematic).
+   * - V3
+     - Faults get an equal share of the cores and rows run in the lock's order, so a fault on a many-run row costs more than its bench.
+     - serious
+     - Both circuit faults aim at short benches (startup, dac_levels). .ci/run reports its stage times and cores.
+     - The CI run of every landing.
+   * - V6
+     - The routes between the OTA and the array were an estimated 10 fF to ground, so no extraction would see coupling into X.
+     - serious
+     - The generator is drawn as one cell, halfref, whose top script routes X, the outputs and the phase lines, and signoff/halfref.toml judges that cell. Its first drawing met the level at tt after extraction. It predates the switched-capacitor CMFB and s3e, so its LVS fails now and the estimated loads stay in spice/halfref.sp until it matches.
+     - halfref:spec:halfref_error after extraction; the planted fault tests/faults/x_along_p1.patch, written but not listed until the layout matches.
