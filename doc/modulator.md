@@ -54,6 +54,15 @@ The first cut read every code as the first step after a reset release. That step
 
 One whole run is about 300 fs clocks of a circuit of about 1,000 transistors, about half of them sky130_fd_sc_hd logic. ngspice's accounting of a 1.1 us window showed about 280 accepted time points in every fs clock, most of them at the clock edges, and close to six Newton iterations at each point. Almost all of the time is spent evaluating devices. Three changes brought a run from the first estimate of 75 minutes to the figures above: KLU in place of the default sparse solver (the matrix has 6,000 equations), a leaner sequencer (see the sequencer note), and a maximum step of a fifth of the clock period, since the step is set by the truncation error at every edge anyway. The bench uses a truncation-error tolerance (trtol) of 10 in place of ngspice's 7, which cut the Newton iterations by 9 % and moved x1 by about 1 mV in a six-clock comparison, with the same codes.
 
+Shorter runs were used to compare simulator options, because a whole run did not fit the time at hand. Each is the bench's own deck at tt in fast mode with 4 clocks of reset, 4 to settle and an 8-clock mean (`python3 -m sdm.modulator_bench --settle 4 --length 8` with the options line replaced, one core each, two side by side). The mean is not settled after 4 clocks, so its error only compares the options with each other. CPU time is the child time of the ngspice process.
+
+| Options | CPU s | Time points | code_mean | mean_error_pct | idda_ua |
+|---|---|---|---|---|---|
+| klu trtol=10 (bench today) | 70.4 | 3995 | 0.9375 | 16.8873 | 1032.58 |
+| klu trtol=20 | 64.0 | 3009 | 0.9375 | 16.8835 | 1032.87 |
+
+A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 and Gear integration of order 2 were started but not finished in time. No whole run was made with any new option, and the bench is unchanged. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
+
 ## Design failures
 
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 32 clocks and was not affected.
