@@ -60,8 +60,10 @@ Shorter runs were used to compare simulator options, because a whole run did not
 |---|---|---|---|---|---|
 | klu trtol=10 (bench today) | 70.4 | 3995 | 0.9375 | 16.8873 | 1032.58 |
 | klu trtol=20 | 64.0 | 3009 | 0.9375 | 16.8835 | 1032.87 |
+| klu trtol=10 reltol=2e-3 | 54.2 | 3042 | 0.9375 | 16.8871 | 1032.70 |
+| klu trtol=10 method=gear maxord=2 | 93.4 | 5730 | 0.9375 | 16.8862 | 1032.62 |
 
-A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 and Gear integration of order 2 were started but not finished in time. No whole run was made with any new option, and the bench is unchanged. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
+A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. No whole run was made with any new option, and the bench is unchanged. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
 
 ## Design failures
 
