@@ -17,10 +17,10 @@ The X-side reset (s2e) opens 1 ns before the slot 2 switches open, so the charge
 | Cell | Ports |
 |---|---|
 | halfref_ota | vdda vss inp inn outp outn vcm ib p1 p1_b p2 p2_b |
-| halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 p1_b p1e p1e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
-| halfref (spice/halfref.sp) | vdda vss vrefp vrefn vcm ib vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
+| halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 p1_b s3e s3e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
+| halfref (spice/halfref.sp) | vdda vss vrefp vrefn vcm ib vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 
-In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. The core does not use p1e, because no summing-node switch opens at the end of phase 1.
+In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. In the core, s3e (an early s3 from the sequencer) drives only the two switches that put C4 on the output in step 2, so that C4 is let go before any other step 2 switch starts to open (see Problems).
 
 ## OTA
 
@@ -97,6 +97,7 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | switched CMFB, split sink (dropped variant), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
 | switched CMFB, whole sink (final), PWL phases and 10 uA sink (scratch runs) | 0.0089 | 0.0056 | 0.0068 | 0.0069 | 0.0094 | 0.0142 | 0.02 max |
 | switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | 0.754 | 0.026 | 0.113 | 0.092 | 0.02 max |
+| the same with s3e for C4 and the sequencer of four delay cells, no mismatch, `signoff sim signoff/halfref.toml halfref --schematic --corner C --at lp=0,1 --samples 0` | 0.0035 | 0.0072 | 0.581 | 0.294 | 0.0059 | 0.0117 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -133,14 +134,14 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | halfref_error 0.0185 % at tt fast and 0.0208 % at ff_hot fast (PWL bench, 5 samples) with two of five sink fingers on vcmfb and three on vbcm (the first fix of the row above, which gave 89 to 94 degrees of CM margin) | the fixed sinks on vbcm, a high-impedance diode line that the refresh capacitors load every phase, made the amplifier's offset differ between the steps under mismatch, so it no longer cancelled; a larger CF did not help (0.0168 %) | whole sink back on vcmfb, CF kept: 0.0022 % and 0.0007 % for the same samples |
 | AC bench .op failed (NaN, "timestep too small") at tt with the split sink | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
 | halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
-| Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | not fixed: needs an early phase for the C4 switches (opening before every other slot 3 switch, as s2e does for X) or equal edges on the true and complement lines; sequencer and halfref_core, outside this block |
+| Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | s3e, an early s3 four delay cells ahead, drives only the C4 output switches; 0.0035 % at tt fast without mismatch, and 399.98 mV in the PWL bench with the skew (row halfref_hold_lead holds the lead at 1 ns or more) |
 | Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | not traced to the end. Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | open |
 
 ## Open issues
 
-The amplifier now meets halfref_error with margin on the first cut's bench (PWL phases, ideal 10 uA sink): 0.0094 % worst in fast mode and 0.0142 % in low-power mode (ff_hot) over the three corners, five samples each, against 0.0446 % and 0.0299 % with the continuous CMFB. The generator does not meet the row on the present bench, with the sequencer and bias_gen, at any corner. What misses there is a systematic shift that the sequencer's edges bring (+0.75 mV at tt, +4 to 6.6 mV at ss_cold fast), with the old and the new amplifier alike, and at ss_cold lp one sample still moves by 0.25 mV over the 16th sample, so 16 samples are not enough there. The ff_hot lp case carries a systematic 90 uV (0.0113 % without mismatch, split-sink variant; the old amplifier gives 0.0118 %, and ff models at 27 C 0.0123 %), so it is neither the CMFB nor leakage; at tt lp it is 0.0026 %. Moving the output CM of that case from 853 mV to 885 mV (MCR 36 um, scratch) did not change it. Its cause is still to be found, and it is what is left between 0.0142 % and the 0.015 % aim.
+With s3e and the switched CMFB the generator meets the level without mismatch at tt and ff_hot in both modes on the present bench (0.0035 to 0.0117 % of Vr), but not at ss_cold, where it reads 0.58 % in fast mode and 0.29 % in low-power mode. A scratch run with the first-cut sequencer timing, C4 back on s3 and the core's estimated loads restored read the same (0.60 and 0.31 %), so neither s3e nor the drawn core caused it. In fast mode X does not reach the output during the 13 ns that s2e is high at ss_cold (x_reset_mv -2.1); in low-power mode X settles (0.002 mV) and the level is still 2.35 mV high, so a second mechanism is at work there. The mismatch samples at every corner were not rerun after s3e.
 
-What the phases need, as far as traced: the C4 output switches must open before any other slot 3 switch (an s3e like s2e), or the complement lines must not lead the true lines by one inverter with a 3 ns edge. The same skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is likely part of the DAC level error of the modulator note (dac_linearity). The ss_cold fast shift is untraced.
+The same complement skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is the likely cause of what is left of the DAC level error in the modulator note (dac_linearity). Faster and later p1 and p1_b edges than p1e and p1e_b are the next step there.
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 

@@ -137,6 +137,9 @@ On the draw before the b2 finger, the same deck without mismatch gave 0.0003 % w
 
 ## Open items
 
+The drawing predates two schematic changes, so it does not match the generator as it stands, and the extracted level is not judged. halfref_core's C4 output switches now take s3e and s3e_b (new ports in place of the unused p1e and p1e_b), and halfref_ota has a switched-capacitor CMFB. The extracted figures above belong to the earlier schematic. `signoff run signoff/halfref.toml` in CI reports lvs and pex open for these reasons.
+
+- `comp4` was set by trimming the extracted level at one corner, which amounts to a trim of the very figure the row judges. It is to give way to a shield of C4's bottom-plate track and riser (b4) against the nodes that move in step 3, set from the extracted couplings alone.
 - LVS of the generator fails only because xschem/halfref_ota.sch still holds its six estimated wire loads (Cwoutp, Cwoutn, Cwfolda, Cwfoldb, Cwinp, Cwinn), which the sign-off tool refuses as ideal elements. The drawn OTA matches the schematic otherwise (`signoff extract signoff/halfref.toml halfref` writes the netlist), and the row passes once those loads go.
 - The OTA is drawn from the present schematic with its continuous CMFB. The switched-capacitor CMFB that replaces it goes into the cmfb group of the two row tables in layout/halfref_ota.tcl, and `comp` and `comp4` must then be checked again against the extracted netlist.
 - The extracted level misses the row at ss_cold in fast mode (0.0520 % worst of 5, 4 samples over, the schematic 0.0409 % with 1 over) and sits about 0.1 mV higher there than at tt, where `comp4` was trimmed. The low-power mode at ss_cold and ff_hot was not run, so the 30 runs of the locked row were not run as a whole.
