@@ -64,7 +64,8 @@ modulator: deps netlist
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
 # Each crossing is a corner of signoff or of benches/design.toml, moved in supply and temperature.
-CROSSING_BENCHES := halfref_ota ota1 ota2 startup sequencer halfref dac_levels
+# The sequencer is on vccd alone, so its bench takes vccd and not vdd.
+CROSSING_BENCHES := halfref_ota ota1 ota2 startup halfref dac_levels
 CROSSINGS := \
   slow_hot:ss_cold:1.62:85 \
   slow_cold_high_supply:ss_cold:1.98:-40 \
@@ -80,6 +81,9 @@ crossings: netlist
 	  echo "== $$1: signoff sim benches/design.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 --at temp=$$4 --at lp=0,1"; \
 	  signoff sim benches/design.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=$$3 --at vccd=$$3 \
 	    --at temp=$$4 --at lp=0,1 -j $(CROSSING_CORES) --out build/crossings/$$1 | tee build/crossings/$$1.log; \
+	  echo "== $$1: signoff sim benches/design.toml sequencer --corner $$2 --at vccd=$$3 --at temp=$$4"; \
+	  signoff sim benches/design.toml sequencer --corner $$2 --at vccd=$$3 --at temp=$$4 \
+	    --out build/crossings/$$1_sequencer | tee build/crossings/$$1_sequencer.log; \
 	done
 
 clean:

@@ -61,9 +61,11 @@ make modulator    # the main job: the typical whole-modulator run in fast mode
 make test         # the measurement tests
 ```
 
-Both install the Python packages of requirements.txt and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also runs the whole sign-off.
+Both install the Python packages of requirements.txt and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog.
 
-The project needs ngspice 45, xschem, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. Until the model, the decimator and the drawn generator exist, and while the rows listed there are missed, the expected last line of a CI run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the model, the decimator and a generator layout that matches its schematic are missing, and while the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
+
+Outside CI, benches/design.toml holds the design benches that have no row (settling, ota2_swing) and two more corners with the passives against the transistors, for example `signoff sim benches/design.toml settling --corner ss_cold --at lp=0,1`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.md), and `make layout-png` redraws the layout pictures.
 
 ## Files
 
@@ -71,8 +73,9 @@ The project needs ngspice 45, xschem, the SKY130 kit under PDK_ROOT and `signoff
 |---|---|
 | xschem | leaf cells and their symbols, xschemrc |
 | spice | integrator1, integrator2, halfref, quantizer and sd_modulator |
-| benches | ngspice decks of every row |
-| sdm | loop equations, spectrum and SNDR, sinc2 mean, raw-file reader, the modulator bench |
-| signoff | modulator.toml, the locked limits and the pending list |
+| benches | ngspice decks of every row, the design benches and their configuration design.toml |
+| layout | Magic Tcl of the drawn half-reference generator (halfref_core, halfref_ota, and halfref above them) |
+| sdm | loop equations, spectrum and SNDR, sinc2 mean, raw-file reader, the modulator bench, plots |
+| signoff | modulator.toml, halfref.toml, the locked limits and the pending list |
 | tests | measurement tests, test decks in tests/cases, planted faults in tests/faults |
-| doc | design review, design notes |
+| doc | design review, design notes, crossings, layout pictures |
