@@ -22,35 +22,44 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-Figures from the schematics with estimated wire loads and junction areas. The typical corner is tt, 1.8 V, 27 C. The whole-modulator figures, the corner figures and the mismatch figures come from one run of `bash .ci/run` in a fresh clone (the sign-off tool running every bench), the block figures at tt from `signoff sim signoff/modulator.toml BENCH --corner tt --at lp=0,1`. The model, decimator and flow are not built yet, so their rows have no figure.
+All figures are from the schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Unless a row says otherwise they come from one run of `bash .ci/run` in a fresh clone of commit 9f38d39 with an empty HOME (the sign-off tool running every bench). No figure here is from an extracted layout yet: the drawn generator does not match its schematic since its CMFB and the early s3 of C4 changed (see signoff/pending).
 
-| Row | Limit | Fast mode, tt | Low-power mode, tt | Source |
+| Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp |
 |---|---|---|---|---|
-| dc_mean_tt, bitstream mean error at 0.3 FS | 1 % FS max | 0.106 % | 0.085 % | schematic, modulator bench |
-| idd_fast, idd_lp, vdda current | 1500 / 400 uA max | 924 uA | 242 uA | schematic, modulator bench |
-| halfref_error, worst of 5 mismatch samples | 0.02 % of Vr max | 0.0074 % | 0.0175 % | schematic, halfref bench |
-| halfref_gain | 70 dB min | 92.0 dB | 89.3 dB | schematic, halfref_ota bench |
-| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 89.7 / 76.2 deg | 88.8 / 63.7 deg | schematic, halfref_ota bench |
-| ota1_pm / ota1_cm_pm | 60 / 45 deg min | 75.5 / 94.2 deg | 76.7 / 94.8 deg | schematic, ota1 bench |
-| ota2_pm / ota2_cm_pm | 60 / 45 deg min | 69.8 / 89.8 deg | 74.7 / 88.5 deg | schematic, ota2 bench |
-| bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | schematic, startup bench |
-| dac_levels, codes whose step is off its own level | 0 | 0 of 16 | | schematic, dac_levels bench (a row of our own) |
-| dac_linearity, worst level error of the 16 codes | 0.02 % of Vr max | 0.27 % (unmet) | | schematic, dac_levels bench (a row of our own) |
-| phase_nonoverlap / halfref_reset_lead | 1 ns min | 2.86 / 1.55 ns | | schematic, sequencer bench (rows of our own) |
-| sndr_fast, sndr_lp, sfdr_lp | 66 / 76 / 85 dB | not built | not built | model |
-| model_agreement | 0.5 % FS max | not built | not built | model against schematic |
+| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS | 1 % FS max | 0.027 / 0.027 % | 0.015 / 0.050 % | 0.050 / 0.058 % |
+| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.592 / 0.103 % | | |
+| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1207 / 315 uA | 781 / 199 uA | 1746 / 463 uA |
+| halfref_gain | 70 dB min | 92.0 / 89.9 dB | 87.8 / 85.7 dB | 93.3 / 90.9 dB |
+| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 86.9 / 88.6, 87.9 / 87.6 deg | 82.5 / 78.7, 85.6 / 91.0 deg | 86.5 / 86.9, 87.8 / 87.0 deg |
+| ota1_pm / ota1_cm_pm | 60 / 45 deg min | 71.9 / 93.1, 74.7 / 96.5 deg | 71.4 / 93.3, 84.8 / 96.2 deg | 65.9 / 93.9, 70.1 / 96.9 deg |
+| ota2_pm / ota2_cm_pm | 60 / 45 deg min | 69.5 / 95.1, 70.9 / 93.3 deg | 75.2 / 94.3, 77.8 / 90.9 deg | 65.2 / 101.3, 66.4 / 93.3 deg |
+| bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 |
+| halfref_error (drawn generator, extracted, 5 samples) | 0.02 % of Vr max | open: the layout does not match | | |
+| halfref_error on the schematic, no mismatch (signoff sim, halfref bench) | 0.02 % of Vr max | 0.0035 / 0.0072 % | 0.58 / 0.29 % (unmet) | 0.0059 / 0.0117 % |
+| dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 |
+| dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.067 % (unmet) | 0.060 % (unmet) | 0.104 % (unmet) |
+| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.55, 1.56 ns | 3.90, 1.71, 1.40 ns | 2.16, 1.18, 1.17 ns |
+| reset_one_level (a row of our own), phases with a wrong selection | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sndr_fast, sndr_lp, sfdr_lp, model_agreement | | not built | | |
 
-The whole modulator at the other corners and in mismatch, from the same CI run:
+The amplifiers' gains (ota_int1 64 dB or more, ota_int2 51 dB or more), the integrators' settling at ss_cold (0.045 % and 0.25 % in 40 ns in fast mode) and the x2 swing (0.55 V at ss_cold in fast mode before the gain falls by 6 dB) are design targets recorded in doc/amplifiers.md. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md.
 
-| Run | mean_error_pct | idda_ua |
+## CI time
+
+The CI run above took 39 minutes on 8 cores (a crossings run at nice 19 on 2 cores shared the machine for its first 13 minutes), and its children used 259 minutes of CPU. The sign-off tool runs the benches of a configuration side by side, so the eight whole-modulator runs decide the time.
+
+| Bench or fault | Runs | CPU minutes |
 |---|---|---|
-| ss_cold, fast / low-power | 0.059 % / 0.068 % | 594 / 151 uA |
-| ff_hot, fast / low-power | 0.005 % / 0.140 % | 1340 / 357 uA |
-| tt, fast, mismatch samples 1 and 2 | 0.341 % / 0.399 % | 939 / 868 uA |
+| modulator (whole transistor modulator, 294 fs clocks) | 8 | 192.8 |
+| reset_ramp | 6 | 31.4 |
+| dac_levels | 3 | 15.4 |
+| fault miswired_vrefn (dac_levels) | 3 | 15.5 |
+| sequencer | 3 | 2.1 |
+| halfref_ota | 6 | 1.5 |
+| ota1, ota2, startup | 6 each | 0.2, 0.2, 0.1 |
+| fault no_startup (startup) | 6 | 0.1 |
 
-Rows that are missed at some corner are listed in signoff/pending with their figures. Plots of the two typical runs are in doc/modulator.md.
-
-One whole-modulator run (0.3 FS DC, 4 clocks of reset, 32 to settle, 256 for the sinc2 mean) took 44 minutes of CPU in fast mode and 50 minutes in low-power mode at tt, with four to six other simulations running beside it (before the bench's trtol of 10 was set). In the CI run the eight whole runs went side by side on the 8 cores and took 50 to 55 minutes each, against the bench's limit of 60. The circuit has about 1,000 transistors, half of them logic, and the time goes into the 300 or so time points that the clock edges force in every sample. One whole run of .ci/run took 78 minutes in a fresh clone on this machine (69 of them in the bench runs of the sign-off, 9 in its planted faults), which misses the 30-minute aim.
+Each run is one ngspice thread, timed from its command file to its log (the table that .ci/run prints). halfref.toml ran no simulation in this run, because its layout is not extracted; its 30 runs of about 2 minutes each will add about 60 CPU minutes once it is. From the CPU total, CI needs at least 4 cores to finish inside its 120 minutes with margin (about 65 to 70 minutes); 3 cores would be near 90 to 100 minutes and 2 cores would not finish. This is an estimate from the total, not a run on fewer cores. The 30-minute aim is missed; the whole-modulator run is the lever (doc/modulator.md has short comparisons of simulator options, where reltol 2e-3 saved 23 % in a cut-down run).
 
 ## Set-up and use
 
