@@ -34,6 +34,23 @@ Fast mode / low-power mode in each cell. Rows marked with a limit are the locked
 
 Figures in bold miss their limit or target.
 
+| Figure | Limit | ss_passives_low_cold | ff_passives_high_hot |
+|---|---|---|---|
+| halfref_ota gain_db | 70 min | 87.8 / 85.7 | 93.3 / 90.9 |
+| halfref_ota pm_deg / cm_pm_deg | 60 / 45 min | 79.6 / 79.1, 84.3 / 89.0 | 87.9 / 88.5, 88.5 / 88.0 |
+| ota1 gain_db | 60 design | 62.4 / 64.7 | 66.2 / 66.5 |
+| ota1 pm_deg / cm_pm_deg | 60 / 45 min | 65.3 / 93.0, 80.6 / 96.6 | 70.2 / 92.8, 73.6 / 96.5 |
+| ota2 gain_db | 50 design | 51.6 / 51.6 | 55.1 / 55.8 |
+| ota2 pm_deg / cm_pm_deg | 60 / 45 min | 71.6 / 98.3, 75.7 / 94.6 | 67.6 / 93.4, 69.3 / 91.9 |
+| startup start_ratio | 0.98 to 1.02 | 1 / 1 | 1 / 1 |
+| halfref error_pct, no mismatch | 0.02 max | **0.356** / **0.339** | 0.0034 / 0.0102 |
+| dac_levels wrong_codes | 0 | 0 / 0 | 0 / 0 |
+| dac_linearity error_pct | 0.02 max | **0.023** / **0.071** | **0.104** / **0.120** |
+| phase_nonoverlap (fast mode) | 1 ns min | 3.90 | 2.16 |
+| halfref_reset_lead / halfref_hold_lead | 1 ns min | 1.71 / 1.40 | 1.18 / 1.17 |
+
+The generator's cold miss follows the transistors, not the passives: with slow transistors and low passives at -40 C it reads 0.36 / 0.34 %, like ss_cold.
+
 ## What the crossings show
 
 Low supply with heat is the hard case for the integrator amplifiers. At 1.62 V and 85 C their gain falls well below the design targets in fast mode (ota_int1 46.7 dB and ota_int2 38.8 dB with fast transistors, 56.2 and 47.5 dB with slow ones), while the sign-off corners give 63.9 dB and 52.3 dB or more. The margins stay above 65 degrees everywhere, so the loops remain stable, but the leakage of integrator 1 grows about fourfold. The cause is headroom: the hot, low-supply case squeezes the top sources and cascodes, which the sizes of this round set at 1.62 V and -40 C. This needs a look at the cascode bias before the model takes its gains from these runs, and it is listed on signoff/pending (crossing_gain).
