@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -86,6 +87,12 @@ def measure(waves, trelease, tclk, settle, length, supply):
             "idda_ua": idda * 1e6, "ota1_offset_mv": offset * 1e3}
 
 
+def own_levels(netlist):
+    """Levels to include: a drawn level (the extracted generator) comes in the cell netlist already."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"), re.M | re.I))
+    return [name for name in LEVELS if name not in defined]
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
@@ -125,7 +132,7 @@ def main(argv=None):
     trelease = args.reset * period + 0.37 * tclk
     clocks = args.settle + args.length + 2
     tstop = trelease + clocks * period
-    levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in LEVELS)
+    levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist))
     deck = folder / "modulator.sp"
     deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
                                 tclk=tclk, trelease=trelease, tstop=tstop, tstep=tclk / 5))

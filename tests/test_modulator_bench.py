@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sdm.modulator_bench import measure
+from sdm.modulator_bench import measure, own_levels
 
 SUPPLY = 1.8
 TCLK = 25e-9
@@ -66,3 +66,17 @@ def test_a_short_or_missing_record_fails():
     del waves["v(fs_clk)"]
     with pytest.raises(KeyError):
         measure(waves, trelease, TCLK, 32, 256, SUPPLY)
+
+
+def test_a_drawn_level_in_the_cell_netlist_is_not_included_again(tmp_path):
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* extracted\n.SUBCKT halfref vdda vss\n.ends\n.subckt comparator a b\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt halfref_ota vdda vss\n.ends\n")
+    assert own_levels(drawn) == ["integrator1", "integrator2", "quantizer", "sd_modulator"]
+    assert own_levels(schematic) == ["integrator1", "integrator2", "quantizer", "halfref", "sd_modulator"]
+
+
+def test_a_missing_cell_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        own_levels(tmp_path / "absent.spice")
