@@ -759,3 +759,12 @@ T {CMFB reference: vbcm = sink gate for the nominal current} 940 560 0 0 0.4 0.4
 T {CMFB sense caps and gate filter on vcmfb (whole sink on vcmfb)} 1460 580 0 0 0.4 0.4 {}
 T {switched-capacitor CMFB refresh: set a charged to vcm / vbcm in p1, across outputs and vcmfb in p2; set b the other way} 100 800 0 0 0.4 0.4 {}
 T {estimated wire loads} 1920 620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 420 0 0 {name=MST W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l227 lab=vbrc}
+C {devices/lab_pin.sym} 360 390 0 1 {name=l228 lab=vdda}
+C {devices/lab_pin.sym} 360 450 0 1 {name=l229 lab=vbn}
+C {devices/lab_pin.sym} 360 420 0 1 {name=l230 lab=vss}
+T {start-up: on only while vbn has no current} 250 480 0 0 0.3 0.3 {}

@@ -49,6 +49,9 @@ xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middl
 | MCD | nfet_01v8 | 10.6/0.25 | vbcm diode, one sink finger | 20 uA |
 | CMFB switches | nfet_01v8_lvt / pfet_01v8_lvt | 1/0.15 and 1/0.35 | sixteen transmission gates | |
 | MPB | pfet_01v8_lvt | 10/1 | ib diode | 10 uA (2.5 uA with lp) |
+| MST | nfet_01v8 | 1/1 | start-up of the replica branch, vbrc to vbn | off in operation (0.1 nA at ff_hot) |
+
+The replica branch is a loop: the cascode MPR2 takes its gate vbrc from a diode fed by MNRC, which mirrors vbn, and vbn is the diode MNR under MPR2. It has a second stable state with no current (vbn near 0.1 V and vbrc about 0.4 V under vdda), and a supply ramp leaves it there, so the tail, the sinks and the boosters stay off. MST, a small nfet from vdda into vbn with its gate on vbrc, pulls vbn up in that state. In operation vbrc sits 0.1 V below vbn (ss_cold) to 0.3 V above it (ff_hot), under the nfet's threshold, so MST carries 8 fA at tt and 0.1 nA at ff_hot (.op of the halfref bench), against microamps in the branch.
 
 The supply current of the OTA is about 485 uA at tt in fast mode and 119 uA in low-power mode (halfref bench, bias from bias_gen, no mismatch). It follows the bias current of bias_gen, which is 31 % low at ss_cold and 44 % high at ff_hot, so the OTA draws about 300 uA at ss_cold and about 700 uA at ff_hot in fast mode; see Open issues.
 
@@ -135,6 +138,7 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | AC bench .op failed (NaN, "timestep too small") at tt with the split sink | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
 | halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
 | Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | s3e, an early s3 four delay cells ahead, drives only the C4 output switches; 0.0035 % at tt fast without mismatch, and 399.98 mV in the PWL bench with the skew (row halfref_hold_lead holds the lead at 1 ns or more) |
+| After a supply ramp the half level read in the modulator was 0.12 V in place of 0.4 V at ss_cold for 40 clocks and more, and right only from clock 28 at tt in fast mode (benches/reset_ramp.sp) | the OTA's replica branch (MPR2, MNR, MNRC, MPRC) has a zero-current state, which .op never shows and a ramp falls into: vbn 0.12 V, vbref at vdda, the tail and the sinks off | start-up nfet MST from vdda into vbn, gate on vbrc: integrations right from clock 5 at ss_cold in fast mode (`signoff sim signoff/modulator.toml reset_ramp --corner ss_cold --at lp=0`, schematic), level at tt and ff_hot unchanged (0.0035 % and 0.0057 % without mismatch) |
 | Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | not traced to the end. Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | open |
 
 ## Open issues
