@@ -63,7 +63,7 @@ Shorter runs were used to compare simulator options, because a whole run did not
 | klu trtol=10 reltol=2e-3 | 54.2 | 3042 | 0.9375 | 16.8871 | 1032.70 |
 | klu trtol=10 method=gear maxord=2 | 93.4 | 5730 | 0.9375 | 16.8862 | 1032.62 |
 
-A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. No whole run was made with any new option, and the bench is unchanged. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
+A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. A whole run with reltol 2e-3 was then made against the bench as it stands, both at tt in fast mode through `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0` on the schematic, side by side on one core each. The CPU time fell from 28.1 to 20.8 minutes (26 %), but code_mean moved from 0.60028 to 0.59906, which is 0.061 % of full scale on the mean against the 0.02 % we allow an option to move it, so the bench keeps the default reltol. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
 
 ## Design failures
 
