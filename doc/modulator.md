@@ -65,6 +65,18 @@ Shorter runs were used to compare simulator options, because a whole run did not
 
 A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. A whole run with reltol 2e-3 was then made against the bench as it stands, both at tt in fast mode through `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0` on the schematic, side by side on one core each. The CPU time fell from 28.1 to 20.8 minutes (26 %), but code_mean moved from 0.60028 to 0.59906, which is 0.061 % of full scale on the mean against the 0.02 % we allow an option to move it, so the bench keeps the default reltol. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
 
+## Start from a supply ramp
+
+benches/reset_ramp.sp starts the whole modulator from a 2 us ramp of vdda, vccd, the references, vcm and the input (0.3 of full scale), with clk running, and releases rst_n a third of the way into a clock period once the bias has had 30 fs clocks (fast mode) to settle. It reads x1 and x2 before every phase 1 and the code during it, and compares each integration with the loop equations. The first fs clock from which every integration is within 1 % of a level step is valid_clock. It also counts the phases 1 with other than one level per side selected, and the phases 2 with any selected (reset_one_level).
+
+| Corner | valid_clock fast / lp | worst x1 / x2 step after clock 10, fast (% of a level step) | select faults |
+|---|---|---|---|
+| tt | 5 / 2 | 0.39 / 0.30 | 0 |
+| ss_cold | 5 / 4 | 0.12 / 0.53 | 0 |
+| ff_hot | 5 / 3 | 0.30 / 0.32 | 0 |
+
+These come from `signoff sim signoff/modulator.toml reset_ramp --corner C --at lp=0,1` on the schematic with the start-up device of halfref_ota (doc/halfref.md). So the first code that follows the loop is the fifth after the release in either mode, and a decimator must treat the words that hold the first five codes as invalid. Before the start-up device the generator's replica branch stayed without current after the ramp, and the ±1 levels were wrong for more than 40 clocks at ss_cold and for 28 at tt in fast mode.
+
 ## Design failures
 
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 32 clocks and was not affected.
