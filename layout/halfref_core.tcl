@@ -40,7 +40,7 @@ set nrow {
     {M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}}
     {M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}}
     {M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}}
-    {M4OPn nfet_01v8_lvt  6 0.15 2 {op s3 b4p} {viasrc 20 viadrn 20}}
+    {M4OPn nfet_01v8_lvt  6 0.15 2 {op s3e b4p} {viasrc +20 viadrn -20}}
     {M1RPn nfet_01v8_lvt  6 0.15 2 {vrefp s2 b1p}}
     {M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}}
     {M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}}
@@ -55,7 +55,7 @@ set prow {
     {M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}}
     {M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}}
     {M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}}
-    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p} {viasrc 20 viadrn 20}}
+    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3e_b b4p} {viasrc +20 viadrn -20}}
     {M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}}
     {M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}}
     {M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}}
@@ -93,8 +93,8 @@ proc rowspan {entries} {
 }
 
 # C4's plates (b4p, b4n) float in step 3, so their tracks lie between static nets.
-set ntracks {s2e s2 s3 p1 sh {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vcm {b4p b4n} vss}
-set ptracks {s2e_b s2_b s3_b p1_b sh_b vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
+set ntracks {s2e s2 s3 s3e p1 sh {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vcm {b4p b4n} vss}
+set ptracks {s2e_b s2_b s3_b s3e_b p1_b sh_b vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
 
 # Floorplan heights: array row 0 centred on y = 0, rows of switches below it
 set px 16.0
@@ -200,18 +200,6 @@ for {set r 1} {$r <= 4} {incr r} {
         }
     }
 }
-# C4's floating plate sees op and b1 rise in step 3 while b2 falls, so a
-# coupling from b4 to b2 cancels those from b4 to op and to b1. A b2 finger of
-# length comp4 runs in the empty place beside the b4 riser.
-set comp4 24.0
-set xf [expr {$riser(4) - 0.9}]
-foreach s {1 -1} {
-    vias [expr {$s * $riser(2)}] 0 2 3
-    vias [expr {$s * $xf}] 0 2 3
-    wire m2 [expr {$s * $riser(2)}] 0 [expr {$s * $xf}] 0 0.4
-    wire m3 [expr {$s * $xf}] 0 [expr {$s * $xf}] $comp4 0.3
-}
-
 foreach i {1 2 3 4} {
     set ytop [expr {[ycol 4] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
     stub b${i}p $riser($i) $ytop
@@ -306,12 +294,14 @@ foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
 
 # Nets that the generator takes to the OTA rise on metal4 to the top edge,
 # in the same order from the axis outward as the OTA's ports. vss rises on both
-# sides, where it runs between X and the outputs.
+# sides, where it runs between X and the outputs. vcm and p1 rise on the n side,
+# next to the OTA's CMFB.
 set ytop [expr {[ycol 5] + 5.715}]
+set nsidenets {vcm p1 p1_b}
 foreach net $upnets {
     foreach s {1 -1} {
         set n [expr {$s > 0 ? $net : [nside $net]}]
-        if {$s < 0 && $n eq $net && $net ne "vss"} { continue }
+        if {$n eq $net && $net ne "vss" && ($s < 0) != ($net in $nsidenets)} { continue }
         set x [expr {$s * $upx($net)}]
         set y0 [expr {[info exists track($n,$ych_n)] ? $ych_n : $ych_p}]
         lassign $track($n,$y0) xa xb yt
@@ -323,7 +313,7 @@ foreach net $upnets {
 }
 
 # Ports
-foreach net {s2e s2 s3 sh vrefp} {
+foreach net {s2e s2 s3 s3e sh vrefp} {
     lassign $track($net,$ych_n) xa xb yt
     pin $net m2 [expr {$xa - 0.17}] $yt
 }
@@ -331,7 +321,7 @@ foreach net {vrefn} {
     lassign $track($net,$ych_n) xa xb yt
     pin $net m2 [expr {$xb + 0.17}] $yt
 }
-foreach net {s2e_b s2_b s3_b sh_b} {
+foreach net {s2e_b s2_b s3_b s3e_b sh_b} {
     lassign $track($net,$ych_p) xa xb yt
     pin $net m2 [expr {$xa - 0.17}] $yt
 }
@@ -339,15 +329,6 @@ pin xp m4 $xexit [expr {[ycol 5] + 5.715}]
 pin xn m4 [expr {-$xexit}] [expr {[ycol 5] + 5.715}]
 pin vhp m4 [expr {$xch - 0.73}] [ycol 3]
 pin vhn m4 [expr {-$xch + 0.73}] [ycol 3]
-
-# p1e is a port of the cell that no device uses
-set xu [expr {-$wp / 2.0}]
-foreach net {p1e p1e_b} {
-    set yu [expr {$pring_bot - 1.5}]
-    rect m2 $xu [expr {$yu - 0.2}] [expr {$xu + 1.0}] [expr {$yu + 0.2}]
-    pin $net m2 [expr {$xu + 0.5}] $yu
-    set xu [expr {$xu + 2.0}]
-}
 
 finish halfref_core
 quit -noprompt

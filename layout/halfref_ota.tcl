@@ -2,6 +2,31 @@
 
 set builddir build/layout
 source layout/lib.tcl
+
+# CMFB capacitors from the kit's MIM generator. The bottom plate is reached on the
+# generator's metal4 strip at the right edge, the top plate on metal4 over the plate.
+proc mimcell {w} {
+    set name [string map {. p} mim_cmfb_w$w]
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    save $name
+    return $name
+}
+
+# Capacitors above the pfet row, from left to right: name size {top bottom}
+set caps {
+    CRap  7    {rap_g rap_o}
+    CRan  7    {ran_g ran_o}
+    CRbp  7    {rbp_g rbp_o}
+    CRbn  7    {rbn_g rbn_o}
+    CS1  10    {vcmfb outp}
+    CS2  10    {vcmfb outn}
+    CF   15.5  {vcmfb vss}
+}
+foreach {name w nets} $caps { set capcell($name) [mimcell $w] }
+
 set topcell halfref_ota
 load halfref_ota -silent
 
@@ -52,16 +77,42 @@ set devices {
     MTMB1 nfet_01v8       4   1    1 {gpb bdb vss}
     MTMB2 nfet_01v8       4   1    1 {bdb bdb vss}
 
-    MCT1  nfet_01v8      10   1    1 {ct1 vbn vss}
-    MCT2  nfet_01v8      10   1    1 {ct2 vbn vss}
-    MC1   nfet_01v8_lvt   1   2    1 {cms outp ct1}
-    MC2   nfet_01v8_lvt   1   2    1 {cmr vcm ct1}
-    MC3   nfet_01v8_lvt   1   2    1 {cms outn ct2}
-    MC4   nfet_01v8_lvt   1   2    1 {cmr vcm ct2}
-    MCD   nfet_01v8      10   0.25 1 {vcmfb vcmfb vss}
-    MCLS  pfet_01v8_lvt   5   0.5  1 {cms cms vdda}
-    MCLR  pfet_01v8_lvt   5   0.5  1 {cmr cmr vdda}
-    MCM   pfet_01v8_lvt  10   0.5  1 {vcmfb cms vdda}
+    MCR   pfet_01v8_lvt  40   1    4 {vbcm ib vdda}
+    MCS   nfet_01v8      20   1    2 {vbcm vbn vss}
+    MCD   nfet_01v8      10.6 0.25 1 {vbcm vbcm vss}
+
+    MNap1 nfet_01v8_lvt   1   0.15 1 {rap_o p1 vcm}
+    MNap3 nfet_01v8_lvt   1   0.15 1 {rap_o p2 outp}
+    MNap2 nfet_01v8_lvt   1   0.15 1 {rap_g p1 vbcm}
+    MNap4 nfet_01v8_lvt   1   0.15 1 {rap_g p2 vcmfb}
+    MNbp1 nfet_01v8_lvt   1   0.15 1 {rbp_o p2 vcm}
+    MNbp3 nfet_01v8_lvt   1   0.15 1 {rbp_o p1 outp}
+    MNbp2 nfet_01v8_lvt   1   0.15 1 {rbp_g p2 vbcm}
+    MNbp4 nfet_01v8_lvt   1   0.15 1 {rbp_g p1 vcmfb}
+    MNan1 nfet_01v8_lvt   1   0.15 1 {ran_o p1 vcm}
+    MNan3 nfet_01v8_lvt   1   0.15 1 {ran_o p2 outn}
+    MNan2 nfet_01v8_lvt   1   0.15 1 {ran_g p1 vbcm}
+    MNan4 nfet_01v8_lvt   1   0.15 1 {ran_g p2 vcmfb}
+    MNbn1 nfet_01v8_lvt   1   0.15 1 {rbn_o p2 vcm}
+    MNbn3 nfet_01v8_lvt   1   0.15 1 {rbn_o p1 outn}
+    MNbn2 nfet_01v8_lvt   1   0.15 1 {rbn_g p2 vbcm}
+    MNbn4 nfet_01v8_lvt   1   0.15 1 {rbn_g p1 vcmfb}
+    MPap1 pfet_01v8_lvt   1   0.35 1 {rap_o p1_b vcm}
+    MPap3 pfet_01v8_lvt   1   0.35 1 {rap_o p2_b outp}
+    MPap2 pfet_01v8_lvt   1   0.35 1 {rap_g p1_b vbcm}
+    MPap4 pfet_01v8_lvt   1   0.35 1 {rap_g p2_b vcmfb}
+    MPbp1 pfet_01v8_lvt   1   0.35 1 {rbp_o p2_b vcm}
+    MPbp3 pfet_01v8_lvt   1   0.35 1 {rbp_o p1_b outp}
+    MPbp2 pfet_01v8_lvt   1   0.35 1 {rbp_g p2_b vbcm}
+    MPbp4 pfet_01v8_lvt   1   0.35 1 {rbp_g p1_b vcmfb}
+    MPan1 pfet_01v8_lvt   1   0.35 1 {ran_o p1_b vcm}
+    MPan3 pfet_01v8_lvt   1   0.35 1 {ran_o p2_b outn}
+    MPan2 pfet_01v8_lvt   1   0.35 1 {ran_g p1_b vbcm}
+    MPan4 pfet_01v8_lvt   1   0.35 1 {ran_g p2_b vcmfb}
+    MPbn1 pfet_01v8_lvt   1   0.35 1 {rbn_o p2_b vcm}
+    MPbn3 pfet_01v8_lvt   1   0.35 1 {rbn_o p1_b outn}
+    MPbn2 pfet_01v8_lvt   1   0.35 1 {rbn_g p2_b vbcm}
+    MPbn4 pfet_01v8_lvt   1   0.35 1 {rbn_g p1_b vcmfb}
 }
 
 # Rows from left to right: bias, the A side (mirrored into the B side), the centre,
@@ -71,13 +122,13 @@ set nrow {
     bias   {MNR MNRC MNBC}
     side   {MBNA MTMA1 MTMA2 MTTA MTIA1 MTIA2}
     centre {{MTAIL 2} {MNMA MNMB 1} {MNCA MNCB 2} {MINP MINN 2}}
-    cmfb   {MCT1 MC1 MC2 MC3 MC4 MCT2 MCD}
+    cmfb   {MCS MCD MNap2 MNap4 MNap1 MNap3 MNan2 MNan4 MNan1 MNan3 MNbp2 MNbp4 MNbp1 MNbp3 MNbn2 MNbn4 MNbn1 MNbn3}
 }
 set prow {
     bias   {MPB MPR1 MPR2 MPRC MPBC}
     side   {MBLA MTPA1 MTPA2 MTCA1 MTCA2}
     centre {{MPSA MPSB 2} {MPCA MPCB 2}}
-    cmfb   {MCLS MCLR MCM}
+    cmfb   {MPap2 MPap4 MPap1 MPap3 MPan2 MPan4 MPan1 MPan3 MPbp2 MPbp4 MPbp1 MPbp3 MPbn2 MPbn4 MPbn1 MPbn3 MCR}
 }
 
 foreach {name type w l nf nets} $devices { set dev($name) [list $type $w $l $nf $nets] }
@@ -171,24 +222,114 @@ stub vss $xl $nring_top
 vias $xl $pring_bot 1 3
 stub vdda $xl $pring_bot
 
+# Nets on both rows are joined beyond an end of the rows: the CMFB's own nets at
+# the right end, the others at the left. A net is the CMFB's own when one of its
+# tracks lies within the CMFB group.
+set xcmfb $xr
+set cmfbdevices [concat [dict get $nrow cmfb] [dict get $prow cmfb]]
+foreach e [concat $nentries $pentries] {
+    set name [lindex $e 0]
+    if {[regsub {_\d+$} $name {}] in $cmfbdevices} {
+        lassign $at($name) xs - xd
+        set xcmfb [expr {min($xcmfb, $xs, $xd)}]
+    }
+}
+set outside {}
+foreach s $stubs {
+    lassign $s net x y
+    if {$x < $xcmfb - 0.5} { lappend outside [list $net [expr {$y > $ych_n}]] }
+}
+set xzone [expr {$xl - 1.2}]
+set xzright [expr {$xr + 1.2}]
+set links {}
+foreach net $ntracks {
+    if {$net ni $ptracks} { continue }
+    if {[list $net 0] ni $outside || [list $net 1] ni $outside} {
+        lappend links $net $xzright
+        set xzright [expr {$xzright + 0.9}]
+    } else {
+        lappend links $net $xzone
+        set xzone [expr {$xzone - 0.9}]
+    }
+}
+set edge [expr {max(-$xzone, $xzright) + 1.0}]
+set nports 7
+
+# CMFB capacitors in one row above the pfet row, bottom plates on one line.
+# A refresh capacitor stands over its own four switches and drops on metal4 onto
+# their terminals. The sense and filter capacitors stand beyond the right-hand
+# ports and drop onto their nets' tracks, which run out to them.
+set ycap [expr {$pring_top + 1.5}]
+set yjog [expr {$ycap - 0.8}]
+set yland [expr {$ych_p + 0.3}]
+set gap 2.5
+proc terminals {net} {
+    set xs {}
+    foreach s $::stubs {
+        lassign $s n x y
+        if {$n eq $net && $y > $::ych_p} { lappend xs [list $x $y] }
+    }
+    lsort -real -index 0 $xs
+}
+proc capbody {name w x y} {
+    place $::capcell($name) $x $y
+    list [expr {$y - $w / 2.0 + 0.2}] [expr {$x + $w / 2.0 + 0.67}] [expr {$y - $w / 2.0 - 0.14}]
+}
+set xfree [expr {$edge + 0.9 * ($nports + 1) + 1.0}]
+foreach {name w nets} $caps {
+    lassign $nets top bot
+    set cy [expr {$ycap + $w / 2.0 + 0.2}]
+    if {[string match CR* $name]} {
+        set pick {}
+        foreach t [terminals $top] {
+            foreach b [terminals $bot] {
+                if {[lindex $b 0] > [lindex $t 0] + 0.8} { set pick [list $t $b]; break }
+            }
+        }
+        lassign $pick t b
+        lassign $t xt yt
+        lassign $b xb yb
+        set cx [expr {$xt - $w / 2.0 + 1.5}]
+        lassign [capbody $name $w $cx $cy] yplate xstrip ystrip
+        wire m4 $xt [expr {$yplate + 0.2}] $xt $yt 0.4
+        vias $xt $yt 3 4
+        wire m4 $xstrip $ystrip $xstrip $yjog 0.48
+        wire m4 [expr {min($xb, $xstrip) - 0.24}] $yjog [expr {max($xb, $xstrip) + 0.24}] $yjog 0.48
+        wire m4 $xb $yjog $xb $yb 0.4
+        vias $xb $yb 3 4
+        continue
+    }
+    set cx [expr {$xfree + $w / 2.0 + 0.93}]
+    lassign [capbody $name $w $cx $cy] yplate xstrip ystrip
+    set xt [q [expr {$cx - 1.0}]]
+    wire m4 $xt [expr {$yplate + 0.2}] $xt $yland 0.4
+    vias $xt $yland 3 4
+    stub $top $xt $yland
+    set xstrip [q $xstrip]
+    if {$bot eq "vss"} {
+        set xvss $xstrip
+        wire m4 $xstrip $ystrip $xstrip $ych_n 0.48
+    } else {
+        wire m4 $xstrip $ystrip $xstrip $yland 0.48
+        vias $xstrip $yland 3 4
+        stub $bot $xstrip $yland
+    }
+    set xfree [expr {$cx + $w / 2.0 + 0.93 + $gap}]
+}
+
 channel $ych_n 1 $ntracks
 channel $ych_p -1 $ptracks
 unrouted
 
-# Nets on both rows are joined beyond the left end of the rows
-set xzone [expr {$xl - 1.2}]
-proc slot {} {
-    set x $::xzone
-    set ::xzone [expr {$::xzone - 0.9}]
-    return $x
-}
-foreach net $ntracks {
-    if {$net in $ptracks} { link $net [slot] $ych_n $ych_p }
-}
+# CF's vss drop onto the vss track
+lassign $track(vss,$ych_n) xa xb yt
+wire m2 $xb $yt [expr {$xvss + 0.19}] $yt 0.4
+vias $xvss $yt 2 4
+
+foreach {net x} $links { link $net $x $ych_n $ych_p }
 
 # Input gates: metal4 down over each unit to a metal3 bus below the row, one bus per
 # input, so that X never runs beside another net of the OTA
-set edge [expr {max(-$xzone, $xr + 1.2) + 1.0}]
 set ybot [expr {$nring_bot - 4.5}]
 foreach {net name yb side} [list inn MINN [expr {$nring_bot - 1.2}] -1 inp MINP [expr {$nring_bot - 2.4}] 1] {
     set xs {}
@@ -209,7 +350,7 @@ foreach {net name yb side} [list inn MINN [expr {$nring_bot - 1.2}] -1 inp MINP 
 # Other ports on metal3 drops to the bottom edge, in the order of the core's rising
 # nets, at equal distance from the axis on both sides
 set k 1
-foreach {left right} {vss vss outp outn vdda {} vcm {} p1 {} p1_b {} ib {} p2 {} p2_b {}} {
+foreach {left right} {vss vss outp outn vdda vcm ib p1 {} p1_b {} p2 {} p2_b} {
     foreach net [list $left $right] s {-1 1} {
         if {$net eq ""} { continue }
         set x [expr {$s * ($edge + 0.9 * $k)}]

@@ -59,7 +59,7 @@ proc pin {name layer x y {side c}} {
 
 proc devcell {type w l nf {extra {}}} {
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
-    if {$extra ne ""} { append name _[string map {" " "" . p} $extra] }
+    if {$extra ne ""} { append name _[string map {" " "" . p + up - dn} $extra] }
     if {[info exists ::devinfo($name)]} { return $name }
     if {![file exists $name.mag]} {
         load $name -silent
@@ -126,9 +126,18 @@ proc mos {type w l nf x y0 dir mx nets {extra {}}} {
     }
     wire m1 $xe [expr {$yc - $gy - 0.115}] $xe [expr {$yc + $gy + 0.115}] 0.23
 
-    # source and drain bars over the diffusion, stubs outside the fingers
+    # source and drain bars over the diffusion, stubs outside the fingers. A device whose
+    # source vias are anchored at one end ("+" top, "-" bottom) gets its bars at the two
+    # ends of the fingers, far apart.
     set ys [expr {$yc + $dir * 0.25}]
     set yd [expr {$yc - $dir * 0.25}]
+    if {[dict exists $extra viasrc] && [string index [dict get $extra viasrc] 0] in {+ -}} {
+        set end [expr {[string index [dict get $extra viasrc] 0] eq "+" ? 1 : -1}]
+        # mirrored with an even strip count, our sources fall on the generator's drains
+        if {$mx < 0 && [llength $xs] % 2 == 0} { set end [expr {-$end}] }
+        set ys [expr {$yc + $end * ($h / 2.0 - 0.3)}]
+        set yd [expr {$yc - $end * ($h / 2.0 - 0.3)}]
+    }
     set xsrc [expr {$x - $mx * ($xmax + 0.9)}]
     set xdrn [expr {$x + $mx * ($xmax + 0.9)}]
     set k 0

@@ -494,24 +494,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 1120 0 1 {name=l166 lab=p1_b}
 C {devices/lab_pin.sym} 2500 1120 0 0 {name=l167 lab=vdda}
-C {devices/capa.sym} 1920 700 0 0 {name=Cwoutp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1920 670 0 0 {name=l168 lab=outp}
-C {devices/lab_pin.sym} 1920 730 0 0 {name=l169 lab=vss}
-C {devices/capa.sym} 2020 700 0 0 {name=Cwoutn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2020 670 0 0 {name=l170 lab=outn}
-C {devices/lab_pin.sym} 2020 730 0 0 {name=l171 lab=vss}
-C {devices/capa.sym} 2120 700 0 0 {name=Cwfolda m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2120 670 0 0 {name=l172 lab=folda}
-C {devices/lab_pin.sym} 2120 730 0 0 {name=l173 lab=vss}
-C {devices/capa.sym} 2220 700 0 0 {name=Cwfoldb m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2220 670 0 0 {name=l174 lab=foldb}
-C {devices/lab_pin.sym} 2220 730 0 0 {name=l175 lab=vss}
-C {devices/capa.sym} 2320 700 0 0 {name=Cwinp m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2320 670 0 0 {name=l176 lab=inp}
-C {devices/lab_pin.sym} 2320 730 0 0 {name=l177 lab=vss}
-C {devices/capa.sym} 2420 700 0 0 {name=Cwinn m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2420 670 0 0 {name=l178 lab=inn}
-C {devices/lab_pin.sym} 2420 730 0 0 {name=l179 lab=vss}
 N 80 30 80 80 {lab=ib}
 N 1180 70 1180 140 {lab=folda}
 N 1020 70 1180 70 {lab=folda}
@@ -758,4 +740,3 @@ T {nfet-cascode boosters (srca, srcb at one Vgs)} 840 480 0 0 0.4 0.4 {}
 T {CMFB reference: vbcm = sink gate for the nominal current} 940 560 0 0 0.4 0.4 {}
 T {CMFB sense caps and gate filter on vcmfb (whole sink on vcmfb)} 1460 580 0 0 0.4 0.4 {}
 T {switched-capacitor CMFB refresh: set a charged to vcm / vbcm in p1, across outputs and vcmfb in p2; set b the other way} 100 800 0 0 0.4 0.4 {}
-T {estimated wire loads} 1920 620 0 0 0.4 0.4 {}
