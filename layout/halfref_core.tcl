@@ -165,7 +165,11 @@ stub vss [expr {[xcol 0] - 5.6}] -5.4
 
 # Bottom plates: a metal3 tab from each unit down to its net's metal2 track
 # below the row, tracks run out to a riser beyond the dummies on each side.
-# The b4 track keeps an empty place between itself and the others (track 5).
+# C4's plate floats in step 3, while op and b1 rise and b2 falls, so b4 is kept
+# apart from them: a vss track runs under the plates of every row, and the b4
+# track lies at the bottom between two more vss tracks. The b4 riser and link
+# come first from the array, so that no other net's track runs past them.
+proc ytrack {r i} { expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 6 : $i + 1)} }
 set xzone [expr {min([xcol 0] - 6.445 - 1.2, -$xpr - 1.2)}]
 proc slot {} {
     set x $::xzone
@@ -175,7 +179,7 @@ proc slot {} {
 set riser(4) [slot]
 slot
 foreach i {3 2 1} { set riser($i) [slot] }
-foreach net {vcm vrefp op vhp b1p b2p b3p b4p} { set linkx($net) [slot] }
+foreach net {b4p vcm vrefp op vhp b1p b2p b3p} { set linkx($net) [slot] }
 set upnets {vss op vdda vcm p1 p1_b}
 foreach net $upnets { set upx($net) [slot] }
 for {set r 1} {$r <= 4} {incr r} {
@@ -183,7 +187,7 @@ for {set r 1} {$r <= 4} {incr r} {
     foreach i {1 2 3 4} { set tabmax($i) -1e9 }
     for {set c 1} {$c <= 3} {incr c} {
         set i [lindex $pat [expr {$c - 1}]]
-        set yt [expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
+        set yt [ytrack $r $i]
         set xt [expr {[xcol $c] + 5.6}]
         foreach s {1 -1} {
             wire m3 [expr {$s * $xt}] [expr {[ycol $r] - 5.0}] [expr {$s * $xt}] $yt 0.5
@@ -193,15 +197,43 @@ for {set r 1} {$r <= 4} {incr r} {
     }
     foreach i {1 2 3 4} {
         if {$tabmax($i) < -1e8} { continue }
-        set yt [expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
+        set yt [ytrack $r $i]
         foreach s {1 -1} {
             wire m2 [expr {$s * ($riser($i) - 0.19)}] $yt [expr {$s * ($tabmax($i) + 0.19)}] $yt 0.4
             vias [expr {$s * $riser($i)}] $yt 2 3
         }
     }
+
+    # vss shields, tied to the dummy column
+    set shields [list [list [ytrack $r 0] [expr {[xcol 0] - 0.3}] [expr {[xcol 3] + 6.445}]]]
+    if {$tabmax(4) > -1e8} {
+        foreach y [list [expr {[ytrack $r 4] + 0.8}] [expr {[ytrack $r 4] - 0.8}]] {
+            lappend shields [list $y [expr {$riser(4) + 0.6}] [expr {$tabmax(4) + 0.6}]]
+        }
+    }
+    foreach sh $shields {
+        lassign $sh y xa xb
+        foreach s {1 -1} {
+            wire m2 [expr {$s * $xa}] $y [expr {$s * $xb}] $y 0.4
+            vias [expr {$s * [xcol 0]}] $y 2 3
+        }
+    }
 }
+# The C4 switch's own drain-source coupling (b4 to op, about 1.1 fF after
+# extraction) is inside the device, where no shield reaches. A b2 finger of
+# length comp4 in the empty place beside the b4 riser takes it up. comp4 is set
+# from the extracted couplings (layout/wiring.py), never from the level.
+set comp4 25.4
+set xf [expr {$riser(4) - 0.9}]
+foreach s {1 -1} {
+    vias [expr {$s * $riser(2)}] 0 2 3
+    vias [expr {$s * $xf}] 0 2 3
+    wire m2 [expr {$s * $riser(2)}] 0 [expr {$s * $xf}] 0 0.4
+    wire m3 [expr {$s * $xf}] 0 [expr {$s * $xf}] $comp4 0.3
+}
+
 foreach i {1 2 3 4} {
-    set ytop [expr {[ycol 4] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
+    set ytop [ytrack 4 $i]
     stub b${i}p $riser($i) $ytop
     stub b${i}n [expr {-$riser($i)}] $ytop
 }

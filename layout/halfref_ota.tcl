@@ -257,8 +257,9 @@ set nports 7
 
 # CMFB capacitors in one row above the pfet row, bottom plates on one line.
 # A refresh capacitor stands over its own four switches and drops on metal4 onto
-# their terminals. The sense and filter capacitors stand beyond the right-hand
-# ports and drop onto their nets' tracks, which run out to them.
+# their terminals. The sense and filter capacitors stand to the left of them and
+# drop onto their nets' tracks where no device drop lies; CF's vss drop runs on
+# to the vss track of the nfet channel.
 set ycap [expr {$pring_top + 1.5}]
 set yjog [expr {$ycap - 0.8}]
 set yland [expr {$ych_p + 0.3}]
@@ -275,46 +276,88 @@ proc capbody {name w x y} {
     place $::capcell($name) $x $y
     list [expr {$y - $w / 2.0 + 0.2}] [expr {$x + $w / 2.0 + 0.67}] [expr {$y - $w / 2.0 - 0.14}]
 }
-set xfree [expr {$edge + 0.9 * ($nports + 1) + 1.0}]
+set taken(p) {}
+set taken(n) {}
+foreach s $stubs {
+    lassign $s net x y
+    if {$y > $ych_p} { lappend taken(p) $x } else { lappend taken(n) $x }
+}
+proc freex {from to sides {keep 1}} {
+    for {set x $from} {$x <= $to} {set x [expr {$x + 0.05}]} {
+        set ok 1
+        foreach side $sides {
+            foreach t $::taken($side) { if {abs($x - $t) < 1.0} { set ok 0; break } }
+        }
+        if {$ok} {
+            if {$keep} { foreach side $sides { lappend ::taken($side) $x } }
+            return [q $x]
+        }
+    }
+    return ""
+}
+
+set xleft 1e9
+set sense {}
 foreach {name w nets} $caps {
     lassign $nets top bot
     set cy [expr {$ycap + $w / 2.0 + 0.2}]
-    if {[string match CR* $name]} {
-        set pick {}
-        foreach t [terminals $top] {
-            foreach b [terminals $bot] {
-                if {[lindex $b 0] > [lindex $t 0] + 0.8} { set pick [list $t $b]; break }
-            }
-        }
-        lassign $pick t b
-        lassign $t xt yt
-        lassign $b xb yb
-        set cx [expr {$xt - $w / 2.0 + 1.5}]
-        lassign [capbody $name $w $cx $cy] yplate xstrip ystrip
-        wire m4 $xt [expr {$yplate + 0.2}] $xt $yt 0.4
-        vias $xt $yt 3 4
-        wire m4 $xstrip $ystrip $xstrip $yjog 0.48
-        wire m4 [expr {min($xb, $xstrip) - 0.24}] $yjog [expr {max($xb, $xstrip) + 0.24}] $yjog 0.48
-        wire m4 $xb $yjog $xb $yb 0.4
-        vias $xb $yb 3 4
+    if {![string match CR* $name]} {
+        lappend sense $name $w $nets
         continue
     }
-    set cx [expr {$xfree + $w / 2.0 + 0.93}]
+    set pick {}
+    foreach t [terminals $top] {
+        foreach b [terminals $bot] {
+            if {[lindex $b 0] > [lindex $t 0] + 0.8} { set pick [list $t $b]; break }
+        }
+    }
+    lassign $pick t b
+    lassign $t xt yt
+    lassign $b xb yb
+    set cx [expr {$xt - $w / 2.0 + 1.5}]
+    set xleft [expr {min($xleft, $cx - $w / 2.0 - 0.93)}]
     lassign [capbody $name $w $cx $cy] yplate xstrip ystrip
-    set xt [q [expr {$cx - 1.0}]]
+    wire m4 $xt [expr {$yplate + 0.2}] $xt $yt 0.4
+    vias $xt $yt 3 4
+    wire m4 $xstrip $ystrip $xstrip $yjog 0.48
+    wire m4 [expr {min($xb, $xstrip) - 0.24}] $yjog [expr {max($xb, $xstrip) + 0.24}] $yjog 0.48
+    wire m4 $xb $yjog $xb $yb 0.4
+    vias $xb $yb 3 4
+}
+
+# The sense and filter capacitors stand over the centre pairs, whose wide
+# fingers leave room between the device drops
+set x [expr {-$edge / 3.0}]
+foreach {name w nets} $sense {
+    lassign $nets top bot
+    set sides [expr {$bot eq "vss" ? {p n} : "p"}]
+    while 1 {
+        set cx [expr {$x + $w / 2.0 + 0.93}]
+        set xt [freex [expr {$cx - $w / 2.0 - 0.2}] [expr {$cx + $w / 2.0 - 1.3}] p 0]
+        if {$xt ne ""} {
+            set xb [freex [expr {$xt + 1.2}] [expr {$cx + $w / 2.0 + 2.1}] $sides 0]
+            if {$xb ne ""} { break }
+        }
+        set x [expr {$x + 0.5}]
+    }
+    set cy [expr {$ycap + $w / 2.0 + 0.2}]
+    lassign [capbody $name $w $cx $cy] yplate xstrip ystrip
+    set xt [freex $xt $xt p]
     wire m4 $xt [expr {$yplate + 0.2}] $xt $yland 0.4
     vias $xt $yland 3 4
     stub $top $xt $yland
-    set xstrip [q $xstrip]
+    set xb [freex $xb $xb $sides]
+    wire m4 $xstrip $ystrip $xstrip $yjog 0.48
+    wire m4 [expr {min($xb, $xstrip) - 0.24}] $yjog [expr {max($xb, $xstrip) + 0.24}] $yjog 0.48
     if {$bot eq "vss"} {
-        set xvss $xstrip
-        wire m4 $xstrip $ystrip $xstrip $ych_n 0.48
+        set xvss $xb
+        wire m4 $xb $yjog $xb $ych_n 0.4
     } else {
-        wire m4 $xstrip $ystrip $xstrip $yland 0.48
-        vias $xstrip $yland 3 4
-        stub $bot $xstrip $yland
+        wire m4 $xb $yjog $xb $yland 0.4
+        vias $xb $yland 3 4
+        stub $bot $xb $yland
     }
-    set xfree [expr {$cx + $w / 2.0 + 0.93 + $gap}]
+    set x [expr {$cx + $w / 2.0 + 0.93 + $gap}]
 }
 
 channel $ych_n 1 $ntracks
@@ -323,7 +366,7 @@ unrouted
 
 # CF's vss drop onto the vss track
 lassign $track(vss,$ych_n) xa xb yt
-wire m2 $xb $yt [expr {$xvss + 0.19}] $yt 0.4
+wire m2 [expr {min($xa, $xvss) - 0.19}] $yt [expr {max($xb, $xvss) + 0.19}] $yt 0.4
 vias $xvss $yt 2 4
 
 foreach {net x} $links { link $net $x $ych_n $ych_p }
