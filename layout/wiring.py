@@ -2,7 +2,7 @@
 import sys
 from collections import defaultdict
 
-PHASES = ["p1", "p1_b", "s2", "s2_b", "s2e", "s2e_b", "s3", "s3_b", "sh", "sh_b", "p2", "p2_b"]
+PHASES = ["p1", "p1_b", "s2", "s2_b", "s2e", "s2e_b", "s3", "s3_b", "s3e", "s3e_b", "sh", "sh_b", "p2", "p2_b"]
 NETS = ["xp", "xn", "op", "on"] + PHASES
 
 
@@ -44,7 +44,10 @@ def main(path):
         print(f"| {a} to {b} | {pair[frozenset((a, b))] * 1e15:.3f} |")
     for side, out in (("p", "op"), ("n", "on")):
         b4 = "xcore_b4" + side
-        net = sum(pair[frozenset((b4, n))] for n in (out, "xcore_b1" + side)) - pair[frozenset((b4, "xcore_b2" + side))]
+        parts = {n: pair[frozenset((b4, n))] for n in (out, "xcore_b1" + side, "xcore_b2" + side)}
+        for n, c in parts.items():
+            print(f"| b4{side} to {n.removeprefix('xcore_')} | {c * 1e15:.3f} |")
+        net = parts[out] + parts["xcore_b1" + side] - parts["xcore_b2" + side]
         print(f"| b4{side} to {out} and b1{side}, less b2{side} | {net * 1e15:.3f} |")
 
 
