@@ -39,6 +39,7 @@ set devices {
     MPRC  pfet_01v8_lvt   1   1    1 {vbrc vbrc vdda}
     MPBC  pfet_01v8_lvt   2   2    1 {vbpc vbpc vdda}
     MNR   nfet_01v8      10   1    1 {vbn vbn vss}
+    MST   nfet_01v8       1   1    1 {vdda vbrc vbn}
     MNRC  nfet_01v8      10   1    1 {vbrc vbn vss}
     MNBC  nfet_01v8      10   1    1 {vbpc vbn vss}
 
@@ -119,7 +120,7 @@ set devices {
 # then the CMFB group. In the centre {X Y n} interleaves n units of each in ABBA order,
 # and {X n} splits X into n units at the two ends.
 set nrow {
-    bias   {MNR MNRC MNBC}
+    bias   {MNR MST MNRC MNBC}
     side   {MBNA MTMA1 MTMA2 MTTA MTIA1 MTIA2}
     centre {{MTAIL 2} {MNMA MNMB 1} {MNCA MNCB 2} {MINP MINN 2}}
     cmfb   {MCS MCD MNap2 MNap4 MNap1 MNap3 MNan2 MNan4 MNan1 MNan3 MNbp2 MNbp4 MNbp1 MNbp3 MNbn2 MNbn4 MNbn1 MNbn3}
