@@ -31,10 +31,11 @@ load halfref_core -silent
 # Switch table, p side, listed from the centre outward: name type W L fingers {d g s}
 # The n side is its mirror image with xp, vrefp, b1p..b4p, op and vhp renamed.
 # The X switch sits at the outer end, so that X crosses the channels clear of op.
-# The X switch and the C4 output switch have metal1 on a fifth of their fingers only,
-# because a coupling from X, or from C4's floating plate, to op acts as a feedback
-# capacitor in step 3. For the same reason the C4 switches and their neighbours turn
-# their quiet terminals (b4p, vrefp) toward each other.
+# A coupling from X, or from C4's floating plate, to op acts as a feedback capacitor
+# in step 3. So the X switch has metal1 on a fifth of its fingers only, and the C4
+# output switch has its source and drain metal at opposite ends of the fingers.
+# For the same reason the C4 switches and their neighbours turn their quiet
+# terminals (b4p, vrefp) toward each other.
 set nrow {
     {MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}}
     {M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}}

@@ -15,7 +15,7 @@ proc mimcell {w} {
     return $name
 }
 
-# Capacitors above the pfet row, from left to right: name size {top bottom}
+# CMFB capacitors: name, side in um, {top plate, bottom plate}
 set caps {
     CRap  7    {rap_g rap_o}
     CRan  7    {ran_g ran_o}
@@ -254,13 +254,11 @@ foreach net $ntracks {
     }
 }
 set edge [expr {max(-$xzone, $xzright) + 1.0}]
-set nports 7
 
 # CMFB capacitors in one row above the pfet row, bottom plates on one line.
 # A refresh capacitor stands over its own four switches and drops on metal4 onto
-# their terminals. The sense and filter capacitors stand to the left of them and
-# drop onto their nets' tracks where no device drop lies; CF's vss drop runs on
-# to the vss track of the nfet channel.
+# their terminals. The sense and filter capacitors drop onto their nets' tracks
+# where no device drop lies. CF's vss drop runs on to the nfet channel.
 set ycap [expr {$pring_top + 1.5}]
 set yjog [expr {$ycap - 0.8}]
 set yland [expr {$ych_p + 0.3}]
@@ -326,8 +324,8 @@ foreach {name w nets} $caps {
     vias $xb $yb 3 4
 }
 
-# The sense and filter capacitors stand over the centre pairs, whose wide
-# fingers leave room between the device drops
+# Sense and filter capacitors over the centre pairs, whose wide fingers leave
+# room between the device drops
 set x [expr {-$edge / 3.0}]
 foreach {name w nets} $sense {
     lassign $nets top bot

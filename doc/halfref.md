@@ -57,7 +57,7 @@ The supply current of the OTA is about 485 uA at tt in fast mode and 119 uA in l
 
 ## Capacitors and switches
 
-Every capacitor is built from 0.25 pF sky130_fd_pr__cap_mim_m3_1 units of 11.03 um square (253 fF at 11.1 um was measured in ngspice, and the unit was trimmed to 250 fF). C1 and C2 are four units, C3, C4 and Ch two units each, per side. The top plate (c0) of C1 to C4 is on X, and Ch sits between vhp or vhn and vss. Estimated wire loads are 2 % of each capacitor on its bottom-plate node plus 2 fF per 10 um of route.
+Every capacitor is built from 0.25 pF sky130_fd_pr__cap_mim_m3_1 units of 11.03 um square (253 fF at 11.1 um was measured in ngspice, and the unit was trimmed to 250 fF). C1 and C2 are four units, C3, C4 and Ch two units each, per side. The top plate (c0) of C1 to C4 is on X, and Ch sits between vhp or vhn and vss. The schematics carry no estimated wire loads. The generator is drawn (doc/layout.md), and its wiring comes from the extracted layout.
 
 Every switch is a transmission gate of nfet_01v8_lvt (L = 0.15 um) and pfet_01v8_lvt (L = 0.35 um, the shortest the lvt pfet model accepts), with the nfet bulk on vss and the pfet bulk on vdda.
 
@@ -79,7 +79,7 @@ The complement phase lines lead the true lines by one inverter and rise slowly u
 
 ## Results
 
-All figures are from the schematics with estimated wire loads. Each mismatch sample is one seeded draw of the sign-off tool, five per corner and mode; a "no mismatch" figure is one run with MC_MM_SWITCH = 0.
+The figures in this section are from the schematics, taken while they still carried estimated wire loads (2 % of each capacitor on its bottom-plate node, 2 fF per 10 um of route, and 4 to 20 fF on the OTA's and the generator's nodes). The extracted figures of the drawn generator are in doc/layout.md. Each mismatch sample is one seeded draw of the sign-off tool, five per corner and mode; a "no mismatch" figure is one run with MC_MM_SWITCH = 0.
 
 Amplifier, `signoff sim signoff/modulator.toml halfref_ota --corner C --at lp=0,1` (benches/halfref_ota.sp):
 
