@@ -62,6 +62,10 @@ In step 3 the summing node X is held by the OTA while C4's bottom plate (b4) flo
 
 Both lengths are set in layout/halfref_core.tcl, and both need a new look at the extracted couplings whenever the switches, the OTA or the routes near X and b4 change. Neither is ever set from the simulated level.
 
+## Use in the modulator
+
+The whole-modulator configuration takes the extracted generator once halfref replaces halfref_ota and halfref_core in `[library] cells` and in the `cell` list of the modulator bench, with a `[[cell]]` entry that names `layout = "build/layout/halfref.gds"` and `schematic = ["spice/halfref.sp", "build/xschem/halfref_ota.spice", "build/xschem/halfref_core.spice"]`. A scratch copy of signoff/modulator.toml changed this way passes `signoff validate`, and `signoff extract` on it matches halfref. The benches of that configuration were not run with it, and benches/halfref_ota.sp, which instantiates halfref_ota alone, has not been checked against it.
+
 ## Results
 
 All figures are from the extracted layout. DRC, LVS and extraction were run with `signoff run signoff/halfref.toml --only drc,lvs,pex`, and the wiring and coupling tables with `signoff extract signoff/halfref.toml halfref` followed by `python3 layout/wiring.py` on build/extracted/halfref.spice.
@@ -135,18 +139,20 @@ The couplings that act as feedback capacitors in step 3, in fF:
 
 The half level of the extracted generator without mismatch, from `signoff sim signoff/halfref.toml halfref --corner CORNER --at lp=0,1 --samples 0` (the halfref bench with bias_gen and the sequencer), against the locked limit of 0.02 % of Vr:
 
-| Corner, mode | error_pct, % of Vr | x_reset_mv | vh_mv |
-|---|---|---|---|
-| tt, fast | RESULT | | |
-| tt, low power | RESULT | | |
-| ss_cold, fast | RESULT | | |
-| ss_cold, low power | RESULT | | |
-| ff_hot, fast | RESULT | | |
-| ff_hot, low power | RESULT | | |
+| Corner, mode | error_pct, % of Vr | x_reset_mv | vh_mv | schematic error_pct (doc/halfref.md) |
+|---|---|---|---|---|
+| tt, fast | 0.0155 | 0.131 | 399.88 | 0.0035 |
+| tt, low power | 0.0192 | 0.002 | 400.15 | 0.0072 |
+| ss_cold, fast | 1.635 | -12.07 | 413.08 | 0.581 |
+| ss_cold, low power | 0.0043 | 0.029 | 399.97 | 0.294 |
+| ff_hot, fast | 0.0214 | -0.025 | 400.17 | 0.0059 |
+| ff_hot, low power | 0.0279 | -0.001 | 400.22 | 0.0117 |
 
-The row itself takes five mismatch samples per corner and mode (30 runs), which were not run here. ss_cold misses on the schematic too (0.58 % and 0.29 %), for a reason that is traced in doc/halfref.md and not in the layout.
+So without mismatch the extracted level meets the row at tt in both modes, with little margin in low-power mode, and misses at ff_hot in both modes by 0.2 mV or less. At ss_cold in fast mode X trails the output by 12 mV when the reset opens (2.1 mV on the schematic), because X now carries about 215 fF of wiring, and the level is 13 mV high. That is the ss_cold reset problem of doc/halfref.md made worse, and is left to its own work. In low-power mode ss_cold is well inside the row on the extracted layout.
 
-The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. It passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs,pex` on a patched copy), raises the coupling from p1 into xp from 17 to 323 aF, and, because the jog leaves the reach of the metal5 output run, changes xp to op and xp to on from 1.05 and 1.07 fF to 1.51 and 0.34 fF. On the tt bench of the patched copy it gives RESULT, so it fails the row. It is listed as a [[fault]] of signoff/halfref.toml.
+The row itself takes five mismatch samples per corner and mode (30 runs), which were not run here.
+
+The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. It passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs,pex` on a patched copy), raises the coupling from p1 into xp from 17 to 323 aF, and, because the jog leaves the reach of the metal5 output run, changes xp to op and xp to on from 1.05 and 1.07 fF to 1.51 and 0.34 fF. On the tt bench of the patched copy (same command, no mismatch) it moves the level by -0.16 mV in fast mode (0.0354 %, 399.72 mV) and by -0.15 mV in low-power mode (0.0003 %, 400.00 mV), so the row fails in fast mode. It is listed as a [[fault]] of signoff/halfref.toml.
 
 ## Problems met and their fixes
 
@@ -175,7 +181,9 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 
 ## Open items
 
+- The extracted level misses the row at ff_hot without mismatch (0.0214 % and 0.0279 %), and sits at 0.0192 % at tt in low-power mode. In a hand-run copy of the generated ff_hot deck in fast mode, the level came to 0.0093 % with the couplings between nets removed (those to vss and vdda kept) and to 0.0072 % with all wiring removed, so about 0.1 mV comes from couplings that are not among the sums above. Removing only the couplings that involve an inner net of the OTA gave 0.0181 %, and removing all the others gave 0.0098 %, so most of it lies in the core and the routing band. It is not traced further.
+- At ss_cold in fast mode the X reset does not settle (see above), which belongs to the ss_cold work on the schematic.
 - The OTA is 288 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
 - The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device, so their extracted devices fall in other model bins than the schematic's.
-- The mismatch samples of the row (5 per corner and mode) have not been run on this drawing, and the fault runs its row at every corner in CI, which takes 30 runs of the generator bench.
-- The pending rows halfref:lvs, halfref:pex and the project rows halfref_layout and fault_layout are closed by this drawing and are to be removed from signoff/pending.
+- The mismatch samples of the row (5 per corner and mode) have not been run on this drawing. The fault runs its row at every corner in CI (30 runs of the generator bench), and it can only show a passing row turned into a failing one once the clean row passes at ss_cold and ff_hot.
+- The pending rows halfref:lvs and halfref:pex and the project rows halfref_layout and fault_layout are closed by this drawing and are to be removed from signoff/pending.
