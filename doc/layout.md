@@ -150,7 +150,7 @@ The half level of the extracted generator without mismatch, from `signoff sim si
 
 So without mismatch the extracted level meets the row at tt in both modes, with little margin in low-power mode, and misses at ff_hot in both modes by 0.2 mV or less. At ss_cold in fast mode X trails the output by 12 mV when the reset opens (2.1 mV on the schematic), because X now carries about 215 fF of wiring, and the level is 13 mV high. That is the ss_cold reset problem of doc/halfref.md made worse, and is left to its own work. In low-power mode ss_cold is well inside the row on the extracted layout.
 
-The row itself takes five mismatch samples per corner and mode (30 runs), which were not run here.
+With mismatch at tt (`signoff sim signoff/halfref.toml halfref --corner tt --at lp=0,1 --samples 5`) the level spreads from 0.0077 to 0.0288 % in fast mode (1 of 5 samples over) and from 0.0140 to 0.0267 % in low-power mode (2 of 5 over). The mismatch samples at ss_cold and ff_hot were not run.
 
 The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. It passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs,pex` on a patched copy), raises the coupling from p1 into xp from 17 to 323 aF, and, because the jog leaves the reach of the metal5 output run, changes xp to op and xp to on from 1.05 and 1.07 fF to 1.51 and 0.34 fF. On the tt bench of the patched copy (same command, no mismatch) it moves the level by -0.16 mV in fast mode (0.0354 %, 399.72 mV) and by -0.15 mV in low-power mode (0.0003 %, 400.00 mV), so the row fails in fast mode. It is listed as a [[fault]] of signoff/halfref.toml.
 
@@ -185,5 +185,5 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 - At ss_cold in fast mode the X reset does not settle (see above), which belongs to the ss_cold work on the schematic.
 - The OTA is 288 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
 - The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device, so their extracted devices fall in other model bins than the schematic's.
-- The mismatch samples of the row (5 per corner and mode) have not been run on this drawing. The fault runs its row at every corner in CI (30 runs of the generator bench), and it can only show a passing row turned into a failing one once the clean row passes at ss_cold and ff_hot.
+- The mismatch samples of the row were run at tt only (3 of 10 over the limit). The fault runs its row at every corner in CI (30 runs of the generator bench), and it can only show a passing row turned into a failing one once the clean row passes at ss_cold and ff_hot.
 - The pending rows halfref:lvs and halfref:pex and the project rows halfref_layout and fault_layout are closed by this drawing and are to be removed from signoff/pending.
