@@ -31,16 +31,17 @@ load halfref_core -silent
 # Switch table, p side, listed from the centre outward: name type W L fingers {d g s}
 # The n side is its mirror image with xp, vrefp, b1p..b4p, op and vhp renamed.
 # The X switch sits at the outer end, so that X crosses the channels clear of op.
-# The X switch and the C4 output switch have metal1 on a fifth of their fingers only,
-# because a coupling from X, or from C4's floating plate, to op acts as a feedback
-# capacitor in step 3. For the same reason the C4 switches and their neighbours turn
-# their quiet terminals (b4p, vrefp) toward each other.
+# A coupling from X, or from C4's floating plate, to op acts as a feedback capacitor
+# in step 3. So the X switch has metal1 on a fifth of its fingers only, and the C4
+# output switch has its source and drain metal at opposite ends of the fingers.
+# For the same reason the C4 switches and their neighbours turn their quiet
+# terminals (b4p, vrefp) toward each other.
 set nrow {
     {MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}}
     {M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}}
     {M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}}
     {M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}}
-    {M4OPn nfet_01v8_lvt  6 0.15 2 {op s3 b4p} {viasrc 20 viadrn 20}}
+    {M4OPn nfet_01v8_lvt  6 0.15 2 {op s3e b4p} {viasrc +20 viadrn -20}}
     {M1RPn nfet_01v8_lvt  6 0.15 2 {vrefp s2 b1p}}
     {M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}}
     {M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}}
@@ -55,7 +56,7 @@ set prow {
     {M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}}
     {M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}}
     {M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}}
-    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b4p} {viasrc 20 viadrn 20}}
+    {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3e_b b4p} {viasrc +20 viadrn -20}}
     {M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}}
     {M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}}
     {M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}}
@@ -93,8 +94,8 @@ proc rowspan {entries} {
 }
 
 # C4's plates (b4p, b4n) float in step 3, so their tracks lie between static nets.
-set ntracks {s2e s2 s3 p1 sh {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vcm {b4p b4n} vss}
-set ptracks {s2e_b s2_b s3_b p1_b sh_b vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
+set ntracks {s2e s2 s3 s3e p1 sh {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vcm {b4p b4n} vss}
+set ptracks {s2e_b s2_b s3_b s3e_b p1_b sh_b vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
 
 # Floorplan heights: array row 0 centred on y = 0, rows of switches below it
 set px 16.0
@@ -165,7 +166,11 @@ stub vss [expr {[xcol 0] - 5.6}] -5.4
 
 # Bottom plates: a metal3 tab from each unit down to its net's metal2 track
 # below the row, tracks run out to a riser beyond the dummies on each side.
-# The b4 track keeps an empty place between itself and the others (track 5).
+# C4's plate floats in step 3, while op and b1 rise and b2 falls, so b4 is kept
+# apart from them: a vss track runs under the plates of every row, and the b4
+# track lies at the bottom between two more vss tracks. The b4 riser and link
+# come first from the array, so that no other net's track runs past them.
+proc ytrack {r i} { expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 6 : $i + 1)} }
 set xzone [expr {min([xcol 0] - 6.445 - 1.2, -$xpr - 1.2)}]
 proc slot {} {
     set x $::xzone
@@ -175,7 +180,7 @@ proc slot {} {
 set riser(4) [slot]
 slot
 foreach i {3 2 1} { set riser($i) [slot] }
-foreach net {vcm vrefp op vhp b1p b2p b3p b4p} { set linkx($net) [slot] }
+foreach net {b4p vcm vrefp op vhp b1p b2p b3p} { set linkx($net) [slot] }
 set upnets {vss op vdda vcm p1 p1_b}
 foreach net $upnets { set upx($net) [slot] }
 for {set r 1} {$r <= 4} {incr r} {
@@ -183,7 +188,7 @@ for {set r 1} {$r <= 4} {incr r} {
     foreach i {1 2 3 4} { set tabmax($i) -1e9 }
     for {set c 1} {$c <= 3} {incr c} {
         set i [lindex $pat [expr {$c - 1}]]
-        set yt [expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
+        set yt [ytrack $r $i]
         set xt [expr {[xcol $c] + 5.6}]
         foreach s {1 -1} {
             wire m3 [expr {$s * $xt}] [expr {[ycol $r] - 5.0}] [expr {$s * $xt}] $yt 0.5
@@ -193,17 +198,33 @@ for {set r 1} {$r <= 4} {incr r} {
     }
     foreach i {1 2 3 4} {
         if {$tabmax($i) < -1e8} { continue }
-        set yt [expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
+        set yt [ytrack $r $i]
         foreach s {1 -1} {
             wire m2 [expr {$s * ($riser($i) - 0.19)}] $yt [expr {$s * ($tabmax($i) + 0.19)}] $yt 0.4
             vias [expr {$s * $riser($i)}] $yt 2 3
         }
     }
+
+    # vss shields, tied to the dummy column
+    set shields [list [list [ytrack $r 0] [expr {[xcol 0] - 0.3}] [expr {[xcol 3] + 6.445}]]]
+    if {$tabmax(4) > -1e8} {
+        foreach y [list [expr {[ytrack $r 4] + 0.8}] [expr {[ytrack $r 4] - 0.8}]] {
+            lappend shields [list $y [expr {$riser(4) + 0.6}] [expr {$tabmax(4) + 0.6}]]
+        }
+    }
+    foreach sh $shields {
+        lassign $sh y xa xb
+        foreach s {1 -1} {
+            wire m2 [expr {$s * $xa}] $y [expr {$s * $xb}] $y 0.4
+            vias [expr {$s * [xcol 0]}] $y 2 3
+        }
+    }
 }
-# C4's floating plate sees op and b1 rise in step 3 while b2 falls, so a
-# coupling from b4 to b2 cancels those from b4 to op and to b1. A b2 finger of
-# length comp4 runs in the empty place beside the b4 riser.
-set comp4 24.0
+# The C4 switch's own drain-source coupling (b4 to op, about 1.1 fF after
+# extraction) is inside the device, where no shield reaches. A b2 finger of
+# length comp4 in the empty place beside the b4 riser takes it up. comp4 is set
+# from the extracted couplings (layout/wiring.py), never from the level.
+set comp4 25.4
 set xf [expr {$riser(4) - 0.9}]
 foreach s {1 -1} {
     vias [expr {$s * $riser(2)}] 0 2 3
@@ -213,7 +234,7 @@ foreach s {1 -1} {
 }
 
 foreach i {1 2 3 4} {
-    set ytop [expr {[ycol 4] - 5.715 - 0.8 * ($i == 4 ? 5 : $i)}]
+    set ytop [ytrack 4 $i]
     stub b${i}p $riser($i) $ytop
     stub b${i}n [expr {-$riser($i)}] $ytop
 }
@@ -306,12 +327,14 @@ foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
 
 # Nets that the generator takes to the OTA rise on metal4 to the top edge,
 # in the same order from the axis outward as the OTA's ports. vss rises on both
-# sides, where it runs between X and the outputs.
+# sides, where it runs between X and the outputs. vcm and p1 rise on the n side,
+# next to the OTA's CMFB.
 set ytop [expr {[ycol 5] + 5.715}]
+set nsidenets {vcm p1 p1_b}
 foreach net $upnets {
     foreach s {1 -1} {
         set n [expr {$s > 0 ? $net : [nside $net]}]
-        if {$s < 0 && $n eq $net && $net ne "vss"} { continue }
+        if {$n eq $net && $net ne "vss" && ($s < 0) != ($net in $nsidenets)} { continue }
         set x [expr {$s * $upx($net)}]
         set y0 [expr {[info exists track($n,$ych_n)] ? $ych_n : $ych_p}]
         lassign $track($n,$y0) xa xb yt
@@ -323,7 +346,7 @@ foreach net $upnets {
 }
 
 # Ports
-foreach net {s2e s2 s3 sh vrefp} {
+foreach net {s2e s2 s3 s3e sh vrefp} {
     lassign $track($net,$ych_n) xa xb yt
     pin $net m2 [expr {$xa - 0.17}] $yt
 }
@@ -331,7 +354,7 @@ foreach net {vrefn} {
     lassign $track($net,$ych_n) xa xb yt
     pin $net m2 [expr {$xb + 0.17}] $yt
 }
-foreach net {s2e_b s2_b s3_b sh_b} {
+foreach net {s2e_b s2_b s3_b s3e_b sh_b} {
     lassign $track($net,$ych_p) xa xb yt
     pin $net m2 [expr {$xa - 0.17}] $yt
 }
@@ -339,15 +362,6 @@ pin xp m4 $xexit [expr {[ycol 5] + 5.715}]
 pin xn m4 [expr {-$xexit}] [expr {[ycol 5] + 5.715}]
 pin vhp m4 [expr {$xch - 0.73}] [ycol 3]
 pin vhn m4 [expr {-$xch + 0.73}] [ycol 3]
-
-# p1e is a port of the cell that no device uses
-set xu [expr {-$wp / 2.0}]
-foreach net {p1e p1e_b} {
-    set yu [expr {$pring_bot - 1.5}]
-    rect m2 $xu [expr {$yu - 0.2}] [expr {$xu + 1.0}] [expr {$yu + 0.2}]
-    pin $net m2 [expr {$xu + 0.5}] $yu
-    set xu [expr {$xu + 2.0}]
-}
 
 finish halfref_core
 quit -noprompt
