@@ -58,6 +58,9 @@ cwubz ubz vss 30f
 cwubz_b ubz_b vss 30f
 cwubm ubm vss 30f
 cwubm_b ubm_b vss 30f
+* est. wire: 100 um from the drawn generator out to integrator 1's DAC
+cwvhp vhp vss 20f
+cwvhn vhn vss 20f
 * est. wire: references and vcm 400 um across the core, bias lines 200 um
 cwvrefp vrefp vss 80f
 cwvrefn vrefn vss 80f
