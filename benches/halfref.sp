@@ -120,8 +120,11 @@ tran $&tstep $&tstop
 * and x 0.2 ns before the first edge that ends the slot 2 before it (s2e_b leaves vss). The
 * complement lines lead the true lines by one inverter and rise slowly under their gate loads,
 * so vh_edge_mv also reads the level where p1e crosses vccd/2, as integrator 1 sees it.
+* "Leaves vss" is 1 % of vccd. At ss_cold p1e_b takes 0.7 ns to reach 10 %, and p1_b, which
+* drives the output switches, starts to rise 0.4 ns after p1e_b, so a 10 % threshold read the
+* level inside that edge.
 let vth = v(vccd)[0]/2
-let vlo = v(vccd)[0]/10
+let vlo = v(vccd)[0]/100
 meas tran tpe when v(p1e)=$&vth fall=last
 meas tran tpeb when v(p1e_b)=$&vlo rise=last
 meas tran tseb when v(s2e_b)=$&vlo rise=last to=$&tpeb

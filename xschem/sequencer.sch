@@ -12,8 +12,7 @@ T {phase 1 waits for p2 low} -40 630 0 0 0.2 0.2 {}
 T {3 delays: 1 ns non-overlap at ff_hot} 260 630 0 0 0.2 0.2 {}
 T {early to late} 1160 630 0 0 0.2 0.2 {}
 T {phase 2 waits for p1 low} -40 830 0 0 0.2 0.2 {}
-T {sh to s2e gap} 1460 830 0 0 0.2 0.2 {}
-T {output short from p1 low to p2 late} 260 1030 0 0 0.2 0.2 {}
+T {output short from p1 low until X is on the output} 260 1030 0 0 0.2 0.2 {}
 T {3 delays: reset opens 1 ns before C1 leaves ref} 860 1030 0 0 0.2 0.2 {}
 T {step 2 after s2 low} 560 1230 0 0 0.2 0.2 {}
 T {4 delays: C4 leaves the output 1 ns before C1 and C2 leave vcm and ref} 860 1280 0 0 0.2 0.2 {}
@@ -116,12 +115,12 @@ C {devices/lab_pin.sym} -40 1000 0 0 {name=l48 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 40 1000 0 1 {name=l49 sig_type=std_logic lab=x2_n}
 C {sky130_stdcells/nor2_1.sym} 300 1000 0 0 {name=xsh VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 980 0 0 {name=l50 sig_type=std_logic lab=x2_n}
-C {devices/lab_pin.sym} 240 1020 0 0 {name=l51 sig_type=std_logic lab=l2}
+C {devices/lab_pin.sym} 240 1020 0 0 {name=l51 sig_type=std_logic lab=l2x}
 C {devices/lab_pin.sym} 360 1000 0 1 {name=l52 sig_type=std_logic lab=shr}
 C {sky130_stdcells/and3_1.sym} 600 1000 0 0 {name=xs2e VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 540 960 0 0 {name=l53 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l54 sig_type=std_logic lab=q0}
-C {devices/lab_pin.sym} 540 1040 0 0 {name=l55 sig_type=std_logic lab=l2d}
+C {devices/lab_pin.sym} 540 1040 0 0 {name=l55 sig_type=std_logic lab=x2a}
 C {devices/lab_pin.sym} 660 1000 0 1 {name=l56 sig_type=std_logic lab=s2er}
 C {sky130_stdcells/dlygate4sd3_1.sym} 900 1000 0 0 {name=xd3a VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 860 1000 0 0 {name=l57 sig_type=std_logic lab=s2er}
@@ -185,13 +184,13 @@ C {sky130_stdcells/inv_2.sym} 2400 800 0 0 {name=xsh_d VGND=vss VNB=vss VPB=vccd
 C {devices/lab_pin.sym} 2360 800 0 0 {name=l86 sig_type=std_logic lab=sh_b}
 C {devices/lab_pin.sym} 2440 800 0 1 {name=l87 sig_type=std_logic lab=sh}
 C {sky130_stdcells/inv_2.sym} 2100 1000 0 0 {name=xs2e_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2060 1000 0 0 {name=l88 sig_type=std_logic lab=s2er}
+C {devices/lab_pin.sym} 2060 1000 0 0 {name=l88 sig_type=std_logic lab=s2ea}
 C {devices/lab_pin.sym} 2140 1000 0 1 {name=l89 sig_type=std_logic lab=s2e_b}
 C {sky130_stdcells/inv_2.sym} 2400 1000 0 0 {name=xs2e_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2360 1000 0 0 {name=l90 sig_type=std_logic lab=s2e_b}
 C {devices/lab_pin.sym} 2440 1000 0 1 {name=l91 sig_type=std_logic lab=s2e}
 C {sky130_stdcells/inv_2.sym} 2100 1200 0 0 {name=xs2_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2060 1200 0 0 {name=l92 sig_type=std_logic lab=s2r}
+C {devices/lab_pin.sym} 2060 1200 0 0 {name=l92 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 2140 1200 0 1 {name=l93 sig_type=std_logic lab=s2_b}
 C {sky130_stdcells/inv_2.sym} 2400 1200 0 0 {name=xs2_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2360 1200 0 0 {name=l94 sig_type=std_logic lab=s2_b}
@@ -217,3 +216,34 @@ C {devices/lab_pin.sym} 2440 2000 0 1 {name=l107 sig_type=std_logic lab=rst_b}
 C {sky130_stdcells/buf_2.sym} 2400 2200 0 0 {name=xfs VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2360 2200 0 0 {name=l108 sig_type=std_logic lab=l1}
 C {devices/lab_pin.sym} 2440 2200 0 1 {name=l109 sig_type=std_logic lab=fs_clk}
+T {s2 closes with s2er, s2e 6 delays later; s2e opens first, s2 3 delays later} 560 1330 0 0 0.2 0.2 {}
+T {4 more delays: sh holds the outputs together until s2e is on} 860 1630 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 600 1400 0 0 {name=xs2or VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 540 1380 0 0 {name=l121 sig_type=std_logic lab=s2er}
+C {devices/lab_pin.sym} 540 1420 0 0 {name=l122 sig_type=std_logic lab=s2r}
+C {devices/lab_pin.sym} 660 1400 0 1 {name=l123 sig_type=std_logic lab=s2o}
+C {sky130_stdcells/dlygate4sd3_1.sym} 900 1400 0 0 {name=xd3d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 860 1400 0 0 {name=l124 sig_type=std_logic lab=s2r}
+C {devices/lab_pin.sym} 940 1400 0 1 {name=l125 sig_type=std_logic lab=s2r4}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1200 1400 0 0 {name=xd3e VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 1400 0 0 {name=l126 sig_type=std_logic lab=s2r4}
+C {devices/lab_pin.sym} 1240 1400 0 1 {name=l127 sig_type=std_logic lab=s2r5}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1500 1400 0 0 {name=xd3f VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1460 1400 0 0 {name=l128 sig_type=std_logic lab=s2r5}
+C {devices/lab_pin.sym} 1540 1400 0 1 {name=l129 sig_type=std_logic lab=s2r6}
+C {sky130_stdcells/and2_1.sym} 1800 1400 0 0 {name=xs2and VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1740 1380 0 0 {name=l130 sig_type=std_logic lab=s2er}
+C {devices/lab_pin.sym} 1740 1420 0 0 {name=l131 sig_type=std_logic lab=s2r6}
+C {devices/lab_pin.sym} 1860 1400 0 1 {name=l132 sig_type=std_logic lab=s2ea}
+C {sky130_stdcells/dlygate4sd3_1.sym} 900 1700 0 0 {name=xd2f VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 860 1700 0 0 {name=l133 sig_type=std_logic lab=l2d}
+C {devices/lab_pin.sym} 940 1700 0 1 {name=l134 sig_type=std_logic lab=l2f}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1200 1700 0 0 {name=xd2g VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 1700 0 0 {name=l135 sig_type=std_logic lab=l2f}
+C {devices/lab_pin.sym} 1240 1700 0 1 {name=l136 sig_type=std_logic lab=l2g}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1500 1700 0 0 {name=xd2h VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1460 1700 0 0 {name=l137 sig_type=std_logic lab=l2g}
+C {devices/lab_pin.sym} 1540 1700 0 1 {name=l138 sig_type=std_logic lab=l2h}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1800 1700 0 0 {name=xd2i VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1760 1700 0 0 {name=l139 sig_type=std_logic lab=l2h}
+C {devices/lab_pin.sym} 1840 1700 0 1 {name=l140 sig_type=std_logic lab=l2x}
