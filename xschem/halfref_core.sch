@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 220 160 0 0 {name=l2 lab=s2}
 C {devices/lab_pin.sym} 360 160 0 1 {name=l3 lab=s2_b}
 C {devices/lab_pin.sym} 260 160 0 1 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l5 lab=vdda}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 440 160 0 0 {name=M1CPn W=8 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 440 160 0 0 {name=M1CPn W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -248,7 +248,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 70 0 0 {name=C2P1 model=cap_mim_m3_1 W=11.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 70 0 0 {name=C2P2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 70 0 0 {name=C2P3 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 70 0 0 {name=C2P4 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1140 160 0 0 {name=M2CPn W=8 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1140 160 0 0 {name=M2CPn W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -404,7 +404,7 @@ C {devices/lab_pin.sym} 220 760 0 0 {name=l81 lab=s2}
 C {devices/lab_pin.sym} 360 760 0 1 {name=l82 lab=s2_b}
 C {devices/lab_pin.sym} 260 760 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 320 760 0 0 {name=l84 lab=vdda}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 440 760 0 0 {name=M1CNn W=8 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 440 760 0 0 {name=M1CNn W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,7 +429,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 670 0 0 {name=C2N1 model=cap_mim_m3_1 W=11
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 670 0 0 {name=C2N2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 670 0 0 {name=C2N3 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 670 0 0 {name=C2N4 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1140 760 0 0 {name=M2CNn W=8 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1140 760 0 0 {name=M2CNn W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
