@@ -10,17 +10,17 @@ The generator makes the half level Vr/2 for the DAC of integrator 1 without rely
 
 Here ref is vrefp on the p side and vrefn on the n side, and "feedback" means the bottom plate is on the OTA output while the top plate stays on the summing node X. Step 2 leaves Vo2 = (C1 - C2) Vr / (C3 + C4), and step 3 gives Vo3 = (C2 Vr + C3 Vo2) / (C1 + C2), which is Vr/2 up to the product of two mismatches. The OTA offset cancels because X sits at the offset in all three steps and C3 and C4 are reset with their output-side plates on vcm.
 
-The X-side reset (s2e) opens 1 ns before the slot 2 switches open, so the charge on X is fixed while every other plate is still driven. After that no switch touches X, and the only later charge that can reach it is the injection of the C4 switch as C4 is left floating. The OTA outputs are shorted differentially by sh in the gap before slot 2, so that step 1 starts near zero. Note that the OTA has no feedback for about 2 ns before steps 2 and 3 and swings by up to 0.5 V in that gap. It recovers well inside each step, but it is the first thing to look at if settling ever gets tight.
+In step 1 the plates move first and X is put on the output afterwards. s2 closes as soon as phase 1 is off, while X still floats, and s2e closes about 1 ns later, once the plates have settled. Because C1 and C2 move by equal and opposite amounts when the level is right, X comes back to where it was and the OTA has almost nothing left to do. The OTA outputs are shorted differentially by sh from the end of phase 1 until s2e is on, so the outputs do not wander while X floats. At the end, s2e opens 1 ns before the slot 2 switches open, so the charge on X is fixed while every other plate is still driven. After that no switch touches X, and the only later charge that can reach it is the injection of the C4 switch as C4 is left floating. Note that the OTA has no feedback for about 2 ns before steps 2 and 3 and swings by up to 0.5 V in that gap. It recovers well inside each step, but it is the first thing to look at if settling ever gets tight.
 
 ## Cells
 
 | Cell | Ports |
 |---|---|
 | halfref_ota | vdda vss inp inn outp outn vcm ib p1 p1_b p2 p2_b |
-| halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 p1_b s3e s3e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
+| halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 s3e s3e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 | halfref (spice/halfref.sp) | vdda vss vrefp vrefn vcm ib vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 
-In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. In the core, s3e (an early s3 from the sequencer) drives only the two switches that put C4 on the output in step 2, so that C4 is let go before any other step 2 switch starts to open (see Problems).
+In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. p1_b reaches only the OTA, because the phase 1 switches of the core are single nfets. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. In the core, s3e (an early s3 from the sequencer) drives only the two switches that put C4 on the output in step 2, so that C4 is let go before any other step 2 switch starts to open (see Problems).
 
 ## OTA
 
@@ -56,23 +56,27 @@ The supply current of the OTA is about 485 uA at tt in fast mode and 119 uA in l
 
 Every capacitor is built from 0.25 pF sky130_fd_pr__cap_mim_m3_1 units of 11.03 um square (253 fF at 11.1 um was measured in ngspice, and the unit was trimmed to 250 fF). C1 and C2 are four units, C3, C4 and Ch two units each, per side. The top plate (c0) of C1 to C4 is on X, and Ch sits between vhp or vhn and vss. Estimated wire loads are 2 % of each capacitor on its bottom-plate node plus 2 fF per 10 um of route.
 
-Every switch is a transmission gate of nfet_01v8_lvt (L = 0.15 um) and pfet_01v8_lvt (L = 0.35 um, the shortest the lvt pfet model accepts), with the nfet bulk on vss and the pfet bulk on vdda.
+The switches that pass the reference levels are transmission gates of nfet_01v8_lvt (L = 0.15 um) and pfet_01v8_lvt (L = 0.35 um, the shortest the lvt pfet model accepts). Every switch that sits near mid-supply uses the native sky130_fd_pr__nfet_03v3_nvt (L = 0.5 um, the shortest bin) as its nfet. At ss_cold, with vccd = 1.62 V and -40 C, an lvt transmission gate of 8/16 um has 1.4 kohm at 0.9 V against 270 ohm at tt, while a native nfet of 8 um has 270 ohm at both corners. Its gate swings only to vccd, well inside its 3.3 V rating, and when off its gate is at least 0.5 V below every node it touches. The phase 1 switches are single native nfets with no pfet, so that p1_b, which rises 2 ns before p1 falls, puts no charge into vh (see Problems). Every nfet bulk is on vss and every pfet bulk on vdda.
 
-| Switch | nfet/pfet W (um) | Phase |
-|---|---|---|
-| X reset (MXP, MXN) | 4/8 | s2e |
-| C1, C2 to ref | 6/12 | s2, s3 |
-| C1 to C4 to vcm | 8/16 | s2, s3, p1 |
-| C3, C4 to output | 6/12 | s3 |
-| C1, C2 to output | 8/16 | p1 |
-| output to vhp/vhn (MHP, MHN) | 16/32 | p1 |
-| output short (MSH) | 2/4 | sh |
+| Switch | Devices | nfet/pfet W (um) | Phase |
+|---|---|---|---|
+| X reset (MXP, MXN) | nfet_03v3_nvt + pfet_01v8_lvt | 4/8 | s2e |
+| C1, C2 to ref (M1R, M2R) | nfet_01v8_lvt + pfet_01v8_lvt | 12/24 | s2, s3 |
+| C1, C2 to vcm (M1C, M2C) | nfet_03v3_nvt + pfet_01v8_lvt | 4/16 | s3, s2 |
+| C3, C4 to vcm in step 1 (M3C, M4C) | nfet_03v3_nvt + pfet_01v8_lvt | 8/16 | s2 |
+| C3 to vcm in step 3 (M3P) | nfet_03v3_nvt | 8 | p1 |
+| C3, C4 to output (M3O, M4O) | nfet_01v8_lvt + pfet_01v8_lvt | 6/12 | s3, s3e |
+| C1, C2 to output (M1O, M2O) | nfet_03v3_nvt | 8 | p1 |
+| output to vhp/vhn (MHP, MHN) | nfet_03v3_nvt | 16 | p1 |
+| output short (MSH) | nfet_03v3_nvt + pfet_01v8_lvt | 2/4 | sh |
+
+Note that the ref and vcm switches of C1 and C2 are sized as a pair. When s2 and s3 close, the C1 and C2 plates move by equal and opposite steps, and X is only left alone if both plates move at the same pace. With the vcm nfets at 8 um the vcm plate ran ahead of the ref plate and left 0.15 to 0.25 mV on X at the end of steps 1 and 2 at ss_cold; at 4 um, with the ref switches at 12/24 um, what is left is 0.1 mV or less at all three corners.
 
 ## Bench
 
 benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held), reset is released 4.37 clocks in, and 16 samples follow (1.7 us in fast mode, 6.9 us with lp). The level changes by less than 1 uV from the 15th to the 16th sample at tt.
 
-The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
+The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss, taken as 1 % of vccd), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
 
 ## Results
 
