@@ -101,7 +101,8 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | switched CMFB, split sink (dropped variant), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
 | switched CMFB, whole sink (final), PWL phases and 10 uA sink (scratch runs) | 0.0089 | 0.0056 | 0.0068 | 0.0069 | 0.0094 | 0.0142 | 0.02 max |
 | switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | 0.754 | 0.026 | 0.113 | 0.092 | 0.02 max |
-| the same with s3e for C4 and the sequencer of four delay cells, no mismatch, `signoff sim signoff/halfref.toml halfref --schematic --corner C --at lp=0,1 --samples 0` | 0.0035 | 0.0072 | 0.581 | 0.294 | 0.0059 | 0.0117 | 0.02 max |
+| the same with s3e for C4 and the sequencer of four delay cells, no mismatch, read at 10 % of p1e_b, `signoff sim signoff/halfref.toml halfref --schematic --corner C --at lp=0,1 --samples 0` | 0.0035 | 0.0072 | 0.581 | 0.294 | 0.0059 | 0.0117 | 0.02 max |
+| native mid-supply switches, s2 before s2e, sh until s2e is on, read at 1 % of p1e_b, no mismatch, same command | 0.0005 | 0.0044 | 0.0037 | 0.0028 | 0.0033 | 0.0125 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -114,6 +115,20 @@ The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 | new OTA (split-sink variant), sequencer and bias_gen, read before the edges | 400.758 | 400.610 |
 | new OTA (split-sink variant), sequencer and bias_gen, vh_edge_mv | 418.75 | 428.44 |
 | new OTA (split-sink variant), sequencer, C1/C2 ref switches twice as wide (scratch) | 401.075 | 400.730 |
+
+Steps to the present core at ss_cold in fast mode, no mismatch, scratch runs of the generated deck (the level 0.2 ns before p1e_b leaves 1 % of vccd, in mV):
+
+| Core and sequencer | Level | x at the end of step 1 | x at the end of step 2 |
+|---|---|---|---|
+| lvt switches, old sequencer | 402.32 | -2.12 | -0.50 |
+| native nfets in the mid-supply switches, pfets kept | 399.04 | 0.94 | 0.26 |
+| the same, phase 1 switches as single native nfets | 399.27 | 0.67 | 0.24 |
+| and s2e one delay cell after x2 instead of five, s2 on an or2 | 399.50 | 0.34 | 0.25 |
+| and s2 before s2e, sh until s2e is on | 399.63 | 0.15 | 0.24 |
+| and ref switches 12/24 um | 399.84 | 0.05 | -0.01 |
+| and C1, C2 vcm nfets 4 um (present core) | 400.03 | -0.10 | -0.16 |
+
+The same present core reads 399.995 mV at tt and 399.973 mV at ff_hot in that scratch setup, so the pairing of the ref and vcm switches holds over the corners. Doubling the pfet-cascode boosters of the OTA (scratch) left x at the end of step 1 unchanged (0.68 against 0.67 mV), so the boosters are not the slow part.
 
 Under mismatch the switched CMFB holds the output CM much tighter: on this bench at tt the CM of vh spreads by 1.2 mV (sigma) in fast mode and 1.0 mV in low-power mode with the final amplifier (889 and 882 mV), against 32.6 mV and 51.6 mV with the old one, and the level itself by 45 and 48 uV against 132 and 131 uV. What is left of halfref_error there is the systematic shift below.
 
@@ -139,13 +154,15 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | AC bench .op failed (NaN, "timestep too small") at tt with the split sink | the DC servo (gain 50) drove vcmfb to any voltage during the Newton iterations of the twelve copies | servo output clamped to 0 to 1.2 V; rshunt = 1e12 ohm on every node of the AC deck |
 | halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
 | Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | s3e, an early s3 four delay cells ahead, drives only the C4 output switches; 0.0035 % at tt fast without mismatch, and 399.98 mV in the PWL bench with the skew (row halfref_hold_lead holds the lead at 1 ns or more) |
-| Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | not traced to the end. Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | open |
+| Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | traced in the next two rows. The first notes: Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | see the next two rows |
+| halfref_error 0.29 % at ss_cold in low-power mode and 2.2 mV of the 4.6 mV in fast mode | a bench artefact. The level was read 0.2 ns before p1e_b crossed 10 % of vccd. At ss_cold p1e_b takes 0.7 ns to get there, and p1_b, which drove the 32 um pfets of MHP and MHN, starts to rise 0.4 ns after p1e_b, so the read fell inside the p1_b edge. The level 0.2 ns before p1e_b leaves 1 % is 399.983 mV in low-power mode (0.002 %) and 402.32 mV in fast mode, against 402.26 and 404.55 mV at the old read point | read at 1 % of vccd; with the phase 1 switches as single nfets (next row) p1_b no longer reaches vh at all |
+| Level 2.3 mV high at ss_cold in fast mode once read before the edges (0.29 % of Vr) | step 1 did not settle. The charge audit of the last sample gives -809.1 fC on X at the end of step 1 against -800 fC (C1 Vr), made of X 2.1 mV and the output 7.6 mV off their final values and the C2 plate 2.0 mV off vcm, and that charge error alone accounts for the level. Steps 2 and 3 carry it through unchanged (X conserved within 0.4 fC). Two things made step 1 slow at ss_cold. The mid-supply switches (vcm and X reset, lvt gates of 1.4 to 2.9 kohm at 0.9 V) let the C2 plate trail, and sh (2/4 um) left 128 mV across the outputs. And X was already on the output while s2 moved the plates, so the mismatch in pace between the C1 ref plate and the C2 vcm plate kicked X by 50 to 60 mV, which the OTA then had to settle through 3 pF with a time constant of about C/gm, 3.8 ns at ss_cold against 0.5 ns at tt. That time constant does not depend on the X switch resistance, which is why a wider X switch did not help. Step 2 has the same kick from the C1 vcm and C2 ref plates and left 0.24 mV on X | native nfet_03v3_nvt in every mid-supply switch, phase 1 switches as single native nfets, C1 and C2 ref switches 12/24 um with their vcm nfets at 4 um so that both plates move at the same pace, and in the sequencer s2 closes with s2er (one delay after x2) while s2e closes six delays later and sh lasts four delays longer. 0.0037 % at ss_cold fast and 0.0028 % in low-power mode without mismatch |
 
 ## Open issues
 
-With s3e and the switched CMFB the generator meets the level without mismatch at tt and ff_hot in both modes on the present bench (0.0035 to 0.0117 % of Vr), but not at ss_cold, where it reads 0.58 % in fast mode and 0.29 % in low-power mode. A scratch run with the first-cut sequencer timing, C4 back on s3 and the core's estimated loads restored read the same (0.60 and 0.31 %), so neither s3e nor the drawn core caused it. In fast mode X does not reach the output during the 13 ns that s2e is high at ss_cold (x_reset_mv -2.1); in low-power mode X settles (0.002 mV) and the level is still 2.35 mV high, so a second mechanism is at work there. The mismatch samples at every corner were not rerun after s3e.
+The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. The mismatch samples were not rerun with the present core and sequencer, and the layout does not follow it yet (14 nfets per core change type to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double).
 
-The same complement skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is the likely cause of what is left of the DAC level error in the modulator note (dac_linearity). Faster and later p1 and p1_b edges than p1e and p1e_b are the next step there.
+With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and its effect on dac_linearity has not been run.
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
