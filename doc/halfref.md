@@ -103,6 +103,7 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | 0.754 | 0.026 | 0.113 | 0.092 | 0.02 max |
 | the same with s3e for C4 and the sequencer of four delay cells, no mismatch, read at 10 % of p1e_b, `signoff sim signoff/halfref.toml halfref --schematic --corner C --at lp=0,1 --samples 0` | 0.0035 | 0.0072 | 0.581 | 0.294 | 0.0059 | 0.0117 | 0.02 max |
 | native mid-supply switches, s2 before s2e, sh until s2e is on, read at 1 % of p1e_b, no mismatch, same command | 0.0005 | 0.0044 | 0.0037 | 0.0028 | 0.0033 | 0.0125 | 0.02 max |
+| the same, worst of 5 mismatch samples, `--samples 5` (tt and ff_hot fast not run) | | | 0.0121 | 0.0069 | | 0.0193 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -160,7 +161,7 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 
 ## Open issues
 
-The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. The mismatch samples were not rerun with the present core and sequencer, and the layout does not follow it yet (14 nfets per core change type to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double).
+The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. Under mismatch, ff_hot in low-power mode is the tight case (0.0193 % worst of five samples, 0.0125 % without mismatch), and the five samples at tt and at ff_hot in fast mode were not run. The layout does not follow it yet (14 nfets per core change type to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double).
 
 With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and its effect on dac_linearity has not been run.
 
