@@ -10,17 +10,17 @@ The generator makes the half level Vr/2 for the DAC of integrator 1 without rely
 
 Here ref is vrefp on the p side and vrefn on the n side, and "feedback" means the bottom plate is on the OTA output while the top plate stays on the summing node X. Step 2 leaves Vo2 = (C1 - C2) Vr / (C3 + C4), and step 3 gives Vo3 = (C2 Vr + C3 Vo2) / (C1 + C2), which is Vr/2 up to the product of two mismatches. The OTA offset cancels because X sits at the offset in all three steps and C3 and C4 are reset with their output-side plates on vcm.
 
-The X-side reset (s2e) opens 1 ns before the slot 2 switches open, so the charge on X is fixed while every other plate is still driven. After that no switch touches X, and the only later charge that can reach it is the injection of the C4 switch as C4 is left floating. The OTA outputs are shorted differentially by sh in the gap before slot 2, so that step 1 starts near zero. Note that the OTA has no feedback for about 2 ns before steps 2 and 3 and swings by up to 0.5 V in that gap. It recovers well inside each step, but it is the first thing to look at if settling ever gets tight.
+In step 1 the plates move first and X is put on the output afterwards. s2 closes as soon as phase 1 is off, while X still floats, and s2e closes about 1 ns later, once the plates have settled. Because C1 and C2 move by equal and opposite amounts when the level is right, X comes back to where it was and the OTA has almost nothing left to do. The OTA outputs are shorted differentially by sh from the end of phase 1 until s2e is on, so the outputs do not wander while X floats. At the end, s2e opens 1 ns before the slot 2 switches open, so the charge on X is fixed while every other plate is still driven. After that no switch touches X, and the only later charge that can reach it is the injection of the C4 switch as C4 is left floating. Note that the OTA has no feedback for about 2 ns before steps 2 and 3 and swings by up to 0.5 V in that gap. It recovers well inside each step, but it is the first thing to look at if settling ever gets tight.
 
 ## Cells
 
 | Cell | Ports |
 |---|---|
 | halfref_ota | vdda vss inp inn outp outn vcm ib p1 p1_b p2 p2_b |
-| halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 p1_b s3e s3e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
+| halfref_core | vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 s3e s3e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 | halfref (spice/halfref.sp) | vdda vss vrefp vrefn vcm ib vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b |
 
-In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. In the core, s3e (an early s3 from the sequencer) drives only the two switches that put C4 on the output in step 2, so that C4 is let go before any other step 2 switch starts to open (see Problems).
+In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. p1_b reaches only the OTA, because the phase 1 switches of the core are single nfets. The OTA uses p1, p1_b, p2 and p2_b for its switched-capacitor CMFB. In the core, s3e (an early s3 from the sequencer) drives only the two switches that put C4 on the output in step 2, so that C4 is let go before any other step 2 switch starts to open (see Problems).
 
 ## OTA
 
@@ -59,23 +59,27 @@ The supply current of the OTA is about 485 uA at tt in fast mode and 119 uA in l
 
 Every capacitor is built from 0.25 pF sky130_fd_pr__cap_mim_m3_1 units of 11.03 um square (253 fF at 11.1 um was measured in ngspice, and the unit was trimmed to 250 fF). C1 and C2 are four units, C3, C4 and Ch two units each, per side. The top plate (c0) of C1 to C4 is on X, and Ch sits between vhp or vhn and vss. The schematics carry no estimated wire loads. The generator is drawn (doc/layout.md), and its wiring comes from the extracted layout.
 
-Every switch is a transmission gate of nfet_01v8_lvt (L = 0.15 um) and pfet_01v8_lvt (L = 0.35 um, the shortest the lvt pfet model accepts), with the nfet bulk on vss and the pfet bulk on vdda.
+The switches that pass the reference levels are transmission gates of nfet_01v8_lvt (L = 0.15 um) and pfet_01v8_lvt (L = 0.35 um, the shortest the lvt pfet model accepts). Every switch that sits near mid-supply uses the native sky130_fd_pr__nfet_03v3_nvt (L = 0.5 um, the shortest bin) as its nfet. At ss_cold, with vccd = 1.62 V and -40 C, an lvt transmission gate of 8/16 um has 1.4 kohm at 0.9 V against 270 ohm at tt, while a native nfet of 8 um has 270 ohm at both corners. Its gate swings only to vccd, well inside its 3.3 V rating, and when off its gate is at least 0.5 V below every node it touches. The phase 1 switches are single native nfets with no pfet, so that p1_b, which rises 2 ns before p1 falls, puts no charge into vh (see Problems). Every nfet bulk is on vss and every pfet bulk on vdda.
 
-| Switch | nfet/pfet W (um) | Phase |
-|---|---|---|
-| X reset (MXP, MXN) | 4/8 | s2e |
-| C1, C2 to ref | 6/12 | s2, s3 |
-| C1 to C4 to vcm | 8/16 | s2, s3, p1 |
-| C3, C4 to output | 6/12 | s3 |
-| C1, C2 to output | 8/16 | p1 |
-| output to vhp/vhn (MHP, MHN) | 16/32 | p1 |
-| output short (MSH) | 2/4 | sh |
+| Switch | Devices | nfet/pfet W (um) | Phase |
+|---|---|---|---|
+| X reset (MXP, MXN) | nfet_03v3_nvt + pfet_01v8_lvt | 4/8 | s2e |
+| C1, C2 to ref (M1R, M2R) | nfet_01v8_lvt + pfet_01v8_lvt | 12/24 | s2, s3 |
+| C1, C2 to vcm (M1C, M2C) | nfet_03v3_nvt + pfet_01v8_lvt | 4/16 | s3, s2 |
+| C3, C4 to vcm in step 1 (M3C, M4C) | nfet_03v3_nvt + pfet_01v8_lvt | 8/16 | s2 |
+| C3 to vcm in step 3 (M3P) | nfet_03v3_nvt | 8 | p1 |
+| C3, C4 to output (M3O, M4O) | nfet_01v8_lvt + pfet_01v8_lvt | 6/12 | s3, s3e |
+| C1, C2 to output (M1O, M2O) | nfet_03v3_nvt | 8 | p1 |
+| output to vhp/vhn (MHP, MHN) | nfet_03v3_nvt | 16 | p1 |
+| output short (MSH) | nfet_03v3_nvt + pfet_01v8_lvt | 2/4 | sh |
+
+Note that the ref and vcm switches of C1 and C2 are sized as a pair. When s2 and s3 close, the C1 and C2 plates move by equal and opposite steps, and X is only left alone if both plates move at the same pace. With the vcm nfets at 8 um the vcm plate ran ahead of the ref plate and left 0.15 to 0.25 mV on X at the end of steps 1 and 2 at ss_cold; at 4 um, with the ref switches at 12/24 um, what is left is 0.1 mV or less at all three corners.
 
 ## Bench
 
 benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held), reset is released 4.37 clocks in, and 16 samples follow (1.7 us in fast mode, 6.9 us with lp). The level changes by less than 1 uV from the 15th to the 16th sample at tt.
 
-The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
+The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss, taken as 1 % of vccd), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
 
 ## Results
 
@@ -100,7 +104,9 @@ Generator, halfref_error, worst of 5 samples in % of Vr:
 | switched CMFB, split sink (dropped variant), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.106 | 0.088 | 0.824 | 0.125 | 0.128 | 0.094 | 0.02 max |
 | switched CMFB, whole sink (final), PWL phases and 10 uA sink (scratch runs) | 0.0089 | 0.0056 | 0.0068 | 0.0069 | 0.0094 | 0.0142 | 0.02 max |
 | switched CMFB, whole sink (final), sequencer and bias_gen, `signoff sim signoff/halfref.toml halfref --corner C --at lp=0,1 --samples 5` | 0.097 | 0.085 | 0.754 | 0.026 | 0.113 | 0.092 | 0.02 max |
-| the same with s3e for C4 and the sequencer of four delay cells, no mismatch, `signoff sim signoff/halfref.toml halfref --schematic --corner C --at lp=0,1 --samples 0` | 0.0035 | 0.0072 | 0.581 | 0.294 | 0.0059 | 0.0117 | 0.02 max |
+| the same with s3e for C4 and the sequencer of four delay cells, no mismatch, read at 10 % of p1e_b, `signoff sim signoff/halfref.toml halfref --schematic --corner C --at lp=0,1 --samples 0` | 0.0035 | 0.0072 | 0.581 | 0.294 | 0.0059 | 0.0117 | 0.02 max |
+| native mid-supply switches, s2 before s2e, sh until s2e is on, read at 1 % of p1e_b, no mismatch, same command | 0.0005 | 0.0044 | 0.0037 | 0.0028 | 0.0033 | 0.0125 | 0.02 max |
+| the same, worst of 5 mismatch samples, `--samples 5` (tt and ff_hot fast not run) | | | 0.0121 | 0.0069 | | 0.0193 | 0.02 max |
 
 The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 
@@ -113,6 +119,20 @@ The level at tt without mismatch, in mV (Vr = 800 mV, so 0.02 % is 160 uV):
 | new OTA (split-sink variant), sequencer and bias_gen, read before the edges | 400.758 | 400.610 |
 | new OTA (split-sink variant), sequencer and bias_gen, vh_edge_mv | 418.75 | 428.44 |
 | new OTA (split-sink variant), sequencer, C1/C2 ref switches twice as wide (scratch) | 401.075 | 400.730 |
+
+Steps to the present core at ss_cold in fast mode, no mismatch, scratch runs of the generated deck (the level 0.2 ns before p1e_b leaves 1 % of vccd, in mV):
+
+| Core and sequencer | Level | x at the end of step 1 | x at the end of step 2 |
+|---|---|---|---|
+| lvt switches, old sequencer | 402.32 | -2.12 | -0.50 |
+| native nfets in the mid-supply switches, pfets kept | 399.04 | 0.94 | 0.26 |
+| the same, phase 1 switches as single native nfets | 399.27 | 0.67 | 0.24 |
+| and s2e one delay cell after x2 instead of five, s2 on an or2 | 399.50 | 0.34 | 0.25 |
+| and s2 before s2e, sh until s2e is on | 399.63 | 0.15 | 0.24 |
+| and ref switches 12/24 um | 399.84 | 0.05 | -0.01 |
+| and C1, C2 vcm nfets 4 um (present core) | 400.03 | -0.10 | -0.16 |
+
+The same present core reads 399.995 mV at tt and 399.973 mV at ff_hot in that scratch setup, so the pairing of the ref and vcm switches holds over the corners. Doubling the pfet-cascode boosters of the OTA (scratch) left x at the end of step 1 unchanged (0.68 against 0.67 mV), so the boosters are not the slow part.
 
 Under mismatch the switched CMFB holds the output CM much tighter: on this bench at tt the CM of vh spreads by 1.2 mV (sigma) in fast mode and 1.0 mV in low-power mode with the final amplifier (889 and 882 mV), against 32.6 mV and 51.6 mV with the old one, and the level itself by 45 and 48 uV against 132 and 131 uV. What is left of halfref_error there is the systematic shift below.
 
@@ -139,13 +159,15 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | halfref bench read vh = 423.6 mV (2.9 % of Vr) with the sequencer | the read point, 0.4 ns before p1e's mid crossing, fell inside the 3 ns rise of p1_b, which pushes the pfet channel charge of the output switches into vh | read 0.2 ns before p1e_b leaves vss; the level at p1e's crossing is printed as vh_edge_mv |
 | Level 0.75 mV high with the sequencer at tt (0.094 % of Vr) | the slow, leading complement edge at the end of slot 3 opens the switches around X one by one, so the amplifier's output moves while the C4 switch closes, and floating C4 carries 1.5 fC into phase 1 | s3e, an early s3 four delay cells ahead, drives only the C4 output switches; 0.0035 % at tt fast without mismatch, and 399.98 mV in the PWL bench with the skew (row halfref_hold_lead holds the lead at 1 ns or more) |
 | After a supply ramp the half level read in the modulator was 0.12 V in place of 0.4 V at ss_cold for 40 clocks and more, and right only from clock 28 at tt in fast mode (benches/reset_ramp.sp) | the OTA's replica branch (MPR2, MNR, MNRC, MPRC) has a zero-current state, which .op never shows and a ramp falls into: vbn 0.12 V, vbref at vdda, the tail and the sinks off | start-up nfet MST from vdda into vbn, gate on vbrc: integrations right from clock 5 at ss_cold in fast mode (`signoff sim signoff/modulator.toml reset_ramp --corner ss_cold --at lp=0`, schematic), level at tt and ff_hot unchanged (0.0035 % and 0.0057 % without mismatch) |
-| Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | not traced to the end. Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | open |
+| Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | traced in the next two rows. The first notes: Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | see the next two rows |
+| halfref_error 0.29 % at ss_cold in low-power mode and 2.2 mV of the 4.6 mV in fast mode | a bench artefact. The level was read 0.2 ns before p1e_b crossed 10 % of vccd. At ss_cold p1e_b takes 0.7 ns to get there, and p1_b, which drove the 32 um pfets of MHP and MHN, starts to rise 0.4 ns after p1e_b, so the read fell inside the p1_b edge. The level 0.2 ns before p1e_b leaves 1 % is 399.983 mV in low-power mode (0.002 %) and 402.32 mV in fast mode, against 402.26 and 404.55 mV at the old read point | read at 1 % of vccd; with the phase 1 switches as single nfets (next row) p1_b no longer reaches vh at all |
+| Level 2.3 mV high at ss_cold in fast mode once read before the edges (0.29 % of Vr) | step 1 did not settle. The charge audit of the last sample gives -809.1 fC on X at the end of step 1 against -800 fC (C1 Vr), made of X 2.1 mV and the output 7.6 mV off their final values and the C2 plate 2.0 mV off vcm, and that charge error alone accounts for the level. Steps 2 and 3 carry it through unchanged (X conserved within 0.4 fC). Two things made step 1 slow at ss_cold. The mid-supply switches (vcm and X reset, lvt gates of 1.4 to 2.9 kohm at 0.9 V) let the C2 plate trail, and sh (2/4 um) left 128 mV across the outputs. And X was already on the output while s2 moved the plates, so the mismatch in pace between the C1 ref plate and the C2 vcm plate kicked X by 50 to 60 mV, which the OTA then had to settle through 3 pF with a time constant of about C/gm, 3.8 ns at ss_cold against 0.5 ns at tt. That time constant does not depend on the X switch resistance, which is why a wider X switch did not help. Step 2 has the same kick from the C1 vcm and C2 ref plates and left 0.24 mV on X | native nfet_03v3_nvt in every mid-supply switch, phase 1 switches as single native nfets, C1 and C2 ref switches 12/24 um with their vcm nfets at 4 um so that both plates move at the same pace, and in the sequencer s2 closes with s2er (one delay after x2) while s2e closes six delays later and sh lasts four delays longer. 0.0037 % at ss_cold fast and 0.0028 % in low-power mode without mismatch |
 
 ## Open issues
 
-With s3e and the switched CMFB the generator meets the level without mismatch at tt and ff_hot in both modes on the present bench (0.0035 to 0.0117 % of Vr), but not at ss_cold, where it reads 0.58 % in fast mode and 0.29 % in low-power mode. A scratch run with the first-cut sequencer timing, C4 back on s3 and the core's estimated loads restored read the same (0.60 and 0.31 %), so neither s3e nor the drawn core caused it. In fast mode X does not reach the output during the 13 ns that s2e is high at ss_cold (x_reset_mv -2.1); in low-power mode X settles (0.002 mV) and the level is still 2.35 mV high, so a second mechanism is at work there. The mismatch samples at every corner were not rerun after s3e.
+The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. Under mismatch, ff_hot in low-power mode is the tight case (0.0193 % worst of five samples, 0.0125 % without mismatch), and the five samples at tt and at ff_hot in fast mode were not run. The layout does not follow it yet (19 nfets of the core change to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double in width).
 
-The same complement skew at the end of phase 1 pushes vh up by 18 to 28 mV at the moment integrator 1 opens its summing node (vh_edge_mv), which is the likely cause of what is left of the DAC level error in the modulator note (dac_linearity). Faster and later p1 and p1_b edges than p1e and p1e_b are the next step there.
+With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and its effect on dac_linearity has not been run.
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
