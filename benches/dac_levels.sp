@@ -123,6 +123,10 @@ ex1 x1d 0 x1p x1n 1
 evr vrd 0 vrefp vrefn 1
 evh vhd 0 vhp vhn 1
 
+* Levels are read to 0.02 % of Vr across 0.3 ns edges; the default reltol of 1e-3 scatters them
+* from one clock to the next, so the deck runs at 1e-4 as benches/halfref.sp does.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(x1d) v(vrd) v(vhd) v(p1)

@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1260 1200 0 0 {name=l112 sig_type=std_logic lab=s3d2}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l113 sig_type=std_logic lab=s3d3}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1500 1200 0 0 {name=xd4d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l118 sig_type=std_logic lab=s3d3}
-C {devices/lab_pin.sym} 1540 1200 0 1 {name=l119 sig_type=std_logic lab=s3r}
+C {devices/lab_pin.sym} 1540 1200 0 1 {name=l119 sig_type=std_logic lab=s3d4}
 C {sky130_stdcells/inv_2.sym} 2100 1500 0 0 {name=xs3e_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2060 1500 0 0 {name=l114 sig_type=std_logic lab=s3x}
 C {devices/lab_pin.sym} 2140 1500 0 1 {name=l115 sig_type=std_logic lab=s3e_b}
@@ -247,3 +247,6 @@ C {devices/lab_pin.sym} 1540 1700 0 1 {name=l138 sig_type=std_logic lab=l2h}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1800 1700 0 0 {name=xd2i VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1760 1700 0 0 {name=l139 sig_type=std_logic lab=l2h}
 C {devices/lab_pin.sym} 1840 1700 0 1 {name=l140 sig_type=std_logic lab=l2x}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1800 1200 0 0 {name=xd4e VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l141 sig_type=std_logic lab=s3d4}
+C {devices/lab_pin.sym} 1840 1200 0 1 {name=l142 sig_type=std_logic lab=s3r}

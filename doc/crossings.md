@@ -56,3 +56,5 @@ The generator's cold miss follows the transistors, not the passives: with slow t
 Low supply with heat is the hard case for the integrator amplifiers. At 1.62 V and 85 C their gain falls well below the design targets in fast mode (ota_int1 46.7 dB and ota_int2 38.8 dB with fast transistors, 56.2 and 47.5 dB with slow ones), while the sign-off corners give 63.9 dB and 52.3 dB or more. The margins stay above 65 degrees everywhere, so the loops remain stable, but the leakage of integrator 1 grows about fourfold. The cause is headroom: the hot, low-supply case squeezes the top sources and cascodes, which the sizes of this round set at 1.62 V and -40 C. This needs a look at the cascode bias before the model takes its gains from these runs, and it is listed on signoff/pending (crossing_gain).
 
 The half level misses at the two low-supply hot crossings in fast mode (0.025 % and 0.050 % without mismatch), as its gain falls to 73 to 78 dB. At 1.98 V and -40 C the sequencer's s3e leads s3_b by 0.94 ns, just under the 1 ns of the own row halfref_hold_lead, because the faster gates at high supply shorten the four delay cells. The DAC level error misses everywhere, as at the sign-off corners (signoff/pending, dac_linearity). Start-up and the decode of every code hold at every crossing.
+
+After this run a fifth delay cell went ahead of s3 (doc/sequencer.md), and the hold lead at ss, 1.98 V, -40 C is now 1.18 ns (`signoff sim signoff/modulator.toml sequencer --corner ss_cold --at vccd=1.98 --at temp=-40`, schematic). The other crossings were not rerun after this round's changes to the generator's switches and the sequencer's slot-2 lines.
