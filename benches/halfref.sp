@@ -11,10 +11,10 @@
 
 .param vdd=1.8 vccd=1.8 lp=0
 * clk at 40 MHz (10 MHz with lp), four clocks per sample. Reset is released a third of the way into
-* the fifth clock, and 16 samples follow.
+* the fifth clock, and 12 samples follow.
 .param tclk={lp > 0.5 ? 100n : 25n}
 .param trelease={4.37*tclk}
-.param tstop={trelease + 67*tclk}
+.param tstop={trelease + 51*tclk}
 .param tstep={tclk/250}
 .csparam tclk={tclk}
 .csparam tstop={tstop}
