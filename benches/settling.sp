@@ -71,11 +71,14 @@ rt3 high_src therm3 50
 
 * the modulator without its code path: the quantizer loads x2 and its code is not used
 xbias vdda 0 vccd lp ib1 ib2 ibh bias_gen
-xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b lat lat_b rst rst_b
+xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b s3e s3e_b sh sh_b lat lat_b rst rst_b
 + fs_clk sequencer
 xsel vccd 0 therm3 therm2 therm1 therm0 p1 dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b uap uap_b uaz uaz_b
 + uam uam_b ubp ubp_b ubz ubz_b ubm ubm_b level_select
-xhalf vdda 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b p1e p1e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
+xhalf vdda 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
+* est. wire out of the drawn generator, as in spice/sd_modulator.sp
+cwvhp vhp 0 20f
+cwvhn vhn 0 20f
 xint1 vdda 0 vinp vinn vcm vrefp vrefn vhp vhn ib1 x1p x1n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
 + dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b integrator1
 xint2 vdda 0 x1p x1n vcm vrefp vrefn ib2 x2p x2n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
