@@ -87,4 +87,13 @@ The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV fo
 
 ## Open
 
-The dac_levels bench reads every code from reset and fits a line through the +2 and -2 steps. All 16 codes land on their own level at every corner, but the level errors are far above 0.02 % of Vr: 0.27 % at tt, 1.64 % at ss_cold and 0.056 % at ff_hot (CI run of .ci/run, schematic). At tt the half level held on Ch reads 400.72 mV in this bench, with the real sequencer and bias_gen, where the halfref bench with its PWL phases and a plain 10 uA bias reads 399.97 mV. A run at reltol 1e-4 gave the same level, so it is not the solver. The +2 and -2 steps also differ by 0.44 mV. The next step is to run the halfref bench with the real sequencer, to separate the phase timing from the bias.
+dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because at the default 1e-3 the level read for one code moved from one occurrence to the next by more than the row's limit (a scratch copy at 1e-4 read 0.13 % at tt where the deck at 1e-3 read 0.016 %). With the generator's phase-1 switches as single native nfets (doc/halfref.md) and the deck at 1e-4, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot` on the schematic gives:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| error_pct (dac_linearity) | 0.049 | 0.010 | 0.087 | 0.02 max |
+| wrong_codes (dac_levels) | 0 | 0 | 0 | 0 max |
+| vh_error_pct | 0.0054 | 0.0039 | 0.0071 | |
+| vh_loaded_error_pct | 0.0052 | -0.0063 | 0.0069 | |
+
+The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. In scratch copies of the deck with the level printed every clock, the half level dips by 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises and before p1 moves. Only the codes with Cd1 on vhp and vhn see it, so we take it to be the charge of integrator 1's far-plate switches on p1e (30/60 um) kicking the Cd1 plates, which the generator's output cannot hold through the edge while vrefp, vrefn and vcm sit on 1 nF. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4), which fits, because it made the p1e_b edge faster. The next steps are a slower p1e_b edge, or a lower impedance at vh during it (a wider hold switch or more hold capacitance).
