@@ -30,7 +30,7 @@ proc at {pins net {side 0}} {
 
 # Core at the origin, OTA a routing band above it, both on the same axis
 set left {{xp inn} {vss vss} {op outp} {vdda vdda}}
-set right {{xn inp} {vss vss} {on outn} {vcm vcm} {p1 p1} {p1_b p1_b}}
+set right {{xn inp} {vss vss} {on outn} {vcm vcm} {p1 p1}}
 set pitch 1.5
 set ytop [lindex [at $core xp] 1]
 set band [expr {(max([llength $left], [llength $right]) + 2) * $pitch}]
@@ -66,7 +66,7 @@ proc toppin {net pins dy} {
     pin $net $layer $x $y
 }
 foreach net {vdda vss vrefp vrefn vcm ib vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b} {
-    if {$net in {ib p2 p2_b}} { toppin $net $ota $oy } else { toppin $net $core 0 }
+    if {$net in {ib p1_b p2 p2_b}} { toppin $net $ota $oy } else { toppin $net $core 0 }
 }
 
 finish halfref

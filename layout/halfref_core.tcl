@@ -36,37 +36,36 @@ load halfref_core -silent
 # output switch has its source and drain metal at opposite ends of the fingers.
 # For the same reason the C4 switches and their neighbours turn their quiet
 # terminals (b4p, vrefp) toward each other.
+# The native nfets stand in two groups per side (the phase-1 switches beside the
+# short, the vcm and X switches at the outer end), so that their thick-oxide and
+# native-implant areas merge instead of leaving narrow gaps between devices.
 set nrow {
-    {MHPn  nfet_01v8_lvt 16 0.15 4 {op p1 vhp}}
-    {M1OPn nfet_01v8_lvt  8 0.15 2 {b1p p1 op}}
-    {M2OPn nfet_01v8_lvt  8 0.15 2 {b2p p1 op}}
+    {MHPn  nfet_03v3_nvt 16 0.5  4 {op p1 vhp}}
+    {M1OPn nfet_03v3_nvt  8 0.5  2 {b1p p1 op}}
+    {M2OPn nfet_03v3_nvt  8 0.5  2 {b2p p1 op}}
     {M3OPn nfet_01v8_lvt  6 0.15 2 {b3p s3 op}}
     {M4OPn nfet_01v8_lvt  6 0.15 2 {op s3e b4p} {viasrc +20 viadrn -20}}
-    {M1RPn nfet_01v8_lvt  6 0.15 2 {vrefp s2 b1p}}
-    {M2RPn nfet_01v8_lvt  6 0.15 2 {b2p s3 vrefp}}
-    {M1CPn nfet_01v8_lvt  8 0.15 2 {b1p s3 vcm}}
-    {M2CPn nfet_01v8_lvt  8 0.15 2 {b2p s2 vcm}}
-    {M3CPn nfet_01v8_lvt  8 0.15 2 {b3p s2 vcm}}
-    {M4CPn nfet_01v8_lvt  8 0.15 2 {b4p s2 vcm}}
-    {M3PPn nfet_01v8_lvt  8 0.15 2 {b3p p1 vcm}}
-    {MXPn  nfet_01v8_lvt  4 0.15 1 {op s2e -xp} {viasrc 20 viadrn 20}}
+    {M1RPn nfet_01v8_lvt 12 0.15 3 {vrefp s2 b1p}}
+    {M2RPn nfet_01v8_lvt 12 0.15 3 {b2p s3 vrefp}}
+    {M1CPn nfet_03v3_nvt  4 0.5  1 {b1p s3 vcm}}
+    {M2CPn nfet_03v3_nvt  4 0.5  1 {b2p s2 vcm}}
+    {M3CPn nfet_03v3_nvt  8 0.5  2 {b3p s2 vcm}}
+    {M4CPn nfet_03v3_nvt  8 0.5  2 {b4p s2 vcm}}
+    {M3PPn nfet_03v3_nvt  8 0.5  2 {b3p p1 vcm}}
+    {MXPn  nfet_03v3_nvt  4 0.5  1 {op s2e -xp} {viasrc 20 viadrn 20}}
 }
 set prow {
-    {MHPp  pfet_01v8_lvt 32 0.35 8 {vhp p1_b op}}
-    {M1OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b1p}}
-    {M2OPp pfet_01v8_lvt 16 0.35 4 {op p1_b b2p}}
     {M3OPp pfet_01v8_lvt 12 0.35 3 {op s3_b b3p}}
     {M4OPp pfet_01v8_lvt 12 0.35 3 {op s3e_b b4p} {viasrc +20 viadrn -20}}
-    {M1RPp pfet_01v8_lvt 12 0.35 3 {vrefp s2_b b1p}}
-    {M2RPp pfet_01v8_lvt 12 0.35 3 {vrefp s3_b b2p}}
+    {M1RPp pfet_01v8_lvt 24 0.35 6 {vrefp s2_b b1p}}
+    {M2RPp pfet_01v8_lvt 24 0.35 6 {vrefp s3_b b2p}}
     {M1CPp pfet_01v8_lvt 16 0.35 4 {vcm s3_b b1p}}
     {M2CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b2p}}
     {M3CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b3p}}
     {M4CPp pfet_01v8_lvt 16 0.35 4 {vcm s2_b b4p}}
-    {M3PPp pfet_01v8_lvt 16 0.35 4 {vcm p1_b b3p}}
     {MXPp  pfet_01v8_lvt  8 0.35 1 {op s2e_b -xp} {viasrc 20 viadrn 20}}
 }
-set nshort {MSHn nfet_01v8_lvt 2 0.15 1 {on sh op}}
+set nshort {MSHn nfet_03v3_nvt 2 0.5 1 {on sh op}}
 set pshort {MSHp pfet_01v8_lvt 4 0.35 1 {on sh_b op}}
 
 proc nside {net} { string map {xp xn vrefp vrefn 1p 1n 2p 2n 3p 3n 4p 4n op on vhp vhn} $net }
@@ -95,7 +94,7 @@ proc rowspan {entries} {
 
 # C4's plates (b4p, b4n) float in step 3, so their tracks lie between static nets.
 set ntracks {s2e s2 s3 s3e p1 sh {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vcm {b4p b4n} vss}
-set ptracks {s2e_b s2_b s3_b s3e_b p1_b sh_b vcm {vrefp vrefn} {op on} {vhp vhn} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
+set ptracks {s2e_b s2_b s3_b s3e_b sh_b vcm {vrefp vrefn} {op on} {b1p b1n} {b2p b2n} {b3p b3n} vdda {b4p b4n}}
 
 # Floorplan heights: array row 0 centred on y = 0, rows of switches below it
 set px 16.0
@@ -171,7 +170,7 @@ stub vss [expr {[xcol 0] - 5.6}] -5.4
 # track lies at the bottom between two more vss tracks. The b4 riser and link
 # come first from the array, so that no other net's track runs past them.
 proc ytrack {r i} { expr {[ycol $r] - 5.715 - 0.8 * ($i == 4 ? 6 : $i + 1)} }
-set xzone [expr {min([xcol 0] - 6.445 - 1.2, -$xpr - 1.2)}]
+set xzone [expr {min([xcol 0] - 7.445, -$xpr, -$xnr) - 1.2}]
 proc slot {} {
     set x $::xzone
     set ::xzone [expr {$::xzone - 0.9}]
@@ -180,8 +179,8 @@ proc slot {} {
 set riser(4) [slot]
 slot
 foreach i {3 2 1} { set riser($i) [slot] }
-foreach net {b4p vcm vrefp op vhp b1p b2p b3p} { set linkx($net) [slot] }
-set upnets {vss op vdda vcm p1 p1_b}
+foreach net {b4p vcm vrefp op b1p b2p b3p} { set linkx($net) [slot] }
+set upnets {vss op vdda vcm p1}
 foreach net $upnets { set upx($net) [slot] }
 for {set r 1} {$r <= 4} {incr r} {
     set pat [lindex $pattern [expr {$r - 1}]]
@@ -318,7 +317,7 @@ stub vss [expr {-$xch - 5.6}] $yjog
 channel $ych_n -1 $ntracks
 channel $ych_p 1 $ptracks
 unrouted
-foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
+foreach net {vcm vrefp op b1p b2p b3p b4p} {
     set x $linkx($net)
     set nn [nside $net]
     link $net $x $ych_n $ych_p
@@ -330,7 +329,7 @@ foreach net {vcm vrefp op vhp b1p b2p b3p b4p} {
 # sides, where it runs between X and the outputs. vcm and p1 rise on the n side,
 # next to the OTA's CMFB.
 set ytop [expr {[ycol 5] + 5.715}]
-set nsidenets {vcm p1 p1_b}
+set nsidenets {vcm p1}
 foreach net $upnets {
     foreach s {1 -1} {
         set n [expr {$s > 0 ? $net : [nside $net]}]
