@@ -223,7 +223,7 @@ for {set r 1} {$r <= 4} {incr r} {
 # extraction) is inside the device, where no shield reaches. A b2 finger of
 # length comp4 in the empty place beside the b4 riser takes it up. comp4 is set
 # from the extracted couplings (layout/wiring.py), never from the level.
-set comp4 25.4
+set comp4 34.4
 set xf [expr {$riser(4) - 0.9}]
 foreach s {1 -1} {
     vias [expr {$s * $riser(2)}] 0 2 3
@@ -279,7 +279,7 @@ foreach side {P N} {
 # C1 + C2 (1 fF is 0.024 % of Vr), while the cross term acts with the opposite sign.
 # The two runs are metal5 over the X jogs; on changes to metal5 beside the
 # axis, where it passes under op.
-set comp 11.7
+set comp 9.2
 lassign $at(MSHn) xop yop xon yon
 vias $xop $yop 3 5
 wire m5 $xop $yop $xop $yjog 1.6
