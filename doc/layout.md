@@ -6,17 +6,31 @@ The generator is drawn as one cell, halfref, with the OTA placed above the core 
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| halfref_core | 207.5 x 144.9 | 30052 |
+| halfref_core | 188.8 x 143.3 | 27046 |
 | halfref_ota | 288.4 x 116.5 | 33612 |
-| halfref (both and the routing band) | 288.4 x 273.4 | 78850 |
+| halfref (both and the routing band) | 288.4 x 270.3 | 77956 |
 
-The drawn generator matches spice/halfref.sp with the schematics of halfref_ota (switched-capacitor CMFB, start-up device MST) and halfref_core (C4 output switches on s3e). Neither schematic carries estimated wire loads any more, so the generator is judged on its extraction alone.
+The drawn generator matches spice/halfref.sp with the schematics of halfref_ota (switched-capacitor CMFB, start-up device MST) and halfref_core (C4 output switches on s3e, native nfets for the switches near mid-supply, phase-1 switches without pfets). Neither schematic carries estimated wire loads any more, so the generator is judged on its extraction alone.
 
 ## Rows and channels
 
 Both cells use the same scheme, so that a changed size or an added device is a one-line edit of a table. The nfets stand in one row and the pfets in another, each inside its own tap ring (p+ in the substrate on vss, n+ in one n-well on vdda). Between the rows run two channels of metal2 tracks, one per net, the nfet channel next to the nfet row and the pfet channel next to the pfet row. Each device is drawn by the kit's generator with gate contacts on both ends. Our template joins the two gate bars by a metal1 riser beside the fingers (the generator alternates the contacts for L under 0.26 um), and lays a metal2 source bar and a metal2 drain bar across the fingers. Every terminal then drops on metal3 to its own track, the gate from the bar on the channel side and the source and drain from the ends of their bars, so no two drops share an x position. A net that has devices in both rows gets a metal3 link between its two tracks beyond the ends of the rows. Ports are labelled on metal at the ends of their tracks or drops.
 
-In the core the p-side switches are listed from the axis outward and the n side is their mirror image, with the output short in the middle. In the OTA the bias devices sit at the left end, then the A side, the centre pairs, the mirrored B side, and the CMFB devices in a group of their own at the right end. The centre pairs are interleaved ABBA (input pair, nfet and pfet cascodes, pfet sources), the tail is split into two halves at the ends of the centre, and the sinks under the CMFB are a side-by-side pair. Every OTA device keeps the finger count of its schematic, so that the extracted devices fall in the same model bins. The switches of the core are cut into fingers of 3 to 4 um, which keeps their rows low.
+In the core the p-side switches are listed from the axis outward and the n side is their mirror image, with the output short in the middle. In the OTA the bias devices sit at the left end, then the A side, the centre pairs, the mirrored B side, and the CMFB devices in a group of their own at the right end. The centre pairs are interleaved ABBA (input pair, nfet and pfet cascodes, pfet sources), the tail is split into two halves at the ends of the centre, and the sinks under the CMFB are a side-by-side pair. Every OTA device keeps the finger count of its schematic, so that the extracted devices fall in the same model bins. The switches of the core are cut into fingers of 3 to 4 um (one finger below 4 um), which keeps their rows low.
+
+The nfets near mid-supply are native sky130_fd_pr__nfet_03v3_nvt devices (L = 0.5 um), drawn by the same template as the others. The kit's generator paints them as thick-oxide diffusion, and Magic grows the thick-oxide, native and tip implant areas from it when the GDS is written. They stand in two groups on each side of the nfet row, the phase-1 switches (MH, M1O, M2O) on both sides of the native output short and the vcm and X switches (M1C to M4C, M3P, MX) at the outer end, with the lvt switches of C3, C4 and the references (M3O, M4O, M1R, M2R) between them. So each group's markers form one area, and the gap of more than 2 um between neighbouring diffusions is wide enough between the groups. Both the KLayout deck and Magic's full rules accept it without any drawn marker. The phase-1 switches have no pfet, so the pfet row holds nine devices per side and is now narrower than the nfet row.
+
+| Switch (p side) | nfet | W/L (um), fingers | pfet W/L (um), fingers | Gates |
+|---|---|---|---|---|
+| MHP | nfet_03v3_nvt | 16/0.5, 4 | none | p1 |
+| M1OP, M2OP | nfet_03v3_nvt | 8/0.5, 2 | none | p1 |
+| M3OP, M4OP | nfet_01v8_lvt | 6/0.15, 2 | 12/0.35, 3 | s3, s3e |
+| M1RP, M2RP | nfet_01v8_lvt | 12/0.15, 3 | 24/0.35, 6 | s2, s3 |
+| M1CP, M2CP | nfet_03v3_nvt | 4/0.5, 1 | 16/0.35, 4 | s3, s2 |
+| M3CP, M4CP | nfet_03v3_nvt | 8/0.5, 2 | 16/0.35, 4 | s2 |
+| M3PP | nfet_03v3_nvt | 8/0.5, 2 | none | p1 |
+| MXP | nfet_03v3_nvt | 4/0.5, 1 | 8/0.35, 1 | s2e |
+| MSH (centre) | nfet_03v3_nvt | 2/0.5, 1 | 4/0.35, 1 | sh |
 
 ## CMFB of the OTA
 
@@ -32,7 +46,7 @@ The seven capacitors stand in one row above the pfet row, with their bottom plat
 
 A refresh capacitor drops on metal4 straight onto the terminals of its switches, the top plate onto a gate-side switch and the bottom plate, through the generator's metal4 strip and a short jog, onto an output-side switch. The sense and filter capacitors drop onto their nets' tracks in the pfet channel at places where no device drop lies, which the wide fingers of the centre pairs leave free. CF's vss drop runs on through both channels to the vss track of the nfet channel.
 
-The OTA's ports at the bottom edge are placed at equal distances from the axis, with vss, outp, vdda and ib on the left and vss, outn, vcm, p1, p1_b, p2 and p2_b on the right, next to the CMFB. In the core, vcm, p1 and p1_b now rise on the n side to meet them.
+The OTA's ports at the bottom edge are placed at equal distances from the axis, with vss, outp, vdda and ib on the left and vss, outn, vcm, p1, p1_b, p2 and p2_b on the right, next to the CMFB. In the core, vcm and p1 rise on the n side to meet them. The core has no p1_b, so the top cell routes p1_b to the OTA alone and labels it on the OTA's own port.
 
 ## Capacitor array
 
@@ -47,7 +61,7 @@ C1 to C4 of both sides are 24 of the 48 sky130_fd_pr__cap_mim_m3_1 units of 11.0
 | 1 | D | C1 | C2 | C3 | C3 | C2 | C1 | D |
 | 0 | D | D | D | D | D | D | D | D |
 
-The top plates of a half are joined on metal4, and X leaves the array between columns 2 and 3 (4 and 5 for xn), upward to the OTA and downward to the X switch. Each bottom plate reaches down on a metal3 tab to a metal2 track in the gap under its row, and the tracks of a net meet on a metal3 riser beyond the dummies. Under every row a vss track runs directly below the plates, then the b1, b2 and b3 tracks, and at the bottom the b4 track between two more vss tracks. The vss tracks are tied to the dummy column. The two hold capacitors of each side stand beside the array, outside the risers, with their bottom plates on vss.
+The top plates of a half are joined on metal4, and X leaves the array between columns 2 and 3 (4 and 5 for xn), upward to the OTA and downward to the X switch. Each bottom plate reaches down on a metal3 tab to a metal2 track in the gap under its row, and the tracks of a net meet on a metal3 riser beyond the dummies. Under every row a vss track runs directly below the plates, then the b1, b2 and b3 tracks, and at the bottom the b4 track between two more vss tracks. The vss tracks are tied to the dummy column. The two hold capacitors of each side stand beside the array, outside the risers, with their bottom plates on vss. The risers keep at least 8.6 um from the centre of the dummy column, because since the pfet row became narrower the rows no longer push them out.
 
 ## X and C4's floating plate
 
@@ -56,9 +70,9 @@ In step 3 the summing node X is held by the OTA while C4's bottom plate (b4) flo
 - X never enters a channel. The X switch stands at the outer end of its rows, and X runs on metal4 from both halves of the switch past the ends of the channels to the array. In the OTA each input gate is taken straight down on metal4 to a metal3 bus of its own below the nfet row.
 - The X switch carries metal1 on a fifth of its fingers only (the generator's via coverage of 20 %). The C4 output switch has its source vias at one end of the fingers and its drain vias at the other (coverage +20 and -20), and our template then lays its source and drain bars at the two ends of the fingers, 2.4 um apart in place of 0.18 um. This took C(b4, op) from 2.4 to 1.75 fF. What is left is mostly inside the device (the local interconnect strips of the fingers) and no shield reaches it.
 - The b4 tracks are shielded as described under the array, and in the channels they lie between vcm and vss (nfet channel) and beside vdda (pfet channel). The b4 riser and link are the first beyond the array and the rows, so no other net's track runs past them. This took C(b4, b1) and C(b4, b2) from 2.2 and 3.1 fF to 1.4 and 1.3 fF.
-- The C4 switch's own coupling to op is then taken up by a b2 finger of length `comp4` beside the b4 riser, set from the extracted couplings alone: the sum is 0.7, 0.1 and -0.5 fF at 16, 24 and 32 um, and 25.4 um gives zero.
+- The C4 switch's own coupling to op is then taken up by a b2 finger of length `comp4` beside the b4 riser, set from the extracted couplings alone. In the redrawn core b4 couples 2.44 fF to op (1.75 fF before), and the sum is 0.66 and 0.02 fF at 25.4 and 34 um, so `comp4` is now 34.4 um.
 - In the routing band X runs highest, with an empty level and then vss between it and the outputs.
-- The coupling from X to its own output is cancelled by an equal one from the other output, which acts with the opposite sign. Each output runs on metal5 over the far side's X jog for a length `comp` (11.7 um). After the redraw the extracted direct and cross couplings still agree within 0.015 fF on each side, so `comp` was left as it was.
+- The coupling from X to its own output is cancelled by an equal one from the other output, which acts with the opposite sign. Each output runs on metal5 over the far side's X jog for a length `comp`. With the native X switch the direct coupling fell from 1.05 to 0.88 to 0.91 fF, while the cross coupling is 1.07 fF at 11.7 um and 0.81 fF at 8 um. At 9.2 um the two agree within 0.015 fF on each side.
 
 Both lengths are set in layout/halfref_core.tcl, and both need a new look at the extracted couplings whenever the switches, the OTA or the routes near X and b4 change. Neither is ever set from the simulated level.
 
@@ -73,8 +87,8 @@ All figures are from the extracted layout. DRC, LVS and extraction were run with
 | Check | Result |
 |---|---|
 | drc, KLayout deck and Magic's full rules | no violation in halfref |
-| lvs | 166 devices and 22 ports match |
-| pex | 3745 fF of wiring capacitance in halfref, area 78850 um2 |
+| lvs | 158 devices and 22 ports match |
+| pex | 3531 fF of wiring capacitance in halfref, area 77956 um2 |
 
 The run still ends in FAIL, because the pending rows halfref:lvs and halfref:pex stand although nothing fails under them any more.
 
@@ -82,36 +96,36 @@ The wiring capacitance of X, the outputs and the phase lines, in total, to the s
 
 | Net | Wiring (fF) | to vss and vdda (fF) | to the bottom plates (fF) |
 |---|---|---|---|
-| xp | 214.92 | 58.80 | 143.42 |
-| xn | 212.91 | 56.70 | 143.43 |
-| op | 260.27 | 74.36 | 19.04 |
-| on | 259.77 | 58.36 | 18.94 |
-| p1 | 127.47 | 24.00 | 4.77 |
-| p1_b | 130.38 | 36.50 | 9.72 |
-| s2 | 33.66 | 7.91 | 4.91 |
-| s2_b | 48.55 | 12.65 | 11.25 |
-| s2e | 21.03 | 6.90 | 1.69 |
-| s2e_b | 27.48 | 9.21 | 2.37 |
-| s3 | 25.01 | 5.59 | 3.26 |
-| s3_b | 35.15 | 8.69 | 8.18 |
-| s3e | 12.34 | 2.10 | 1.69 |
-| s3e_b | 16.70 | 3.15 | 2.10 |
-| sh | 2.40 | 0.65 | 0.00 |
-| sh_b | 2.80 | 0.74 | 0.00 |
-| p2 | 59.14 | 9.64 | 0.00 |
+| xp | 213.86 | 57.04 | 143.91 |
+| xn | 211.98 | 55.12 | 143.92 |
+| op | 237.42 | 73.12 | 16.24 |
+| on | 236.78 | 56.81 | 16.13 |
+| p1 | 126.65 | 32.14 | 5.74 |
+| p1_b | 52.82 | 10.22 | 0.00 |
+| s2 | 38.79 | 9.58 | 6.19 |
+| s2_b | 45.83 | 13.64 | 11.84 |
+| s2e | 22.85 | 7.51 | 1.74 |
+| s2e_b | 20.82 | 7.17 | 1.83 |
+| s3 | 27.17 | 6.14 | 3.66 |
+| s3_b | 31.91 | 9.84 | 8.74 |
+| s3e | 13.23 | 2.19 | 1.58 |
+| s3e_b | 9.08 | 2.71 | 2.02 |
+| sh | 2.46 | 0.73 | 0.00 |
+| sh_b | 2.65 | 0.73 | 0.00 |
+| p2 | 59.14 | 9.63 | 0.00 |
 | p2_b | 52.13 | 12.26 | 0.00 |
 
-The coupling from each phase line into X, in aF. The phases that switch while X is held (s2e, s2e_b at the end of step 1, p1 and p1_b at the start of step 3) reach both sides alike, so their charge is common mode. What differs between the sides comes from p1 and p1_b, which now run to the OTA on the n side.
+The coupling from each phase line into X, in aF. The phases that switch while X is held (s2e, s2e_b at the end of step 1, p1 and p1_b at the start of step 3) reach both sides alike, so their charge is common mode. p1 and s2 reach X more than before (p1 17 and 67 aF, s2 35 aF), because the native switches on them have gates of L = 0.5 um and stand next to the X switch at the outer end. What differs between the sides comes from p1, which runs to the OTA on the n side (16 aF), and p1_b no longer reaches the core.
 
 | Phase line | into xp (aF) | into xn (aF) |
 |---|---|---|
-| p1 | 16.78 | 66.88 |
-| p1_b | 22.91 | 64.98 |
-| s2 | 35.06 | 35.05 |
-| s2_b | 0.00 | 0.00 |
-| s2e | 327.07 | 322.85 |
+| p1 | 101.00 | 116.81 |
+| p1_b | 0.00 | 0.00 |
+| s2 | 114.81 | 114.04 |
+| s2_b | 22.51 | 22.27 |
+| s2e | 429.24 | 425.51 |
 | s2e_b | 609.85 | 604.28 |
-| s3 | 23.07 | 23.01 |
+| s3 | 29.84 | 29.84 |
 | s3_b | 0.00 | 0.00 |
 | s3e | 6.34 | 6.34 |
 | s3e_b | 0.00 | 0.00 |
@@ -124,18 +138,18 @@ The couplings that act as feedback capacitors in step 3, in fF:
 
 | Pair | fF |
 |---|---|
-| xp to op | 1.052 |
-| xp to on | 1.066 |
-| xn to on | 1.077 |
-| xn to op | 1.066 |
-| b4p to op | 1.753 |
-| b4p to b1p | 1.401 |
-| b4p to b2p | 3.157 |
-| b4p to op and b1p, less b2p | -0.003 |
-| b4n to on | 1.753 |
-| b4n to b1n | 1.405 |
-| b4n to b2n | 3.157 |
-| b4n to on and b1n, less b2n | 0.001 |
+| xp to op | 0.884 |
+| xp to on | 0.895 |
+| xn to on | 0.910 |
+| xn to op | 0.895 |
+| b4p to op | 2.439 |
+| b4p to b1p | 1.294 |
+| b4p to b2p | 3.741 |
+| b4p to op and b1p, less b2p | -0.008 |
+| b4n to on | 2.441 |
+| b4n to b1n | 1.313 |
+| b4n to b2n | 3.745 |
+| b4n to on and b1n, less b2n | 0.009 |
 
 The half level of the extracted generator without mismatch, from `signoff sim signoff/halfref.toml halfref --corner CORNER --at lp=0,1 --samples 0` (the halfref bench with bias_gen and the sequencer), against the locked limit of 0.02 % of Vr:
 
@@ -178,6 +192,9 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 | LVS: two extra pfets and ten extra nets after the C4 switch bars were moved | on the mirrored side the pfet (four strips) has our sources on the generator's drain strips, so the bars missed the metal1 at their end | the template swaps the two ends for a mirrored device with an even strip count |
 | the C4 switch's own drain-source coupling stayed at 1.1 fF after its bars were moved apart | the local interconnect strips run the full finger length whatever the via coverage | taken up by the b2 finger, which is set from the extraction |
 | b4 coupled 1.1 fF to b2 and 0.6 fF to b1 in each array row that holds a C4 unit | the b4 track ran 2.4 um from the b2 track over the width of the array | vss tracks on both sides of the b4 track and under every row's plates |
+| Magic stopped on the link of vhp after the phase-1 pfets were removed | vhp has no device in the pfet row any more, so it has no track in the pfet channel | vhp keeps its nfet track only and is not linked |
+| MIM spacing errors (capm.11 and capm.2b_a) beside the dummy column after the redraw | the risers had been kept off the array by the wide pfet row, and with the narrower rows they came within 1.2 um of the dummies' bottom plates | the risers start at least 8.6 um from the dummy column's centre whatever the rows' width |
+| the b4 sum rose to 0.66 fF and the X couplings fell out of balance by 0.17 fF after the redraw | b4 to op rose from 1.75 to 2.44 fF, and the native X switch couples less to its own output | `comp4` from 25.4 to 34.4 um and `comp` from 11.7 to 9.2 um, both set from the extraction |
 
 ## Open items
 
