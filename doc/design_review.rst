@@ -91,7 +91,7 @@ Before design work started, three independent reviews of the plan, each given on
      - The halfref bench took its bias from an ideal 10 uA sink and its phases from PWL sources, so the half level was judged at a current and a timing that the generator never sees (bias_gen gives 6.9 uA at ss_cold and 14.4 uA at ff_hot).
      - serious
      - The bench takes ibh from bias_gen and every phase from the sequencer, both schematic and included as plain SPICE, with the modulator's phase-line loads. With the real edges the level moved by +0.75 mV at tt, which led to F3's cause below.
-     - halfref bench in signoff/halfref.toml at every corner in both modes (on the schematic until the layout matches, see signoff/pending).
+     - halfref bench in signoff/halfref.toml at every corner in both modes, on the extracted generator. With the real edges the level also missed at ss_cold, where step 1 did not settle through mid-supply switches of 1.4 kohm and the bench read inside the p1_b edge; native nfets, nfet-only phase-1 switches and a new slot-2 order fixed it on the schematic.
    * - F2
      - The plan still asked for switch pfets in wells tied to the driven side, which are forward-biased while off.
      - moderate
@@ -110,7 +110,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - F5
      - The first integrations after reset were short, so the first valid code after reset was unknown.
      - moderate
-     - benches/reset_ramp.sp starts the whole modulator from a 2 us supply ramp with the clock running and releases rst_n at an arbitrary phase. With the first-cut generator it found the generator's outputs stuck at the supply through reset and the half level missing for 13 fs clocks after release, which the switched-capacitor CMFB of halfref_ota was designed to avoid.
+     - benches/reset_ramp.sp starts the whole modulator from a 2 us supply ramp with the clock running and releases rst_n at an arbitrary phase. With the first-cut generator it found the generator's outputs stuck at the supply through reset and the half level missing for 13 fs clocks after release, which the switched-capacitor CMFB of halfref_ota was designed to avoid. Later it found the amplifier's replica bias branch left without current by the ramp, which a start-up device now prevents. Every integration follows the loop from the fifth fs clock after release at every corner in both modes.
      - Row reset_one_level (one DAC level per side in every phase 1, none in phase 2, both modes, every corner); the bench prints valid_clock, the first clock after which every integration follows the loop equations within 1 %.
    * - F6
      - CI would outgrow its 120 minutes, and the README's time came from a loaded machine.
@@ -140,5 +140,5 @@ Before design work started, three independent reviews of the plan, each given on
    * - V6
      - The routes between the OTA and the array were an estimated 10 fF to ground, so no extraction would see coupling into X.
      - serious
-     - The generator is drawn as one cell, halfref, whose top script routes X, the outputs and the phase lines, and signoff/halfref.toml judges that cell. Its first drawing met the level at tt after extraction. It predates the switched-capacitor CMFB and s3e, so its LVS fails now and the estimated loads stay in spice/halfref.sp until it matches.
-     - halfref:spec:halfref_error after extraction; the planted fault tests/faults/x_along_p1.patch, written but not listed until the layout matches.
+     - The generator is drawn as one cell, halfref, whose top script routes X, the outputs and the phase lines, and signoff/halfref.toml judges that cell. The drawing follows the switched-capacitor CMFB, s3e, the start-up device and the native switches, passes DRC and matches LVS, and its schematics have lost their estimated loads. signoff/modulator.toml takes the same extracted cell for every deck that holds the whole generator.
+     - halfref:spec:halfref_error after extraction, and the planted fault tests/faults/x_along_p1.patch, listed in signoff/halfref.toml.
