@@ -151,20 +151,20 @@ The couplings that act as feedback capacitors in step 3, in fF:
 | b4n to b2n | 3.745 |
 | b4n to on and b1n, less b2n | 0.009 |
 
-The half level of the extracted generator without mismatch, from `signoff sim signoff/halfref.toml halfref --corner CORNER --at lp=0,1 --samples 0` (the halfref bench with bias_gen and the sequencer), against the locked limit of 0.02 % of Vr:
+The half level of the extracted generator without mismatch, from `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 0 -j 2` (the halfref bench with bias_gen and the sequencer), against the locked limit of 0.02 % of Vr:
 
-| Corner, mode | error_pct, % of Vr | x_reset_mv | vh_mv | schematic error_pct (doc/halfref.md) |
+| Corner, mode | error_pct, % of Vr | x_reset_mv | vh_mv | before the redraw, % of Vr |
 |---|---|---|---|---|
-| tt, fast | 0.0155 | 0.131 | 399.88 | 0.0035 |
-| tt, low power | 0.0192 | 0.002 | 400.15 | 0.0072 |
-| ss_cold, fast | 1.635 | -12.07 | 413.08 | 0.581 |
-| ss_cold, low power | 0.0043 | 0.029 | 399.97 | 0.294 |
-| ff_hot, fast | 0.0214 | -0.025 | 400.17 | 0.0059 |
-| ff_hot, low power | 0.0279 | -0.001 | 400.22 | 0.0117 |
+| tt, fast | 0.0187 | 0.084 | 400.15 | 0.0155 |
+| tt, low power | 0.0180 | 0.002 | 400.14 | 0.0192 |
+| ss_cold, fast | 0.0074 | -0.096 | 399.94 | 1.635 |
+| ss_cold, low power | 0.0076 | 0.003 | 400.06 | 0.0043 |
+| ff_hot, fast | 0.0167 | 0.011 | 400.13 | 0.0214 |
+| ff_hot, low power | 0.0083 | 0.078 | 400.07 | 0.0279 |
 
-So without mismatch the extracted level meets the row at tt in both modes, with little margin in low-power mode, and misses at ff_hot in both modes by 0.2 mV or less. At ss_cold in fast mode X trails the output by 12 mV when the reset opens (2.1 mV on the schematic), because X now carries about 215 fF of wiring, and the level is 13 mV high. That is the ss_cold reset problem of doc/halfref.md made worse, and is left to its own work. In low-power mode ss_cold is well inside the row on the extracted layout.
+So without mismatch the extracted level now meets the row at all three corners in both modes. The native switches settle the X reset at ss_cold in fast mode (-0.10 mV against -12 mV before), and the level there drops from 1.6 % to 0.0074 %. Every level is now high by 0.06 to 0.15 mV, and tt is the closest to the limit in both modes (0.0187 and 0.0180 %).
 
-With mismatch at tt (`signoff sim signoff/halfref.toml halfref --corner tt --at lp=0,1 --samples 5`) the level spreads from 0.0077 to 0.0288 % in fast mode (1 of 5 samples over) and from 0.0140 to 0.0267 % in low-power mode (2 of 5 over). The mismatch samples at ss_cold and ff_hot were not run.
+The mismatch samples were not run on the redrawn core. Before the redraw, at tt (`signoff sim signoff/halfref.toml halfref --corner tt --at lp=0,1 --samples 5`), the level spread from 0.0077 to 0.0288 % in fast mode and from 0.0140 to 0.0267 % in low-power mode.
 
 The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. It passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs,pex` on a patched copy), raises the coupling from p1 into xp from 17 to 323 aF, and, because the jog leaves the reach of the metal5 output run, changes xp to op and xp to on from 1.05 and 1.07 fF to 1.51 and 0.34 fF. On the tt bench of the patched copy (same command, no mismatch) it moves the level by -0.16 mV in fast mode (0.0354 %, 399.72 mV) and by -0.15 mV in low-power mode (0.0003 %, 400.00 mV), so the row fails in fast mode. It is listed as a [[fault]] of signoff/halfref.toml.
 
