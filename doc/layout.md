@@ -166,7 +166,7 @@ So without mismatch the extracted level now meets the row at all three corners i
 
 The mismatch samples were not run on the redrawn core. Before the redraw, at tt (`signoff sim signoff/halfref.toml halfref --corner tt --at lp=0,1 --samples 5`), the level spread from 0.0077 to 0.0288 % in fast mode and from 0.0140 to 0.0267 % in low-power mode.
 
-The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. It passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs,pex` on a patched copy), raises the coupling from p1 into xp from 17 to 323 aF, and, because the jog leaves the reach of the metal5 output run, changes xp to op and xp to on from 1.05 and 1.07 fF to 1.51 and 0.34 fF. On the tt bench of the patched copy (same command, no mismatch) it moves the level by -0.16 mV in fast mode (0.0354 %, 399.72 mV) and by -0.15 mV in low-power mode (0.0003 %, 400.00 mV), so the row fails in fast mode. It is listed as a [[fault]] of signoff/halfref.toml.
+The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. On the redrawn core it raises the coupling from p1 into xp from 101 to 454 aF and changes xp to op and xp to on from 0.88 and 0.90 fF to 1.60 and 0.34 fF (`signoff extract` and layout/wiring.py on a patched copy). On the tt bench of that copy (the command above with `--corner tt`) it moves the level by -0.31 mV in both modes, to 0.0204 % (399.84 mV) in fast mode and 0.0210 % (399.83 mV) in low-power mode, so the row fails at tt, though by a thin margin. DRC and LVS of the patched copy and its other corners were not run on the redrawn core. It is listed as a [[fault]] of signoff/halfref.toml.
 
 ## Problems met and their fixes
 
@@ -198,9 +198,9 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 
 ## Open items
 
-- The extracted level misses the row at ff_hot without mismatch (0.0214 % and 0.0279 %), and sits at 0.0192 % at tt in low-power mode. In a hand-run copy of the generated ff_hot deck in fast mode, the level came to 0.0093 % with the couplings between nets removed (those to vss and vdda kept) and to 0.0072 % with all wiring removed, so about 0.1 mV comes from couplings that are not among the sums above. Removing only the couplings that involve an inner net of the OTA gave 0.0181 %, and removing all the others gave 0.0098 %, so most of it lies in the core and the routing band. It is not traced further.
-- At ss_cold in fast mode the X reset does not settle (see above), which belongs to the ss_cold work on the schematic.
+- Every extracted level is high by 0.06 to 0.15 mV, and tt is the closest to the limit (0.0187 % in fast mode). An earlier trace on the previous core found about 0.1 mV in couplings outside the sums above, mostly in the core and the routing band. It was not repeated on the redrawn core.
+- C(b4, op) rose from 1.75 to 2.44 fF in the redraw, and `comp4` now takes up 0.7 fF more of it. The cause was not traced. The M4O devices and their neighbours are unchanged, and the pfet row, and with it M4OPp, moved toward the axis.
 - The OTA is 288 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
-- The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device, so their extracted devices fall in other model bins than the schematic's.
-- The mismatch samples of the row were run at tt only (3 of 10 over the limit). The fault runs its row at every corner in CI (30 runs of the generator bench), and it can only show a passing row turned into a failing one once the clean row passes at ss_cold and ff_hot.
+- The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device (the native nfets of 8 and 16 um too), so their extracted devices fall in other model bins than the schematic's.
+- The mismatch samples of the row were not run on the redrawn core (before it, 3 of 10 at tt were over the limit). The fault turns the passing row into a failing one at tt by 0.0004 % only, and its other corners were not run.
 - The pending rows halfref:lvs and halfref:pex and the project rows halfref_layout and fault_layout are closed by this drawing and are to be removed from signoff/pending.
