@@ -167,7 +167,9 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 
 The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. Under mismatch, ff_hot in low-power mode is the tight case (0.0193 % worst of five samples, 0.0125 % without mismatch), and the five samples at tt and at ff_hot in fast mode were not run. The layout does not follow it yet (19 nfets of the core change to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double in width).
 
-With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and its effect on dac_linearity has not been run.
+With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and dac_linearity with it is in the modulator note (0.010 % at ss_cold, 0.049 % at tt and 0.087 % at ff_hot).
+
+On the extracted generator (the locked row, 5 samples, this round's CI run of `signoff run signoff/halfref.toml`) the worst sample reads 0.0194 / 0.0146 % at tt, 0.0669 / 0.0106 % at ss_cold and 0.0250 / 0.0075 % at ff_hot (fast / lp), so the row is missed in fast mode at ss_cold and ff_hot. The samples that miss at ss_cold leave X 2 to 4 mV off at the end of step 1 and still drift by about 20 uV over the last sample, so step 1 under mismatch at ss_cold is the next thing to trace. The schematic with 5 samples at ss_cold in fast mode read 0.0121 % worst, so the extracted wiring on X (about 215 fF) slows that step further.
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
