@@ -70,9 +70,9 @@ make modulator    # the main job: the typical whole-modulator run in fast mode
 make test         # the measurement tests
 ```
 
-Both install the Python packages of requirements.txt and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog.
+Both install the Python packages of requirements.txt and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog. modulator.toml lists the drawn generator as the cell halfref with its layout, so every deck that holds the whole generator (the modulator, dac_levels, reset_ramp) simulates it as extracted, and the amplifier's own bench (halfref_ota) includes the two leaf schematics as plain SPICE.
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the model, the decimator and a generator layout that matches its schematic are missing, and while the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the model and the decimator are missing, and while the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
 
 Outside CI, benches/design.toml holds the design benches that have no row (settling, ota2_swing) and two more corners with the passives against the transistors, for example `signoff sim benches/design.toml settling --corner ss_cold --at lp=0,1`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.md), and `make layout-png` redraws the layout pictures.
 
