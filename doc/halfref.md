@@ -169,7 +169,7 @@ The generator now meets the level without mismatch at tt, ss_cold and ff_hot in 
 
 With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and dac_linearity with it is in the modulator note (0.010 % at ss_cold, 0.049 % at tt and 0.087 % at ff_hot).
 
-On the extracted generator (the locked row, 5 samples, this round's CI run of `signoff run signoff/halfref.toml`) the worst sample reads 0.0194 / 0.0146 % at tt, 0.0669 / 0.0106 % at ss_cold and 0.0250 / 0.0075 % at ff_hot (fast / lp), so the row is missed in fast mode at ss_cold and ff_hot. The samples that miss at ss_cold leave X 2 to 4 mV off at the end of step 1 and still drift by about 20 uV over the last sample, so step 1 under mismatch at ss_cold is the next thing to trace. The schematic with 5 samples at ss_cold in fast mode read 0.0121 % worst, so the extracted wiring on X (about 215 fF) slows that step further.
+On the extracted generator (the locked row, 5 samples, this round's CI run of `signoff run signoff/halfref.toml`) the worst sample reads 0.0194 / 0.0146 % at tt, 0.0669 / 0.0106 % at ss_cold and 0.0250 / 0.0075 % at ff_hot (fast / lp), so the row is missed in fast mode at ss_cold and ff_hot. X ends step 1 at the amplifier's offset, up to 5.1 mV across the samples at ss_cold, which the three steps should cancel, and the worst sample there still drifts by 21 uV over its last sample, so the settling of an offset-carrying step under mismatch at ss_cold is the next thing to trace. The schematic with 5 samples at ss_cold in fast mode read 0.0121 % worst, so the extracted wiring on X (about 215 fF) slows that step further.
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
