@@ -33,7 +33,7 @@ rvg vg_src vg 10
 vinjp gp xp dc {-dd/2} ac {acd/2}
 vinjn gn xn dc {dd/2} ac {-acd/2}
 xota vdda vss gn gp op on vcm ib p1 p1_b p2 p2_b halfref_ota
-xcore vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 p1_b s3 s3_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref_core
+xcore vdda vss vrefp vrefn vcm xp xn op on vhp vhn p1 s3 s3_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref_core
 cwxp xp vss 10f
 cwxn xn vss 10f
 cwop op vss 10f

@@ -173,4 +173,6 @@ On the extracted generator (the locked row, 5 samples, this round's CI run of `s
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
+The amplifier bench (benches/halfref_ota.sp) lost its generator instance when the core dropped p1_b, and the CI run of this round stopped there ("Too many parameters for subcircuit type halfref_core"). With the port list mended, `signoff sim signoff/modulator.toml halfref_ota --corner tt,ss_cold,ff_hot --at lp=0,1` (schematic) gives gain 91.8 / 89.5 dB at tt, 87.8 / 85.7 dB at ss_cold and 82.3 / 77.7 dB at ff_hot (fast / lp), pm 82.8 deg and cm_pm 86.9 deg at worst. The gain at ff_hot fell from 93.3 / 90.9 dB, which we take to be the off-state leakage of the native switches at 85 C loading X and the outputs; it was not traced further.
+
 Running a deck by hand needs the PDK's ngspice start-up file (libs.tech/ngspice/spinit, which sets ngbehavior=hsa) as .spiceinit, for example through SPICE_USERINIT_DIR. The sign-off tool writes its own.
