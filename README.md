@@ -22,44 +22,42 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-All figures are from the schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Unless a row says otherwise they come from one run of `bash .ci/run` in a fresh clone of commit 9f38d39 with an empty HOME (the sign-off tool running every bench). No figure here is from an extracted layout yet: the drawn generator does not match its schematic since its CMFB and the early s3 of C4 changed (see signoff/pending).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Figures marked CI come from one run of `bash .ci/run` in a fresh clone of commit 677a1c9 with an empty HOME; the others name their `signoff sim` run. Everything else is schematic.
 
-| Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp |
-|---|---|---|---|---|
-| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS | 1 % FS max | 0.027 / 0.027 % | 0.015 / 0.050 % | 0.050 / 0.058 % |
-| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.592 / 0.103 % | | |
-| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1207 / 315 uA | 781 / 199 uA | 1746 / 463 uA |
-| halfref_gain | 70 dB min | 92.0 / 89.9 dB | 87.8 / 85.7 dB | 93.3 / 90.9 dB |
-| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 86.9 / 88.6, 87.9 / 87.6 deg | 82.5 / 78.7, 85.6 / 91.0 deg | 86.5 / 86.9, 87.8 / 87.0 deg |
-| ota1_pm / ota1_cm_pm | 60 / 45 deg min | 71.9 / 93.1, 74.7 / 96.5 deg | 71.4 / 93.3, 84.8 / 96.2 deg | 65.9 / 93.9, 70.1 / 96.9 deg |
-| ota2_pm / ota2_cm_pm | 60 / 45 deg min | 69.5 / 95.1, 70.9 / 93.3 deg | 75.2 / 94.3, 77.8 / 90.9 deg | 65.2 / 101.3, 66.4 / 93.3 deg |
-| bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 |
-| halfref_error (drawn generator, extracted, 5 samples) | 0.02 % of Vr max | open: the layout does not match | | |
-| halfref_error on the schematic, no mismatch (signoff sim, halfref bench) | 0.02 % of Vr max | 0.0035 / 0.0072 % | 0.58 / 0.29 % (unmet) | 0.0059 / 0.0117 % |
-| dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 |
-| dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.067 % (unmet) | 0.060 % (unmet) | 0.104 % (unmet) |
-| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.55, 1.56 ns | 3.90, 1.71, 1.40 ns | 2.16, 1.18, 1.17 ns |
-| reset_one_level (a row of our own), phases with a wrong selection | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| sndr_fast, sndr_lp, sfdr_lp, model_agreement | | not built | | |
+| Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
+|---|---|---|---|---|---|
+| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0194 / 0.0146 % | 0.0669 / 0.0106 % (fast unmet) | 0.0250 / 0.0075 % (fast unmet) | CI |
+| halfref_error, extracted, no mismatch | 0.02 % of Vr max | 0.0187 / 0.0180 % | 0.0074 / 0.0076 % | 0.0167 / 0.0083 % | signoff sim, doc/layout.md |
+| DRC, LVS, extraction of the generator | zero, match | pass, 158 devices and 22 ports, 3531 fF of wiring | | | CI |
+| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.050 / 0.048 % | 0.069 / 0.008 % | 0.115 / 0.159 % | CI |
+| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.193 / 0.164 % | | | CI |
+| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1207 / 315 uA | 779 / 199 uA | 1748 / 468 uA | CI |
+| halfref_gain | 70 dB min | 91.8 / 89.5 dB | 87.8 / 85.7 dB | 82.3 / 77.7 dB | signoff sim (the CI run could not run this bench, see below) |
+| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 87.5 / 88.4, 88.1 / 87.4 deg | 90.0 / 94.2, 88.8 / 89.8 deg | 85.9 / 86.9, 82.8 / 88.3 deg | signoff sim |
+| ota1_pm / ota1_cm_pm, ota2_pm / ota2_cm_pm | 60 / 45 deg min | unchanged this round, see the previous table in doc/amplifiers.md | | | |
+| bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | CI |
+| dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 | signoff sim, schematic generator |
+| dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.049 % (unmet) | 0.010 % | 0.087 % (unmet) | signoff sim, schematic generator |
+| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | signoff sim |
+| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 4 | 0 / 0, clock 5 / 3 | signoff sim, schematic generator |
+| sndr_fast, sndr_lp, sfdr_lp, model_agreement | | not built | | | |
 
-The amplifiers' gains (ota_int1 64 dB or more, ota_int2 51 dB or more), the integrators' settling at ss_cold (0.045 % and 0.25 % in 40 ns in fast mode) and the x2 swing (0.55 V at ss_cold in fast mode before the gain falls by 6 dB) are design targets recorded in doc/amplifiers.md. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md.
+The whole-modulator figures moved with the extracted generator and this round's switches (the previous CI run read 0.027 / 0.027 % at tt and 0.050 / 0.058 % at ff_hot on the schematic). The amplifiers' gains, the integrators' settling at ss_cold and the x2 swing are design targets recorded in doc/amplifiers.md, from before this round's sequencer change. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md, from before this round.
 
 ## CI time
 
-The CI run above took 39 minutes on 8 cores (a crossings run at nice 19 on 2 cores shared the machine for its first 13 minutes), and its children used 259 minutes of CPU. The sign-off tool runs the benches of a configuration side by side, so the eight whole-modulator runs decide the time.
+The CI run above started with the last extracted runs of the layout work still on the machine for its first 11 minutes. Its halfref stage took 43 minutes on 8 cores (the row's 30 extracted runs 21 minutes, the layout fault's reruns 22 minutes), and each whole-modulator run took about 40 minutes of CPU against 20 to 28 on the schematic generator. The modulator stage was still running when this README was written, so the run's total time, its CPU table and its exit status are not recorded here; from the stages that finished, CI now needs more than 100 minutes on 8 cores, over the budget. In that run the halfref_ota bench failed to start, because its deck still gave the core the p1_b port that the core had just lost, and the layout fault could not be judged while the clean row fails (it is now on signoff/pending). Both are mended after the run and were checked only by the `signoff sim` runs named above.
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
-| modulator (whole transistor modulator, 294 fs clocks) | 8 | 192.8 |
-| reset_ramp | 6 | 31.4 |
-| dac_levels | 3 | 15.4 |
-| fault miswired_vrefn (dac_levels) | 3 | 15.5 |
-| sequencer | 3 | 2.1 |
-| halfref_ota | 6 | 1.5 |
-| ota1, ota2, startup | 6 each | 0.2, 0.2, 0.1 |
-| fault no_startup (startup) | 6 | 0.1 |
+| halfref (extracted, 12 samples after release) | 30 | about 4 each, 21 minutes of wall time on 8 cores |
+| fault x_along_p1 (halfref) | 30 | 22 minutes of wall time |
+| modulator (whole transistor modulator, generator extracted) | 8 | about 40 each |
+| dac_levels at reltol 1e-4 | 3 | about 12.5 each (signoff sim) |
+| fault miswired_vrefn (dac_levels) | 3 | about 12.5 each (estimate from dac_levels) |
+| reset_ramp, sequencer, halfref_ota, ota1, ota2, startup, fault no_startup | | 31.4, 2.1, 1.5, 0.2, 0.2, 0.1, 0.1 in the previous CI run |
 
-Each run is one ngspice thread, timed from its command file to its log (the table that .ci/run prints). halfref.toml ran no simulation in this run, because its layout is not extracted; its 30 runs of about 2 minutes each will add about 60 CPU minutes once it is. From the CPU total, CI needs at least 4 cores to finish inside its 120 minutes with margin (about 65 to 70 minutes); 3 cores would be near 90 to 100 minutes and 2 cores would not finish. This is an estimate from the total, not a run on fewer cores. The 30-minute aim is missed; the whole-modulator run is the lever (doc/modulator.md has short comparisons of simulator options, where reltol 2e-3 saved 23 % in a cut-down run).
+The levers for the next round are the whole-modulator runs (a reltol of 2e-3 saved 26 % but moved the mean by 0.061 % FS, doc/modulator.md), the layout fault's reruns, and the extracted generator's netlist in the whole-modulator runs.
 
 ## Set-up and use
 
