@@ -46,7 +46,7 @@ The whole-modulator figures moved with the extracted generator and this round's 
 
 ## CI time
 
-The CI run above started with the last extracted runs of the layout work still on the machine for its first 11 minutes. Its halfref stage took 43 minutes on 8 cores (the row's 30 extracted runs 21 minutes, the layout fault's reruns 22 minutes), and each whole-modulator run took about 40 minutes of CPU against 20 to 28 on the schematic generator. The modulator stage was still running when this README was written, so the run's total time, its CPU table and its exit status are not recorded here; from the stages that finished, CI now needs more than 100 minutes on 8 cores, over the budget. In that run the halfref_ota bench failed to start, because its deck still gave the core the p1_b port that the core had just lost, and the layout fault could not be judged while the clean row fails (it is now on signoff/pending). Both are mended after the run and were checked only by the `signoff sim` runs named above.
+The CI run above started with the last extracted runs of the layout work still on the machine for its first 11 minutes. Its halfref stage took 43 minutes on 8 cores (the row's 30 extracted runs 21 minutes, the layout fault's reruns 22 minutes), and each whole-modulator run took about 40 minutes of CPU against 20 to 28 on the schematic generator. The modulator stage was still running when this README was written, so the run's total time, its CPU table and its exit status are not recorded here; from the stages that finished we estimate about 110 minutes on 8 cores, over the 100-minute budget (signoff/pending, ci_time). In that run the halfref_ota bench failed to start, because its deck still gave the core the p1_b port that the core had just lost, and the layout fault could not be judged while the clean row fails (it is now on signoff/pending). Both are mended after the run and were checked only by the `signoff sim` runs named above.
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
