@@ -39,7 +39,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 | signoff sim, schematic generator |
 | dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.049 % (unmet) | 0.010 % | 0.087 % (unmet) | signoff sim, schematic generator |
 | phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | signoff sim |
-| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 4 | 0 / 0, clock 5 / 3 | signoff sim, schematic generator |
+| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI, generator extracted (signoff sim on the schematic generator: clock 4 at ss_cold lp) |
 | sndr_fast, sndr_lp, sfdr_lp, model_agreement | | not built | | | |
 
 The whole-modulator figures moved with the extracted generator and this round's switches (the previous CI run read 0.027 / 0.027 % at tt and 0.050 / 0.058 % at ff_hot on the schematic). The amplifiers' gains, the integrators' settling at ss_cold and the x2 swing are design targets recorded in doc/amplifiers.md, from before this round's sequencer change. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md, from before this round.
