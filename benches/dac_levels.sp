@@ -102,7 +102,7 @@ xseq vccd 0 clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s
 xsel vccd 0 therm3 therm2 therm1 therm0 p1 dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b uap uap_b uaz uaz_b
 + uam uam_b ubp ubp_b ubz ubz_b ubm ubm_b level_select
 xhalf vdda 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
-* est. wire out of the drawn generator, as in spice/sd_modulator.sp
+* est. wire out of the drawn generator: vhp and vhn as in spice/sd_modulator.sp, ibh half of its 40 fF
 cwvhp vhp 0 20f
 cwvhn vhn 0 20f
 cwibh ibh 0 20f

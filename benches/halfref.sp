@@ -90,7 +90,7 @@ cfs fs_clk 0 10f
 * the generator, its supply current sensed alone
 vsense vdda vdda_h 0
 xdut vdda_h 0 vrefp vrefn vcm ibh vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
-* est. wire out of the drawn generator, as in spice/sd_modulator.sp
+* est. wire out of the drawn generator: vhp and vhn as in spice/sd_modulator.sp, ibh half of its 40 fF
 cwvhp vhp 0 20f
 cwvhn vhn 0 20f
 cwibh ibh 0 20f
