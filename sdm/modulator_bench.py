@@ -96,7 +96,7 @@ def own_levels(netlist):
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
-    parser.add_argument("--settle", type=int, default=32, help="fs clocks after release before the mean")
+    parser.add_argument("--settle", type=int, default=16, help="fs clocks after release before the mean")
     parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
     parser.add_argument("--reset", type=int, default=4, help="fs clocks in reset")
     parser.add_argument("--lp", type=int, default=None, help="mode pin; default from SIGNOFF_LP, else 0")

@@ -4,7 +4,7 @@ spice/sd_modulator.sp joins the leaves through the levels integrator1, integrato
 
 ## Modulator bench
 
-`python3 -m sdm.modulator_bench` writes one deck around sd_modulator with the plan's source impedances (references and vcm 10 ohm with 1 nF, the input 100 ohm per side, clk with 100 ps edges through 50 ohm, rst_n and lp through 50 ohm). The input is 0.3 of full scale DC (0.24 V differential). Reset is held for 4 fs clocks and released at 0.37 of a clock period, so the release falls at an arbitrary point of the clock. After 32 fs clocks to settle, the five-level code is read at each rising edge of fs_clk and averaged with sinc2 weights (a triangle spanning 256 clocks). The bench prints
+`python3 -m sdm.modulator_bench` writes one deck around sd_modulator with the plan's source impedances (references and vcm 10 ohm with 1 nF, the input 100 ohm per side, clk with 100 ps edges through 50 ohm, rst_n and lp through 50 ohm). The input is 0.3 of full scale DC (0.24 V differential). Reset is held for 4 fs clocks and released at 0.37 of a clock period, so the release falls at an arbitrary point of the clock. After 16 fs clocks to settle (reset_ramp finds every integration on the loop from the fifth fs clock), the five-level code is read at each rising edge of fs_clk and averaged with sinc2 weights (a triangle spanning 256 clocks). The bench prints
 
 | Figure | Meaning |
 |---|---|
@@ -63,7 +63,7 @@ Shorter runs were used to compare simulator options, because a whole run did not
 | klu trtol=10 reltol=2e-3 | 54.2 | 3042 | 0.9375 | 16.8871 | 1032.70 |
 | klu trtol=10 method=gear maxord=2 | 93.4 | 5730 | 0.9375 | 16.8862 | 1032.62 |
 
-A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. A whole run with reltol 2e-3 was then made against the bench as it stands, both at tt in fast mode through `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0` on the schematic, side by side on one core each. The CPU time fell from 28.1 to 20.8 minutes (26 %), but code_mean moved from 0.60028 to 0.59906, which is 0.061 % of full scale on the mean against the 0.02 % we allow an option to move it, so the bench keeps the default reltol. Whether the 32 settling clocks can be cut was not tested. Cutting them to 8 would save 24 of about 294 clock periods, about 8 % of a run.
+A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. A whole run with reltol 2e-3 was then made against the bench as it stands, both at tt in fast mode through `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0` on the schematic, side by side on one core each. The CPU time fell from 28.1 to 20.8 minutes (26 %), but code_mean moved from 0.60028 to 0.59906, which is 0.061 % of full scale on the mean against the 0.02 % we allow an option to move it, so the bench keeps the default reltol. The settle was then cut from 32 to 16 fs clocks, because reset_ramp finds every integration on the loop from the fifth clock after release. With the generator extracted, `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 0` read a mean error of 0.0467 % of full scale with 16 clocks, against 0.0497 % in the CI run of commit 677a1c9 with 32, so the shorter settle moves the mean by 0.003 % and saves 16 of about 294 clock periods.
 
 ## Start from a supply ramp
 
@@ -79,7 +79,7 @@ These come from `signoff sim signoff/modulator.toml reset_ramp --corner C --at l
 
 ## Design failures
 
-The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 32 clocks and was not affected.
+The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 16 clocks and was not affected.
 
 In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed because the deck saves only a few nodes, and ngspice looks such a pair up as a vector of its own. Differential probes (a unity VCVS on a node of the bench) now carry x1, Vr and the half level.
 
