@@ -124,8 +124,9 @@ evr vrd 0 vrefp vrefn 1
 evh vhd 0 vhp vhn 1
 
 * Levels are read to 0.02 % of Vr across 0.3 ns edges; the default reltol of 1e-3 scatters them
-* from one clock to the next, so the deck runs at 1e-4 as benches/halfref.sp does.
-.options reltol=1e-4
+* from one clock to the next. At 3e-4 every code stayed within 0.0024 % of Vr of a 1e-4 run at tt
+* and ff_hot, in 60 % of its time; go back to 1e-4 when the worst code nears the limit.
+.options reltol=3e-4
 
 .control
 set num_threads=1

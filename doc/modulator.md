@@ -97,3 +97,5 @@ dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because a
 | vh_loaded_error_pct | 0.0052 | -0.0063 | 0.0069 | |
 
 The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. In scratch copies of the deck with the level printed every clock, the half level dips by 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises and before p1 moves. Only the codes with Cd1 on vhp and vhn see it, so we take it to be the charge of integrator 1's far-plate switches on p1e (30/60 um) kicking the Cd1 plates, which the generator's output cannot hold through the edge while vrefp, vrefn and vcm sit on 1 nF. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4), which fits, because it made the p1e_b edge faster. The next steps are a slower p1e_b edge, or a lower impedance at vh during it (a wider hold switch or more hold capacitance).
+
+With the generator extracted (`signoff sim signoff/modulator.toml dac_levels --corner tt` and `--corner ff_hot`, one core each) the worst code reads 0.0916 % at tt and 0.0729 % at ff_hot at reltol 1e-4. The ±1 codes are too large at tt and too small at ff_hot, so the kick changes sign between the corners. The same runs at reltol 3e-4 read 0.0908 % and 0.0724 %, with every code within 0.0024 % of Vr of the 1e-4 run, in 58 % and 62 % of the CPU time (651 against 1127 s at tt, 634 against 1029 s at ff_hot). The deck now runs at 3e-4 to keep CI within its time, and should go back to 1e-4 once the worst code comes near the limit.
