@@ -43,11 +43,11 @@ set devices {
     MNRC  nfet_01v8      10   1    1 {vbrc vbn vss}
     MNBC  nfet_01v8      10   1    1 {vbpc vbn vss}
 
-    MTAIL nfet_01v8     160   1   16 {tail vbn vss}
-    MINP  nfet_01v8_lvt  40   0.5  4 {folda -inp tail}
-    MINN  nfet_01v8_lvt  40   0.5  4 {foldb -inn tail}
-    MPSA  pfet_01v8_lvt 180   1   18 {folda ib vdda}
-    MPSB  pfet_01v8_lvt 180   1   18 {foldb ib vdda}
+    MTAIL nfet_01v8     220   1   22 {tail vbn vss}
+    MINP  nfet_01v8_lvt  60   0.5  6 {folda -inp tail}
+    MINN  nfet_01v8_lvt  60   0.5  6 {foldb -inn tail}
+    MPSA  pfet_01v8_lvt 200   1   20 {folda ib vdda}
+    MPSB  pfet_01v8_lvt 200   1   20 {foldb ib vdda}
     MPCA  pfet_01v8_lvt 100   0.5 10 {outn gpa folda}
     MPCB  pfet_01v8_lvt 100   0.5 10 {outp gpb foldb}
     MNCA  nfet_01v8_lvt  60   0.5  6 {outn gna srca}
@@ -78,7 +78,7 @@ set devices {
     MTMB1 nfet_01v8       4   1    1 {gpb bdb vss}
     MTMB2 nfet_01v8       4   1    1 {bdb bdb vss}
 
-    MCR   pfet_01v8_lvt  40   1    4 {vbcm ib vdda}
+    MCR   pfet_01v8_lvt  38   1    4 {vbcm ib vdda}
     MCS   nfet_01v8      20   1    2 {vbcm vbn vss}
     MCD   nfet_01v8      10.6 0.25 1 {vbcm vbcm vss}
 

@@ -16,7 +16,7 @@ C {devices/ipin.sym} -200 180 0 0 {name=p9 lab=p1}
 C {devices/ipin.sym} -200 200 0 0 {name=p10 lab=p1_b}
 C {devices/ipin.sym} -200 220 0 0 {name=p11 lab=p2}
 C {devices/ipin.sym} -200 240 0 0 {name=p12 lab=p2_b}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPSA W=180 L=1 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPSA W=200 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l6 lab=vcmfb}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 1 {name=MPSB W=180 L=1 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 1 {name=MPSB W=200 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,17 +64,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l14 lab=vcmfb}
 C {devices/lab_pin.sym} 1580 430 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 170 0 0 {name=MINP W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 170 0 0 {name=MINP W=60 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1180 170 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 170 0 1 {name=MINN W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 170 0 1 {name=MINN W=60 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 310 0 0 {name=MTAIL W=160 L=1 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 310 0 0 {name=MTAIL W=220 L=1 nf=22 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -272,7 +272,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l90 lab=vbn}
 C {devices/lab_pin.sym} 460 300 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 460 270 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 620 0 0 {name=MCR W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 620 0 0 {name=MCR W=38 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -748,4 +748,7 @@ C {devices/lab_pin.sym} 320 420 0 0 {name=l227 lab=vbrc}
 C {devices/lab_pin.sym} 360 390 0 1 {name=l228 lab=vdda}
 C {devices/lab_pin.sym} 360 450 0 1 {name=l229 lab=vbn}
 C {devices/lab_pin.sym} 360 420 0 1 {name=l230 lab=vss}
+T {MTAIL 220/1 and MINP/MINN 60/0.5: more gm so that step 3 settles at ss_cold in fast mode} 1060 380 0 0 0.3 0.3 {}
+T {MPSA/MPSB 200/1: keep about 91 uA in each cascode branch above the larger tail} 980 -80 0 0 0.3 0.3 {}
+T {MCR 38/1: vbcm keeps one sink finger of the new branch current} 1140 660 0 0 0.3 0.3 {}
 T {start-up: on only while vbn has no current} 250 480 0 0 0.3 0.3 {}
