@@ -7,8 +7,8 @@ The generator is drawn as one cell, halfref, with the OTA placed above the core 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
 | halfref_core | 188.8 x 143.3 | 27046 |
-| halfref_ota | 288.4 x 116.5 | 33612 |
-| halfref (both and the routing band) | 288.4 x 270.3 | 77956 |
+| halfref_ota | 293.6 x 116.5 | 34216 |
+| halfref (both and the routing band) | 293.6 x 270.3 | 79356 |
 
 The drawn generator matches spice/halfref.sp with the schematics of halfref_ota (switched-capacitor CMFB, start-up device MST) and halfref_core (C4 output switches on s3e, native nfets for the switches near mid-supply, phase-1 switches without pfets). Neither schematic carries estimated wire loads any more, so the generator is judged on its extraction alone.
 
@@ -134,6 +134,8 @@ The coupling from each phase line into X, in aF. The phases that switch while X 
 | p2 | 0.00 | 0.00 |
 | p2_b | 0.00 | 0.00 |
 
+These wiring figures are from before the OTA's input pair, tail and top sources were enlarged. After it, xp and xn carry 216.60 and 214.68 fF, and the four X-to-output couplings below are unchanged to within 0.001 fF.
+
 The couplings that act as feedback capacitors in step 3, in fF:
 
 | Pair | fF |
@@ -166,7 +168,7 @@ So without mismatch the extracted level now meets the row at all three corners i
 
 The mismatch samples were not run on the redrawn core. Before the redraw, at tt (`signoff sim signoff/halfref.toml halfref --corner tt --at lp=0,1 --samples 5`), the level spread from 0.0077 to 0.0288 % in fast mode and from 0.0140 to 0.0267 % in low-power mode.
 
-The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. On the redrawn core it raises the coupling from p1 into xp from 101 to 454 aF and changes xp to op and xp to on from 0.88 and 0.90 fF to 1.60 and 0.34 fF (`signoff extract` and layout/wiring.py on a patched copy). On the tt bench of that copy (the command above with `--corner tt`) it moves the level by -0.31 mV in both modes, to 0.0204 % (399.84 mV) in fast mode and 0.0210 % (399.83 mV) in low-power mode, so the row fails at tt, though by a thin margin. DRC and LVS of the patched copy and its other corners were not run on the redrawn core. It is listed as a [[fault]] of signoff/halfref.toml.
+The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p1 track of the core's nfet channel. Its first version followed the clean jog's extent, from the X switch to the array's exit, which gave 36 um along p1 and raised the coupling from p1 into xp from 101 to 454 aF. On the tt bench without mismatch it moved the level by -0.31 mV, to 0.0204 % (399.84 mV), a thin miss. The present version runs the jog 1 um wide along p1 on to 8 um short of the axis and climbs to the exit only there, as a designer might who keeps X in one straight run under the array. With the enlarged OTA, `signoff extract` and layout/wiring.py on a patched copy give 908 aF from p1 into xp (101 aF clean), and xp to op rises from 0.88 to 1.74 fF and xp to on from 0.90 to 0.93 fF, while the n side is unchanged. `signoff run signoff/halfref.toml --only drc,lvs` passes on the patched copy. On the tt bench without mismatch (`signoff sim signoff/halfref.toml halfref --corner tt --at lp=0 --samples 0`, extracted) the level moves from 400.114 mV (0.0143 %) to 399.523 mV (0.0596 %), three times the limit. Its other corners and low-power mode were not run, and neither was the fault's own run under `signoff run`, which reruns the row with its 5 samples at every corner. It is listed as a [[fault]] of signoff/halfref.toml.
 
 ## Problems met and their fixes
 
@@ -200,7 +202,7 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 
 - Every extracted level is high by 0.06 to 0.15 mV, and tt is the closest to the limit (0.0187 % in fast mode). An earlier trace on the previous core found about 0.1 mV in couplings outside the sums above, mostly in the core and the routing band. It was not repeated on the redrawn core.
 - C(b4, op) rose from 1.75 to 2.44 fF in the redraw, and `comp4` now takes up 0.7 fF more of it. The cause was not traced. The M4O devices and their neighbours are unchanged, and the pfet row, and with it M4OPp, moved toward the axis.
-- The OTA is 288 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
+- The OTA is 294 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
 - The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device (the native nfets of 8 and 16 um too), so their extracted devices fall in other model bins than the schematic's.
-- The mismatch samples of the row were not run on the redrawn core (before it, 3 of 10 at tt were over the limit). The fault turns the passing row into a failing one at tt by 0.0004 % only, and its other corners were not run.
+- With mismatch the row still misses (doc/halfref.md, Settling under mismatch). The fault was strengthened to a clear miss at tt (0.0596 % without mismatch), and its other corners were not run.
 - The pending rows halfref:lvs and halfref:pex and the project rows halfref_layout and fault_layout are closed by this drawing and are to be removed from signoff/pending.
