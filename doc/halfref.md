@@ -26,7 +26,7 @@ In halfref, xp (fed back from op) goes to the OTA's inn and xn to inp. p1_b reac
 
 The OTA is a folded cascode with an nfet_01v8_lvt input pair and gain boosting on both cascodes. The pfet cascodes are regulated by single-ended boosters, each an nfet-input folded cascode that holds its fold node at vbref. We use a regular nfet_01v8 pair in these boosters because its higher threshold leaves room between their tail and their output, which must reach 0.5 V at ss_cold. vbref comes from a replica of the top source and its cascode, and the same replica branch makes the nfet bias, so that the top sources and the tail track each other in both modes. The nfet cascodes are regulated cascodes with a single common-source booster, which puts their sources at one Vgs (0.47 V at tt). Everything is mirrored from the diode on ib, so lp scales every current by four.
 
-The CMFB is switched-capacitor, after the integrators' (xschem/ota_int1.sch, doc/amplifiers.md), and is clocked by p1 and p2. Two sense capacitors CS1 and CS2 (MIM, 10 x 10 um, 0.21 pF) tie outp and outn to the gate line vcmfb. Four refresh capacitors (7 x 7 um, 0.10 pF) are charged to vcm on the output side and to vbcm on the gate side, set a in p1 and set b in p2, and each set sits between an output and vcmfb in the other phase, so the outputs see the same load in both phases. The steady state is V(vcmfb) - Vcm,out = vbcm - vcm, and the averaging is linear in the outputs, so the CM loop keeps its gain over the whole +-0.2 V per side swing at every corner. vbcm is the gate voltage of a diode (MCD, one sink finger) that carries a fifth of the sink current of the nominal design: a copy of the top source (MCR, 1/4.5 of MPSA) less a copy of half the tail (MCS, 1/8 of MTAIL), so it tracks the folded current in both modes.
+The CMFB is switched-capacitor, after the integrators' (xschem/ota_int1.sch, doc/amplifiers.md), and is clocked by p1 and p2. Two sense capacitors CS1 and CS2 (MIM, 10 x 10 um, 0.21 pF) tie outp and outn to the gate line vcmfb. Four refresh capacitors (7 x 7 um, 0.10 pF) are charged to vcm on the output side and to vbcm on the gate side, set a in p1 and set b in p2, and each set sits between an output and vcmfb in the other phase, so the outputs see the same load in both phases. The steady state is V(vcmfb) - Vcm,out = vbcm - vcm, and the averaging is linear in the outputs, so the CM loop keeps its gain over the whole +-0.2 V per side swing at every corner. vbcm is the gate voltage of a diode (MCD, one sink finger) that carries a fifth of the sink current of the nominal design: a copy of the top source (MCR, 0.19 of MPSA) less a copy of the tail (MCS, 1/11 of MTAIL), so it tracks the folded current in both modes.
 
 The whole sink (MNMA, MNMB) is on vcmfb, as in the continuous design, and CF (15.5 x 15.5 um, 0.49 pF) from vcmfb to vss sets the CM loop gain. In step 1 the outputs drive the capacitor array through the X reset switch, whose resistance makes the CM output impedance resistive above about 30 MHz, so the CM loop gain has a shelf there and crosses late at ss_cold (350 MHz in fast mode); CF keeps that crossing at 80 degrees. A variant with only two of the five sink fingers on vcmfb and three on vbcm crossed at 16 to 45 MHz with 90 degrees, but under mismatch it spoiled the generator's offset cancellation (see Problems), so it was dropped.
 
@@ -36,24 +36,26 @@ xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middl
 
 | Device | Type | W/L (um) | Role | tt, fast mode |
 |---|---|---|---|---|
-| MINP, MINN | nfet_01v8_lvt | 40/0.5, nf=4 | input pair | 73 uA each, gm 1.31 mS |
-| MTAIL | nfet_01v8 | 160/1 | tail | 146 uA, drain at 0.29 V |
-| MPSA, MPSB | pfet_01v8_lvt | 180/1 | top sources | 172 uA, fold nodes at 1.42 V |
+| MINP, MINN | nfet_01v8_lvt | 60/0.5, nf=6 | input pair | about 100 uA each |
+| MTAIL | nfet_01v8 | 220/1 | tail | about 200 uA |
+| MPSA, MPSB | pfet_01v8_lvt | 200/1 | top sources | about 191 uA, fold nodes at 1.42 V |
 | MPCA, MPCB | pfet_01v8_lvt | 100/0.5 | boosted cascodes | 99 uA, gates at 0.82 V |
 | MNCA, MNCB | nfet_01v8_lvt | 60/0.5 | boosted cascodes | 99 uA, gates at 1.10 V |
 | MNMA, MNMB | nfet_01v8 | 53/0.25, nf=5 | sinks under CMFB (vcmfb) | 99 uA, drains at 0.47 V |
 | MBNA, MBNB | nfet_01v8_lvt | 20/1 | nfet-cascode boosters | 5.5 uA |
 | MTIx1, MTIx2 | nfet_01v8 | 4/0.5 | pfet-cascode booster pairs | 10 uA tail each booster |
-| MCR | pfet_01v8_lvt | 40/1, nf=4 | CMFB reference, top-source copy | 38 uA |
-| MCS | nfet_01v8 | 20/1, nf=2 | CMFB reference, half-tail copy | 18 uA |
-| MCD | nfet_01v8 | 10.6/0.25 | vbcm diode, one sink finger | 20 uA |
+| MCR | pfet_01v8_lvt | 38/1, nf=4 | CMFB reference, top-source copy | about 36 uA |
+| MCS | nfet_01v8 | 20/1, nf=2 | CMFB reference, tail copy | about 18 uA |
+| MCD | nfet_01v8 | 10.6/0.25 | vbcm diode, one sink finger | about 18 uA |
 | CMFB switches | nfet_01v8_lvt / pfet_01v8_lvt | 1/0.15 and 1/0.35 | sixteen transmission gates | |
 | MPB | pfet_01v8_lvt | 10/1 | ib diode | 10 uA (2.5 uA with lp) |
 | MST | nfet_01v8 | 1/1 | start-up of the replica branch, vbrc to vbn | off in operation (0.1 nA at ff_hot) |
 
+The input pair, the tail and the top sources were enlarged for the settling of step 3 at ss_cold (see Settling under mismatch). The currents in the last column for them and for the CMFB reference are scaled from the figures measured with the previous sizes (input pair 40/0.5, tail 160/1, top sources 180/1, MCR 40/1), not measured again.
+
 The replica branch is a loop: the cascode MPR2 takes its gate vbrc from a diode fed by MNRC, which mirrors vbn, and vbn is the diode MNR under MPR2. It has a second stable state with no current (vbn near 0.1 V and vbrc about 0.4 V under vdda), and a supply ramp leaves it there, so the tail, the sinks and the boosters stay off. MST, a small nfet from vdda into vbn with its gate on vbrc, pulls vbn up in that state. In operation vbrc sits 0.1 V below vbn (ss_cold) to 0.3 V above it (ff_hot), under the nfet's threshold, so MST carries 8 fA at tt and 0.1 nA at ff_hot (.op of the halfref bench), against microamps in the branch.
 
-The supply current of the OTA is about 485 uA at tt in fast mode and 119 uA in low-power mode (halfref bench, bias from bias_gen, no mismatch). It follows the bias current of bias_gen, which is 31 % low at ss_cold and 44 % high at ff_hot, so the OTA draws about 300 uA at ss_cold and about 700 uA at ff_hot in fast mode; see Open issues.
+The supply current of the OTA is about 522 uA at tt in fast mode (485 uA before the input pair, tail and top sources were enlarged) and was 119 uA in low-power mode before that change (halfref bench, bias from bias_gen, no mismatch). It follows the bias current of bias_gen, which is 31 % low at ss_cold and 44 % high at ff_hot, so the OTA draws about 330 uA at ss_cold and 690 to 830 uA over the mismatch samples at ff_hot in fast mode; see Open issues.
 
 ## Capacitors and switches
 
@@ -142,6 +144,52 @@ Where the +0.75 mV comes from. Summing the charge on the plates around X (C1 to 
 
 Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfet 12 um, pfet 24 um, scratch copy of the core netlist, same device names), the level at tt moves by +317 uV in fast mode (0.040 % of Vr) and +120 uV in low-power mode (0.015 %), with the sequencer and the split-sink variant of the new OTA; the first cut measured +37 uV and +29 uV with PWL phases. It misses the aim of 0.002 %. The trace points to the C4 path above: in a shorter scratch run with the wide switches (5 samples, new OTA, not fully settled) the C4 charge jump at the end of slot 3 grows from -1.6 fC to -2.2 fC and Vo2 from 0.1 to 0.7 mV, so the ref switches act through the C2 and C1 bottom plates as their switches open, while C4 is still connected. The ref switches' own size matters only because the network opens piece by piece; with one clean edge (PWL) the shift was ten times smaller.
 
+## Settling under mismatch
+
+The CI run of `signoff run signoff/halfref.toml` missed halfref_error on the extracted generator in fast mode, at ss_cold with three samples of five and at ff_hot with one. The samples are fixed draws, so `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` repeats them exactly (extracted):
+
+| Sample | error_pct | vh_mv | x_reset_mv | drift_uv | idd_ua |
+|---|---|---|---|---|---|
+| 1 | 0.0431 | 399.655 | -5.14 | 7.7 | 313 |
+| 2 | 0.0430 | 399.656 | 2.08 | -4.4 | 266 |
+| 3 | 0.0017 | 399.986 | -0.25 | 1.1 | 315 |
+| 4 | 0.0669 | 399.465 | -3.91 | 20.8 | 281 |
+| 5 | 0.0155 | 399.876 | -0.98 | -6.0 | 356 |
+
+We traced sample 4 on scratch copies of its generated deck, with the amplifier's internal nodes saved and X read at the end of each step. The three candidates separate as follows.
+
+- Finite gain. X at the end of step 3 was still moving back toward its step 1 value at the read point, by 0.12 mV/ns, on one time constant of 5.8 ns over the whole phase. Extrapolated, it returns to within 0.02 mV of the step 1 value, so the gain at the step 3 operating point does not limit. The AC bench agrees (87.8 dB at ss_cold in fast mode, schematic, see Results).
+- Settling. With the clock slowed from 25 to 40 ns on the same draw, the level is 400.002 mV (0.0003 %). The whole error is settling.
+- Charge injection. It is inside those 2 uV, since the slower clock leaves every injection unchanged.
+
+Step 3 starts from a large error. When the slot 3 switches open, X jumps by 5 to 7 mV (also without mismatch), and the open-loop amplifier carries its outputs 85 to 100 mV apart before phase 1 closes 9 ns later. X is then kicked to between -95 and -130 mV and settles back with a single time constant: 5.2 ns without mismatch, 5.0 ns in sample 3 and 5.8 ns in sample 4. The read comes 35 ns after the kick. At that point the level of sample 4 was still rising by 0.17 mV/ns, and without mismatch it rose by 0.41 mV over the last 4 ns. The error is always negative because the level approaches from below. Part of the spread comes from the bias: bias_gen's own mismatch sets the generator's current (266 to 356 uA over the samples, 305 uA without mismatch), and sample 4 draws 281 uA. Sample 1 draws 313 uA and misses as well, so the current is not the whole story. The schematic with the same seed is a different draw (the device order differs), so the two views were not compared sample by sample. The schematic's worst of 5 at this corner was 0.0121 % (earlier round, see Results).
+
+First attempt: more gm at about the same branch current. The input pair went from 40/0.5 to 60/0.5, the tail from 160/1 to 220/1 and the top sources from 180/1 to 200/1, which leaves about 91 uA per cascode branch against 99 uA. MCR went from 40/1 to 38/1, so that vbcm still matches one sink finger. The generator draws 328 uA at ss_cold and 522 uA at tt without mismatch, against 305 and 485 uA (+7.5 %). Without mismatch the level now rises by 0.06 mV over the last 4 ns before the read, against 0.41 mV, and reads 400.023 mV. The layout table follows the schematic, `make layout` and `signoff run signoff/halfref.toml --only drc,lvs` pass, and the OTA is 5.2 um wider.
+
+| Run (extracted, 5 samples, fast mode) | Worst error_pct | Samples over 0.02 % | idd_ua |
+|---|---|---|---|
+| ss_cold, before | 0.0669 | 3 | 266 to 356 |
+| ss_cold, first attempt | 0.0285 | 1 | 261 to 368 |
+| tt, before (CI run) | 0.0194 | 0 | |
+| tt, first attempt | 0.0209 | 1 | 449 to 570 |
+| ff_hot, before (CI run) | 0.0250 | 1 | |
+| ff_hot, first attempt | 0.0239 | 1 | 689 to 826 |
+
+The samples of the first attempt are new draws, because the device count changed. At ss_cold the remaining miss (sample 2, 400.228 mV, +0.0285 %) is again settling: the same draw reads 400.044 mV with the 40 ns clock. Here the level is high, because X at the end of step 1 is 0.37 mV short of its settled value (x_reset 1.55 against 1.93 mV), and that residue is positive. In every run we traced, with or without mismatch, the output that is low in step 3 (on) and its summing node settle with a time constant of 4.7 to 5.8 ns, and the high side is as slow only in sample 4 of the first run. Scratch variants of that draw did not change that slow part: twice the input pair width (400.220 mV), twice the pfet-cascode boosters (399.857 mV, other draws in the booster), twice the nfet-cascode boosters (400.131 mV), the C1 and C2 output switches twice as wide (400.277 mV), and srca lowered by 50 mV with a wider nfet-cascode booster (400.353 mV). So the slow part is neither the input gm, nor a booster doublet, nor the output switches, nor the headroom of the nfet cascode. Its cause is open.
+
+At tt and ff_hot the first attempt settles, and the samples sit 0.03 to 0.17 mV high at tt (0.0209 % worst) and 0.09 to 0.19 mV high at ff_hot (0.0239 % worst). Without mismatch the extracted level at tt is 400.114 mV (0.0143 %), against 400.004 mV on the schematic in the earlier round. That offset of the extracted level is not traced yet (doc/layout.md, Open items), and with the mismatch spread on top of it the row is missed by a few samples at every corner in fast mode.
+
+The amplifier rows with the first attempt, `signoff sim signoff/modulator.toml halfref_ota --corner C --at lp=0,1` (schematic):
+
+| Figure | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
+|---|---|---|---|---|---|---|---|
+| gain_db | 94.1 | 91.5 | 90.1 | 87.6 | 85.1 | 80.5 | 70 min |
+| pm_deg | 85.2 | 86.4 | 88.8 | 87.6 | 82.4 | 64.6 | 60 min |
+| cm_pm_deg | 89.0 | 88.1 | 95.1 | 90.2 | 87.7 | 90.6 | 45 min |
+
+The phase margin at ff_hot in low-power mode fell from 82.8 to 64.6 degrees (the same bench with the previous amplifier), because the loop crossing there rose from 32 to 42 MHz. It still meets the row, but it is the figure to watch if the gm is raised further.
+
+
 ## Problems met and their fixes
 
 | Problem | Cause | Fix |
@@ -162,6 +210,7 @@ Ref-switch check (review R2). With the C1 and C2 ref switches twice as wide (nfe
 | Level 4 to 6.6 mV high at ss_cold fast with the sequencer (0.48 to 0.56 % of Vr with the old amplifier, 0.66 to 0.82 % with the new one; 0.61 % without mismatch) | traced in the next two rows. The first notes: Not the bias: an ideal 10 uA sink gives 0.50 %. Under the sequencer s2e is high for 13 ns at ss_cold (16 ns at tt, 20.5 ns in the PWL bench), and in that time X does not reach the output: X trails the output by 25 to 30 mV and creeps toward it, because near 0.85 V with vccd = 1.62 V at -40 C both devices of the X reset switch barely conduct. x ends 1 to 2 mV off without mismatch (-9.3 to -0.9 mV over the samples, centred on zero at tt) and the level still moves by 0.07 to 0.3 mV over the 16th sample. Doubling the X reset switch (8/16 um, scratch) gave 0.59 % against 0.61 %, so the width alone is not the cure; with PWL phases the same corner gives 0.012 % | see the next two rows |
 | halfref_error 0.29 % at ss_cold in low-power mode and 2.2 mV of the 4.6 mV in fast mode | a bench artefact. The level was read 0.2 ns before p1e_b crossed 10 % of vccd. At ss_cold p1e_b takes 0.7 ns to get there, and p1_b, which drove the 32 um pfets of MHP and MHN, starts to rise 0.4 ns after p1e_b, so the read fell inside the p1_b edge. The level 0.2 ns before p1e_b leaves 1 % is 399.983 mV in low-power mode (0.002 %) and 402.32 mV in fast mode, against 402.26 and 404.55 mV at the old read point | read at 1 % of vccd; with the phase 1 switches as single nfets (next row) p1_b no longer reaches vh at all |
 | Level 2.3 mV high at ss_cold in fast mode once read before the edges (0.29 % of Vr) | step 1 did not settle. The charge audit of the last sample gives -809.1 fC on X at the end of step 1 against -800 fC (C1 Vr), made of X 2.1 mV and the output 7.6 mV off their final values and the C2 plate 2.0 mV off vcm, and that charge error alone accounts for the level. Steps 2 and 3 carry it through unchanged (X conserved within 0.4 fC). Two things made step 1 slow at ss_cold. The mid-supply switches (vcm and X reset, lvt gates of 1.4 to 2.9 kohm at 0.9 V) let the C2 plate trail, and sh (2/4 um) left 128 mV across the outputs. And X was already on the output while s2 moved the plates, so the mismatch in pace between the C1 ref plate and the C2 vcm plate kicked X by 50 to 60 mV, which the OTA then had to settle through 3 pF with a time constant of about C/gm, 3.8 ns at ss_cold against 0.5 ns at tt. That time constant does not depend on the X switch resistance, which is why a wider X switch did not help. Step 2 has the same kick from the C1 vcm and C2 ref plates and left 0.24 mV on X | native nfet_03v3_nvt in every mid-supply switch, phase 1 switches as single native nfets, C1 and C2 ref switches 12/24 um with their vcm nfets at 4 um so that both plates move at the same pace, and in the sequencer s2 closes with s2er (one delay after x2) while s2e closes six delays later and sh lasts four delays longer. 0.0037 % at ss_cold fast and 0.0028 % in low-power mode without mismatch |
+| halfref_error 0.0669 % at ss_cold in fast mode on the extracted generator with mismatch (CI run, 3 samples of 5 over) | step 3 had not settled at the read point: X was kicked to -125 mV when phase 1 closed and came back with a 5.8 ns time constant, and the samples with the least bias current were the slowest. The same draw with a 40 ns clock reads 0.0003 % | input pair 60/0.5, tail 220/1, top sources 200/1 and MCR 38/1 (+7.5 % current): 0.0285 % worst, the rest still open (Settling under mismatch) |
 
 ## Open issues
 
@@ -169,7 +218,7 @@ The generator now meets the level without mismatch at tt, ss_cold and ff_hot in 
 
 With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and dac_linearity with it is in the modulator note (0.010 % at ss_cold, 0.049 % at tt and 0.087 % at ff_hot).
 
-On the extracted generator (the locked row, 5 samples, this round's CI run of `signoff run signoff/halfref.toml`) the worst sample reads 0.0194 / 0.0146 % at tt, 0.0669 / 0.0106 % at ss_cold and 0.0250 / 0.0075 % at ff_hot (fast / lp), so the row is missed in fast mode at ss_cold and ff_hot. X ends step 1 at the amplifier's offset, up to 5.1 mV across the samples at ss_cold, which the three steps should cancel, and the worst sample there still drifts by 21 uV over its last sample, so the settling of an offset-carrying step under mismatch at ss_cold is the next thing to trace. The schematic with 5 samples at ss_cold in fast mode read 0.0121 % worst, so the extracted wiring on X (about 215 fF) slows that step further.
+On the extracted generator the row is still missed in fast mode. With the first attempt of Settling under mismatch, the worst of 5 samples reads 0.0209 % at tt, 0.0285 % at ss_cold and 0.0239 % at ff_hot (`signoff sim signoff/halfref.toml halfref --corner C --at lp=0 --samples 5`, extracted), against 0.0194, 0.0669 and 0.0250 % in the CI run before it. Two things are left. At ss_cold the output that is low in step 3 settles with a time constant of about 5 ns whose cause is not found, and a residue of step 1 of either sign remains. At every corner the extracted level sits 0.1 to 0.2 mV high, which is most of the 0.16 mV budget before mismatch is added. Low-power mode with the first attempt was run at ss_cold and ff_hot only (see Settling under mismatch), and tt in low-power mode was not rerun.
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
