@@ -175,9 +175,19 @@ First attempt: more gm at about the same branch current. The input pair went fro
 | ff_hot, before (CI run) | 0.0250 | 1 | |
 | ff_hot, first attempt | 0.0239 | 1 | 689 to 826 |
 
-The samples of the first attempt are new draws, because the device count changed. At ss_cold the remaining miss (sample 2, 400.228 mV, +0.0285 %) is again settling: the same draw reads 400.044 mV with the 40 ns clock. Here the level is high, because X at the end of step 1 is 0.37 mV short of its settled value (x_reset 1.55 against 1.93 mV), and that residue is positive. In every run we traced, with or without mismatch, the output that is low in step 3 (on) and its summing node settle with a time constant of 4.7 to 5.8 ns, and the high side is as slow only in sample 4 of the first run. Scratch variants of that draw did not change that slow part: twice the input pair width (400.220 mV), twice the pfet-cascode boosters (399.857 mV, other draws in the booster), twice the nfet-cascode boosters (400.131 mV), the C1 and C2 output switches twice as wide (400.277 mV), and srca lowered by 50 mV with a wider nfet-cascode booster (400.353 mV). So the slow part is neither the input gm, nor a booster doublet, nor the output switches, nor the headroom of the nfet cascode. Its cause is open.
+The samples of the first attempt are new draws, because the device count changed. At ss_cold the remaining miss (sample 2, 400.228 mV, +0.0285 %) is again settling: the same draw reads 400.044 mV with the 40 ns clock. Here the level is high, because X at the end of step 1 is 0.37 mV short of its settled value (x_reset 1.55 against 1.93 mV), and that residue is positive. In every run we traced, with or without mismatch, the output that is low in step 3 (on) and its summing node settle with a time constant of 4.7 to 5.8 ns, and the high side is as slow only in sample 4 before the resize. Scratch variants of that draw did not change that slow part: twice the input pair width (400.220 mV), twice the pfet-cascode boosters (399.857 mV, other draws in the booster), twice the nfet-cascode boosters (400.131 mV), the C1 and C2 output switches twice as wide (400.277 mV), and srca lowered by 50 mV with a wider nfet-cascode booster (400.353 mV). So the slow part is neither the input gm, nor a booster doublet, nor the output switches, nor the headroom of the nfet cascode. Its cause is open.
 
-At tt and ff_hot the first attempt settles, and the samples sit 0.03 to 0.17 mV high at tt (0.0209 % worst) and 0.09 to 0.19 mV high at ff_hot (0.0239 % worst). Without mismatch the extracted level at tt is 400.114 mV (0.0143 %), against 400.004 mV on the schematic in the earlier round. That offset of the extracted level is not traced yet (doc/layout.md, Open items), and with the mismatch spread on top of it the row is missed by a few samples at every corner in fast mode.
+At tt and ff_hot the first attempt settles, and the samples sit 0.03 to 0.17 mV high at tt (0.0209 % worst) and 0.09 to 0.19 mV high at ff_hot (0.0239 % worst). Without mismatch the extracted level at tt is 400.114 mV (0.0143 %), against 400.004 mV on the schematic in the earlier round. That offset of the extracted level is not traced yet (doc/layout.md, Open items), and with the mismatch spread on top of it the row is missed by a few samples at every corner in fast mode. The schematic of the first attempt meets at ss_cold in fast mode (0.0131 % worst of 5, `--schematic`, its own draws), so what is left there comes with the layout.
+
+Low-power mode with the first attempt, worst of 5 samples (extracted, `--at lp=1`):
+
+| Corner | Worst error_pct | Samples over 0.02 % | Level range (mV) |
+|---|---|---|---|
+| tt | 0.0223 | 3 | 400.052 to 400.178 |
+| ss_cold | 0.0151 | 0 | 399.924 to 400.121 |
+| ff_hot | 0.0176 | 0 | 400.004 to 400.141 |
+
+Low-power mode settles at every corner, and at tt the same offset of the extracted level takes three samples over the limit.
 
 The amplifier rows with the first attempt, `signoff sim signoff/modulator.toml halfref_ota --corner C --at lp=0,1` (schematic):
 
@@ -218,7 +228,7 @@ The generator now meets the level without mismatch at tt, ss_cold and ff_hot in 
 
 With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and dac_linearity with it is in the modulator note (0.010 % at ss_cold, 0.049 % at tt and 0.087 % at ff_hot).
 
-On the extracted generator the row is still missed in fast mode. With the first attempt of Settling under mismatch, the worst of 5 samples reads 0.0209 % at tt, 0.0285 % at ss_cold and 0.0239 % at ff_hot (`signoff sim signoff/halfref.toml halfref --corner C --at lp=0 --samples 5`, extracted), against 0.0194, 0.0669 and 0.0250 % in the CI run before it. Two things are left. At ss_cold the output that is low in step 3 settles with a time constant of about 5 ns whose cause is not found, and a residue of step 1 of either sign remains. At every corner the extracted level sits 0.1 to 0.2 mV high, which is most of the 0.16 mV budget before mismatch is added. Low-power mode with the first attempt was run at ss_cold and ff_hot only (see Settling under mismatch), and tt in low-power mode was not rerun.
+On the extracted generator the row is still missed in fast mode. With the first attempt of Settling under mismatch, the worst of 5 samples reads 0.0209 % at tt, 0.0285 % at ss_cold and 0.0239 % at ff_hot (`signoff sim signoff/halfref.toml halfref --corner C --at lp=0 --samples 5`, extracted), against 0.0194, 0.0669 and 0.0250 % in the CI run before it. Two things are left. At ss_cold the output that is low in step 3 settles with a time constant of about 5 ns whose cause is not found, and a residue of step 1 of either sign remains. At every corner the extracted level sits 0.1 to 0.2 mV high, which is most of the 0.16 mV budget before mismatch is added. In low-power mode the first attempt meets at ss_cold and ff_hot (0.0151 and 0.0176 %) and misses at tt (0.0223 %, three samples of five).
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 
