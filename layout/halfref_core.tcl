@@ -326,14 +326,15 @@ foreach net {vcm vrefp op b1p b2p b3p b4p} {
 
 # Nets that the generator takes to the OTA rise on metal4 to the top edge,
 # in the same order from the axis outward as the OTA's ports. vss rises on both
-# sides, where it runs between X and the outputs. vcm and p1 rise on the n side,
-# next to the OTA's CMFB.
+# sides, where it runs between X and the outputs. vcm rises on the n side, next to
+# the OTA's CMFB. p1 rises on both sides, because a single riser couples into one
+# side's floating C4 plate in step 3 and offsets the level.
 set ytop [expr {[ycol 5] + 5.715}]
-set nsidenets {vcm p1}
+set nsidenets {vcm}
 foreach net $upnets {
     foreach s {1 -1} {
         set n [expr {$s > 0 ? $net : [nside $net]}]
-        if {$n eq $net && $net ne "vss" && ($s < 0) != ($net in $nsidenets)} { continue }
+        if {$n eq $net && $net ni {vss p1} && ($s < 0) != ($net in $nsidenets)} { continue }
         set x [expr {$s * $upx($net)}]
         set y0 [expr {[info exists track($n,$ych_n)] ? $ych_n : $ych_p}]
         lassign $track($n,$y0) xa xb yt

@@ -195,10 +195,11 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 | Magic stopped on the link of vhp after the phase-1 pfets were removed | vhp has no device in the pfet row any more, so it has no track in the pfet channel | vhp keeps its nfet track only and is not linked |
 | MIM spacing errors (capm.11 and capm.2b_a) beside the dummy column after the redraw | the risers had been kept off the array by the wide pfet row, and with the narrower rows they came within 1.2 um of the dummies' bottom plates | the risers start at least 8.6 um from the dummy column's centre whatever the rows' width |
 | the b4 sum rose to 0.66 fF and the X couplings fell out of balance by 0.17 fF after the redraw | b4 to op rose from 1.75 to 2.44 fF, and the native X switch couples less to its own output | `comp4` from 25.4 to 34.4 um and `comp` from 11.7 to 9.2 um, both set from the extraction |
+| extracted level 0.12 mV high at tt without mismatch | p1 rose to the OTA on the n side only, so it coupled 0.22 fF into b4n and 0.14 fF into b4p, and about 0.07 fF more into each of b1n to b3n. C4 floats in step 3, so its share of the p1 edge lands on X | p1 rises on both sides of the core, which brings every p1 coupling to the plates and to X within 3 aF of its mirror (the level moved by -72 uV) |
 
 ## Open items
 
-- Every extracted level is high by 0.06 to 0.15 mV, and tt is the closest to the limit (0.0187 % in fast mode). An earlier trace on the previous core found about 0.1 mV in couplings outside the sums above, mostly in the core and the routing band. It was not repeated on the redrawn core.
+- Every extracted level was high by 0.06 to 0.15 mV. We traced it at tt in fast mode without mismatch, on the generated deck of the halfref bench at reltol 3e-4 with the maximum step at a hundredth of the clock period (400.124 mV as drawn), by moving groups of extracted coupling capacitors to ground on both ends, so that every node keeps its load. Moving all phase-line couplings to analog nodes gave 400.055 mV. By line, p1 to the capacitor plates accounted for +58 uV, s3, s3e and their complements to the plates for +45 uV (s3e_b couples 0.88 fF into b4n and 0.84 fF into b4p), and p2 to the CMFB's switched nodes and gate line for -50 uV, the last through a 7 mV shift of the output common mode (p2 couples 5.9 fF into the p-side refresh node rap_o against 1.8 to 2.3 fF into the other three). The p1 part is mended above. The s3e_b imbalance and the p2 coupling in the CMFB are open.
 - C(b4, op) rose from 1.75 to 2.44 fF in the redraw, and `comp4` now takes up 0.7 fF more of it. The cause was not traced. The M4O devices and their neighbours are unchanged, and the pfet row, and with it M4OPp, moved toward the axis.
 - The OTA is 288 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
 - The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device (the native nfets of 8 and 16 um too), so their extracted devices fall in other model bins than the schematic's.
