@@ -96,11 +96,11 @@ The wiring capacitance of X, the outputs and the phase lines, in total, to the s
 
 | Net | Wiring (fF) | to vss and vdda (fF) | to the bottom plates (fF) |
 |---|---|---|---|
-| xp | 213.86 | 57.04 | 143.91 |
+| xp | 213.86 | 57.02 | 143.91 |
 | xn | 211.98 | 55.12 | 143.92 |
-| op | 237.42 | 73.12 | 16.24 |
+| op | 237.48 | 72.98 | 16.24 |
 | on | 236.78 | 56.81 | 16.13 |
-| p1 | 126.65 | 32.14 | 5.74 |
+| p1 | 140.30 | 44.02 | 6.02 |
 | p1_b | 52.82 | 10.22 | 0.00 |
 | s2 | 38.79 | 9.58 | 6.19 |
 | s2_b | 45.83 | 13.64 | 11.84 |
@@ -115,11 +115,11 @@ The wiring capacitance of X, the outputs and the phase lines, in total, to the s
 | p2 | 59.14 | 9.63 | 0.00 |
 | p2_b | 52.13 | 12.26 | 0.00 |
 
-The coupling from each phase line into X, in aF. The phases that switch while X is held (s2e, s2e_b at the end of step 1, p1 and p1_b at the start of step 3) reach both sides alike, so their charge is common mode. p1 and s2 reach X more than before (p1 17 and 67 aF, s2 35 aF), because the native switches on them have gates of L = 0.5 um and stand next to the X switch at the outer end. What differs between the sides comes from p1, which runs to the OTA on the n side (16 aF), and p1_b no longer reaches the core.
+The coupling from each phase line into X, in aF. The phases that switch while X is held (s2e, s2e_b at the end of step 1, p1 and p1_b at the start of step 3) reach both sides alike, so their charge is common mode. p1 and s2 reach X more than before (p1 17 and 67 aF, s2 35 aF), because the native switches on them have gates of L = 0.5 um and stand next to the X switch at the outer end. p1 now rises to the OTA on both sides of the core, so it reaches xp and xn within 2 aF of each other (16 aF apart when it rose on the n side alone), and p1_b no longer reaches the core. The p1 row of both tables is from the drawing with both risers.
 
 | Phase line | into xp (aF) | into xn (aF) |
 |---|---|---|
-| p1 | 101.00 | 116.81 |
+| p1 | 115.21 | 116.81 |
 | p1_b | 0.00 | 0.00 |
 | s2 | 114.81 | 114.04 |
 | s2_b | 22.51 | 22.27 |
