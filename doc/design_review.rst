@@ -100,7 +100,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - F3
      - dac_linearity read 0.27 % of Vr at tt and 1.64 % at ss_cold against 0.02 %.
      - serious
-     - Two causes were found. The deck read every code as the first step after a reset release, so it now reads each code in clocked steady state (checked on scratch copies with one Cd1 1 % small and with 0.1 % of Vr added to vhp). The generator's level followed the complement skew of s3, because C4 floated with charge that the OTA had moved while the other step 2 switches opened, so C4 now leaves the output first on an early s3 (s3e). What is left (0.045 % to 0.117 %) comes as phase 1 ends and is open.
+     - Two causes were found. The deck read every code as the first step after a reset release, so it now reads each code in clocked steady state (checked on scratch copies with one Cd1 1 % small and with 0.1 % of Vr added to vhp). The generator's level followed the complement skew of s3, because C4 floated with charge that the OTA had moved while the other step 2 switches opened, so C4 now leaves the output first on an early s3 (s3e). What is left comes as phase 1 ends and is open: the ±1 codes see the half level kicked while p1e_b rises. With the generator's native phase-1 switches the deck at reltol 1e-4 reads 0.049 %, 0.010 % and 0.087 % at tt, ss_cold and ff_hot on the schematic generator, and 0.092 % at tt and 0.073 % at ff_hot with the generator extracted (signoff sim runs in the modulator note).
      - Rows dac_linearity and halfref_hold_lead; the DAC level bench in the modulator note. dac_linearity stays on signoff/pending.
    * - F4
      - Integrator 1 settled to 1.4 % and integrator 2 to 3.6 % in 40 ns at ss_cold, against 0.05 % and 0.5 %.
