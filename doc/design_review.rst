@@ -31,7 +31,7 @@ Before design work started, three independent reviews of the plan, each given on
      - With s2 = 1/2 x2 reaches 0.75 V to 0.83 V at -1 dBFS, near the pfet rail at ss_cold.
      - moderate
      - The loop run sets s2 = 1/4, so x2 peaks at 0.42 V at -1 dBFS, with a 32-segment ladder.
-     - Loop run (doc/loop.md, tests/test_loop.py). The OTA2 swing sweep at ss_cold and the model with clipping are not built yet.
+     - Loop run (doc/loop.md, tests/test_loop.py). The ota_int2 swing sweep at ss_cold (benches/ota2_swing.sp, 0.55 V differential in fast mode) is in the amplifiers' design note; the model with clipping is not built yet.
    * - R5
      - The model had no OTA offset, and a block run cannot reproduce a mismatch sample's offset.
      - serious
@@ -46,7 +46,7 @@ Before design work started, three independent reviews of the plan, each given on
      - With every phase low in reset, nodes float, the generator rails and the latches keep power-up codes; a boundary decode ties vrefp, vcm and vrefn together.
      - moderate
      - Reset holds the slot 2 switch set, shorts Ci1 and Ci2, clears the latches to code 0 and releases into slot 3. level_select decodes by the count of ones.
-     - sequencer bench (reset_state_ok), dac_levels bench (all 16 codes from reset). The start from a vdda ramp with rst_n released at an arbitrary phase is not run yet.
+     - sequencer bench (reset_state_ok), dac_levels bench (all 16 codes). benches/reset_ramp.sp starts from a vdda ramp with rst_n released at an arbitrary phase, row reset_one_level.
    * - R8
      - lp is taken asynchronously by the decimator, and the half level was never judged in low-power mode.
      - moderate
@@ -61,7 +61,7 @@ Before design work started, three independent reviews of the plan, each given on
      - A whole-modulator run takes about 40 minutes, not 8.
      - serious
      - The modulator bench has minutes = 60 and the runs start in one wave. The sequencer was cut from 489 to 330 transistors, and the bench uses KLU, which brought one run from about 75 to 44 minutes of CPU in fast mode and 50 in low-power mode.
-     - CPU time of one whole run in each mode, in the README and the modulator note. In the CI run the eight whole runs took 50 to 55 minutes each and the whole CI 78 minutes.
+     - CPU time of one whole run in each mode, in the README and the modulator note. With the generator extracted a whole run takes about 40 minutes of CPU; the README's CI table gives the runs of the latest CI.
    * - R11
      - A pair sized only for offset gives in-band flicker of 2.3e-9 V^2.
      - serious
@@ -80,8 +80,8 @@ Before design work started, three independent reviews of the plan, each given on
    * - C1
      - The half-level row is judged on the schematic, and nothing fails if the drawn generator has DRC or LVS errors or unequal parasitics.
      - serious
-     - Not built yet: the generator is drawn in the next step, with halfref_ota and halfref_core as one generator and a configuration of kind analog whose limits come from the lock.
-     - Listed on signoff/pending under halfref_layout.
+     - The generator is drawn as one cell (layout/halfref.tcl over halfref_ota and halfref_core) and judged in signoff/halfref.toml of kind analog, whose limits come from the lock: DRC, LVS and halfref_error after extraction, with a planted layout fault. signoff/modulator.toml simulates the extracted generator wherever a deck holds it whole.
+     - signoff run signoff/halfref.toml in CI. halfref_error is still missed under mismatch (signoff/pending, halfref:spec).
    * - C2
      - A switch pfet with its own well tied to the driven side is forward-biased while off (0.4 V to 0.6 V), which loads the half levels and risks latch-up at 85 C.
      - serious
@@ -131,11 +131,11 @@ Before design work started, three independent reviews of the plan, each given on
      - In kind analog a listed cell without a layout fails its row whatever its value.
      - serious
      - signoff/halfref.toml lists the drawn generator alone; the halfref deck includes bias_gen and the sequencer as plain SPICE.
-     - signoff run signoff/halfref.toml (open until the layout matches the schematic).
+     - signoff run signoff/halfref.toml, in which DRC and LVS pass and halfref_error is still open.
    * - V3
      - Faults get an equal share of the cores and rows run in the lock's order, so a fault on a many-run row costs more than its bench.
      - serious
-     - Both circuit faults aim at short benches (startup, dac_levels). .ci/run reports its stage times and cores.
+     - Both circuit faults aim at short benches (startup, dac_levels). The layout fault must rerun the halfref bench (30 runs), because the half level is its only row. .ci/run reports its stage times and cores.
      - The CI run of every landing.
    * - V6
      - The routes between the OTA and the array were an estimated 10 fF to ground, so no extraction would see coupling into X.
