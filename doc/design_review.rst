@@ -115,8 +115,8 @@ Before design work started, three independent reviews of the plan, each given on
    * - F6
      - CI would outgrow its 120 minutes, and the README's time came from a loaded machine.
      - moderate
-     - .ci/run prints its cores, the minutes after each stage, the CPU minutes of every bench and its own CPU time; the README keeps the table. Short comparisons of simulator options are in the modulator note.
-     - The CI run of every landing.
+     - .ci/run prints its cores, the minutes after each stage, the CPU minutes of every bench and its own CPU time; the README keeps the table. Short comparisons of simulator options are in the modulator note. With the generator extracted CI took 106 minutes; a settle of 16 fs clocks in the modulator bench and reltol 3e-4 in the dac_levels deck, each checked against the previous setting, brought it to 94 minutes on 8 cores (643 CPU minutes).
+     - The CI run of every landing; the README's CI table.
    * - F7
      - The leaf schematics were grids of devices joined by labels, so no reader could see a topology.
      - moderate

@@ -22,42 +22,45 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Figures marked CI come from one run of `bash .ci/run` in a fresh clone of commit 677a1c9 with an empty HOME; the others name their `signoff sim` run. Everything else is schematic.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Figures marked CI come from one run of `bash .ci/run` in a fresh clone of commit ca9fd3d with an empty HOME and nothing else running on the machine; the others name their run. Everything other than the generator is schematic.
 
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|
-| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0194 / 0.0146 % | 0.0669 / 0.0106 % (fast unmet) | 0.0250 / 0.0075 % (fast unmet) | CI |
-| halfref_error, extracted, no mismatch | 0.02 % of Vr max | 0.0187 / 0.0180 % | 0.0074 / 0.0076 % | 0.0167 / 0.0083 % | signoff sim, doc/layout.md |
-| DRC, LVS, extraction of the generator | zero, match | pass, 158 devices and 22 ports, 3531 fF of wiring | | | CI |
-| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.050 / 0.048 % | 0.069 / 0.008 % | 0.115 / 0.159 % | CI |
-| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.193 / 0.164 % | | | CI |
-| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1207 / 315 uA | 779 / 199 uA | 1748 / 468 uA | CI |
-| halfref_gain | 70 dB min | 91.8 / 89.5 dB | 87.8 / 85.7 dB | 82.3 / 77.7 dB | signoff sim (the CI run could not run this bench, see below) |
-| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 87.5 / 88.4, 88.1 / 87.4 deg | 90.0 / 94.2, 88.8 / 89.8 deg | 85.9 / 86.9, 82.8 / 88.3 deg | signoff sim |
-| ota1_pm / ota1_cm_pm, ota2_pm / ota2_cm_pm | 60 / 45 deg min | unchanged this round, see the previous table in doc/amplifiers.md | | | |
+| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0119 / 0.0134 % | 0.0217 / 0.0167 % (fast unmet, 2 samples of 5) | 0.0132 / 0.0105 % | CI |
+| halfref_error, extracted, no mismatch | 0.02 % of Vr max | 0.0037 / 0.0086 % | no figure: with mismatch switched off by hand the ss models stopped on a parameter check of a sequencer hvt pfet | 0.0098 / 0.0017 % | the previous CI run's generated halfref decks with mismatch off and this extraction in place of the old (ngspice, one core each) |
+| DRC, LVS, extraction of the generator | zero, match | pass, 79356 um^2 | | | CI |
+| layout fault x_along_p1, halfref_error with the fault | must fail | 0.087 / 0.087 % | 0.087 / 0.084 % | 0.099 / 0.115 % | CI (not judged while the clean row fails) |
+| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.056 / 0.054 % | 0.048 / 0.005 % | 0.118 / 0.165 % | CI |
+| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.161 / 0.198 % | | | CI |
+| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1244 / 324 uA | 802 / 204 uA | 1802 / 482 uA | CI |
+| halfref_gain | 70 dB min | 94.1 / 91.5 dB | 90.1 / 87.6 dB | 85.1 / 80.5 dB | CI |
+| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 85.2 / 86.4, 89.0 / 88.1 deg | 88.8 / 87.6, 95.1 / 90.2 deg | 82.4 / 64.6, 87.7 / 90.6 deg | CI |
+| ota1_pm / ota1_cm_pm (gain, a design target of 60 dB) | 60 / 45 deg min | 71.9 / 74.7, 93.1 / 96.5 deg (64.6 / 66.1 dB) | 71.4 / 84.8, 93.3 / 96.2 deg (64.1 / 64.0 dB) | 65.9 / 70.1, 93.9 / 96.9 deg (63.9 / 67.3 dB) | CI |
+| ota2_pm / ota2_cm_pm (gain, a design target of 50 dB) | 60 / 45 deg min | 69.5 / 70.9, 95.1 / 93.3 deg (53.6 / 54.2 dB) | 75.2 / 77.8, 94.3 / 90.9 deg (52.3 / 51.1 dB) | 65.2 / 66.4, 101.3 / 93.3 deg (53.3 / 56.0 dB) | CI |
 | bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | CI |
-| dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 | signoff sim, schematic generator |
-| dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.049 % (unmet) | 0.010 % | 0.087 % (unmet) | signoff sim, schematic generator |
-| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | signoff sim |
-| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI, generator extracted (signoff sim on the schematic generator: clock 4 at ss_cold lp) |
+| dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 | CI, fast mode |
+| dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.080 % (unmet) | 0.006 % | 0.086 % (unmet) | CI, deck at reltol 3e-4 |
+| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | CI |
+| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI |
 | sndr_fast, sndr_lp, sfdr_lp, model_agreement | | not built | | | |
 
-The whole-modulator figures moved with the extracted generator and this round's switches (the previous CI run read 0.027 / 0.027 % at tt and 0.050 / 0.058 % at ff_hot on the schematic). The amplifiers' gains, the integrators' settling at ss_cold and the x2 swing are design targets recorded in doc/amplifiers.md, from before this round's sequencer change. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md, from before this round.
+Both circuit faults (no_startup and miswired_vrefn) were caught in the CI run. The halfref_error row misses by 0.0017 % in fast mode at ss_cold, where step 3 has not quite settled under mismatch (doc/halfref.md), and the layout fault, which moves the level to 0.04 to 0.11 % of Vr in every run, cannot be judged until that row passes. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md. The integrators' settling at ss_cold and the x2 swing are design targets recorded in doc/amplifiers.md, from before the last two rounds' sequencer changes.
 
 ## CI time
 
-The CI run above started with the last extracted runs of the layout work still on the machine for its first 11 minutes. Its halfref stage took 43 minutes on 8 cores (the row's 30 extracted runs 21 minutes, the layout fault's reruns 22 minutes), and each whole-modulator run took about 40 minutes of CPU against 20 to 28 on the schematic generator. The modulator stage was still running when this README was written, so the run's total time, its CPU table and its exit status are not recorded here; from the stages that finished we estimate about 110 minutes on 8 cores, over the 100-minute budget (signoff/pending, ci_time). In that run the halfref_ota bench failed to start, because its deck still gave the core the p1_b port that the core had just lost, and the layout fault could not be judged while the clean row fails (it is now on signoff/pending). Both are mended after the run and were checked only by the `signoff sim` runs named above.
+The CI run above took 94 minutes on 8 cores with nothing else running: the halfref stage 38 minutes (the row's 30 extracted runs 19 minutes, the layout fault's 30 reruns 19 minutes) and the modulator stage 56 minutes. In the modulator stage the eight whole-modulator runs take 29 to 32 minutes side by side, then dac_levels and reset_ramp take about 12 minutes, and the dac_levels fault runs after them for another 12. The whole run used 643 CPU minutes, so it needs 8 cores to finish within 120 minutes and would take about 5.4 hours on 2 cores. This round cut the modulator bench's settle from 32 to 16 fs clocks and the dac_levels deck's reltol from 1e-4 to 3e-4 (doc/modulator.md), which brought CI from 106 to 94 minutes.
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
-| halfref (extracted, 12 samples after release) | 30 | about 4 each, 21 minutes of wall time on 8 cores |
-| fault x_along_p1 (halfref) | 30 | 22 minutes of wall time |
-| modulator (whole transistor modulator, generator extracted) | 8 | about 40 each |
-| dac_levels at reltol 1e-4 | 3 | about 12.5 each (signoff sim) |
-| fault miswired_vrefn (dac_levels) | 3 | about 12.5 each (estimate from dac_levels) |
-| reset_ramp, sequencer, halfref_ota, ota1, ota2, startup, fault no_startup | | 31.4, 2.1, 1.5, 0.2, 0.2, 0.1, 0.1 in the previous CI run |
+| halfref (extracted, 12 samples after release) | 30 | 137.3 |
+| fault x_along_p1 (halfref) | 30 | 141.3 |
+| modulator (whole transistor modulator, generator extracted) | 8 | 254.0 |
+| dac_levels (reltol 3e-4, generator extracted) | 3 | 35.0 |
+| fault miswired_vrefn (dac_levels) | 3 | 32.9 |
+| reset_ramp | 6 | 39.9 |
+| sequencer, halfref_ota, ota1, ota2, startup, fault no_startup | 3, 6, 6, 6, 6, 6 | 2.2, 1.5, 0.2, 0.2, 0.1, 0.1 |
 
-The levers for the next round are the whole-modulator runs (a reltol of 2e-3 saved 26 % but moved the mean by 0.061 % FS, doc/modulator.md), the layout fault's reruns, and the extracted generator's netlist in the whole-modulator runs.
+The margin to 100 minutes is small. The model's block runs and the decimator's flow will add to it, and the layout fault's 30 reruns of the halfref bench and the serial dac_levels and fault at the end of the modulator stage are the places to look first.
 
 ## Set-up and use
 

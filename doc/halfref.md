@@ -199,6 +199,8 @@ The amplifier rows with the first attempt, `signoff sim signoff/modulator.toml h
 
 The phase margin at ff_hot in low-power mode fell from 82.8 to 64.6 degrees (the same bench with the previous amplifier), because the loop crossing there rose from 32 to 42 MHz. It still meets the row, but it is the figure to watch if the gm is raised further.
 
+The offset of the extracted level was then traced to the routes of the core (doc/layout.md, Problems met): p1 rose to the amplifier on one side only and coupled more into that side's floating C4 plate in step 3. With p1 rising on both sides, the CI run of commit ca9fd3d (extracted, 5 samples) reads the worst sample at 0.0119 / 0.0134 % at tt, 0.0217 / 0.0167 % at ss_cold and 0.0132 / 0.0105 % at ff_hot (fast / low-power mode). Only fast mode at ss_cold still misses, with two samples of five on opposite sides (399.826 and 400.172 mV), so what is left there is the settling of step 3 under mismatch, which the first attempt reduced but did not remove.
+
 
 ## Problems met and their fixes
 
