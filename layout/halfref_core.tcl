@@ -331,10 +331,11 @@ foreach net {vcm vrefp op b1p b2p b3p b4p} {
 # side's floating C4 plate in step 3 and offsets the level.
 set ytop [expr {[ycol 5] + 5.715}]
 set nsidenets {vcm}
+set bothsides {vss p1}
 foreach net $upnets {
     foreach s {1 -1} {
         set n [expr {$s > 0 ? $net : [nside $net]}]
-        if {$n eq $net && $net ni {vss p1} && ($s < 0) != ($net in $nsidenets)} { continue }
+        if {$n eq $net && $net ni $bothsides && ($s < 0) != ($net in $nsidenets)} { continue }
         set x [expr {$s * $upx($net)}]
         set y0 [expr {[info exists track($n,$ych_n)] ? $ych_n : $ych_p}]
         lassign $track($n,$y0) xa xb yt
