@@ -27,7 +27,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|
 | halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0119 / 0.0134 % | 0.0217 / 0.0167 % (fast unmet, 2 samples of 5) | 0.0132 / 0.0105 % | CI |
-| halfref_error, extracted, no mismatch | 0.02 % of Vr max | 0.0037 / 0.0086 % | no figure: with mismatch switched off by hand the ss models stopped on a parameter check of a sequencer hvt pfet | 0.0098 / 0.0017 % | the previous CI run's generated halfref decks with mismatch off and this extraction in place of the old (ngspice, one core each) |
+| halfref_error, extracted, no mismatch | 0.02 % of Vr max | 0.0051 / 0.0082 % | 0.0037 / 0.0004 % | 0.0067 / 0.0014 % | the previous CI run's generated halfref decks with mismatch off and this extraction in place of the old, run by hand in ngspice with the kit's start-up file |
 | DRC, LVS, extraction of the generator | zero, match | pass, 79356 um^2 | | | CI |
 | layout fault x_along_p1, halfref_error with the fault | must fail | 0.087 / 0.087 % | 0.087 / 0.084 % | 0.099 / 0.115 % | CI (not judged while the clean row fails) |
 | dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.056 / 0.054 % | 0.048 / 0.005 % | 0.118 / 0.165 % | CI |

@@ -79,7 +79,7 @@ Note that the ref and vcm switches of C1 and C2 are sized as a pair. When s2 and
 
 ## Bench
 
-benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held), reset is released 4.37 clocks in, and 12 samples follow (1.4 us in fast mode, 5.5 us with lp). The bench ran 16 samples before, and 10 samples were tried against 16 on the schematic in fast mode without mismatch: the level agreed within 0.8 uV at tt and 0.3 uV at ss_cold, for a third less CPU time, so 12 leaves margin (drift over the last sample 1.1 and 6.6 uV at sample 10, `signoff sim signoff/halfref.toml halfref --schematic --corner tt,ss_cold --at lp=0 --samples 0` on a copy with the shorter run).
+benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held), reset is released 4.37 clocks in, and 12 samples follow (1.4 us in fast mode, 5.5 us with lp). The bench ran 16 samples before, and 10 samples were tried against 16 on the schematic in fast mode without mismatch: the level agreed within 0.8 uV at tt and 0.3 uV at ss_cold, for a third less CPU time, so 12 leaves margin (drift over the last sample 1.1 and 6.6 uV at sample 10, `signoff sim signoff/halfref.toml halfref --schematic --corner tt,ss_cold --at lp=0 --samples 0` on a copy with the shorter run). Two cheaper settings were tried for CI time on copies of the deck, extracted and with mismatch. A maximum step of tclk/100 in place of tclk/250 read both tt samples in fast mode within 1 uV and saved 12 % of the time. With reltol 3e-4 as well, five samples at ss_cold in fast mode moved by up to 27 uV against the CI run of 677a1c9, which is too much of the 160 uV limit, so the deck keeps 1e-4 and tclk/250.
 
 The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss, taken as 1 % of vccd), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
 
@@ -230,7 +230,7 @@ The generator now meets the level without mismatch at tt, ss_cold and ff_hot in 
 
 With single nfets on p1 the level integrator 1 sees (vh_edge_mv) is within 0.1 to 5 mV of the settled level at every corner, against 18 to 28 mV before, because p1_b no longer touches vh. What is left is the p1 nfet injection at the end of the edge, and dac_linearity with it is in the modulator note (0.010 % at ss_cold, 0.049 % at tt and 0.087 % at ff_hot).
 
-On the extracted generator the row is still missed in fast mode. With the first attempt of Settling under mismatch, the worst of 5 samples reads 0.0209 % at tt, 0.0285 % at ss_cold and 0.0239 % at ff_hot (`signoff sim signoff/halfref.toml halfref --corner C --at lp=0 --samples 5`, extracted), against 0.0194, 0.0669 and 0.0250 % in the CI run before it. Two things are left. At ss_cold the output that is low in step 3 settles with a time constant of about 5 ns whose cause is not found, and a residue of step 1 of either sign remains. At every corner the extracted level sits 0.1 to 0.2 mV high, which is most of the 0.16 mV budget before mismatch is added. In low-power mode the first attempt meets at ss_cold and ff_hot (0.0151 and 0.0176 %) and misses at tt (0.0223 %, three samples of five).
+On the extracted generator the row was still missed in fast mode after the first attempt of Settling under mismatch, and after the p1 riser it misses only at ss_cold in fast mode (see the end of that section). With the first attempt alone, the worst of 5 samples reads 0.0209 % at tt, 0.0285 % at ss_cold and 0.0239 % at ff_hot (`signoff sim signoff/halfref.toml halfref --corner C --at lp=0 --samples 5`, extracted), against 0.0194, 0.0669 and 0.0250 % in the CI run before it. Two things are left. At ss_cold the output that is low in step 3 settles with a time constant of about 5 ns whose cause is not found, and a residue of step 1 of either sign remains. At every corner the extracted level sits 0.1 to 0.2 mV high, which is most of the 0.16 mV budget before mismatch is added. In low-power mode the first attempt meets at ss_cold and ff_hot (0.0151 and 0.0176 %) and misses at tt (0.0223 %, three samples of five).
 
 The supply current follows bias_gen: 663 to 778 uA in fast mode at ff_hot over the samples (old amplifier 643 to 742 uA), against the 580 uA budget, which was set with a fixed 10 uA. With the ideal 10 uA sink the new amplifier draws 455 to 503 uA at tt and 476 to 517 uA at ff_hot in fast mode over the samples (the old one 469 uA at tt without mismatch), so it is inside the budget with a fixed bias; the excess comes from bias_gen alone. Fitting the budget at ff_hot needs a bias that does not rise 44 % there, or an amplifier with 20 % less current, which the ss_cold settling can't spare today.
 

@@ -115,7 +115,7 @@ The wiring capacitance of X, the outputs and the phase lines, in total, to the s
 | p2 | 59.14 | 9.63 | 0.00 |
 | p2_b | 52.13 | 12.26 | 0.00 |
 
-The coupling from each phase line into X, in aF. The phases that switch while X is held (s2e, s2e_b at the end of step 1, p1 and p1_b at the start of step 3) reach both sides alike, so their charge is common mode. p1 and s2 reach X more than before (p1 17 and 67 aF, s2 35 aF), because the native switches on them have gates of L = 0.5 um and stand next to the X switch at the outer end. p1 now rises to the OTA on both sides of the core, so it reaches xp and xn within 2 aF of each other (16 aF apart when it rose on the n side alone), and p1_b no longer reaches the core. The p1 row of both tables is from the drawing with both risers.
+The coupling from each phase line into X, in aF. The phases that switch while X is held (s2e, s2e_b at the end of step 1, p1 and p1_b at the start of step 3) reach both sides alike, so their charge is common mode. p1 and s2 reach X more than before (p1 17 and 67 aF, s2 35 aF), because the native switches on them have gates of L = 0.5 um and stand next to the X switch at the outer end. p1 now rises to the OTA on both sides of the core, so it reaches xp and xn within 2 aF of each other (16 aF apart when it rose on the n side alone), and p1_b no longer reaches the core. The p1 row of both tables is from the drawing with both risers, before the amplifier was resized.
 
 | Phase line | into xp (aF) | into xn (aF) |
 |---|---|---|
@@ -201,9 +201,9 @@ The planted fault tests/faults/x_along_p1.patch lays the p-side X jog over the p
 
 ## Open items
 
-- Every extracted level was high by 0.06 to 0.15 mV. We traced it at tt in fast mode without mismatch, on the generated deck of the halfref bench at reltol 3e-4 with the maximum step at a hundredth of the clock period (400.124 mV as drawn), by moving groups of extracted coupling capacitors to ground on both ends, so that every node keeps its load. Moving all phase-line couplings to analog nodes gave 400.055 mV. By line, p1 to the capacitor plates accounted for +58 uV, s3, s3e and their complements to the plates for +45 uV (s3e_b couples 0.88 fF into b4n and 0.84 fF into b4p), and p2 to the CMFB's switched nodes and gate line for -50 uV, the last through a 7 mV shift of the output common mode (p2 couples 5.9 fF into the p-side refresh node rap_o against 1.8 to 2.3 fF into the other three). The p1 part is mended above. The s3e_b imbalance and the p2 coupling in the CMFB are open.
+- Every extracted level was high by 0.06 to 0.15 mV. We traced it at tt in fast mode without mismatch, on the generated deck of the halfref bench at reltol 3e-4 with the maximum step at a hundredth of the clock period, run by hand without the kit's ngspice start-up file (400.124 mV as drawn; with the start-up file, as the sign-off tool runs it, 400.164 mV as drawn and 400.093 mV with the p1 fix below, the same -71 uV step), by moving groups of extracted coupling capacitors to ground on both ends, so that every node keeps its load. Moving all phase-line couplings to analog nodes gave 400.055 mV. By line, p1 to the capacitor plates accounted for +58 uV, s3, s3e and their complements to the plates for +45 uV (s3e_b couples 0.88 fF into b4n and 0.84 fF into b4p), and p2 to the CMFB's switched nodes and gate line for -50 uV, the last through a 7 mV shift of the output common mode (p2 couples 5.9 fF into the p-side refresh node rap_o against 1.8 to 2.3 fF into the other three). The p1 part is mended above. The s3e_b imbalance and the p2 coupling in the CMFB are open.
 - C(b4, op) rose from 1.75 to 2.44 fF in the redraw, and `comp4` now takes up 0.7 fF more of it. The cause was not traced. The M4O devices and their neighbours are unchanged, and the pfet row, and with it M4OPp, moved toward the axis.
 - The OTA is 294 um wide and mostly channel, because each of its rows is single, every net has a track of its own and the CMFB group adds 17 devices to each row at one end. Splitting the CMFB group between the two ends, or two rows per type, would make it narrower.
 - The core's switches are drawn with fingers of 3 to 4 um, where the schematic has one finger per device (the native nfets of 8 and 16 um too), so their extracted devices fall in other model bins than the schematic's.
-- With mismatch the row still misses (doc/halfref.md, Settling under mismatch). The fault was strengthened to a clear miss at tt (0.0596 % without mismatch), and its other corners were not run.
+- With mismatch the row still misses in fast mode at ss_cold (doc/halfref.md, Settling under mismatch). The fault was strengthened, and in the CI run of ca9fd3d it moved halfref_error to 0.042 to 0.115 % in all 30 of its runs, but the tool judges a fault only once the clean row passes.
 - The pending rows halfref:lvs and halfref:pex and the project rows halfref_layout and fault_layout are closed by this drawing and are to be removed from signoff/pending.
