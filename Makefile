@@ -1,6 +1,9 @@
 # Netlists, tests and sign-off of the five-level sigma-delta modulator
 
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, because a system Python refuses pip
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
@@ -49,13 +52,17 @@ layout-png: layout
 	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
 
-deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+deps: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: deps netlist
 	signoff run signoff/modulator.toml
 
 # Typical whole-modulator run in fast mode

@@ -20,7 +20,7 @@ DECK = """* whole modulator at {fraction} of full scale, lp = {lp}
 .include "{netlist}"
 {levels}
 .param vref_p=1.3 vref_n=0.5 vcm_level=0.9 fraction={fraction}
-.param tclk={tclk} trelease={trelease}
+.param tclk={tclk} tfirst={tfirst} tsecond={tsecond} trelease={trelease}
 
 * supplies, references and input through their source impedances
 vdda_s vdda_src 0 {{vdd}}
@@ -41,10 +41,13 @@ rinp vinp_src vinp 100
 vinn_s vinn_src 0 {{vcm_level - fraction*(vref_p - vref_n)/2}}
 rinn vinn_src vinn 100
 
-* clock, reset released at an arbitrary clock phase, mode pin
+* Clock, and reset released at an arbitrary clock phase. A second reset follows the first running
+* clocks, because only then does the switched-capacitor CMFB of ota_int1 hold its running value,
+* so only then does x1 in unity gain read the amplifier's whole offset.
 vclk_s clk_src 0 pulse(0 {{vccd}} {{tclk/2}} 100p 100p {{tclk/2 - 100p}} {{tclk}})
 rclk clk_src clk 50
-vrst_s rst_src 0 pwl(0 0 {{trelease}} 0 {{trelease + 100p}} {{vccd}})
+vrst_s rst_src 0 pwl(0 0 {{tfirst}} 0 {{tfirst + 100p}} {{vccd}} {{tsecond}} {{vccd}} {{tsecond + 100p}} 0
++ {{trelease}} 0 {{trelease + 100p}} {{vccd}})
 rrst rst_src rst_n 50
 vlp_s lp_src 0 {{lp*vccd}}
 rlp lp_src lp 50
@@ -67,8 +70,42 @@ cfs fs_clk 0 10f
 """
 
 
-def measure(waves, trelease, tclk, settle, length, supply):
-    """Figures of one run from its waveforms: the code's sinc2 mean against the input, vdda current, offset."""
+def falling_edges(time, wave, threshold):
+    return bitstream.rising_edges(time, -np.asarray(wave, float), -threshold)
+
+
+def integrator_steps(waves, trelease, supply, settle, length, least=8):
+    """Step of x1 over each phase 1 for every code seen at least `least` times, by least squares.
+
+    The step over the phase 1 that uses code v is c + g x1 + d(v) with d(0) = 0, so c holds the
+    input and offset, g the leakage and d(v) the DAC level as integrator 1 integrates it, in volts of x1.
+    """
+    time = waves["time"]
+    x1 = waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"]
+    edges, code = bitstream.codes(time, [waves[f"v(therm{bit})"] for bit in range(4)], waves["v(fs_clk)"], supply)
+    code, edges = code[edges > trelease], edges[edges > trelease]
+    ends = falling_edges(time, waves["v(fs_clk)"], supply / 2)
+    # the end of each phase 1, and the one before it
+    after = np.searchsorted(ends, edges)
+    keep = np.arange(len(edges)) >= settle
+    keep &= (after < len(ends)) & (after >= 1)
+    keep[settle + length:] = False
+    code, after = code[keep], after[keep]
+    if len(code) < length // 2:
+        raise ValueError("too few phase 1 ends to fit the integrator steps")
+    start = bitstream.sample(time, x1, ends[after - 1])
+    step = bitstream.sample(time, x1, ends[after]) - start
+    seen = [value for value in (-2, -1, 1, 2) if np.count_nonzero(code == value) >= least]
+    if np.count_nonzero(code == 0) < least or not seen:
+        raise ValueError("code 0 and one other code must each be seen to fit the integrator steps")
+    columns = [np.ones_like(step), start] + [(code == value).astype(float) for value in seen]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), step, rcond=None)
+    return {"constant": solution[0], "leak": solution[1],
+            "levels": {value: solution[2 + index] for index, value in enumerate(seen)}}
+
+
+def measure(waves, trelease, tclk, settle, length, supply, tfirst=None):
+    """Figures of one run from its waveforms: the code's sinc2 mean against the input, vdda current, offsets."""
     time = waves["time"]
     therm = [waves[f"v(therm{bit})"] for bit in range(4)]
     edges, code = bitstream.codes(time, therm, waves["v(fs_clk)"], supply)
@@ -80,11 +117,16 @@ def measure(waves, trelease, tclk, settle, length, supply):
     vr = np.trapezoid(waves["v(vrefp)"][window] - waves["v(vrefn)"][window], time[window]) / span
     vin = np.trapezoid(waves["v(vinp)"][window] - waves["v(vinn)"][window], time[window]) / span
     idda = -np.trapezoid(waves["i(vdda_s)"][window], time[window]) / span
-    offset = np.interp(trelease - 0.2 * tclk, time, waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"])
+    x1 = waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"]
+    offset = np.interp(trelease - 0.2 * tclk, time, x1)
 
     # the code stands for v Vr/2, so half its mean is the input over Vr
-    return {"code_mean": mean_code, "input_fs": vin / vr, "mean_error_pct": abs(mean_code / 2 - vin / vr) * 100,
-            "idda_ua": idda * 1e6, "ota1_offset_mv": offset * 1e3}
+    figures = {"code_mean": mean_code, "input_fs": vin / vr, "input_v": vin, "vr_v": vr,
+               "mean_error_pct": abs(mean_code / 2 - vin / vr) * 100, "idda_ua": idda * 1e6,
+               "ota1_offset_mv": offset * 1e3}
+    if tfirst is not None:
+        figures["ota1_offset_first_reset_mv"] = np.interp(tfirst - 0.2 * tclk, time, x1) * 1e3
+    return figures
 
 
 def own_levels(netlist):
@@ -98,7 +140,9 @@ def parse(argv):
     parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
     parser.add_argument("--settle", type=int, default=16, help="fs clocks after release before the mean")
     parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
-    parser.add_argument("--reset", type=int, default=4, help="fs clocks in reset")
+    parser.add_argument("--reset", type=int, default=4, help="fs clocks in the first reset")
+    parser.add_argument("--running", type=int, default=12, help="fs clocks between the two resets")
+    parser.add_argument("--second-reset", type=int, default=2, help="fs clocks in the second reset")
     parser.add_argument("--lp", type=int, default=None, help="mode pin; default from SIGNOFF_LP, else 0")
     parser.add_argument("--dir", default=None, help="run folder; default SIGNOFF_DIR, else build/modulator")
     return parser.parse_args(argv)
@@ -128,14 +172,16 @@ def main(argv=None):
 
     tclk = 100e-9 if lp else 25e-9
     period = 4 * tclk
-    # release a third of the way into a clock period
-    trelease = args.reset * period + 0.37 * tclk
+    # each release a third of the way into a clock period
+    tfirst = args.reset * period + 0.37 * tclk
+    tsecond = tfirst + args.running * period
+    trelease = tsecond + args.second_reset * period
     clocks = args.settle + args.length + 2
     tstop = trelease + clocks * period
     levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist))
     deck = folder / "modulator.sp"
     deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
-                                tclk=tclk, trelease=trelease, tstop=tstop, tstep=tclk / 5))
+                                tclk=tclk, tfirst=tfirst, tsecond=tsecond, trelease=trelease, tstop=tstop, tstep=tclk / 5))
 
     log = folder / "modulator.log"
     result = folder / "modulator.raw"
@@ -155,7 +201,12 @@ def main(argv=None):
         sys.stderr.write(f"the transient stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s\n")
         return 1
     supply = float(os.environ.get("SIGNOFF_VCCD", vdd))
-    for name, value in measure(waves, trelease, tclk, args.settle, args.length, supply).items():
+    figures = measure(waves, trelease, tclk, args.settle, args.length, supply, tfirst)
+    steps = integrator_steps(waves, trelease, supply, args.settle, args.length)
+    figures["int1_leak"] = steps["leak"]
+    for value, step in steps["levels"].items():
+        figures[f"int1_step_code{value:+d}_mv".replace("+", "p").replace("-", "m")] = step * 1e3
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sdm.modulator_bench import measure, own_levels
+from sdm.modulator_bench import integrator_steps, measure, own_levels
 
 SUPPLY = 1.8
 TCLK = 25e-9
@@ -80,3 +80,49 @@ def test_a_drawn_level_in_the_cell_netlist_is_not_included_again(tmp_path):
 def test_a_missing_cell_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         own_levels(tmp_path / "absent.spice")
+
+
+def steps_waves(codes, levels, leak=-0.002, constant=0.05, x_start=0.0):
+    """A modulator whose x1 steps by constant + leak x1 + levels[v] over each phase 1."""
+    waves, trelease = waves_for(codes)
+    time = waves["time"]
+    period_start = trelease + 0.1 * PERIOD
+    x1 = np.full_like(time, x_start)
+    value = x_start
+    for n, code in enumerate(codes):
+        # x1 moves in the middle of phase 1 of clock n
+        end = period_start + n * PERIOD + PERIOD / 4
+        value = value + constant + leak * value + levels[code]
+        x1[time >= end] = value
+    waves["v(xdut.x1p)"] = 0.9 + x1 / 2
+    waves["v(xdut.x1n)"] = 0.9 - x1 / 2
+    return waves, trelease
+
+
+def test_integrator_steps_are_found_per_code():
+    rng = np.random.default_rng(5)
+    codes = rng.choice([0, 1, -1], size=300, p=[0.5, 0.3, 0.2])
+    levels = {0: 0.0, 1: -0.1003, -1: 0.0998}
+    waves, trelease = steps_waves(codes, levels)
+    found = integrator_steps(waves, trelease, SUPPLY, 16, 256)
+    assert found["levels"][1] == pytest.approx(-0.1003, abs=1e-6)
+    assert found["levels"][-1] == pytest.approx(0.0998, abs=1e-6)
+    assert found["leak"] == pytest.approx(-0.002, abs=1e-6)
+    assert 2 not in found["levels"]
+
+
+def test_integrator_steps_need_two_codes():
+    waves, trelease = steps_waves(np.zeros(300, dtype=int), {0: 0.0})
+    with pytest.raises(ValueError):
+        integrator_steps(waves, trelease, SUPPLY, 16, 256)
+
+
+def test_the_offset_of_each_reset_is_read_at_its_own_end():
+    waves, trelease = waves_for(np.tile([1, 0, 1, 0, 1], 60), offset=1.5e-3)
+    time = waves["time"]
+    tfirst = trelease - 3 * PERIOD
+    x1 = np.where(time < tfirst, 0.7e-3, np.where(time < trelease, 1.5e-3, 0.1))
+    waves["v(xdut.x1p)"], waves["v(xdut.x1n)"] = 0.9 + x1 / 2, 0.9 - x1 / 2
+    figures = measure(waves, trelease, TCLK, 32, 256, SUPPLY, tfirst)
+    assert figures["ota1_offset_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["ota1_offset_first_reset_mv"] == pytest.approx(0.7, rel=1e-6)
