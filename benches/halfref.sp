@@ -11,10 +11,11 @@
 
 .param vdd=1.8 vccd=1.8 lp=0
 * clk at 40 MHz (10 MHz with lp), four clocks per sample. Reset is released a third of the way into
-* the fifth clock, and 12 samples follow.
+* the fifth clock, and a count of samples follows.
 .param tclk={lp > 0.5 ? 100n : 25n}
 .param trelease={4.37*tclk}
-.param tstop={trelease + 51*tclk}
+.param samples=12
+.param tstop={trelease + (4*samples + 3)*tclk}
 .param tstep={tclk/250}
 .csparam tclk={tclk}
 .csparam tstop={tstop}
@@ -113,7 +114,8 @@ xsmnn dacn p2 vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 
 xsmnp vcm p2_b dacn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 
 * The level is read to a few microvolts, which the default reltol of 1e-3 does not resolve.
-.options reltol=1e-4
+* KLU took 10 % off an extracted run and moved the level by 0.2 uV.
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1
