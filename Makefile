@@ -88,3 +88,12 @@ crossings: netlist
 
 clean:
 	rm -rf build
+
+# Sinc3 decimator: Icarus testbench and reset test, then the OpenROAD flow on sky130hd
+.PHONY: decimator flow
+
+decimator:
+	signoff sim signoff/modulator.toml decimator
+
+flow:
+	signoff sim signoff/modulator.toml flow
