@@ -114,8 +114,9 @@ xsmnn dacn p2 vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 
 xsmnp vcm p2_b dacn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 
 * The level is read to a few microvolts, which the default reltol of 1e-3 does not resolve.
-* KLU took 10 % off an extracted run and moved the level by 0.2 uV.
-.options reltol=1e-4 klu
+* KLU is not used: it read the level within 0.4 uV at tt in fast mode, but an extracted run at tt
+* in low-power mode had not finished after 30 minutes, against about 5 without it.
+.options reltol=1e-4
 
 .control
 set num_threads=1

@@ -70,31 +70,22 @@ cfs fs_clk 0 10f
 """
 
 
-def falling_edges(time, wave, threshold):
-    return bitstream.rising_edges(time, -np.asarray(wave, float), -threshold)
-
-
 def integrator_steps(waves, trelease, supply, settle, length, least=8):
     """Step of x1 over each phase 1 for every code seen at least `least` times, by least squares.
 
-    The step over the phase 1 that uses code v is c + g x1 + d(v) with d(0) = 0, so c holds the
-    input and offset, g the leakage and d(v) the DAC level as integrator 1 integrates it, in volts of x1.
+    x1 is read just before each rising edge of the fs clock, where phase 2 has held it. The step
+    over the phase 1 that uses code v is c + g x1 + d(v) with d(0) = 0, so c holds the input and
+    offset, g the leakage and d(v) the DAC level as integrator 1 integrates it, in volts of x1.
     """
     time = waves["time"]
     x1 = waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"]
     edges, code = bitstream.codes(time, [waves[f"v(therm{bit})"] for bit in range(4)], waves["v(fs_clk)"], supply)
     code, edges = code[edges > trelease], edges[edges > trelease]
-    ends = falling_edges(time, waves["v(fs_clk)"], supply / 2)
-    # the end of each phase 1, and the one before it
-    after = np.searchsorted(ends, edges)
-    keep = np.arange(len(edges)) >= settle
-    keep &= (after < len(ends)) & (after >= 1)
-    keep[settle + length:] = False
-    code, after = code[keep], after[keep]
-    if len(code) < length // 2:
-        raise ValueError("too few phase 1 ends to fit the integrator steps")
-    start = bitstream.sample(time, x1, ends[after - 1])
-    step = bitstream.sample(time, x1, ends[after]) - start
+    if len(edges) < settle + length + 1:
+        raise ValueError("too few fs clocks to fit the integrator steps")
+    period = np.median(np.diff(edges))
+    held = bitstream.sample(time, x1, edges[settle:settle + length + 1] - 0.05 * period)
+    start, step, code = held[:-1], np.diff(held), code[settle:settle + length]
     seen = [value for value in (-2, -1, 1, 2) if np.count_nonzero(code == value) >= least]
     if np.count_nonzero(code == 0) < least or not seen:
         raise ValueError("code 0 and one other code must each be seen to fit the integrator steps")
@@ -127,6 +118,41 @@ def measure(waves, trelease, tclk, settle, length, supply, tfirst=None):
     if tfirst is not None:
         figures["ota1_offset_first_reset_mv"] = np.interp(tfirst - 0.2 * tclk, time, x1) * 1e3
     return figures
+
+
+def model_gap(figures, steps, folder, header, netlist, lp, settle, length, seed):
+    """Bitstream mean of the model against the transistors' on the same DC input, in % of full scale.
+
+    The block decks give the terms that the corner sets. The terms that mismatch sets come from
+    this run alone, because a block deck draws its own mismatch: the offset of ota_int1 at the end
+    of the second reset and the DAC steps of integrator 1 for each code the run used. The other
+    codes keep their ideal levels, and the comparator offsets are left out (a different draw).
+    """
+    from sdm import model_bench
+
+    corner = model_bench.block_parameters(folder / "blocks", modes=(lp,), header=header, netlist=netlist,
+                                          kinds=("ota1", "ota2"))[lp]
+    params = {name: value for name, value in corner.items() if name in model_bench.PARAMETER_NAMES}
+    params["ota1_offset"] = figures["ota1_offset_mv"] / 1e3
+    for value, step in steps["levels"].items():
+        params[model_bench.LEVEL_NAMES[value]] = -step / model_bench.S1
+    running = (steps["constant"] / (model_bench.S1 * params.get("int1_gain", 1.0)) - figures["input_v"]) / 2
+
+    variants = {"model_gap_pct": {},
+                "model_gap_no_offset_pct": {"ota1_offset": 0.0},
+                "model_gap_first_reset_offset_pct": {"ota1_offset": figures.get("ota1_offset_first_reset_mv", 0) / 1e3},
+                "model_gap_running_offset_pct": {"ota1_offset": running},
+                "model_gap_ideal_levels_pct": {model_bench.LEVEL_NAMES[value]: value * model_bench.VR / 2
+                                               for value in steps["levels"]}}
+    clocks = settle + length + 2
+    gaps = {"ota1_running_offset_mv": running * 1e3}
+    for name, change in variants.items():
+        codes = model_bench.run_model({**params, **change}, clocks, lp, seed=seed, dc=figures["input_v"],
+                                      folder=folder / "model")
+        gaps[name] = abs(bitstream.sinc2_mean(codes, length, settle) - figures["code_mean"]) / 2 * 100
+    for name, value in params.items():
+        gaps[f"model_{name}"] = value
+    return gaps
 
 
 def own_levels(netlist):
@@ -207,6 +233,16 @@ def main(argv=None):
     for value, step in steps["levels"].items():
         figures[f"int1_step_code{value:+d}_mv".replace("+", "p").replace("-", "m")] = step * 1e3
     for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    seed = int(float(os.environ.get("SIGNOFF_SEED", "0") or 0)) + 1
+    try:
+        gaps = model_gap(figures, steps, folder, header, netlist, lp, args.settle, args.length, seed)
+    except Exception as error:
+        sys.stderr.write(f"the model comparison failed: {error}\n")
+        return 1
+    for name, value in gaps.items():
         print(f"{name} = {value:.6g}")
     return 0
 
