@@ -78,7 +78,8 @@ module sd_modulator_model (
 
   // parameter file
   initial begin
-    string path, name;
+    string path;
+    logic [8*24-1:0] name;
     int file, count;
     real value;
 

@@ -26,9 +26,11 @@ CS1 = 1e-12
 
 MODES = {0: {"name": "fast", "fs": 10e6, "osr": 32}, 1: {"name": "lp", "fs": 2.5e6, "osr": 64}}
 
-# Integrator 1 codes in the DAC deck: two clocks to leave reset, then each measured code and its
-# complement, ordered so that x1 returns to zero and x2 stays within 0.4 V.
-WARM_CODES = [-2, 2]
+# Integrator 1 codes in the DAC deck. The generator's output comes up from zero over the first two
+# or three clocks after reset and the integrators' CMFB with it, so three clocks go before the
+# measured codes. Each measured code is followed by its complement, so that x1 returns to zero
+# and x2 stays within 0.4 V.
+WARM_CODES = [0, -2, 2]
 MEASURED_CODES = [2, -2, 1, -1]
 THERM = {2: "1111", 1: "0111", 0: "0011", -1: "0001", -2: "0000"}
 
@@ -534,7 +536,8 @@ def run_model(params, count, lp, seed=1, dc=0.0, amplitude=0.0, cycles=0, folder
             write_params(mode_params, folder / (name + ".params"))
             arguments.append(f"+params={folder / (name + '.params')}")
         done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
-        if done.returncode != 0 or "error" in done.stdout.lower() or "fatal" in done.stdout.lower():
+        output = (done.stdout + done.stderr).lower()
+        if done.returncode != 0 or "error" in output or "fatal" in output:
             raise MeasureError(f"vvp failed: {(done.stdout + done.stderr).strip()[-300:]}")
         codes = np.loadtxt(folder / (name + ".txt"), dtype=int)
         if codes.shape != (count,) or np.any(np.abs(codes) > 2):
@@ -546,8 +549,8 @@ def run_model(params, count, lp, seed=1, dc=0.0, amplitude=0.0, cycles=0, folder
 
 
 def tone_bin(count, osr):
-    """An odd bin near a third of the band, so that the tone is coherent."""
-    return (count // (2 * osr) // 3) | 1
+    """An odd bin near a fifth of the band, coherent, with its second to fourth harmonics in band."""
+    return (count // (2 * osr) // 5) | 1
 
 
 def model_figures(params, lp, count=2 ** 15, level_dbfs=-3.0, seed=1, folder=None):
