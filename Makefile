@@ -5,7 +5,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols layout layout-png test signoff modulator crossings clean
+.PHONY: all deps netlist symbols layout layout-png test signoff modulator crossings sweep clean
 
 all: netlist
 
@@ -85,6 +85,14 @@ crossings: netlist
 	  signoff sim benches/design.toml sequencer --corner $$2 --at vccd=$$3 --at temp=$$4 \
 	    --out build/crossings/$$1_sequencer | tee build/crossings/$$1_sequencer.log; \
 	done
+
+# Model against input level and a 2^16-sample spectrum of each mode, at tt, outside CI.
+# The block decks run first on the schematics (generator included); SWEEP_PARAMS names the folder
+# of a model bench run to take its parameter files instead.
+SWEEP_PARAMS ?=
+
+sweep: deps netlist
+	$(PYTHON) -m sdm.model_sweep $(if $(SWEEP_PARAMS),--params-dir $(SWEEP_PARAMS)) | tee build/sweep.log
 
 clean:
 	rm -rf build

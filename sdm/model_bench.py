@@ -528,7 +528,7 @@ def run_model(params, count, lp, seed=1, dc=0.0, amplitude=0.0, cycles=0, folder
                                   capture_output=True, text=True)
             if done.returncode != 0:
                 raise MeasureError(f"iverilog failed: {done.stderr.strip()[:300]}")
-        arguments = [f"+count={count}", f"+seed={seed}", f"+dc={dc!r}", f"+amplitude={amplitude!r}",
+        arguments = [f"+count={count}", f"+seed={seed}", f"+dc={float(dc):.17g}", f"+amplitude={float(amplitude):.17g}",
                      f"+cycles={cycles}", f"+out={folder / (name + '.txt')}"]
         if params is not None:
             mode_params = dict(params)
