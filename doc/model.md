@@ -42,14 +42,14 @@ Slew is not modelled as such. The +-1 and +-2 levels are measured separately at 
 
 Model, with block parameters from the schematic (the generator extracted), `signoff sim signoff/modulator.toml model --corner CORNER --samples 2 -j 1` on this machine at commit 42f6855, mismatch samples 1 and 2:
 
-| Figure | Limit | tt | ss_cold |
-|---|---|---|---|
-| sndr_fast_db | 66 min | 66.86, 66.92 | 71.14, 71.16 |
-| sndr_lp_db | 76 min | 71.12, 71.33 (unmet) | 77.16, 79.10 |
-| sfdr_lp_db (stretch) | 85 min | 73.19, 73.11 (unmet) | 81.88, 84.97 (unmet) |
-| level_p1_error_pct, fast | | 0.111, 0.116 | 0.012, 0.018 |
-| level_p1_error_pct, lp | | 0.089, 0.090 | 0.033, 0.022 |
-| generator_error_pct, fast | | 0.030, 0.042 | -0.012, 0.005 |
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sndr_fast_db | 66 min | 66.86, 66.92 | 71.14, 71.16 | 70.25, 70.60 |
+| sndr_lp_db | 76 min | 71.12, 71.33 (unmet) | 77.16, 79.10 | 71.89, 71.94 (unmet) |
+| sfdr_lp_db (stretch) | 85 min | 73.19, 73.11 (unmet) | 81.88, 84.97 (unmet) | 75.30, 75.21 (unmet) |
+| level_p1_error_pct, fast | | 0.111, 0.116 | 0.012, 0.018 | -0.089, -0.060 |
+| level_p1_error_pct, lp | | 0.089, 0.090 | 0.033, 0.022 | -0.116, -0.114 |
+| generator_error_pct, fast | | 0.030, 0.042 | -0.012, 0.005 | |
 
 The model with the parameters of tt sample 1 and one term at a time made ideal (2^15 samples, seed 2) shows what costs most:
 
@@ -66,7 +66,7 @@ The model with the parameters of tt sample 1 and one term at a time made ideal (
 
 The +-1 level error of about 0.11 % of Vr, as integrator 1 integrates it, costs 8.5 dB in low-power mode and 4.4 dB in fast mode, and it is the reason sndr_lp and sfdr_lp miss. It is the same error that the dac_linearity row reads (0.080 % at tt in CI), while the generator's own level is within 0.05 % of Vr/2. At ss_cold the +-1 levels sit within 0.04 % and both SNDR rows are met. No circuit was changed for these rows.
 
-ff_hot and the third mismatch sample of each corner were not run here.
+The third mismatch sample of each corner was not run here.
 
 ### Level sweep and spectra
 
