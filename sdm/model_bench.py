@@ -472,7 +472,8 @@ def _run_dac(folder, header, netlist, lp):
     return terms
 
 
-def block_parameters(folder, modes=(0, 1), header=None, netlist=None, temperature=None, supply=None, jobs=2):
+def block_parameters(folder, modes=(0, 1), header=None, netlist=None, temperature=None, supply=None, jobs=2,
+                     kinds=("dac", "comparators", "ota1", "ota2")):
     """Run the block decks at the corner and sample of header and netlist into folder.
 
     Returns {lp: {parameter name: value}} for each mode in modes, with every term the model reads
@@ -494,15 +495,16 @@ def block_parameters(folder, modes=(0, 1), header=None, netlist=None, temperatur
     for lp in modes:
         tasks[("ota1", lp)] = (_run_ota1, folder, header, netlist, lp, temperature)
         tasks[("ota2", lp)] = (_run_ota2, folder, header, netlist, lp)
+    tasks = {key: task for key, task in tasks.items() if (key if isinstance(key, str) else key[0]) in kinds}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(task[0], *task[1:]) for key, task in tasks.items()}
         results = {key: future.result() for key, future in futures.items()}
 
     params = {}
     for lp in modes:
-        mode = dict(results["comparators"])
+        mode = dict(results.get("comparators", {}))
         for kind in ("dac", "ota1", "ota2"):
-            mode.update(results[(kind, lp)])
+            mode.update(results.get((kind, lp), {}))
         mode.update(leak_weight1=0.5, leak_weight2=1.5, fs=MODES[lp]["fs"])
         params[lp] = mode
     return params

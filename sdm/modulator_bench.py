@@ -14,6 +14,7 @@ from sdm import bitstream, raw
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["integrator1", "integrator2", "quantizer", "halfref", "sd_modulator"]
 KIT_LIB = "/libs.tech/combined/sky130.lib.spice"
+LEVEL_NAMES = {-2: "level_m2", -1: "level_m1", 1: "level_p1", 2: "level_p2"}
 
 DECK = """* whole modulator at {fraction} of full scale, lp = {lp}
 .include "{header}"
@@ -125,25 +126,26 @@ def model_gap(figures, steps, folder, header, netlist, lp, settle, length, seed)
 
     The block decks give the terms that the corner sets. The terms that mismatch sets come from
     this run alone, because a block deck draws its own mismatch: the offset of ota_int1 at the end
-    of the second reset and the DAC steps of integrator 1 for each code the run used. The other
-    codes keep their ideal levels, and the comparator offsets are left out (a different draw).
+    of the second reset and the DAC steps of integrator 1 for each code the run used. The codes that
+    the run did not use keep the DAC deck's levels, and the comparator offsets are left out.
     """
     from sdm import model_bench
 
+    folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     corner = model_bench.block_parameters(folder / "blocks", modes=(lp,), header=header, netlist=netlist,
-                                          kinds=("ota1", "ota2"))[lp]
+                                          kinds=("dac", "ota1", "ota2"))[lp]
     params = {name: value for name, value in corner.items() if name in model_bench.PARAMETER_NAMES}
     params["ota1_offset"] = figures["ota1_offset_mv"] / 1e3
     for value, step in steps["levels"].items():
-        params[model_bench.LEVEL_NAMES[value]] = -step / model_bench.S1
+        params[LEVEL_NAMES[value]] = -step / model_bench.S1
     running = (steps["constant"] / (model_bench.S1 * params.get("int1_gain", 1.0)) - figures["input_v"]) / 2
 
     variants = {"model_gap_pct": {},
                 "model_gap_no_offset_pct": {"ota1_offset": 0.0},
                 "model_gap_first_reset_offset_pct": {"ota1_offset": figures.get("ota1_offset_first_reset_mv", 0) / 1e3},
                 "model_gap_running_offset_pct": {"ota1_offset": running},
-                "model_gap_ideal_levels_pct": {model_bench.LEVEL_NAMES[value]: value * model_bench.VR / 2
-                                               for value in steps["levels"]}}
+                "model_gap_deck_levels_pct": {LEVEL_NAMES[value]: corner[LEVEL_NAMES[value]]
+                                              for value in steps["levels"]}}
     clocks = settle + length + 2
     gaps = {"ota1_running_offset_mv": running * 1e3}
     for name, change in variants.items():
