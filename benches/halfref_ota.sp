@@ -1,11 +1,12 @@
 * Half-reference OTA: DC gain, differential loop phase margin of the three step networks, CM loop phase margin
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/xschem/bias_gen.spice
 .include build/xschem/halfref_ota.spice
 .include build/xschem/halfref_core.spice
 
 .param vdd=1.8 vccd=1.8 lp=0
-.param ibias={10u/(1+3*lp)}
 
 * One generator held in one step by DC phase levels, with Ch and the DAC load of integrator 1.
 * The injection sources sit between the summing nodes and the amplifier inputs: dd sets the output
@@ -16,9 +17,18 @@
 * only (as in benches/ota1.sp); the CM loop is read from 1 kHz up, above the servo.
 .subckt step vdda vss
 + pv=0 pev=0 p2v=0 s2v=0 s2ev=0 s3v=0 dd=0 acd=0 acc=0 kill=0
-ibias ib vss {ibias}
 
-* references of its own, so that no test signal reaches another copy
+* Every copy has its own bias_gen, vccd and lp, so that no test signal reaches another copy through
+* the bias. ib is fed from the ibh leg as in the modulator, and ib1 and ib2 return to vdda.
+vvccd vccd vss {vccd}
+vlp lp_src vss {lp*vccd}
+rlp lp_src lp 50
+xbias vdda vss vccd lp ib1 ib2 ibh bias_gen
+vib1 ib1 vdda 0
+vib2 ib2 vdda 0
+vibh ib ibh 0
+
+* references of its own
 vvrefp refp_src vss 1.3
 rrefp refp_src vrefp 10
 crefp vrefp vss 1n
@@ -111,49 +121,86 @@ save xd1.xp xd1.xn xd1.gp xd1.gn xd1s.xp xd1s.xn xd1s.gp xd1s.gn xd2.xp xd2.xn x
 + xd3.xp xd3.xn xd3.gp xd3.gn
 + xc1.xota.vcmfb xc1k.xota.vcmfb xc2.xota.vcmfb xc2k.xota.vcmfb xc3.xota.vcmfb xc3k.xota.vcmfb
 + xc3s.xota.vcmfb xc3sk.xota.vcmfb
++ i(v.xd1.vibh) i(v.xd3.vibh)
+op
+let ib_now = abs(i(v.xd1.vibh))*1e6
+set ib_text = "$&ib_now"
 ac dec 20 1 10G
+let failed = 0
 
-* differential loop gains
+* differential loop gains, one per step
 let t1 = -(v(xd1.xp) - v(xd1.xn))/(v(xd1.gp) - v(xd1.gn))
 let t1s = -(v(xd1s.xp) - v(xd1s.xn))/(v(xd1s.gp) - v(xd1s.gn))
 let t2 = -(v(xd2.xp) - v(xd2.xn))/(v(xd2.gp) - v(xd2.gn))
 let t3 = -(v(xd3.xp) - v(xd3.xn))/(v(xd3.gp) - v(xd3.gn))
 meas ac a_rest find vdb(t1) at=1
 meas ac a_swing find vdb(t1s) at=1
-meas ac f1 when vdb(t1)=0 fall=1
-meas ac f2 when vdb(t2)=0 fall=1
-meas ac f3 when vdb(t3)=0 fall=1
-let ph1 = 180/pi*cph(t1)
-let ph2 = 180/pi*cph(t2)
-let ph3 = 180/pi*cph(t3)
-meas ac phase1 find ph1 at=$&f1
-meas ac phase2 find ph2 at=$&f2
-meas ac phase3 find ph3 at=$&f3
+let pm = 360
+let ugf_mhz = 0
+foreach step 1 2 3
+  let f$step = -1
+  meas ac f$step when vdb(t$step)=0 fall=1
+  if f$step > 0
+    let ph$step = 180/pi*cph(t$step)
+    let fnow = f$step
+    meas ac phase$step find ph$step at=$&fnow
+    let margin = 180 + phase$step
+    let crossing = f$step/1e6
+    echo "pm_deg_step$step = $&margin"
+    echo "ugf_mhz_step$step = $&crossing"
+    if margin < pm
+      let pm = margin
+      let ugf_mhz = crossing
+    end
+  else
+    let failed = 1
+  end
+end
 
-* CM loop gains
+* CM loop gains, step 3 also at the full swing
 let c1 = v(xc1k.xota.vcmfb)/v(xc1.xota.vcmfb) - 1
 let c2 = v(xc2k.xota.vcmfb)/v(xc2.xota.vcmfb) - 1
 let c3 = v(xc3k.xota.vcmfb)/v(xc3.xota.vcmfb) - 1
 let c3s = v(xc3sk.xota.vcmfb)/v(xc3s.xota.vcmfb) - 1
-meas ac fc1 when vdb(c1)=0 fall=1 from=1e3
-meas ac fc2 when vdb(c2)=0 fall=1 from=1e3
-meas ac fc3 when vdb(c3)=0 fall=1 from=1e3
-meas ac fc3s when vdb(c3s)=0 fall=1 from=1e3
-let pc1 = 180/pi*cph(c1)
-let pc2 = 180/pi*cph(c2)
-let pc3 = 180/pi*cph(c3)
-let pc3s = 180/pi*cph(c3s)
-meas ac cphase1 find pc1 at=$&fc1
-meas ac cphase2 find pc2 at=$&fc2
-meas ac cphase3 find pc3 at=$&fc3
-meas ac cphase3s find pc3s at=$&fc3s
+let cm_pm = 360
+let cm_ugf_mhz = 0
+foreach step 1 2 3 3s
+  let fc$step = -1
+  meas ac fc$step when vdb(c$step)=0 fall=1 from=1e3
+  if fc$step > 0
+    let pc$step = 180/pi*cph(c$step)
+    let fnow = fc$step
+    meas ac cphase$step find pc$step at=$&fnow
+    let margin = 180 + cphase$step
+    let crossing = fc$step/1e6
+    echo "cm_pm_deg_step$step = $&margin"
+    echo "cm_ugf_mhz_step$step = $&crossing"
+    if margin < cm_pm
+      let cm_pm = margin
+      let cm_ugf_mhz = crossing
+    end
+  else
+    let failed = 1
+  end
+end
 
-let gain_db = min(a_rest, a_swing)
-let pm = min(min(180 + phase1, 180 + phase2), 180 + phase3)
-let cm_pm = min(min(min(180 + cphase1, 180 + cphase2), 180 + cphase3), 180 + cphase3s)
-echo "gain_db = $&gain_db"
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cm_pm"
+* A bias that did not start would still give a loop gain, so it is checked first.
+let ib_ua = $ib_text
+if ib_ua < 1
+  echo "error: bias_gen gives no current to ib"
+else
+  if failed > 0
+    echo "error: a loop gain does not cross unity"
+  else
+    let gain_db = min(a_rest, a_swing)
+    echo "ib_ua = $&ib_ua"
+    echo "gain_db = $&gain_db"
+    echo "pm_deg = $&pm"
+    echo "ugf_mhz = $&ugf_mhz"
+    echo "cm_pm_deg = $&cm_pm"
+    echo "cm_ugf_mhz = $&cm_ugf_mhz"
+  end
+end
 .endc
 
 .end
