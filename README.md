@@ -59,6 +59,7 @@ The CI run above took 94 minutes on 8 cores with nothing else running: the halfr
 | fault miswired_vrefn (dac_levels) | 3 | 32.9 |
 | reset_ramp | 6 | 39.9 |
 | sequencer, halfref_ota, ota1, ota2, startup, fault no_startup | 3, 6, 6, 6, 6, 6 | 2.2, 1.5, 0.2, 0.2, 0.1, 0.1 |
+| halfref_start, fault no_replica_startup, and halfref_ota on bias_gen (not in that run; user time of `signoff sim -j 2` on this machine) | 6, 6, 6 | 11.7, 12.7, 3.6 |
 
 The margin to 100 minutes is small. The model's block runs and the decimator's flow will add to it, and the layout fault's 30 reruns of the halfref bench and the serial dac_levels and fault at the end of the modulator stage are the places to look first.
 

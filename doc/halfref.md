@@ -30,7 +30,7 @@ The CMFB is switched-capacitor, after the integrators' (xschem/ota_int1.sch, doc
 
 The whole sink (MNMA, MNMB) is on vcmfb, as in the continuous design, and CF (15.5 x 15.5 um, 0.49 pF) from vcmfb to vss sets the CM loop gain. In step 1 the outputs drive the capacitor array through the X reset switch, whose resistance makes the CM output impedance resistive above about 30 MHz, so the CM loop gain has a shelf there and crosses late at ss_cold (350 MHz in fast mode); CF keeps that crossing at 80 degrees. A variant with only two of the five sink fingers on vcmfb and three on vbcm crossed at 16 to 45 MHz with 90 degrees, but under mismatch it spoiled the generator's offset cancellation (see Problems), so it was dropped.
 
-The gate line has no DC path of its own (only the switches' junctions), so the cell has no defined operating point for the CM in .op. In a transient the switched loop pulls it in from wherever .op leaves it: the halfref bench starts from its reset .op and its level moves by less than 1 uV over the 16th sample at tt. While reset holds the phases still (slot 2: p2 high), set a stays across the outputs and vcmfb and the CM is held on the capacitors; nothing refreshes it, so a reset of many microseconds at 85 C leaves the CM to leakage until the clocks start. benches/halfref_ota.sp holds the phases static like the other switches and stands in for the switched loop's DC steady state with a servo through a 1e12 H inductor on vcmfb (clamped to 0 to 1.2 V so that the twelve copies' .op converges), as benches/ota1.sp does, and reads the CM loop from 1 kHz up, above the servo. Its CM loop is broken by holding the drains of the CMFB sinks (srca, srcb) at AC ground.
+The gate line has no DC path of its own (only the switches' junctions), so the cell has no defined operating point for the CM in .op. In a transient the switched loop pulls it in from wherever .op leaves it: the halfref bench starts from its reset .op and its level moves by less than 1 uV over the 16th sample at tt. While reset holds the phases still (slot 2: p2 high), set a stays across the outputs and vcmfb and the CM is held on the capacitors; nothing refreshes it, so a reset of many microseconds at 85 C leaves the CM to leakage until the clocks start. benches/halfref_ota.sp holds the phases static like the other switches and stands in for the switched loop's DC steady state with a servo through a 1e12 H inductor on vcmfb (clamped to 0 to 1.2 V so that the twelve copies' .op converges), as benches/ota1.sp does, and reads the CM loop from 1 kHz up, above the servo. Its CM loop is broken by holding the drains of the CMFB sinks (srca, srcb) at AC ground. Every copy takes ib from the ibh leg of a bias_gen of its own, with its own vccd and lp, so the amplifier is judged on the current it gets in the modulator and no test signal reaches another copy through a shared bias line.
 
 xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middle (top sources, boosted pfet cascodes, outputs, boosted nfet cascodes and sinks, with the input pair and tail between the halves), the pfet-cascode boosters outside each half, the nfet-cascode boosters beside the nfet cascodes, the bias and replica branch on the left, and the CMFB reference, sense capacitors and the four refresh cells (capacitor with its four transmission gates) below. Wires carry the stacks, diodes, fold nodes, outputs, tail and the booster loops; labels carry vdda, vss, the bias lines and the phases across the sheet. Its netlist is the same as before the redraw (sorted device lines compared), and `make symbols` draws the same symbol.
 
@@ -202,6 +202,49 @@ The phase margin at ff_hot in low-power mode fell from 82.8 to 64.6 degrees (the
 The offset of the extracted level was then traced to the routes of the core (doc/layout.md, Problems met): p1 rose to the amplifier on one side only and coupled more into that side's floating C4 plate in step 3. With p1 rising on both sides, the CI run of commit ca9fd3d (extracted, 5 samples) reads the worst sample at 0.0119 / 0.0134 % at tt, 0.0217 / 0.0167 % at ss_cold and 0.0132 / 0.0105 % at ff_hot (fast / low-power mode). Only fast mode at ss_cold still misses, with two samples of five on opposite sides (399.826 and 400.172 mV), so what is left there is the settling of step 3 under mismatch, which the first attempt reduced but did not remove.
 
 
+## Amplifier bench on bias_gen
+
+Until this round benches/halfref_ota.sp sank an ideal 10 uA (2.5 uA with lp) into ib, while bias_gen gives 31 % less at ss_cold and 44 % more at ff_hot. The bench now takes ib from bias_gen's ibh leg and prints the loop crossing beside each margin (pm_deg_stepN with ugf_mhz_stepN, cm_pm_deg_stepN with cm_ugf_mhz_stepN, and ugf_mhz and cm_ugf_mhz at the worst one), as well as ib_ua from the .op. If ib carries less than 1 uA the bench prints no figure, so a bias that did not start fails the rows.
+
+The figures below come from `signoff sim signoff/modulator.toml halfref_ota -j 2 --corner tt,ss_cold,ff_hot --at lp=0,1` on commit 894eb7d (schematic of bias_gen and of the amplifier). The crossing of each margin is given in parentheses.
+
+| Figure | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
+|---|---|---|---|---|---|---|---|
+| ib_ua | 10.22 | 2.56 | 6.93 | 1.73 | 14.41 | 3.61 | |
+| gain_db | 94.1 | 91.6 | 90.6 | 86.4 | 86.6 | 81.0 | 70 min |
+| pm, step 1 (deg) | 85.1 (86 MHz) | 86.4 (25 MHz) | 88.7 (60 MHz) | 87.1 (16 MHz) | 80.9 (120 MHz) | 81.4 (48 MHz) | |
+| pm, step 2 (deg) | 92.7 (81 MHz) | 89.7 (24 MHz) | 90.7 (59 MHz) | 89.2 (15 MHz) | 90.8 (111 MHz) | 86.9 (43 MHz) | |
+| pm, step 3 (deg) | 97.3 (94 MHz) | 92.1 (27 MHz) | 99.3 (66 MHz) | 91.7 (17 MHz) | 93.9 (126 MHz) | 88.7 (49 MHz) | |
+| pm_deg | 85.1 | 86.4 | 88.7 | 87.1 | 80.9 | 81.4 | 60 min |
+| cm_pm_deg (lowest step, crossing) | 89.0 (step 2, 121 MHz) | 88.1 (step 2, 33 MHz) | 93.9 (step 3 at swing, 38 MHz) | 89.2 (step 2, 23 MHz) | 88.1 (step 2, 159 MHz) | 88.9 (step 2, 32 MHz) | 45 min |
+
+Every margin meets its row, and the lowest is now 80.9 degrees in fast mode at ff_hot. At tt the figures agree with the CI run on the ideal sink within 0.1 dB and 0.1 degree, since bias_gen gives 10.2 uA there.
+
+The old lowest margin, 64.6 degrees at ff_hot in low-power mode, belonged to the ideal 2.5 uA and not to the circuit. We ran the same bench with the ideal sink put back (a scratch copy, `signoff sim` at ff_hot, lp 0 and 1) and got the CI figures again: 82.4 degrees at 90 MHz in fast mode, and 64.6 degrees at 42 MHz in low-power mode with its CM loop crossing at 3 to 10 MHz. With bias_gen's 3.6 uA the same loop crosses at 48 MHz with 81.4 degrees, so in low-power mode the poles that cost the phase move up faster with the current than the crossing does. Note that this makes the margin at low current the one to watch. A bias_gen sample that gives much less than 2.5 uA at ff_hot would bring the margin back toward 65 degrees, and the bench has no mismatch row to show it.
+
+## Start-up
+
+The replica branch of the amplifier (MPR2, MNR, MNRC, MPRC) has a second stable state with no current, and MST pulls it out of that state (see OTA). Every other bench that holds the generator starts from .op, which never shows that state, and reset_ramp prints its first valid clock without a row, so a generator without MST used to pass every row. benches/halfref_start.sp and the row halfref_start judge the start-up on their own.
+
+The bench holds the generator (the cell halfref, extracted in signoff/modulator.toml), bias_gen, the sequencer and the phase-line and DAC loads of benches/halfref.sp. The supplies, the references, vcm and lp rise from zero over 2 us with the clock running, the transient starts with every node at zero (uic), and reset is released at 4 us plus a third of a clk period in both modes. The level vhp - vhn is read at the end of every phase 1 after release, 0.2 ns before p1e_b leaves vss, as the halfref bench reads it. The bench prints the error against (vrefp - vrefn)/2 in % at each clock, error_pct at fs clock 4, and first_clock, the first clock that is within 1 %. The row asks for error_pct of 1 % at most, at every corner in both modes. It judges the start, not the level, which halfref_error holds to 0.02 % of Vr.
+
+Results, `signoff sim signoff/modulator.toml halfref_start -j 2 --corner tt,ss_cold,ff_hot --at lp=0,1` on commit bbc0ed2 (generator extracted, bias_gen and sequencer schematic):
+
+| Corner and mode | error_pct at clock 4 | first_clock | without MST: error_pct | without MST: first_clock |
+|---|---|---|---|---|
+| tt, fast | 0.0070 | 1 | 0.0074 | 1 |
+| tt, lp | 0.0221 | 1 | 18.5 | none |
+| ss_cold, fast | 0.0892 | 3 | 49.4 | none |
+| ss_cold, lp | 0.0062 | 1 | 39.7 | none |
+| ff_hot, fast | 0.0168 | 1 | 0.0168 | 1 |
+| ff_hot, lp | 0.0046 | 1 | 0.0031 | 1 |
+
+The columns without MST come from the same command on a scratch copy of the worktree with tests/faults/no_replica_startup.patch applied, which takes MST out of xschem/halfref_ota.sch and out of the device table and the bias row of layout/halfref_ota.tcl, followed by `make netlist layout`. That layout passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs` on the copy), and its extracted generator has one device fewer. Without MST the row fails in three runs of six. At ss_cold the level is still 49 % (fast) and 40 % (lp) off at clock 4, and at tt in low-power mode 18.5 %. That last run comes right at clock 5, as an earlier run of the copy with the level judged at clock 8 showed (`--corner tt --at lp=0,1`). In fast mode at tt and in both modes at ff_hot the level is right from clock 1 without MST, so the branch did not stay in its zero-current state there. These scratch runs printed first_clock = -1 for "none", and the deck now prints a note in its place. That change touches only the printing.
+
+The patch is the planted fault no_replica_startup, with build = "make netlist layout" and fails = "spec:halfref_start". It was not run through `signoff run`, so the fault's own build and its DRC and LVS inside signoff are not checked yet.
+
+A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/bin/time on the deck that `signoff sim` generated, with the kit's spinit). The six runs of the command above used 11.7 CPU minutes in all before the print change and 16.0 in the rerun on bbc0ed2, which gave the same figures on a busier machine (the user time of `signoff sim`, extraction included). A fault rerun of the row costs about the same.
+
 ## Problems met and their fixes
 
 | Problem | Cause | Fix |
@@ -223,6 +266,8 @@ The offset of the extracted level was then traced to the routes of the core (doc
 | halfref_error 0.29 % at ss_cold in low-power mode and 2.2 mV of the 4.6 mV in fast mode | a bench artefact. The level was read 0.2 ns before p1e_b crossed 10 % of vccd. At ss_cold p1e_b takes 0.7 ns to get there, and p1_b, which drove the 32 um pfets of MHP and MHN, starts to rise 0.4 ns after p1e_b, so the read fell inside the p1_b edge. The level 0.2 ns before p1e_b leaves 1 % is 399.983 mV in low-power mode (0.002 %) and 402.32 mV in fast mode, against 402.26 and 404.55 mV at the old read point | read at 1 % of vccd; with the phase 1 switches as single nfets (next row) p1_b no longer reaches vh at all |
 | Level 2.3 mV high at ss_cold in fast mode once read before the edges (0.29 % of Vr) | step 1 did not settle. The charge audit of the last sample gives -809.1 fC on X at the end of step 1 against -800 fC (C1 Vr), made of X 2.1 mV and the output 7.6 mV off their final values and the C2 plate 2.0 mV off vcm, and that charge error alone accounts for the level. Steps 2 and 3 carry it through unchanged (X conserved within 0.4 fC). Two things made step 1 slow at ss_cold. The mid-supply switches (vcm and X reset, lvt gates of 1.4 to 2.9 kohm at 0.9 V) let the C2 plate trail, and sh (2/4 um) left 128 mV across the outputs. And X was already on the output while s2 moved the plates, so the mismatch in pace between the C1 ref plate and the C2 vcm plate kicked X by 50 to 60 mV, which the OTA then had to settle through 3 pF with a time constant of about C/gm, 3.8 ns at ss_cold against 0.5 ns at tt. That time constant does not depend on the X switch resistance, which is why a wider X switch did not help. Step 2 has the same kick from the C1 vcm and C2 ref plates and left 0.24 mV on X | native nfet_03v3_nvt in every mid-supply switch, phase 1 switches as single native nfets, C1 and C2 ref switches 12/24 um with their vcm nfets at 4 um so that both plates move at the same pace, and in the sequencer s2 closes with s2er (one delay after x2) while s2e closes six delays later and sh lasts four delays longer. 0.0037 % at ss_cold fast and 0.0028 % in low-power mode without mismatch |
 | halfref_error 0.0669 % at ss_cold in fast mode on the extracted generator with mismatch (CI run, 3 samples of 5 over) | step 3 had not settled at the read point: X was kicked to -125 mV when phase 1 closed and came back with a 5.8 ns time constant, and the samples with the least bias current were the slowest. The same draw with a 40 ns clock reads 0.0003 % | input pair 60/0.5, tail 220/1, top sources 200/1 and MCR 38/1 (+7.5 % current): 0.0285 % worst, the rest still open (Settling under mismatch) |
+| The amplifier's rows were judged on an ideal 10 uA (2.5 uA with lp) in ib, while bias_gen gives 31 % less at ss_cold and 44 % more at ff_hot | benches/halfref_ota.sp had its own current source, unlike the halfref, ota1 and ota2 benches | ib from bias_gen's ibh leg in each copy, crossings printed beside the margins. The lowest margin moves from 64.6 degrees (ideal 2.5 uA, ff_hot) to 80.9 degrees (fast mode, ff_hot), see Amplifier bench on bias_gen |
+| With MST deleted every row still passed | no row judged the start-up, and every bench with the generator but reset_ramp starts from .op | benches/halfref_start.sp and the row halfref_start, with the planted fault no_replica_startup |
 
 ## Open issues
 
