@@ -42,7 +42,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.080 % (unmet) | 0.006 % | 0.086 % (unmet) | CI, deck at reltol 3e-4 |
 | phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | CI |
 | reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI |
-| sndr_fast, sndr_lp, sfdr_lp, model_agreement | | not built | | | |
+| sndr_fast, model, samples 1 and 2 | 66 dB min | 66.86 dB | 71.14 dB | 70.25 dB | model with block parameters, signoff sim model at each corner |
+| sndr_lp, model, samples 1 and 2 | 76 dB min | 71.12 dB (unmet) | 77.16 dB | 71.89 dB (unmet) | the same runs; the +-1 DAC level costs 8.5 dB (doc/model.md) |
+| sfdr_lp (stretch), model | 85 dB | 73.1 dB | 81.9 dB | 75.2 dB | the same runs |
+| dac_linearity, low-power mode | 0.02 % of Vr max | 0.052 % (unmet) | 0.024 % (unmet) | 0.135 % (unmet) | signoff sim dac_levels --at lp=1, generator extracted |
+| model_agreement, tt fast, nominal and sample 1 | 0.5 % FS max | 0.052 %, 0.095 % | not run | not run | a signoff sim modulator run, its model comparison run by hand on its waveforms |
+| halfref_start (a row of our own), error at fs clock 4 after a ramp | 1 % of Vr/2 max | 0.0070 / 0.0221 % | 0.0892 / 0.0062 % | 0.0168 / 0.0046 % | signoff sim halfref_start, generator extracted |
+| decimator_bench, decimator_reset | 0 | 0, 0 | | | signoff sim decimator |
+| decimator setup / hold slack, violations | 0 ns min, 0 | 5.29 / 0.14 ns, 0 | | | signoff sim flow (its own slow and fast corners) |
 
 Both circuit faults (no_startup and miswired_vrefn) were caught in the CI run. The halfref_error row misses by 0.0017 % in fast mode at ss_cold, where step 3 has not quite settled under mismatch (doc/halfref.md), and the layout fault, which moves the level to 0.04 to 0.11 % of Vr in every run, cannot be judged until that row passes. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md. The integrators' settling at ss_cold and the x2 swing are design targets recorded in doc/amplifiers.md, from before the last two rounds' sequencer changes.
 
@@ -72,7 +79,7 @@ make modulator    # the main job: the typical whole-modulator run in fast mode
 make test         # the measurement tests
 ```
 
-Both install the Python packages of requirements.txt and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog. modulator.toml lists the drawn generator as the cell halfref with its layout, so every deck that holds the whole generator (the modulator, dac_levels, reset_ramp) simulates it as extracted, and the amplifier's own bench (halfref_ota) includes the two leaf schematics as plain SPICE.
+Both install the Python packages of requirements.txt into a virtual environment under build/venv (a system Python refuses pip) and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog. modulator.toml lists the drawn generator as the cell halfref with its layout, so every deck that holds the whole generator (the modulator, dac_levels, reset_ramp) simulates it as extracted, and the amplifier's own bench (halfref_ota) includes the two leaf schematics as plain SPICE.
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the model and the decimator are missing, and while the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
 
