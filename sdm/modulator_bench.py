@@ -230,16 +230,17 @@ def main(argv=None):
         return 1
     supply = float(os.environ.get("SIGNOFF_VCCD", vdd))
     figures = measure(waves, trelease, tclk, args.settle, args.length, supply, tfirst)
-    steps = integrator_steps(waves, trelease, supply, args.settle, args.length)
-    figures["int1_leak"] = steps["leak"]
-    for value, step in steps["levels"].items():
-        figures[f"int1_step_code{value:+d}_mv".replace("+", "p").replace("-", "m")] = step * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
     seed = int(float(os.environ.get("SIGNOFF_SEED", "0") or 0)) + 1
     try:
+        steps = integrator_steps(waves, trelease, supply, args.settle, args.length)
+        print(f"int1_leak = {steps['leak']:.6g}")
+        for value, step in steps["levels"].items():
+            sign = "p" if value > 0 else "m"
+            print(f"int1_step_code{sign}{abs(value)}_mv = {step * 1e3:.6g}")
         gaps = model_gap(figures, steps, folder, header, netlist, lp, args.settle, args.length, seed)
     except Exception as error:
         sys.stderr.write(f"the model comparison failed: {error}\n")
