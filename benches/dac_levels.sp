@@ -126,7 +126,10 @@ evh vhd 0 vhp vhn 1
 * Levels are read to 0.02 % of Vr across 0.3 ns edges; the default reltol of 1e-3 scatters them
 * from one clock to the next. At 3e-4 every code stayed within 0.0024 % of Vr of a 1e-4 run at tt
 * and ff_hot, in 60 % of its time; go back to 1e-4 when the worst code nears the limit.
-.options reltol=3e-4
+* KLU: at tt the 16 codes read within 0.0001 % of Vr of the default solver's in both modes, in about
+* 62 % of the time (signoff sim dac_levels --corner tt --at lp=0,1, the four runs side by side, one
+* thread each: 10.4 against 16.9 wall minutes in fast mode, 11.2 against 18.3 with lp).
+.options reltol=3e-4 klu
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The review of the first cut added F1 to F8 and V1 to V7; the ones that this round of work covers (F1 to F7, V1 to V3 and V6) are at the end. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
+Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The review of the first cut added F1 to F8 and V1 to V7, and the review of the drawn generator G1 to G7; the rows for them are at the end. G2 and G5 are the next round's work and have no row yet. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +135,50 @@ Before design work started, three independent reviews of the plan, each given on
    * - V3
      - Faults get an equal share of the cores and rows run in the lock's order, so a fault on a many-run row costs more than its bench.
      - serious
-     - Both circuit faults aim at short benches (startup, dac_levels). The layout fault must rerun the halfref bench (30 runs), because the half level is its only row. .ci/run reports its stage times and cores.
+     - Each planted fault aims at the shortest bench it can fail: no_startup at startup (6 short runs), narrow_integrators at the decimator bench (one logic run), no_replica_startup at halfref_start (6 runs of about 2 CPU minutes), half_switch_narrow at sndr_fast through the model bench (9 runs, the fewest of any model row). The layout fault aims at the row of our own halfref_error_nominal (6 runs without mismatch) in place of the sampled row's 30. .ci/run reports its stage times and cores.
      - The CI run of every landing.
    * - V6
      - The routes between the OTA and the array were an estimated 10 fF to ground, so no extraction would see coupling into X.
      - serious
      - The generator is drawn as one cell, halfref, whose top script routes X, the outputs and the phase lines, and signoff/halfref.toml judges that cell. The drawing follows the switched-capacitor CMFB, s3e, the start-up device and the native switches, passes DRC and matches LVS, and its schematics have lost their estimated loads. signoff/modulator.toml takes the same extracted cell for every deck that holds the whole generator.
      - halfref:spec:halfref_error after extraction, and the planted fault tests/faults/x_along_p1.patch, listed in signoff/halfref.toml.
+   * - F8
+     - Under mismatch the transistor mean moved by +0.24 and +0.29 % of full scale, with far too little offset read at the end of reset to explain it.
+     - serious
+     - The offset of ota_int1 read at the end of the first reset is about half of the running offset or less (V4). The modulator bench now reads it at the end of a second reset after 12 running clocks and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the model's mean is within 0.095 % of full scale of the transistors' at tt in fast mode in mismatch sample 1 (0.052 % without mismatch); without the offset term the gap is 0.165 %, and with the offset inferred from the run's own running x1 it is 0.015 %. Those three figures come from the modulator bench's model_gap run on the schematic with the extracted generator (signoff sim, tt, lp 0), not from a CI run.
+     - Rows model_agreement and model_agreement_mismatch; the bench prints model_gap_pct with and without each term (model_gap_no_offset_pct, model_gap_first_reset_offset_pct, model_gap_running_offset_pct, model_gap_deck_levels_pct).
+   * - V4
+     - The offset handed to the model was read at the end of the first reset, where the switched-capacitor CMFB still holds its operating-point value and a unity-gain reading gives about half of the offset.
+     - serious
+     - A second reset of two fs clocks follows 12 running clocks, and ota1_offset_mv is read at its end; ota1_offset_first_reset_mv keeps the first reading. At tt in fast mode (signoff sim, schematic with the extracted generator): sample 1 -1.105 mV at the first reset against -1.021 mV at the second, sample 2 +0.248 mV against -1.079 mV.
+     - The modulator bench's two offset figures in every run; model_agreement_mismatch.
+   * - V5
+     - fs_clk is held low through reset, so a decimator reset synchronously on fs_clk is never reset, and words just after reset were not marked invalid.
+     - moderate
+     - rtl/sinc3_decimator.sv resets every flop asynchronously, marks 4 words invalid after reset and 3 after a ratio change, and its Icarus reset test holds fs_clk low through reset.
+     - Rows decimator_reset (unknown_outputs) and decimator_bench; the planted logic fault narrow_integrators.
+   * - V7
+     - A block deck at a mismatch sample is another mismatch draw than the whole run at that sample, so a mismatch term from it can double the gap as well as close it.
+     - serious
+     - model_gap_pct takes from the block decks only the terms that the corner sets (the OTA gains, the integrator gains, the levels of codes the run does not use) and takes the offset and the steps of every code the run used from the run's own waveforms. The comparator offsets are left out. model_gap_deck_levels_pct prints the gap with the deck's levels in place of the run's.
+     - Row model_agreement_mismatch and the variant figures above.
+   * - G1
+     - The model would have taken the generator's own level, which is within 0.013 % of Vr at tt, while the +-1 codes in integrator 1 are off by 0.080 %; and dac_linearity never ran in low-power mode.
+     - serious
+     - The model bench takes the four non-zero levels from a short deck of integrator 1 with the extracted generator, level_select, the sequencer and bias_gen in each mode, and prints them beside the generator's own. dac_levels and dac_linearity run at lp 0 and 1. Low-power dac_linearity (signoff sim, generator extracted): 0.052 % at tt, 0.024 % at ss_cold, 0.135 % at ff_hot, unmet; on the model the +-1 level costs sndr_lp 8.5 dB at tt (doc/model.md).
+     - Rows dac_linearity and dac_levels in both modes; sndr_lp and sfdr_lp on the model bench; the pending list.
+   * - G3
+     - halfref_ota's own bench sank an ideal 10 uA (2.5 uA with lp) where bias_gen gives about 44 % more at ff_hot.
+     - serious
+     - benches/halfref_ota.sp takes ib from bias_gen's ibh leg and prints the loop crossing frequency beside each margin. All three rows are met at every corner in both modes (signoff sim): worst phase margin 80.9 deg at ff_hot in fast mode, gain 81.0 dB at least.
+     - Rows halfref_gain, halfref_pm and halfref_cm_pm.
+   * - G4
+     - No row judged the generator's start-up; with the replica branch's start-up device MST deleted every row still passed.
+     - serious
+     - benches/halfref_start.sp starts the generator, bias_gen and the sequencer from a supply ramp and reads the half level at fs clock 4 after reset release. On a scratch copy without MST, 3 of 6 runs failed (18 to 49 % off); with it every corner and mode is within 0.09 % of Vr/2 (doc/halfref.md).
+     - Row halfref_start at every corner in both modes, and the planted fault tests/faults/no_replica_startup.patch (MST out of schematic and layout) aimed at it.
+   * - G6
+     - A system Python refuses pip, so .ci/run, make test and make modulator stopped at once on such a machine.
+     - moderate
+     - make deps installs requirements.txt into build/venv, and every make target and .ci/run use that environment; .ci/run installs python3-venv where it is missing.
+     - make test with only the system Python on PATH (run once while building it); every CI run.

@@ -212,7 +212,9 @@ ex2 x2d 0 x2p x2n 1
 evr vrd 0 vrefp vrefn 1
 evh vhd 0 vhp vhn 1
 .save v(x1d) v(x2d) v(vrd) v(vhd)
-.options reltol=3e-4
+* KLU: at tt its level_p1_error_pct was 0.0990 / 0.0832 % (fast / lp) against 0.1015 / 0.0838 % at
+* reltol 1e-4 and 0.0990 / 0.0814 % with the default solver, in less time (doc/model.md)
+.options reltol=3e-4 klu
 .control
 set num_threads=1
 tran 1n {tstop} 0 {tmax}
@@ -472,7 +474,7 @@ def _run_dac(folder, header, netlist, lp):
     return terms
 
 
-def block_parameters(folder, modes=(0, 1), header=None, netlist=None, temperature=None, supply=None, jobs=2,
+def block_parameters(folder, modes=(0, 1), header=None, netlist=None, temperature=None, supply=None, jobs=3,
                      kinds=("dac", "comparators", "ota1", "ota2")):
     """Run the block decks at the corner and sample of header and netlist into folder.
 
@@ -489,7 +491,10 @@ def block_parameters(folder, modes=(0, 1), header=None, netlist=None, temperatur
         else:
             header, netlist = standalone_files(folder, supply, temperature, 0)
 
-    # longest decks first, so that two processes finish together
+    # Longest decks first. Three at a time: the two DAC decks and the comparators run together and
+    # the short OTA decks follow, so a run's time is about one DAC deck's. Each ngspice is one
+    # thread; under the sign-off tool's own -j the machine may hold more processes than cores, which
+    # costs no CPU time and lets the model fault's runs use cores that the other faults leave idle.
     tasks = {("dac", lp): (_run_dac, folder, header, netlist, lp) for lp in modes}
     tasks["comparators"] = (_run_comparators, folder, header, netlist, supply)
     for lp in modes:

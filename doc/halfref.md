@@ -268,8 +268,11 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | halfref_error 0.0669 % at ss_cold in fast mode on the extracted generator with mismatch (CI run, 3 samples of 5 over) | step 3 had not settled at the read point: X was kicked to -125 mV when phase 1 closed and came back with a 5.8 ns time constant, and the samples with the least bias current were the slowest. The same draw with a 40 ns clock reads 0.0003 % | input pair 60/0.5, tail 220/1, top sources 200/1 and MCR 38/1 (+7.5 % current): 0.0285 % worst, the rest still open (Settling under mismatch) |
 | The amplifier's rows were judged on an ideal 10 uA (2.5 uA with lp) in ib, while bias_gen gives 31 % less at ss_cold and 44 % more at ff_hot | benches/halfref_ota.sp had its own current source, unlike the halfref, ota1 and ota2 benches | ib from bias_gen's ibh leg in each copy, crossings printed beside the margins. The lowest margin moves from 64.6 degrees (ideal 2.5 uA, ff_hot) to 80.9 degrees (fast mode, ff_hot), see Amplifier bench on bias_gen |
 | With MST deleted every row still passed | no row judged the start-up, and every bench with the generator but reset_ramp starts from .op | benches/halfref_start.sp and the row halfref_start, with the planted fault no_replica_startup |
+| KLU in the halfref bench, tried for CI time: a low-power run on the extracted generator at tt had not finished after 30 minutes, against about 5 minutes without it (it read the level within 0.4 uV of the default solver at tt in fast mode) | not traced; the default sparse solver is kept | benches/halfref.sp keeps the default solver, with a comment that says why |
 
 ## Open issues
+
+The fast-mode miss at ss_cold is a level still settling when the bench reads it. A scratch copy of benches/halfref.sp that prints the level after every sample (sample 2 at ss_cold in fast mode, extracted, run by a helper this round) read 0.0808, 0.0503, 0.0337, 0.0256 and 0.0216 % of Vr at samples 8 to 12, each step about half of the one before, which extrapolates to about 0.018 %. So the miss is the slow step 3 settling of the section Settling under mismatch, carried from sample to sample, and not a fixed offset.
 
 The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. Under mismatch, ff_hot in low-power mode is the tight case (0.0193 % worst of five samples, 0.0125 % without mismatch), and the five samples at tt and at ff_hot in fast mode were not run. The layout does not follow it yet (19 nfets of the core change to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double in width).
 

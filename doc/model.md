@@ -89,6 +89,16 @@ At 0 dBFS the loop overloads. The SFDR of the 2^16-sample spectra is 72.2 dB in 
 
 One bench run at tt took 5.3 CPU minutes alone (2.7 minutes of wall time on two cores), and under signoff sim with other simulations on the machine 6.6 CPU minutes at tt and 7.8 at ss_cold, the generator's extraction included. The two DAC decks take about 2 minutes each at reltol 3e-4, the comparator deck 20 s, the OTA decks a few seconds each, and the model runs in Icarus under a second each. That is over the 4 minutes aimed at, and the DAC decks are the place to cut.
 
+The DAC deck now runs with KLU. Standalone at tt (`python3 -m sdm.model_bench --dir D`, every cell schematic, the generator too, each run beside other simulations on this machine) the three settings gave:
+
+| DAC deck | level_p1_error_pct fast / lp | sndr_fast_db / sndr_lp_db | wall time of the bench |
+|---|---|---|---|
+| reltol 3e-4, default solver (before) | 0.0990 / 0.0814 % | 67.45 / 71.96 dB | 2:56, two decks at a time |
+| reltol 3e-4, KLU (now) | 0.0990 / 0.0832 % | 67.43 / 71.50 dB | 2:15, three decks at a time |
+| reltol 1e-4, default solver (reference) | 0.1015 / 0.0838 % | 67.26 / 71.52 dB | 4:40, three decks at a time |
+
+KLU is as close to the reference as the default solver in fast mode and closer in low-power mode, where a change of 0.002 % of Vr in the ±1 level moves sndr_lp by about 0.5 dB. That sensitivity is the resolution of the model's low-power figures: one DAC deck reads each level once, at reltol 3e-4. The bench also runs three block decks at a time in place of two, so that a run takes about one DAC deck's wall time when cores are free.
+
 ## Planted fault
 
 tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that puts vhp on Cd1 for the +1 code from 12 to 1.2 um. With it, `signoff sim` at tt on a patched copy read level_p1_error_pct 0.35 to 0.42 % and sndr_fast 58.0 and 58.6 dB (samples 1 and 2), against 66.86 and 66.92 without it, so spec:sndr_fast fails.

@@ -12,7 +12,12 @@ spice/sd_modulator.sp joins the leaves through the levels integrator1, integrato
 | input_fs | (vinp - vinn) / (vrefp - vrefn) at the pins, averaged over the window |
 | mean_error_pct | abs(code_mean / 2 - input_fs) in % of full scale |
 | idda_ua | mean vdda current over the window |
-| ota1_offset_mv | x1 at the end of reset, which is the offset of ota_int1 in unity gain |
+| ota1_offset_mv | x1 at the end of the second reset, which is the offset of ota_int1 in unity gain with its CMFB at its running value |
+| ota1_offset_first_reset_mv | the same reading at the end of the first reset, kept for comparison |
+| model_gap_pct | abs(model mean - transistor mean) in % of full scale, on the same DC input and clocks |
+| model_gap_*_pct, model_* | the gap without each mismatch term, and every parameter the model was given |
+
+Reset is held for 4 fs clocks, released for 12 running clocks, and held again for 2 before the release that starts the measurement. Only after running clocks does the switched-capacitor CMFB of ota_int1 hold its running value, so only then does x1 in unity gain read the amplifier's whole offset.
 
 Under the sign-off tool the same script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs at each corner and mismatch sample. Run by hand it takes the typical corner and build/xschem.
 
@@ -33,6 +38,22 @@ Schematic, one run of the bench in each mode on this machine (ngspice 45, one th
 ![x1 and the code, low-power mode](modulator_lp_tt.png)
 
 The plots are drawn from the raw files of the two runs above with `python3 -m sdm.plot_run build/modulator/modulator.raw PNG`.
+
+## Offset readings and the model's agreement
+
+After the transient the bench fits integrator 1's step for each code from the run's own x1, read 0.05 of a period before each rising edge of fs_clk (a least-squares fit of a constant, a gain on x1 and one step per code, over the 256 clocks of the mean). It then runs the model's block decks for the terms the corner sets (the DAC deck of its mode, ota_int1 and ota_int2), takes the terms that mismatch sets from the run (the offset at the second reset and the step of every code the run used), runs the model on the same DC input and clock count, and prints model_gap_pct with its variants. The comparator offsets are left out, since the run gives no reading of them.
+
+At tt in fast mode (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0`, schematic with the extracted generator, samples 0 to 2, this round, not a CI run):
+
+| Figure | no mismatch | sample 1 | sample 2 |
+|---|---|---|---|
+| ota1_offset_first_reset_mv | | -1.105 | +0.248 |
+| ota1_offset_mv (second reset) | | -1.021 | -1.079 |
+| model_gap_pct | 0.052 | 0.095 | not recorded |
+| model_gap_no_offset_pct | | 0.165 | not recorded |
+| model_gap_running_offset_pct | | 0.015 | not recorded |
+
+Sample 2 shows the reading of the first reset with the wrong sign, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the offset from the second reset the gap at sample 1 is about half of what it is without it. The offset inferred from the fit's constant term (model_gap_running_offset_pct) closes it to 0.015 %; what is left without mismatch is an input-referred shift of about +0.2 mV. The other corners and low-power mode have not been run outside CI (pending, model_gap_corners).
 
 ## DAC level bench
 
@@ -95,6 +116,8 @@ dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because a
 | wrong_codes (dac_levels) | 0 | 0 | 0 | 0 max |
 | vh_error_pct | 0.0054 | 0.0039 | 0.0071 | |
 | vh_loaded_error_pct | 0.0052 | -0.0063 | 0.0069 | |
+
+Since the review of the drawn generator both rows run at lp 0 and 1. Low-power mode, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot --at lp=1` with the generator extracted (this round, not a CI run): error_pct 0.052 % at tt, 0.024 % at ss_cold, 0.135 % at ff_hot, wrong_codes 0 at each. So the DAC misses in low-power mode as in fast mode, and at ff_hot by more.
 
 The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. In scratch copies of the deck with the level printed every clock, the half level dips by 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises and before p1 moves. Only the codes with Cd1 on vhp and vhn see it, so we take it to be the charge of integrator 1's far-plate switches on p1e (30/60 um) kicking the Cd1 plates, which the generator's output cannot hold through the edge while vrefp, vrefn and vcm sit on 1 nF. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4), which fits, because it made the p1e_b edge faster. The next steps are a slower p1e_b edge, or a lower impedance at vh during it (a wider hold switch or more hold capacitance).
 
