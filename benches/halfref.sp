@@ -121,7 +121,12 @@ xsmnp vcm p2_b dacn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as
 .control
 set num_threads=1
 save v(vhp) v(vhn) v(vrefp) v(vrefn) v(xdut.xp) v(xdut.xn) v(p1e) v(p1e_b) v(s2e_b) v(vccd) i(vsense)
-tran $&tstep $&tstop
+* The maximum step is tclk/25 (1 ns fast, 4 ns with lp) in place of tstep, which ngspice takes by
+* default. At ss_cold over mismatch samples 1 and 2 it moved error_pct by +0.0007 and -0.0006 % of Vr in
+* fast mode and by 0.0001 % with lp, in 75 % and 65 % of the time (doc/halfref.md); the row's
+* limit is 0.02 %. A run that decides the row within that of its limit should be checked at tstep.
+let tmax = tclk/25
+tran $&tstep $&tstop 0 $&tmax
 
 * The level is read 0.2 ns before the first edge that ends the last phase 1 (p1e_b leaves vss),
 * and x 0.2 ns before the first edge that ends the slot 2 before it (s2e_b leaves vss). The

@@ -56,9 +56,11 @@ def main():
     flow_home = Path(os.environ["FLOW_HOME"])
     cores = os.environ.get("NUM_CORES", "2")
 
-    # Stock flow, run from the build folder
+    # Stock flow, run from the build folder. Yosys's abc can hang where TERM is unset or dumb and
+    # TMPDIR is long, as it may be under CI, so the flow gets a short TMPDIR.
     run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-         f"WORK_HOME={work}", f"NUM_CORES={cores}"], work / "make.log", cwd=work)
+         f"WORK_HOME={work}", f"NUM_CORES={cores}"], work / "make.log", cwd=work,
+        env=dict(os.environ, TMPDIR="/tmp"))
 
     results = work / "results" / "sky130hd" / "sinc3_decimator" / "base"
     drc_report = work / "reports" / "sky130hd" / "sinc3_decimator" / "base" / "5_route_drc.rpt"

@@ -268,6 +268,7 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | halfref_error 0.0669 % at ss_cold in fast mode on the extracted generator with mismatch (CI run, 3 samples of 5 over) | step 3 had not settled at the read point: X was kicked to -125 mV when phase 1 closed and came back with a 5.8 ns time constant, and the samples with the least bias current were the slowest. The same draw with a 40 ns clock reads 0.0003 % | input pair 60/0.5, tail 220/1, top sources 200/1 and MCR 38/1 (+7.5 % current): 0.0285 % worst, the rest still open (Settling under mismatch) |
 | The amplifier's rows were judged on an ideal 10 uA (2.5 uA with lp) in ib, while bias_gen gives 31 % less at ss_cold and 44 % more at ff_hot | benches/halfref_ota.sp had its own current source, unlike the halfref, ota1 and ota2 benches | ib from bias_gen's ibh leg in each copy, crossings printed beside the margins. The lowest margin moves from 64.6 degrees (ideal 2.5 uA, ff_hot) to 80.9 degrees (fast mode, ff_hot), see Amplifier bench on bias_gen |
 | With MST deleted every row still passed | no row judged the start-up, and every bench with the generator but reset_ramp starts from .op | benches/halfref_start.sp and the row halfref_start, with the planted fault no_replica_startup |
+| CI over its time (the run after the model and decimator round was stopped at 120 minutes) with the halfref bench at 4.6 to 9 CPU minutes a run, 42 runs in CI | ngspice takes the output step (tclk/250) as its maximum step when none is given, so every phase was cut into 0.1 ns steps (0.4 ns with lp) | a maximum step of tclk/25. `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0,1 --samples 2`, extracted, both settings side by side: error_pct 0.02174 / 0.02158 % against 0.02243 / 0.02101 % in fast mode (samples 1 / 2) and 0.01668 / 0.00791 % against 0.01679 / 0.00788 % with lp, in 5.6 against 7.1 to 8.0 minutes (fast) and 5.9 against 9.0 minutes (lp). At tt in fast mode, samples 1 and 2 moved by +0.0002 and +0.0005 %. The row's figures carry about 0.0007 % of Vr from this setting |
 | KLU in the halfref bench, tried for CI time: a low-power run on the extracted generator at tt had not finished after 30 minutes, against about 5 minutes without it (it read the level within 0.4 uV of the default solver at tt in fast mode) | not traced; the default sparse solver is kept | benches/halfref.sp keeps the default solver, with a comment that says why |
 
 ## Open issues
