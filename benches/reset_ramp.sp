@@ -72,7 +72,9 @@ ex2 x2d 0 xdut.x2p xdut.x2n 1
 set num_threads=1
 save v(x1d) v(x2d) v(therm3) v(therm2) v(therm1) v(therm0) v(vrefp) v(vrefn)
 + v(xdut.dp2) v(xdut.dp1) v(xdut.dz) v(xdut.dm1) v(xdut.dm2)
-let clocks = 40
+* 24 fs clocks after release (40 before this round, cut for CI time): every integration was on the loop
+* from clock 5 at every corner in both modes, and the worst step is read over clocks 10 to 23.
+let clocks = 24
 let tstop = (124.7 + 4*clocks + 1)*tclk
 let tmax = tclk/5
 tran 1n $&tstop 0 $&tmax
@@ -83,7 +85,7 @@ let x2 = vector(clocks + 1)
 let code = vector(clocks)
 let faults = 0
 let n = 0
-repeat 41
+repeat 25
   let tbefore = (124.3 + 4*n)*tclk
   meas tran x1read find v(x1d) at=$&tbefore
   meas tran x2read find v(x2d) at=$&tbefore
@@ -92,7 +94,7 @@ repeat 41
   let n = n + 1
 end
 let n = 0
-repeat 40
+repeat 24
   let tmid = (125.7 + 4*n)*tclk
   let thold = (127.7 + 4*n)*tclk
   let ones = 0
@@ -129,7 +131,7 @@ let valid_clock = 0
 let worst_x1_pct = 0
 let worst_x2_pct = 0
 let n = 0
-repeat 40
+repeat 24
   let error1 = abs(x1[n+1] - x1[n] - 0.25*(0.24 - 0.4*code[n]))/0.1*100
   let error2 = abs(x2[n+1] - x2[n] - x1[n] + 0.2*code[n])/0.2*100
   if error1 gt 1

@@ -135,7 +135,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - V3
      - Faults get an equal share of the cores and rows run in the lock's order, so a fault on a many-run row costs more than its bench.
      - serious
-     - Each planted fault aims at the shortest bench it can fail: no_startup at startup (6 short runs), narrow_integrators at the decimator bench (one logic run), no_replica_startup at halfref_start (6 runs of about 2 CPU minutes), half_switch_narrow at sndr_fast through the model bench (9 runs, the fewest of any model row). The layout fault aims at the row of our own halfref_error_nominal (6 runs without mismatch) in place of the sampled row's 30. .ci/run reports its stage times and cores.
+     - Each planted fault aims at the shortest bench it can fail: no_startup at startup (6 short runs), narrow_integrators at the decimator bench (one logic run), no_replica_startup at halfref_start (6 runs of about 2 CPU minutes), half_switch_narrow at sndr_fast through the model bench (9 runs, the fewest of any model row). The layout fault aims at the row of our own halfref_error_nominal (one run without mismatch, tt in fast mode) in place of the sampled row's 30. .ci/run reports its stage times and cores.
      - The CI run of every landing.
    * - V6
      - The routes between the OTA and the array were an estimated 10 fF to ground, so no extraction would see coupling into X.

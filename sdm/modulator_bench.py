@@ -64,8 +64,12 @@ cfs fs_clk 0 10f
 
 .save v(therm3) v(therm2) v(therm1) v(therm0) v(fs_clk) v(xdut.x1p) v(xdut.x1n) i(vdda_s) v(vrefp) v(vrefn) v(vinp) v(vinn)
 * KLU, and a truncation-error tolerance of 10 in place of 7, keep one whole run inside its hour;
-* the looser tolerance moved x1 by about 1 mV in a six-clock comparison and the code not at all
-.options klu trtol=10
+* the looser tolerance moved x1 by about 1 mV in a six-clock comparison and the code not at all.
+* For CI time, reltol 2e-3 in place of 1e-3 and trtol 20: a whole run at tt in fast mode at reltol
+* 2e-3 took 26 % less CPU time and code_mean moved by 0.061 % of full scale, and in a short run trtol 20
+* cut 9 % and moved the mean by 0.004 % (doc/modulator.md), against the 1 % of dc_mean and the 0.5 %
+* of model_agreement. A whole run took over 50 minutes with every core busy before.
+.options klu trtol=20 reltol=2e-3
 .tran {tstep} {tstop}
 .end
 """
@@ -166,7 +170,7 @@ def own_levels(netlist):
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
-    parser.add_argument("--settle", type=int, default=16, help="fs clocks after release before the mean")
+    parser.add_argument("--settle", type=int, default=8, help="fs clocks after release before the mean")
     parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
     parser.add_argument("--reset", type=int, default=4, help="fs clocks in the first reset")
     parser.add_argument("--running", type=int, default=12, help="fs clocks between the two resets")

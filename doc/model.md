@@ -66,7 +66,19 @@ The model with the parameters of tt sample 1 and one term at a time made ideal (
 
 The +-1 level error of about 0.11 % of Vr, as integrator 1 integrates it, costs 8.5 dB in low-power mode and 4.4 dB in fast mode, and it is the reason sndr_lp and sfdr_lp miss. It is the same error that the dac_linearity row reads (0.080 % at tt in CI), while the generator's own level is within 0.05 % of Vr/2. At ss_cold the +-1 levels sit within 0.04 % and both SNDR rows are met. No circuit was changed for these rows.
 
-The third mismatch sample of each corner was not run here.
+The third mismatch sample of each corner was not run here. At tt it was run later at commit 7bea441 (KLU in the DAC deck, generator extracted): sndr_fast 67.30 / 66.88 / 66.14 dB, sndr_lp 71.19 / 71.04 / 70.34 dB for samples 1 / 2 / 3, so sample 3 meets sndr_fast by 0.14 dB.
+
+### x2 clipping near full scale
+
+The model was run at -3, -2 and -1 dBFS with the parameter files of tt samples 1 to 3 (`signoff sim signoff/modulator.toml model --corner tt --samples 3` at commit 7bea441, generator extracted, then the model alone in Icarus with 2^15 samples, seed = sample + 1, once with x2 clipped at the measured swing of ota_int2 and once without clipping):
+
+| tt sample | x2_swing fast / lp (V) | SNDR fast -3 / -2 / -1 dBFS | SNDR lp -3 / -2 / -1 dBFS |
+|---|---|---|---|
+| 1 | 0.528 / 0.934 | 67.30 / 65.71 / 64.48 dB | 71.19 / 70.62 / 70.02 dB |
+| 2 | 0.572 / 0.972 | 66.88 / 66.41 / 64.09 dB | 71.04 / 69.66 / 68.10 dB |
+| 3 | 0.567 / 0.970 | 66.14 / 65.30 / 64.27 dB | 70.34 / 69.10 / 67.47 dB |
+
+Every figure is the same to 0.01 dB with clipping off, so x2 stays inside the swing of ota_int2 up to -1 dBFS at tt. The fall above -3 dBFS comes with the SFDR (71.8 to 65.3 dB in fast mode), which points at the ±1 DAC level again. ss_cold, where the swing is smallest, and ff_hot were not run this way.
 
 ### Level sweep and spectra
 
