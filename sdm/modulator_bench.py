@@ -65,11 +65,11 @@ cfs fs_clk 0 10f
 .save v(therm3) v(therm2) v(therm1) v(therm0) v(fs_clk) v(xdut.x1p) v(xdut.x1n) i(vdda_s) v(vrefp) v(vrefn) v(vinp) v(vinn)
 * KLU, and a truncation-error tolerance of 10 in place of 7, keep one whole run inside its hour;
 * the looser tolerance moved x1 by about 1 mV in a six-clock comparison and the code not at all.
-* For CI time, reltol 2e-3 in place of 1e-3 and trtol 20: a whole run at tt in fast mode at reltol
-* 2e-3 took 26 % less CPU time and code_mean moved by 0.061 % of full scale, and in a short run trtol 20
-* cut 9 % and moved the mean by 0.004 % (doc/modulator.md), against the 1 % of dc_mean and the 0.5 %
-* of model_agreement. A whole run took over 50 minutes with every core busy before.
-.options klu trtol=20 reltol=2e-3
+* For CI time, reltol 2e-3 in place of 1e-3: with 8 settling clocks a whole run at tt in fast mode read
+* a mean error of 0.048 % of full scale against 0.053 % at 1e-3 with 16, and integrator 1's fitted leak
+* stayed at -0.0002 (doc/modulator.md). trtol 20 on top was tried in a CI run and is not used: the fit
+* showed a leak of 1.8 % a clock, which no circuit has, and model_agreement failed at 0.86 and 1.33 %.
+.options klu trtol=10 reltol=2e-3
 .tran {tstep} {tstop}
 .end
 """
