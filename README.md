@@ -22,53 +22,55 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Figures marked CI come from one run of `bash .ci/run` in a fresh clone of commit ca9fd3d with an empty HOME and nothing else running on the machine; the others name their run. Everything other than the generator is schematic.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Everything other than the generator is schematic. "CI" is one run of `bash .ci/run` in a fresh clone of commit 34917a9 with an empty HOME on this machine; two scratch simulations ran beside it for part of the time. That commit ran the modulator bench at trtol 20, which broke the whole runs' charge balance (doc/modulator.md), so the rows of the modulator bench come from the run of commit 2ddec9e at reltol 1e-3, which was stopped before its end and completed those runs, and the bench as it stands (reltol 2e-3, trtol 10, commit 061a5dc) was run at tt in fast mode only.
 
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|
-| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0119 / 0.0134 % | 0.0217 / 0.0167 % (fast unmet, 2 samples of 5) | 0.0132 / 0.0105 % | CI |
-| halfref_error, extracted, no mismatch | 0.02 % of Vr max | 0.0051 / 0.0082 % | 0.0037 / 0.0004 % | 0.0067 / 0.0014 % | the previous CI run's generated halfref decks with mismatch off and this extraction in place of the old, run by hand in ngspice with the kit's start-up file |
+| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0119 / 0.0134 % | 0.0217 / 0.0167 % (fast unmet) | 0.0132 / 0.0105 % | CI run of ca9fd3d |
+| the same, maximum step tclk/25 | 0.02 % of Vr max | no value (time-out) | no value (time-out) / 0.0079 % (samples 2 to 5) | 0.0135 / 0.0099 % | CI; 16 runs passed the tool's 30 minutes, now 90 |
+| halfref_error_nominal (a row of our own), tt fast, no mismatch | 0.02 % of Vr max | 0.0051 % | | | CI |
 | DRC, LVS, extraction of the generator | zero, match | pass, 79356 um^2 | | | CI |
-| layout fault x_along_p1, halfref_error with the fault | must fail | 0.087 / 0.087 % | 0.087 / 0.084 % | 0.099 / 0.115 % | CI (not judged while the clean row fails) |
-| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.056 / 0.054 % | 0.048 / 0.005 % | 0.118 / 0.165 % | CI |
-| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.161 / 0.198 % | | | CI |
-| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1244 / 324 uA | 802 / 204 uA | 1802 / 482 uA | CI |
-| halfref_gain | 70 dB min | 94.1 / 91.5 dB | 90.1 / 87.6 dB | 85.1 / 80.5 dB | CI |
-| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 85.2 / 86.4, 89.0 / 88.1 deg | 88.8 / 87.6, 95.1 / 90.2 deg | 82.4 / 64.6, 87.7 / 90.6 deg | CI |
+| layout fault x_along_p1, halfref_error_nominal with the fault | must fail | 0.0759 %, caught | | | CI |
+| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.053 / 0.048 % | 0.051 / 0.005 % | 0.127 / 0.165 % | run of 2ddec9e, reltol 1e-3; at reltol 2e-3 and trtol 10, tt fast 0.048 % (signoff sim) |
+| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.155 / 0.195 % | | | run of 2ddec9e |
+| model_agreement, model_agreement_mismatch | 0.5 % FS max | 0.055 / 0.043 %, samples 0.104, 0.061 % | not reached | 0.089 / 0.110 % | run of 2ddec9e; at reltol 2e-3 and trtol 10, tt fast 0.015 % (signoff sim) |
+| idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1244 / 324 uA | 802 / 204 uA | 1803 / 482 uA | CI |
+| halfref_gain (on bias_gen's ibh) | 70 dB min | 94.1 / 91.6 dB | 90.6 / 86.4 dB | 86.6 / 81.0 dB | CI |
+| halfref_pm / halfref_cm_pm | 60 / 45 deg min | 85.1 / 86.4, 89.0 / 88.1 deg | 88.7 / 87.1, 93.9 / 89.2 deg | 80.9 / 81.4, 88.1 / 88.9 deg | CI |
 | ota1_pm / ota1_cm_pm (gain, a design target of 60 dB) | 60 / 45 deg min | 71.9 / 74.7, 93.1 / 96.5 deg (64.6 / 66.1 dB) | 71.4 / 84.8, 93.3 / 96.2 deg (64.1 / 64.0 dB) | 65.9 / 70.1, 93.9 / 96.9 deg (63.9 / 67.3 dB) | CI |
 | ota2_pm / ota2_cm_pm (gain, a design target of 50 dB) | 60 / 45 deg min | 69.5 / 70.9, 95.1 / 93.3 deg (53.6 / 54.2 dB) | 75.2 / 77.8, 94.3 / 90.9 deg (52.3 / 51.1 dB) | 65.2 / 66.4, 101.3 / 93.3 deg (53.3 / 56.0 dB) | CI |
 | bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | CI |
-| dac_levels (a row of our own), codes off their level | 0 | 0 | 0 | 0 | CI, fast mode |
-| dac_linearity (a row of our own), fast mode | 0.02 % of Vr max | 0.080 % (unmet) | 0.006 % | 0.086 % (unmet) | CI, deck at reltol 3e-4 |
+| dac_levels (a row of our own), codes off their level | 0 | 0 / 0 | 0 / 0 | 0 / 0 | CI |
+| dac_linearity (a row of our own) | 0.02 % of Vr max | 0.080 / 0.052 % (unmet) | 0.006 / 0.024 % (lp unmet) | 0.086 / 0.135 % (unmet) | CI, KLU, reltol 3e-4 |
 | phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | CI |
-| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI |
-| sndr_fast, model, samples 1 and 2 | 66 dB min | 66.86 dB | 71.14 dB | 70.25 dB | model with block parameters, signoff sim model at each corner |
-| sndr_lp, model, samples 1 and 2 | 76 dB min | 71.12 dB (unmet) | 77.16 dB | 71.89 dB (unmet) | the same runs; the +-1 DAC level costs 8.5 dB (doc/model.md) |
-| sfdr_lp (stretch), model | 85 dB | 73.1 dB | 81.9 dB | 75.2 dB | the same runs |
-| dac_linearity, low-power mode | 0.02 % of Vr max | 0.052 % (unmet) | 0.024 % (unmet) | 0.135 % (unmet) | signoff sim dac_levels --at lp=1, generator extracted |
-| model_agreement, tt fast, nominal and sample 1 | 0.5 % FS max | 0.052 %, 0.095 % | not run | not run | a signoff sim modulator run, its model comparison run by hand on its waveforms |
-| halfref_start (a row of our own), error at fs clock 4 after a ramp | 1 % of Vr/2 max | 0.0070 / 0.0221 % | 0.0892 / 0.0062 % | 0.0168 / 0.0046 % | signoff sim halfref_start, generator extracted |
-| decimator_bench, decimator_reset | 0 | 0, 0 | | | signoff sim decimator |
-| decimator setup / hold slack, violations | 0 ns min, 0 | 5.29 / 0.14 ns, 0 | | | signoff sim flow (its own slow and fast corners) |
+| reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI, 24 clocks |
+| halfref_start (a row of our own), error at fs clock 4 after a ramp | 1 % of Vr/2 max | 0.0070 / 0.0221 % | 0.0892 / 0.0062 % | 0.0168 / 0.0046 % | CI |
+| sndr_fast, model, samples 1 to 3 | 66 dB min | 66.14 dB | 70.65 dB | 69.34 dB | CI |
+| sndr_lp, model, samples 1 to 3 | 76 dB min | 70.34 dB (unmet) | 77.36 dB | 69.78 dB (unmet) | CI; the +-1 DAC level costs 8.5 dB (doc/model.md) |
+| sfdr_lp (stretch), model | 85 dB | 72.6 dB | 82.3 dB | 71.6 dB | CI |
+| decimator_bench, decimator_reset | 0 | 0, 0 | | | CI |
+| decimator setup / hold slack, violations | 0 ns min, 0 | 5.29 / 0.14 ns, 0 | | | CI (the flow's own slow and fast corners) |
 
-Both circuit faults (no_startup and miswired_vrefn) were caught in the CI run. The halfref_error row misses by 0.0017 % in fast mode at ss_cold, where step 3 has not quite settled under mismatch (doc/halfref.md), and the layout fault, which moves the level to 0.04 to 0.11 % of Vr in every run, cannot be judged until that row passes. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md. The integrators' settling at ss_cold and the x2 swing are design targets recorded in doc/amplifiers.md, from before the last two rounds' sequencer changes.
+All four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup 2.4e-9), narrow_integrators (14 decimator failures), no_replica_startup (halfref_start 49.4 % at ss_cold) and half_switch_narrow (sndr_fast 57.0 dB at tt sample 3), and the layout fault of halfref.toml. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md. The integrators' settling at ss_cold is a design target recorded in doc/amplifiers.md, from before the last two rounds' sequencer changes.
 
 ## CI time
 
-The CI run above took 94 minutes on 8 cores with nothing else running: the halfref stage 38 minutes (the row's 30 extracted runs 19 minutes, the layout fault's 30 reruns 19 minutes) and the modulator stage 56 minutes. In the modulator stage the eight whole-modulator runs take 29 to 32 minutes side by side, then dac_levels and reset_ramp take about 12 minutes, and the dac_levels fault runs after them for another 12. The whole run used 643 CPU minutes, so it needs 8 cores to finish within 120 minutes and would take about 5.4 hours on 2 cores. This round cut the modulator bench's settle from 32 to 16 fs clocks and the dac_levels deck's reltol from 1e-4 to 3e-4 (doc/modulator.md), which brought CI from 106 to 94 minutes.
+The CI run of 34917a9 took 91 minutes on this machine's 8 cores (637 CPU minutes), which is over the budget: the CI run of ca9fd3d took 94 minutes here and 119 on the CI machine, and the run of this round before these cuts was stopped at 120 minutes there. The two configurations run side by side, the generator's niced, so its runs fill the cores the modulator's leave. That run's CPU table, from its own output:
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
-| halfref (extracted, 12 samples after release) | 30 | 137.3 |
-| fault x_along_p1 (halfref) | 30 | 141.3 |
-| modulator (whole transistor modulator, generator extracted) | 8 | 254.0 |
-| dac_levels (reltol 3e-4, generator extracted) | 3 | 35.0 |
-| fault miswired_vrefn (dac_levels) | 3 | 32.9 |
-| reset_ramp | 6 | 39.9 |
-| sequencer, halfref_ota, ota1, ota2, startup, fault no_startup | 3, 6, 6, 6, 6, 6 | 2.2, 1.5, 0.2, 0.2, 0.1, 0.1 |
-| halfref_start, fault no_replica_startup, and halfref_ota on bias_gen (not in that run; user time of `signoff sim -j 2` on this machine) | 6, 6, 6 | 11.7, 12.7, 3.6 |
+| modulator (whole transistor modulator, generator extracted, reltol 2e-3, trtol 20) | 8 | 288.6 |
+| halfref (extracted, maximum step tclk/25; 16 runs stopped at 30 minutes) | 31 | 206.9 |
+| dac_levels (KLU, reltol 3e-4, both modes) | 6 | 87.3 |
+| model (block decks and Icarus) | 9 | 56.4 |
+| reset_ramp (24 clocks) | 6 | 51.9 |
+| halfref_start | 6 | 22.0 |
+| fault half_switch_narrow (model) | 9 | 22.9 |
+| fault no_replica_startup (halfref_start) | 6 | 15.3 |
+| fault x_along_p1 (halfref, nominal row) | 1 | 3.9 |
+| halfref_ota, sequencer, flow, ota1, ota2, startup, decimator, faults no_startup and narrow_integrators | 6, 3, 1, 6, 6, 6, 1, 6, 1 | 6.8, 4.0, 3.6, 0.4, 0.4, 0.1, 0.1, 0.2, 0.1 |
 
-The margin to 100 minutes is small. The model's block runs and the decimator's flow will add to it, and the layout fault's 30 reruns of the halfref bench and the serial dac_levels and fault at the end of the modulator stage are the places to look first.
+Since that run the modulator bench is back at trtol 10, about 6 % longer a run, and the halfref runs may take 90 minutes of wall time, so the 16 that timed out will run to their end: the next CI run will take longer than 91 minutes here. What this round cut, each with its check, is in doc/modulator.md, doc/halfref.md and doc/model.md: KLU in the DAC decks (62 % of the time, the same codes), a maximum step of tclk/25 in the halfref bench (65 to 75 % of the time, up to 0.0007 % of Vr), reltol 2e-3 and 8 settling clocks in the modulator bench (about 65 % of the time at full load), the layout fault on a one-run row, and reset_ramp over 24 clocks. The whole-modulator runs and the halfref row are most of what is left (signoff/pending, ci_time).
 
 ## Set-up and use
 
@@ -81,7 +83,7 @@ make test         # the measurement tests
 
 Both install the Python packages of requirements.txt into a virtual environment under build/venv (a system Python refuses pip) and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog. modulator.toml lists the drawn generator as the cell halfref with its layout, so every deck that holds the whole generator (the modulator, dac_levels, reset_ramp) simulates it as extracted, and the amplifier's own bench (halfref_ota) includes the two leaf schematics as plain SPICE.
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the model and the decimator are missing, and while the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
 
 Outside CI, benches/design.toml holds the design benches that have no row (settling, ota2_swing) and two more corners with the passives against the transistors, for example `signoff sim benches/design.toml settling --corner ss_cold --at lp=0,1`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.md), and `make layout-png` redraws the layout pictures.
 
