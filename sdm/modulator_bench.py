@@ -65,11 +65,10 @@ cfs fs_clk 0 10f
 .save v(therm3) v(therm2) v(therm1) v(therm0) v(fs_clk) v(xdut.x1p) v(xdut.x1n) i(vdda_s) v(vrefp) v(vrefn) v(vinp) v(vinn)
 * KLU, and a truncation-error tolerance of 10 in place of 7, keep one whole run inside its hour;
 * the looser tolerance moved x1 by about 1 mV in a six-clock comparison and the code not at all.
-* For CI time, reltol 2e-3 in place of 1e-3: with 8 settling clocks a whole run at tt in fast mode read
-* a mean error of 0.048 % of full scale against 0.053 % at 1e-3 with 16, and integrator 1's fitted leak
-* stayed at -0.0002 (doc/modulator.md). trtol 20 on top was tried in a CI run and is not used: the fit
-* showed a leak of 1.8 % a clock, which no circuit has, and model_agreement failed at 0.86 and 1.33 %.
-.options klu trtol=10 reltol=2e-3
+* reltol 2e-3 (and trtol 20) were tried for CI time and are not used: over a whole run they broke
+* integrator 1's charge balance (a fitted leak of 7 % a clock at ff_hot with lp, model_gap_pct 1.2 %),
+* see doc/modulator.md.
+.options klu trtol=10
 .tran {tstep} {tstop}
 .end
 """
@@ -170,7 +169,7 @@ def own_levels(netlist):
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
-    parser.add_argument("--settle", type=int, default=8, help="fs clocks after release before the mean")
+    parser.add_argument("--settle", type=int, default=16, help="fs clocks after release before the mean")
     parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
     parser.add_argument("--reset", type=int, default=4, help="fs clocks in the first reset")
     parser.add_argument("--running", type=int, default=12, help="fs clocks between the two resets")

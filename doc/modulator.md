@@ -84,7 +84,7 @@ Shorter runs were used to compare simulator options, because a whole run did not
 | klu trtol=10 reltol=2e-3 | 54.2 | 3042 | 0.9375 | 16.8871 | 1032.70 |
 | klu trtol=10 method=gear maxord=2 | 93.4 | 5730 | 0.9375 | 16.8862 | 1032.62 |
 
-A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. A whole run with reltol 2e-3 was then made against the bench as it stands, both at tt in fast mode through `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0` on the schematic, side by side on one core each. The CPU time fell from 28.1 to 20.8 minutes (26 %), but code_mean moved from 0.60028 to 0.59906, which is 0.061 % of full scale on the mean against the 0.02 % we allowed an option to move it, so the bench kept the default reltol then. In the CI run of commit 2ddec9e on this machine, with the second reset in the bench and every core busy, the eight whole runs took 52 to 58 minutes of wall time each (about 47 CPU minutes), the whole CI went past 100 minutes, and the run before it was stopped at 120 minutes on the CI machine. The bench now runs at reltol 2e-3 with trtol 10 and settles 8 fs clocks in place of 16. A CI run of commit 34917a9 took trtol 20 as well, on the short comparison above, and that was wrong: the whole runs at trtol 20 fitted integrator 1 with a leak of 1.3 to 7.4 % a clock at tt and in low-power mode at ff_hot (the circuit's own is 0.02 to 0.03 %), the ±1 steps 2 % apart, mean errors up to 0.39 % of full scale against 0.05 to 0.19 % before, and model_agreement failed (0.86 % at ff_hot with lp, 1.33 % at tt sample 2). So a short run of a few clocks does not show what a tolerance does over 300. With trtol 10, reltol 2e-3 and 8 settling clocks, `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 0` (generator extracted, beside that CI run) read a mean error of 0.048 % (0.053 % at 1e-3 with 16 clocks in the CI run of 2ddec9e), a fitted leak of -0.0002, steps of +-100.4 mV, model_gap_pct 0.015 %, in 36 minutes of wall time against 52 to 58 at 1e-3 and 34 at trtol 20 with the machine loaded alike. The earlier whole-run comparison at reltol 2e-3 alone: the 0.061 % it moved the mean by is an eighth of the model_agreement limit (0.5 %) and a sixteenth of dc_mean's (1 %), and it is part of every model_gap_pct figure from then on. The settle was then cut from 32 to 16 fs clocks, because reset_ramp finds every integration on the loop from the fifth clock after release. With the generator extracted, `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 0` read a mean error of 0.0467 % of full scale with 16 clocks, against 0.0497 % in the CI run of commit 677a1c9 with 32, so the shorter settle moves the mean by 0.003 % and saves 16 of about 294 clock periods.
+A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most of the cost is in Newton iterations at the clock edges and not in the number of points. Reltol 2e-3 cut the CPU time by 23 % with the same figures in this short run, and Gear integration of order 2 made it 33 % slower. A whole run with reltol 2e-3 was then made against the bench as it stands, both at tt in fast mode through `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0` on the schematic, side by side on one core each. The CPU time fell from 28.1 to 20.8 minutes (26 %), but code_mean moved from 0.60028 to 0.59906, which is 0.061 % of full scale on the mean against the 0.02 % we allowed an option to move it, so the bench kept the default reltol then. In the CI run of commit 2ddec9e on this machine, with the second reset in the bench and every core busy, the eight whole runs took 52 to 58 minutes of wall time each (about 47 CPU minutes), the whole CI went past 100 minutes, and the run before it was stopped at 120 minutes on the CI machine. The bench ran at reltol 2e-3 with trtol 10 and 8 settling clocks for a while, and is back at reltol 1e-3 and 16 clocks: `signoff sim signoff/modulator.toml modulator --corner ff_hot --at lp=1 --samples 0` at reltol 2e-3 fitted a leak of 6.8 % a clock and read model_gap_pct 1.21 % (0.110 % at 1e-3 in the run of 2ddec9e), although tt in fast mode had looked right. A CI run of commit 34917a9 took trtol 20 as well, on the short comparison above, and that was wrong: the whole runs at trtol 20 fitted integrator 1 with a leak of 1.3 to 7.4 % a clock at tt and in low-power mode at ff_hot (the circuit's own is 0.02 to 0.03 %), the ±1 steps 2 % apart, mean errors up to 0.39 % of full scale against 0.05 to 0.19 % before, and model_agreement failed (0.86 % at ff_hot with lp, 1.33 % at tt sample 2). So a short run of a few clocks does not show what a tolerance does over 300. With trtol 10, reltol 2e-3 and 8 settling clocks, `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 0` (generator extracted, beside that CI run) read a mean error of 0.048 % (0.053 % at 1e-3 with 16 clocks in the CI run of 2ddec9e), a fitted leak of -0.0002, steps of +-100.4 mV, model_gap_pct 0.015 %, in 36 minutes of wall time against 52 to 58 at 1e-3 and 34 at trtol 20 with the machine loaded alike. The earlier whole-run comparison at reltol 2e-3 alone: the 0.061 % it moved the mean by is an eighth of the model_agreement limit (0.5 %) and a sixteenth of dc_mean's (1 %), and it is part of every model_gap_pct figure from then on. The settle was then cut from 32 to 16 fs clocks, because reset_ramp finds every integration on the loop from the fifth clock after release. With the generator extracted, `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 0` read a mean error of 0.0467 % of full scale with 16 clocks, against 0.0497 % in the CI run of commit 677a1c9 with 32, so the shorter settle moves the mean by 0.003 % and saves 16 of about 294 clock periods.
 
 
 A single pass of the dac_levels deck (each code read once, 119 in place of 183 clock periods) was tried for CI time and not taken: `signoff sim signoff/modulator.toml dac_levels --corner tt,ff_hot --at lp=0,1` read error_pct 0.0806 / 0.0499 % at tt and 0.0993 / 0.1499 % at ff_hot (fast / lp) against 0.0796 / 0.0522 % and 0.0862 / 0.1345 % with both passes in the CI run of 34917a9, so one reading differs from the mean of two by up to 0.015 % of Vr, most of the row's limit.
