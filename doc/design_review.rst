@@ -185,5 +185,5 @@ Before design work started, three independent reviews of the plan, each given on
    * - G7
      - CI took 83 minutes for 575 CPU minutes before the model's runs, its fault, dac_levels in low-power mode, the block runs of model_gap_pct and the flow were added, and faults run after every row on a share of the cores.
      - serious
-     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench; the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. Not met yet: signoff/pending, ci_time.
+     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench, later taken out (charge balance at ff_hot with lp); the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. Not met yet: signoff/pending, ci_time.
      - The CI run of every landing, against 100 minutes.

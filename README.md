@@ -70,7 +70,7 @@ The CI run of 34917a9 took 91 minutes on this machine's 8 cores (637 CPU minutes
 | fault x_along_p1 (halfref, nominal row) | 1 | 3.9 |
 | halfref_ota, sequencer, flow, ota1, ota2, startup, decimator, faults no_startup and narrow_integrators | 6, 3, 1, 6, 6, 6, 1, 6, 1 | 6.8, 4.0, 3.6, 0.4, 0.4, 0.1, 0.1, 0.2, 0.1 |
 
-Since that run the modulator bench is back at trtol 10, about 6 % longer a run, and the halfref runs may take 90 minutes of wall time, so the 16 that timed out will run to their end: the next CI run will take longer than 91 minutes here. What this round cut, each with its check, is in doc/modulator.md, doc/halfref.md and doc/model.md: KLU in the DAC decks (62 % of the time, the same codes), a maximum step of tclk/25 in the halfref bench (65 to 75 % of the time, up to 0.0007 % of Vr), reltol 2e-3 and 8 settling clocks in the modulator bench (about 65 % of the time at full load), the layout fault on a one-run row, and reset_ramp over 24 clocks. The whole-modulator runs and the halfref row are most of what is left (signoff/pending, ci_time).
+Since that run the modulator bench is back at reltol 1e-3, trtol 10 and 16 settling clocks (52 to 58 minutes a run at full load), and the halfref runs may take 90 minutes of wall time, so the 16 that timed out will run to their end: the next CI run will take longer than 91 minutes here. What this round cut, each with its check, is in doc/modulator.md, doc/halfref.md and doc/model.md: KLU in the DAC decks (62 % of the time, the same codes), a maximum step of tclk/25 in the halfref bench (65 to 75 % of the time, up to 0.0007 % of Vr), reltol 2e-3 and 8 settling clocks in the modulator bench (about 65 % of the time at full load; taken out again after it broke the charge balance at ff_hot with lp), the layout fault on a one-run row, and reset_ramp over 24 clocks. The whole-modulator runs and the halfref row are most of what is left (signoff/pending, ci_time).
 
 ## Set-up and use
 
