@@ -89,6 +89,8 @@ A trtol of 20 cut the time points by 25 % but the CPU time by only 9 %, so most 
 
 A single pass of the dac_levels deck (each code read once, 119 in place of 183 clock periods) was tried for CI time and not taken: `signoff sim signoff/modulator.toml dac_levels --corner tt,ff_hot --at lp=0,1` read error_pct 0.0806 / 0.0499 % at tt and 0.0993 / 0.1499 % at ff_hot (fast / lp) against 0.0796 / 0.0522 % and 0.0862 / 0.1345 % with both passes in the CI run of 34917a9, so one reading differs from the mean of two by up to 0.015 % of Vr, most of the row's limit.
 
+More settings of the whole-modulator deck were tried for CI time on a copy of its deck from the CI run of 34917a9 (tt, fast mode, 26 fs clocks, KLU, trtol 10, the sign-off tool's .spiceinit), each against the same deck without it. A maximum step of tclk or tclk/2 in place of tclk/5 changed nothing (6498 against 6577 time points), since the steps are set by the clock edges. vntol 1e-5, abstol 1e-11, gmin 1e-11, rshunt 1e12 and itl4 40 each left the iterations within 1 % and the time within the scatter of the machine. chgtol 1e-13 took 42 % fewer time points and 36 % less time but broke the run: from the eighth clock the codes were wrong (-2 and +2 in turn at 0.3 of full scale) and x1 was 0.1 V off, so a charge tolerance that loose lets the small digital and parasitic nodes go wrong. None was taken. A shorter run was tried as well and not taken: the second reset after the measured clocks in place of before them, which saves the 12 running clocks ahead of it, with 8 settling clocks in place of 16. Without mismatch it read the same (`signoff sim signoff/modulator.toml modulator`, generator extracted: mean error 0.047 % and model_gap_pct 0.049 % at tt in fast mode, 0.155 % and 0.082 % at ff_hot with lp, 0.002 % and 0.003 % at ss_cold with lp, fitted leak 0.02 to 0.03 % a clock), but at tt in fast mode in mismatch samples 1 and 2 the fit found a leak of 5.3 and 6.0 % a clock, a running offset of 10.7 and 13.1 mV and steps of -98.1 and -98.3 mV, and model_gap_pct rose to 0.385 and 0.461 % (0.104 and 0.061 % with the bench as it is). The 12 running clocks also let the switched-capacitor CMFB of ota_int1 leave its operating-point value before the measured clocks, and under mismatch its common-mode transient reaches x1, so the bench keeps them.
+
 ## Start from a supply ramp
 
 benches/reset_ramp.sp starts the whole modulator from a 2 us ramp of vdda, vccd, the references, vcm and the input (0.3 of full scale), with clk running, and releases rst_n a third of the way into a clock period once the bias has had 30 fs clocks (fast mode) to settle. It reads x1 and x2 before every phase 1 and the code during it, and compares each integration with the loop equations. The first fs clock from which every integration is within 1 % of a level step is valid_clock. It also counts the phases 1 with other than one level per side selected, and the phases 2 with any selected (reset_one_level).
