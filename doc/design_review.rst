@@ -145,7 +145,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - F8
      - Under mismatch the transistor mean moved by +0.24 and +0.29 % of full scale, with far too little offset read at the end of reset to explain it.
      - serious
-     - The offset of ota_int1 read at the end of the first reset is about half of the running offset or less (V4). The modulator bench now reads it at the end of a second reset after 12 running clocks and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the model's mean is within 0.095 % of full scale of the transistors' at tt in fast mode in mismatch sample 1 (0.052 % without mismatch); without the offset term the gap is 0.165 %, and with the offset inferred from the run's own running x1 it is 0.015 %. Those three figures come from the modulator bench's model_gap run on the schematic with the extracted generator (signoff sim, tt, lp 0), not from a CI run.
+     - The offset of ota_int1 read at the end of the first reset is about half of the running offset or less (V4). The modulator bench now reads it at the end of a second reset after 12 running clocks and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the model's mean is within 0.095 % of full scale of the transistors' at tt in fast mode in mismatch sample 1 (0.052 % without mismatch); without the offset term the gap is 0.165 %, and with the offset inferred from the run's own running x1 it is 0.015 %. Those three figures come from the modulator bench's model_gap run on the schematic with the extracted generator (signoff sim, tt, lp 0), not from a CI run. In the CI run of 39fd41e model_gap_pct is 0.000 to 0.110 % over the three corners in both modes and 0.104 and 0.061 % in mismatch samples 1 and 2.
      - Rows model_agreement and model_agreement_mismatch; the bench prints model_gap_pct with and without each term (model_gap_no_offset_pct, model_gap_first_reset_offset_pct, model_gap_running_offset_pct, model_gap_deck_levels_pct).
    * - V4
      - The offset handed to the model was read at the end of the first reset, where the switched-capacitor CMFB still holds its operating-point value and a unity-gain reading gives about half of the offset.
@@ -185,5 +185,5 @@ Before design work started, three independent reviews of the plan, each given on
    * - G7
      - CI took 83 minutes for 575 CPU minutes before the model's runs, its fault, dac_levels in low-power mode, the block runs of model_gap_pct and the flow were added, and faults run after every row on a share of the cores.
      - serious
-     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench, later taken out (charge balance at ff_hot with lp); the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. Not met yet: signoff/pending, ci_time.
+     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench, later taken out (charge balance at ff_hot with lp); the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. The landed commit 52c96a4 passed on the CI machine in 109 minutes. A schedule with twice as many slots as cores for the modulator's configuration was run in the CI run of 39fd41e here: 119 minutes for 906 CPU minutes, the whole-modulator runs at 50.6 CPU minutes each under three runs to a core, so it was taken out. CPU per bench is now summed over each run's processes (sdm/cpu_time.py). Not met: the CPU time alone is over the budget (signoff/pending, ci_time).
      - The CI run of every landing, against 100 minutes.

@@ -22,18 +22,17 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Everything other than the generator is schematic. "CI" is one run of `bash .ci/run` in a fresh clone of commit 34917a9 with an empty HOME on this machine; two scratch simulations ran beside it for part of the time. That commit ran the modulator bench at trtol 20, which broke the whole runs' charge balance (doc/modulator.md), so the rows of the modulator bench come from the run of commit 2ddec9e at reltol 1e-3, which was stopped before its end and completed those runs, and the bench as it stands (reltol 2e-3, trtol 10, commit 061a5dc) was run at tt in fast mode only.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Everything other than the generator is schematic. "CI" is one run of `bash .ci/run` in a fresh clone of commit 39fd41e with an empty HOME on this machine, with nothing else running; it ended SIGNOFF OPEN on both configurations (exit 0), with only the rows of signoff/pending missed. Its .ci/run scheduled the two configurations differently from the one in the repository (see CI time), which changes no figure.
 
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|
-| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0119 / 0.0134 % | 0.0217 / 0.0167 % (fast unmet) | 0.0132 / 0.0105 % | CI run of ca9fd3d |
-| the same, maximum step tclk/25 | 0.02 % of Vr max | no value (time-out) | no value (time-out) / 0.0079 % (samples 2 to 5) | 0.0135 / 0.0099 % | CI; 16 runs passed the tool's 30 minutes, now 90 |
+| halfref_error, drawn generator, extracted, worst of 5 samples | 0.02 % of Vr max | 0.0119 / 0.0134 % | 0.0224 / 0.0168 % (fast unmet) | 0.0135 / 0.0099 % | CI, maximum step tclk/25 |
 | halfref_error_nominal (a row of our own), tt fast, no mismatch | 0.02 % of Vr max | 0.0051 % | | | CI |
 | DRC, LVS, extraction of the generator | zero, match | pass, 79356 um^2 | | | CI |
 | layout fault x_along_p1, halfref_error_nominal with the fault | must fail | 0.0759 %, caught | | | CI |
-| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.053 / 0.048 % | 0.051 / 0.005 % | 0.127 / 0.165 % | run of 2ddec9e, reltol 1e-3; at reltol 2e-3 and trtol 10, tt fast 0.048 % (signoff sim) |
-| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.155 / 0.195 % | | | run of 2ddec9e |
-| model_agreement, model_agreement_mismatch | 0.5 % FS max | 0.055 / 0.043 %, samples 0.104, 0.061 % | not reached | 0.089 / 0.110 % | run of 2ddec9e; at reltol 2e-3 and trtol 10, tt fast 0.015 % (signoff sim) |
+| dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.053 / 0.048 % | 0.051 / 0.005 % | 0.127 / 0.165 % | CI |
+| dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.155 / 0.195 % | | | CI |
+| model_agreement, model_agreement_mismatch | 0.5 % FS max | 0.055 / 0.043 %, samples 0.104, 0.061 % | 0.015 / 0.000 % | 0.089 / 0.110 % | CI |
 | idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1244 / 324 uA | 802 / 204 uA | 1803 / 482 uA | CI |
 | halfref_gain (on bias_gen's ibh) | 70 dB min | 94.1 / 91.6 dB | 90.6 / 86.4 dB | 86.6 / 81.0 dB | CI |
 | halfref_pm / halfref_cm_pm | 60 / 45 deg min | 85.1 / 86.4, 89.0 / 88.1 deg | 88.7 / 87.1, 93.9 / 89.2 deg | 80.9 / 81.4, 88.1 / 88.9 deg | CI |
@@ -55,22 +54,22 @@ All four circuit and logic faults of modulator.toml were caught in CI: no_startu
 
 ## CI time
 
-The CI run of 34917a9 took 91 minutes on this machine's 8 cores (637 CPU minutes), which is over the budget: the CI run of ca9fd3d took 94 minutes here and 119 on the CI machine, and the run of this round before these cuts was stopped at 120 minutes there. The two configurations run side by side, the generator's niced, so its runs fill the cores the modulator's leave. That run's CPU table, from its own output:
+The CI budget is 100 minutes on 8 cores, and it is not met. Commit 52c96a4 passed on the CI machine in 6520 s (109 minutes), with the two configurations side by side on one slot a core and the generator's niced, which is the schedule of .ci/run now. The CI run of 39fd41e on this machine (clean clone, empty HOME, nothing else running) tried another: the modulator's configuration on twice as many slots as cores, so that its later rows run beside its eight whole-modulator runs, and the generator's at the same priority. It passed in 119 minutes for 906 CPU minutes. With three runs to a core the whole-modulator runs took about 100 minutes of wall time and 50.6 CPU minutes each, against about 36 to 40 with eight runs on eight cores, so that schedule is out again. Its CPU table, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run now prints):
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
-| modulator (whole transistor modulator, generator extracted, reltol 2e-3, trtol 20) | 8 | 288.6 |
-| halfref (extracted, maximum step tclk/25; 16 runs stopped at 30 minutes) | 31 | 206.9 |
-| dac_levels (KLU, reltol 3e-4, both modes) | 6 | 87.3 |
-| model (block decks and Icarus) | 9 | 56.4 |
-| reset_ramp (24 clocks) | 6 | 51.9 |
-| halfref_start | 6 | 22.0 |
-| fault half_switch_narrow (model) | 9 | 22.9 |
+| modulator (whole transistor modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks) | 8 | 404.9 |
+| halfref (extracted, maximum step tclk/25) | 31 | 216.0 |
+| dac_levels (KLU, reltol 3e-4, both modes) | 6 | 83.1 |
+| model (block decks and Icarus) | 9 | 52.3 |
+| reset_ramp (24 clocks) | 6 | 46.1 |
+| fault half_switch_narrow (model) | 9 | 43.7 |
+| halfref_start | 6 | 19.4 |
 | fault no_replica_startup (halfref_start) | 6 | 15.3 |
-| fault x_along_p1 (halfref, nominal row) | 1 | 3.9 |
-| halfref_ota, sequencer, flow, ota1, ota2, startup, decimator, faults no_startup and narrow_integrators | 6, 3, 1, 6, 6, 6, 1, 6, 1 | 6.8, 4.0, 3.6, 0.4, 0.4, 0.1, 0.1, 0.2, 0.1 |
+| fault x_along_p1 (halfref, nominal row) | 1 | 5.0 |
+| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 6, 1, 1, 4, 1 | 5.1, 4.5, 0.2, 0.3, 0.1, 0.0, 0.2, 0.0, 0.0 |
 
-Since that run the modulator bench is back at reltol 1e-3, trtol 10 and 16 settling clocks (52 to 58 minutes a run at full load), and the halfref runs may take 90 minutes of wall time, so the 16 that timed out will run to their end: the next CI run will take longer than 91 minutes here. What this round cut, each with its check, is in doc/modulator.md, doc/halfref.md and doc/model.md: KLU in the DAC decks (62 % of the time, the same codes), a maximum step of tclk/25 in the halfref bench (65 to 75 % of the time, up to 0.0007 % of Vr), reltol 2e-3 and 8 settling clocks in the modulator bench (about 65 % of the time at full load; taken out again after it broke the charge balance at ff_hot with lp), the layout fault on a one-run row, and reset_ramp over 24 clocks. The whole-modulator runs and the halfref row are most of what is left (signoff/pending, ci_time).
+The flow bench does not appear: its tools run outside the sign-off folders. Even packed on eight cores, 906 CPU minutes is over the budget, so the budget needs less simulation rather than another schedule. The whole-modulator runs and the halfref row are most of it, and both are held at their tolerances by the accuracy they need: the tolerances, maximum steps and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md. What is left to try is in signoff/pending (ci_time).
 
 ## Set-up and use
 

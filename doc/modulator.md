@@ -53,7 +53,7 @@ At tt in fast mode (`signoff sim signoff/modulator.toml modulator --corner tt --
 | model_gap_no_offset_pct | | 0.165 | not recorded |
 | model_gap_running_offset_pct | | 0.015 | not recorded |
 
-Sample 2 shows the reading of the first reset with the wrong sign, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the offset from the second reset the gap at sample 1 is about half of what it is without it. The offset inferred from the fit's constant term (model_gap_running_offset_pct) closes it to 0.015 %; what is left without mismatch is an input-referred shift of about +0.2 mV. The other corners and low-power mode have not been run outside CI (pending, model_gap_corners).
+Sample 2 shows the reading of the first reset with the wrong sign, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the offset from the second reset the gap at sample 1 is about half of what it is without it. The offset inferred from the fit's constant term (model_gap_running_offset_pct) closes it to 0.015 %; what is left without mismatch is an input-referred shift of about +0.2 mV. In the CI run of 39fd41e, model_gap_pct reads 0.055 / 0.043 % at tt, 0.015 / 0.000 % at ss_cold and 0.089 / 0.110 % at ff_hot (fast / lp), and 0.104 and 0.061 % in mismatch samples 1 and 2.
 
 ## DAC level bench
 
