@@ -69,7 +69,7 @@ The CI budget is 100 minutes on 8 cores, and it is not met. Commit 52c96a4 passe
 | fault x_along_p1 (halfref, nominal row) | 1 | 5.0 |
 | halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 6, 1, 1, 4, 1 | 5.1, 4.5, 0.2, 0.3, 0.1, 0.0, 0.2, 0.0, 0.0 |
 
-The flow bench does not appear: its tools run outside the sign-off folders. Even packed on eight cores, 906 CPU minutes is over the budget, so the budget needs less simulation rather than another schedule. The whole-modulator runs and the halfref row are most of it, and both are held at their tolerances by the accuracy they need: the tolerances, maximum steps and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md. What is left to try is in signoff/pending (ci_time).
+The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed (two of the six startup runs of the fault no_startup were). Even packed on eight cores, 906 CPU minutes is over the budget, so the budget needs less simulation rather than another schedule. The whole-modulator runs and the halfref row are most of it, and both are held at their tolerances by the accuracy they need: the tolerances, maximum steps and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md. What is left to try is in signoff/pending (ci_time).
 
 ## Set-up and use
 
