@@ -21,11 +21,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
-# Symbols are drawn by xschem from the schematic's pins. make_symbol keeps a symbol that exists, so each is removed first.
+# A symbol fixes its cell's port order, which every instance relies on, and xschem's make_symbol
+# orders the pins by their place on the sheet. So only a missing symbol is drawn; the drawn sheets
+# of halfref_ota, ota_int1, ota_int2, bias_gen and the comparator would give another order.
 symbols:
 	@mkdir -p "$(HOME)/.xschem"
 	for cell in $(CELLS); do \
-	  rm -f xschem/$$cell.sym; \
+	  [ -f xschem/$$cell.sym ] && continue; \
 	  $(XSCHEM) -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    --command 'xschem make_symbol' xschem/$$cell.sch || exit 1; \
 	done

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The review of the first cut added F1 to F8 and V1 to V7, and the review of the drawn generator G1 to G7; the rows for them are at the end. G2 and G5 are the next round's work and have no row yet. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
+Before design work started, three independent reviews of the plan, each given only the specification and the plan, reported the findings R1 to R13, and the plan was changed for them. Two more cases found later by reading the plan (C1, C2) came with the first circuit. The review of the first cut added F1 to F8 and V1 to V7, and the review of the drawn generator G1 to G7; the rows for them are at the end. The repair of G2 and the whole of G5 are still open, and their rows say so. The table keeps each finding, what we did about it and the bench, row or run in this project that covers it. Where a run is still missing the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - V3
      - Faults get an equal share of the cores and rows run in the lock's order, so a fault on a many-run row costs more than its bench.
      - serious
-     - Each planted fault aims at the shortest bench it can fail: no_startup at startup (6 short runs), narrow_integrators at the decimator bench (one logic run), no_replica_startup at halfref_start (6 runs of about 2 CPU minutes), half_switch_narrow at sndr_fast through the model bench (9 runs, the fewest of any model row). The layout fault aims at the row of our own halfref_error_nominal (one run without mismatch, tt in fast mode) in place of the sampled row's 30. .ci/run reports its stage times and cores.
+     - Each planted fault aims at the shortest bench it can fail: no_startup at startup (6 short runs), narrow_integrators at the decimator bench (one logic run), no_replica_startup at halfref_start_ss_cold_fast (one run of halfref_start under its limit), half_switch_narrow at sndr_fast_tt (samples 1 and 2 of sndr_fast at tt, under its limit) through the model bench. The layout fault aims at the row of our own halfref_error_nominal (one run without mismatch, tt in fast mode) in place of the sampled row's 30. .ci/run reports its stage times and cores.
      - The CI run of every landing.
    * - V6
      - The routes between the OTA and the array were an estimated 10 fF to ground, so no extraction would see coupling into X.
@@ -167,6 +167,11 @@ Before design work started, three independent reviews of the plan, each given on
      - serious
      - The model bench takes the four non-zero levels from a short deck of integrator 1 with the extracted generator, level_select, the sequencer and bias_gen in each mode, and prints them beside the generator's own. dac_levels and dac_linearity run at lp 0 and 1. Low-power dac_linearity (signoff sim, generator extracted): 0.052 % at tt, 0.024 % at ss_cold, 0.135 % at ff_hot, unmet; on the model the +-1 level costs sndr_lp 8.5 dB at tt (doc/model.md).
      - Rows dac_linearity and dac_levels in both modes; sndr_lp and sfdr_lp on the model bench; the pending list.
+   * - G2
+     - The stated cause of the DAC miss (a dip of the half level while p1e_b rises) did not fit the +-1 codes reading large at tt, and the sequencer bench loaded p1e_b with 200 fF where the modulator has 590 fF and read only true-line mid-points.
+     - serious
+     - Scratch copies of the dac_levels deck with the Cd1 and far plates probed at the far-plate switch's turn-off, and with vh from a stiff 10 ohm, 1 nF source (doc/modulator.md). The half level rises by 0.11 to 0.18 % of Vr through the edge, and with a stiff vh the integrator side alone reads 0.22 % at tt and 0.018 % at ff_hot, with the far plates 0.8 to 1.9 mV apart for nonzero codes, so both sides contribute and partly cancel at tt. The sequencer bench now carries the modulator's line loads, and the new row p1e_off_before_p1_b finds p1_b leaving vss 2.8 to 6.7 ns before p1e is below 10 % of vccd. The circuit is not mended yet.
+     - The scratch runs in doc/modulator.md; row p1e_off_before_p1_b at every corner (unmet); dac_linearity (unmet); the pending list.
    * - G3
      - halfref_ota's own bench sank an ideal 10 uA (2.5 uA with lp) where bias_gen gives about 44 % more at ff_hot.
      - serious
@@ -177,6 +182,11 @@ Before design work started, three independent reviews of the plan, each given on
      - serious
      - benches/halfref_start.sp starts the generator, bias_gen and the sequencer from a supply ramp and reads the half level at fs clock 4 after reset release. On a scratch copy without MST, 3 of 6 runs failed (18 to 49 % off); with it every corner and mode is within 0.09 % of Vr/2 (doc/halfref.md).
      - Row halfref_start at every corner in both modes, and the planted fault tests/faults/no_replica_startup.patch (MST out of schematic and layout) aimed at it.
+   * - G5
+     - The drawn amplifier takes its whole vdda current through one 0.4 um metal2 track from the left end, about 7 to 10 mV of drop at the top sources by hand, and the extraction has no wire resistance.
+     - moderate
+     - Not done yet: the straps of vdda and vss over each row, fed from both ends, and the scratch netlist with the track resistances added by hand.
+     - None yet; signoff/pending (halfref_supply_straps).
    * - G6
      - A system Python refuses pip, so .ci/run, make test and make modulator stopped at once on such a machine.
      - moderate

@@ -54,7 +54,7 @@ All four circuit and logic faults of modulator.toml were caught in CI: no_startu
 
 ## CI time
 
-The CI budget is 100 minutes on 8 cores, and it is not met. Commit 52c96a4 passed on the CI machine in 6520 s (109 minutes), with the two configurations side by side on one slot a core and the generator's niced, which is the schedule of .ci/run now. The CI run of 39fd41e on this machine (clean clone, empty HOME, nothing else running) tried another: the modulator's configuration on twice as many slots as cores, so that its later rows run beside its eight whole-modulator runs, and the generator's at the same priority. It passed in 119 minutes for 906 CPU minutes. With three runs to a core the whole-modulator runs took about 100 minutes of wall time and 50.6 CPU minutes each, against about 36 to 40 with eight runs on eight cores, so that schedule is out again. Its CPU table, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run now prints):
+The CI budget is 100 minutes on 8 cores, and it is not met. Commit 52c96a4 passed on the CI machine in 6520 s (109 minutes), and e3d5b2c, with the same schedule and the CPU sampler, in 7180 s (119.7 minutes, 20 s short of the 120-minute stop). That schedule, the two configurations side by side on one slot a core with the generator's niced, is the one of .ci/run now. The CI run of 39fd41e on this machine (clean clone, empty HOME, nothing else running) tried another: the modulator's configuration on twice as many slots as cores, so that its later rows run beside its eight whole-modulator runs, and the generator's at the same priority. It passed in 119 minutes for 906 CPU minutes. With three runs to a core the whole-modulator runs took about 100 minutes of wall time and 50.6 CPU minutes each, against about 36 to 40 with eight runs on eight cores, so that schedule is out again. Its CPU table, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run now prints):
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
@@ -69,7 +69,7 @@ The CI budget is 100 minutes on 8 cores, and it is not met. Commit 52c96a4 passe
 | fault x_along_p1 (halfref, nominal row) | 1 | 5.0 |
 | halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 6, 1, 1, 4, 1 | 5.1, 4.5, 0.2, 0.3, 0.1, 0.0, 0.2, 0.0, 0.0 |
 
-The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed (two of the six startup runs of the fault no_startup were). Even packed on eight cores, 906 CPU minutes is over the budget, so the budget needs less simulation rather than another schedule. The whole-modulator runs and the halfref row are most of it, and both are held at their tolerances by the accuracy they need: the tolerances, maximum steps and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md. What is left to try is in signoff/pending (ci_time).
+The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed (two of the six startup runs of the fault no_startup were). Even packed on eight cores, 906 CPU minutes is over the budget, so the budget needs less simulation rather than another schedule. The whole-modulator runs and the halfref row are most of it, and both are held at their tolerances by the accuracy they need: the tolerances, maximum steps, device bypass and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md. What is left to try is in signoff/pending (ci_time).
 
 ## Set-up and use
 
@@ -82,7 +82,7 @@ make test         # the measurement tests
 
 Both install the Python packages of requirements.txt into a virtual environment under build/venv (a system Python refuses pip) and netlist the schematics into build/ first. CI runs `bash .ci/run`, which also draws the layout (`make layout`) and runs `signoff run` on each configuration in signoff/: modulator.toml (kind models, every transistor row) and halfref.toml (kind analog, the drawn half-reference generator after extraction). The halfref deck includes bias_gen and the sequencer as plain SPICE netlists, because a listed cell without a layout would fail its row in kind analog. modulator.toml lists the drawn generator as the cell halfref with its layout, so every deck that holds the whole generator (the modulator, dac_levels, reset_ramp) simulates it as extracted, and the amplifier's own bench (halfref_ota) includes the two leaf schematics as plain SPICE.
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. Symbols in xschem/ are drawn from their schematics' pins by `make symbols`.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT and `signoff`, the sign-off tool that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints at the end. While the rows listed there are missed, the expected last line of each configuration's run is SIGNOFF OPEN, which is not a sign-off. The symbols in xschem/ fix each cell's port order. `make symbols` draws only a missing one from its schematic's pins, because xschem orders the pins by their place on the sheet and the drawn sheets would reorder the ports of five cells.
 
 Outside CI, benches/design.toml holds the design benches that have no row (settling, ota2_swing) and two more corners with the passives against the transistors, for example `signoff sim benches/design.toml settling --corner ss_cold --at lp=0,1`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.md), and `make layout-png` redraws the layout pictures.
 

@@ -32,7 +32,7 @@ The whole sink (MNMA, MNMB) is on vcmfb, as in the continuous design, and CF (15
 
 The gate line has no DC path of its own (only the switches' junctions), so the cell has no defined operating point for the CM in .op. In a transient the switched loop pulls it in from wherever .op leaves it: the halfref bench starts from its reset .op and its level moves by less than 1 uV over the 16th sample at tt. While reset holds the phases still (slot 2: p2 high), set a stays across the outputs and vcmfb and the CM is held on the capacitors; nothing refreshes it, so a reset of many microseconds at 85 C leaves the CM to leakage until the clocks start. benches/halfref_ota.sp holds the phases static like the other switches and stands in for the switched loop's DC steady state with a servo through a 1e12 H inductor on vcmfb (clamped to 0 to 1.2 V so that the twelve copies' .op converges), as benches/ota1.sp does, and reads the CM loop from 1 kHz up, above the servo. Its CM loop is broken by holding the drains of the CMFB sinks (srca, srcb) at AC ground. Every copy takes ib from the ibh leg of a bias_gen of its own, with its own vccd and lp, so the amplifier is judged on the current it gets in the modulator and no test signal reaches another copy through a shared bias line.
 
-xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middle (top sources, boosted pfet cascodes, outputs, boosted nfet cascodes and sinks, with the input pair and tail between the halves), the pfet-cascode boosters outside each half, the nfet-cascode boosters beside the nfet cascodes, the bias and replica branch on the left, and the CMFB reference, sense capacitors and the four refresh cells (capacitor with its four transmission gates) below. Wires carry the stacks, diodes, fold nodes, outputs, tail and the booster loops; labels carry vdda, vss, the bias lines and the phases across the sheet. Its netlist is the same as before the redraw (sorted device lines compared), and `make symbols` draws the same symbol.
+xschem/halfref_ota.sch is drawn in its topology: the folded cascode in the middle (top sources, boosted pfet cascodes, outputs, boosted nfet cascodes and sinks, with the input pair and tail between the halves), the pfet-cascode boosters outside each half, the nfet-cascode boosters beside the nfet cascodes, the bias and replica branch on the left, and the CMFB reference, sense capacitors and the four refresh cells (capacitor with its four transmission gates) below. Wires carry the stacks, diodes, fold nodes, outputs, tail and the booster loops; labels carry vdda, vss, the bias lines and the phases across the sheet. Its netlist is the same as before the redraw (sorted device lines compared). Its symbol is the one from before the redraw: `make symbols` would now draw it with the pins in another order (tried on a copy), which would reorder the ports of halfref_ota under every instance, so `make symbols` now draws only a symbol that is missing.
 
 | Device | Type | W/L (um) | Role | tt, fast mode |
 |---|---|---|---|---|
@@ -241,7 +241,7 @@ Results, `signoff sim signoff/modulator.toml halfref_start -j 2 --corner tt,ss_c
 
 The columns without MST come from the same command on a scratch copy of the worktree with tests/faults/no_replica_startup.patch applied, which takes MST out of xschem/halfref_ota.sch and out of the device table and the bias row of layout/halfref_ota.tcl, followed by `make netlist layout`. That layout passes DRC and LVS (`signoff run signoff/halfref.toml --only drc,lvs` on the copy), and its extracted generator has one device fewer. Without MST the row fails in three runs of six. At ss_cold the level is still 49 % (fast) and 40 % (lp) off at clock 4, and at tt in low-power mode 18.5 %. That last run comes right at clock 5, as an earlier run of the copy with the level judged at clock 8 showed (`--corner tt --at lp=0,1`). In fast mode at tt and in both modes at ff_hot the level is right from clock 1 without MST, so the branch did not stay in its zero-current state there. These scratch runs printed first_clock = -1 for "none", and the deck now prints a note in its place. That change touches only the printing.
 
-The patch is the planted fault no_replica_startup, with build = "make netlist layout" and fails = "spec:halfref_start". It was not run through `signoff run`, so the fault's own build and its DRC and LVS inside signoff are not checked yet.
+The patch is the planted fault no_replica_startup, with build = "make netlist layout". It was aimed at the row halfref_start (six runs) and caught in the CI run of 39fd41e at 49.4 % (ss_cold fast), 39.7 % (ss_cold lp) and 18.5 % (tt lp). It now aims at halfref_start_ss_cold_fast, a row of our own that judges the one run of halfref_start at ss_cold in fast mode under the same limit, so that the fault reruns one run at the end of CI.
 
 A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/bin/time on the deck that `signoff sim` generated, with the kit's spinit). The six runs of the command above used 11.7 CPU minutes in all before the print change and 16.0 in the rerun on bbc0ed2, which gave the same figures on a busier machine (the user time of `signoff sim`, extraction included). A fault rerun of the row costs about the same.
 
@@ -272,6 +272,8 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | KLU in the halfref bench, tried for CI time: a low-power run on the extracted generator at tt had not finished after 30 minutes, against about 5 minutes without it (it read the level within 0.4 uV of the default solver at tt in fast mode) | not traced; the default sparse solver is kept | benches/halfref.sp keeps the default solver, with a comment that says why |
 | reltol 3e-4 in the halfref bench, tried again for CI time with the maximum step of tclk/25 (37 % fewer iterations) | at ss_cold in fast mode the level still settles at the read point, and the looser tolerance moves it: error_pct 0.02245 / 0.02156 / 0.01165 / 0.00714 / 0.01284 % against 0.02243 / 0.02101 / 0.00864 / 0.00710 / 0.01274 % at reltol 1e-4 (samples 1 to 5, extracted, copies of the decks of the CI run of 34917a9 run side by side), so sample 3 moved by 24 uV of the 160 uV limit. With lp (sample 2) and at tt in fast mode (sample 1) it moved by 0.4 and 0.6 uV. trtol 20 at reltol 1e-4 moved sample 2 at ss_cold by 30 uV | reltol 1e-4 and trtol at its default are kept |
 | Eight samples in place of twelve with the hold capacitors started at the half level (.ic v(vhp) = 1.085 V, v(vhn) = 0.685 V), tried for CI time at ss_cold in fast mode (samples 1 to 5, extracted) | the slow start is not in Ch: after eight samples the level still moved by -379 to +77 uV over the last sample (25 uV at tt), and with twelve samples sample 2 read 0.02088 % with a drift of -31.5 uV, against 0.02101 % and -30.7 uV from the reset .op alone | the bench keeps twelve samples from the reset .op. The mode that carries the start is still to be found; the common-mode loop of the OTA, which starts from wherever .op leaves its gate line, is the first candidate |
+| The slow start of the halfref bench, looked for on the schematic at ss_cold in fast mode (samples 1 and 2, scratch copies of the deck with the OTA's gate line and outputs saved) | the reset .op leaves the OTA's outputs at 0.04 V and its gate line vcmfb at 0.81 V, since the switched CMFB gives the gate line no DC path, and after release the output common mode recovers through the refresh capacitors by about 0.45 a sample, with the level following it. A DC servo at the .op (vcmfb driven through 1e12 H to the output CM plus vbcm minus vcm, which leaves the refresh capacitors at their clocked charge) starts the outputs at 0.896 V: sample 2 then settles by sample 3 (0.0007 %), but sample 1 still reads 28 % low at the first sample, which kicks the output CM, and takes nine samples. With .ic on vhp and vhn as well, the first samples still read 12 and 36 % low | not taken; the bench keeps twelve samples from the reset .op. The first sample after release, not the hold capacitors or the gate line alone, carries the start |
+| Device bypass (`.options bypass=1`) in the halfref bench, tried for CI time on copies of the decks of the CI run of 39fd41e (extracted) and through `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` | it saved only 13 % of the CPU time (312 against 361 s at tt with lp, sample 1) and moved the level: by -8 and -10 uV in low-power mode (tt and ss_cold, sample 1), and by +17.9, +7.7, +3.5, -8.9 and +9.1 uV at ss_cold in fast mode (samples 1 to 5), with the drift over the last sample up from about 1 to 5 or 6 uV in low-power mode. In halfref_start it read 0.070 / 0.051 % at tt and 0.042 / 0.032 % at ss_cold against 0.007 / 0.022 % and 0.089 / 0.006 % without it | not taken in any generator deck |
 
 ## Open issues
 

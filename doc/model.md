@@ -113,7 +113,7 @@ KLU is as close to the reference as the default solver in fast mode and closer i
 
 ## Planted fault
 
-tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that puts vhp on Cd1 for the +1 code from 12 to 1.2 um. With it, `signoff sim` at tt on a patched copy read level_p1_error_pct 0.35 to 0.42 % and sndr_fast 58.0 and 58.6 dB (samples 1 and 2), against 66.86 and 66.92 without it, so spec:sndr_fast fails.
+tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that puts vhp on Cd1 for the +1 code from 12 to 1.2 um. With it, `signoff sim` at tt on a patched copy read level_p1_error_pct 0.35 to 0.42 % and sndr_fast 58.0 and 58.6 dB (samples 1 and 2), against 66.86 and 66.92 without it, so spec:sndr_fast fails. In the CI run of 39fd41e the fault, aimed at sndr_fast, read 57.0 dB at tt sample 3. It now aims at sndr_fast_tt, a row of our own with sndr_fast's limit on samples 1 and 2 at tt, so that it reruns two model runs at the end of CI instead of nine; `signoff sim signoff/modulator.toml model --corner tt --samples 2` on a patched copy read 58.87 and 57.72 dB there.
 
 ## Failures met
 

@@ -91,6 +91,8 @@ A single pass of the dac_levels deck (each code read once, 119 in place of 183 c
 
 More settings of the whole-modulator deck were tried for CI time on a copy of its deck from the CI run of 34917a9 (tt, fast mode, 26 fs clocks, KLU, trtol 10, the sign-off tool's .spiceinit), each against the same deck without it. A maximum step of tclk or tclk/2 in place of tclk/5 changed nothing (6498 against 6577 time points), since the steps are set by the clock edges. vntol 1e-5, abstol 1e-11, gmin 1e-11, rshunt 1e12 and itl4 40 each left the iterations within 1 % and the time within the scatter of the machine. chgtol 1e-13 took 42 % fewer time points and 36 % less time but broke the run: from the eighth clock the codes were wrong (-2 and +2 in turn at 0.3 of full scale) and x1 was 0.1 V off, so a charge tolerance that loose lets the small digital and parasitic nodes go wrong. None was taken. A shorter run was tried as well and not taken: the second reset after the measured clocks in place of before them, which saves the 12 running clocks ahead of it, with 8 settling clocks in place of 16. Without mismatch it read the same (`signoff sim signoff/modulator.toml modulator`, generator extracted: mean error 0.047 % and model_gap_pct 0.049 % at tt in fast mode, 0.155 % and 0.082 % at ff_hot with lp, 0.002 % and 0.003 % at ss_cold with lp, fitted leak 0.02 to 0.03 % a clock), but at tt in fast mode in mismatch samples 1 and 2 the fit found a leak of 5.3 and 6.0 % a clock, a running offset of 10.7 and 13.1 mV and steps of -98.1 and -98.3 mV, and model_gap_pct rose to 0.385 and 0.461 % (0.104 and 0.061 % with the bench as it is). The 12 running clocks also let the switched-capacitor CMFB of ota_int1 leave its operating-point value before the measured clocks, and under mismatch its common-mode transient reaches x1, so the bench keeps them.
 
+Device bypass (`.options bypass=1`, off by default in the installed ngspice) was tried for CI time as well and not taken. On a copy of the whole-modulator deck over 40 fs clocks it cut the time by 37 % (193 against 307 s at tt in fast mode), and over whole runs (`signoff sim signoff/modulator.toml modulator --corner tt,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=0 --samples 2`, generator extracted, eleven to thirteen runs on the eight cores) a run took about 30 CPU minutes against 36 to 40. Every row still passed, but the transistor run itself moved. Without mismatch, where the circuit is symmetric, ota1_offset_mv read 0.106 mV at tt in fast mode in place of zero, the running offset 0.79 mV in place of 0.21 mV, and model_gap_pct rose from 0.055 to 0.107 % at tt and from 0.089 to 0.143 % at ff_hot in fast mode. In mismatch samples 1 and 2 it read 0.217 and 0.186 % against 0.104 and 0.061 % in the CI run of 39fd41e. The same option in the dac_levels deck read error_pct 0.175 / 0.083 % at tt (fast / lp) against 0.080 / 0.052 %, with single codes scattered by up to 0.17 % of Vr, so a bypassed device's held charge is too coarse for levels read to 0.02 % of Vr.
+
 ## Start from a supply ramp
 
 benches/reset_ramp.sp starts the whole modulator from a 2 us ramp of vdda, vccd, the references, vcm and the input (0.3 of full scale), with clk running, and releases rst_n a third of the way into a clock period once the bias has had 30 fs clocks (fast mode) to settle. It reads x1 and x2 before every phase 1 and the code during it, and compares each integration with the loop equations. The first fs clock from which every integration is within 1 % of a level step is valid_clock. It also counts the phases 1 with other than one level per side selected, and the phases 2 with any selected (reset_one_level).
@@ -111,6 +113,21 @@ In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed 
 
 The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV for Vr = 799.81 mV, while the halfref bench with PWL phases read 399.97 mV. Giving the generator references of its own did not change it. In the PWL bench, delaying each true phase line by 0.15 ns behind its complement, as the sequencer's drivers do, moved the level to 400.88 mV, and the s3 pair alone did it (400.87 mV). At the end of step 2 the leading s3_b opens the pfet halves of every step 2 switch while the nfet halves still conduct. The p-side C2 plate (on vrefp, carried by its pfet) floats first and takes the injection of its pfet, while the loop is still closed through the nfet halves of the C3 and C4 feedback switches, so the OTA moves charge onto C4. C4 floats through step 3 and keeps that charge, which enters the level. The fix is an early s3 (s3e, four delay cells ahead of s3) that drives only C4's feedback switches, so C4 is let go first. With it the PWL bench with the skew reads 399.98 mV, and the dac_levels deck reads the level at 399.97 mV for Vr = 799.98 mV at tt. The row halfref_hold_lead holds s3e at least 1 ns ahead of s3_b.
 
+## Where the DAC error comes from
+
+The old note blamed a dip of the half level while p1e_b rises, but a dip would make the ±1 codes small, and at tt they read large. Scratch copies of the dac_levels deck of the CI run of 39fd41e (generator extracted, reltol 3e-4, KLU) separate the two sides. The probe copy saves the Cd1 plates (cdp - cdn), the far plates (farp - farn) and the half level, and reads them where p1e crosses vccd/2 on its way down, which is when the far-plate nfet lets go of the charge. The stiff copy also disconnects the generator's outputs from vhp and vhn and drives them from 1.0839 V and 0.6839 V through 10 ohm with 1 nF, so every generator-side cause is gone. Each figure below is the mean over the two places of a code in the sequence, in % of Vr.
+
+| Run | vh at p1e, minus Vr/2 | vh 0.2 ns before p1e_b leaves vss, minus Vr/2 | far plates at p1e, v = -1 / -2 | sampled Cd1 voltage minus its level, v = -1 / -2 | error_pct (dac_linearity) |
+|---|---|---|---|---|---|
+| tt fast, generator | +0.143 | -0.019 | +1.23 / +0.81 mV | -0.13 / -0.27 | 0.079 |
+| tt fast, stiff vh | -0.001 | 0.000 | +1.82 / +0.81 mV | -0.26 / -0.27 | 0.220 |
+| tt lp, generator | +0.115 | -0.011 | +1.42 / +0.76 mV | -0.08 / -0.28 | 0.053 |
+| tt lp, stiff vh | 0.000 | 0.000 | +1.71 / +0.76 mV | -0.27 / -0.28 | 0.211 |
+| ff_hot fast, generator | +0.178 | -0.007 | +0.79 / +0.77 mV | -0.04 / -0.39 | 0.086 |
+| ff_hot fast, stiff vh | 0.000 | 0.000 | +1.93 / +0.77 mV | -0.03 / -0.38 | 0.018 |
+
+Two things come out of it. The generator's output is not held through the edge. Before p1e_b moves the plates sit on their levels within 0.02 %, but by the time the far plate opens the half level has risen by 1.1 to 1.4 mV (0.11 to 0.18 %), so a rise, not a dip, as the review said. The integrator side has an error of its own. With a stiff vh the sampled Cd1 voltage of every nonzero code is too large by about the same amount (0.26 to 0.28 % at tt for both v = ±1 and ±2), while the v = 0 codes are right within 0.002 %. An error that does not scale with the level is what the endpoint fit turns into a ±1 error, and at tt it is 0.22 % with the stiff source. At the same instant the far plates are 0.8 to 1.9 mV apart for nonzero codes and 0.02 mV apart for v = 0, so the far-plate switch is still carrying charge that depends on the code when it opens. At tt the two effects partly cancel, which is why the circuit reads 0.079 % there and would read more with either one removed. At ff_hot the integrator side is small (0.018 % with the stiff source) and the generator's rise sets the error. A first try at the edge order was run on copies of the same decks, with 4 and 7 more delay cells between the early and late taps of the phase 1 line (p1 and p1_b later than p1e, the generator's phases with them). error_pct went from 0.080 to 0.078 and 0.074 % at tt and from 0.086 to 0.071 and 0.067 % at ff_hot, but from 0.006 to 0.022 and 0.029 % at ss_cold, all in fast mode, so the delay alone is not the repair. So both sides have to be mended. The generator needs a lower impedance at vh through the p1e and p1 edges, and the far-plate turn-off must stop depending on the code (for example a far-plate switch with matched impedance on both sides, or a longer gap between p1e and p1 so the plates have settled before the far plate opens).
+
 ## Open
 
 dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because at the default 1e-3 the level read for one code moved from one occurrence to the next by more than the row's limit (a scratch copy at 1e-4 read 0.13 % at tt where the deck at 1e-3 read 0.016 %). With the generator's phase-1 switches as single native nfets (doc/halfref.md) and the deck at 1e-4, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot` on the schematic gives:
@@ -124,6 +141,6 @@ dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because a
 
 Since the review of the drawn generator both rows run at lp 0 and 1. Low-power mode, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot --at lp=1` with the generator extracted (this round, not a CI run): error_pct 0.052 % at tt, 0.024 % at ss_cold, 0.135 % at ff_hot, wrong_codes 0 at each. So the DAC misses in low-power mode as in fast mode, and at ff_hot by more.
 
-The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. In scratch copies of the deck with the level printed every clock, the half level dips by 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises and before p1 moves. Only the codes with Cd1 on vhp and vhn see it, so we take it to be the charge of integrator 1's far-plate switches on p1e (30/60 um) kicking the Cd1 plates, which the generator's output cannot hold through the edge while vrefp, vrefn and vcm sit on 1 nF. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4), which fits, because it made the p1e_b edge faster. The next steps are a slower p1e_b edge, or a lower impedance at vh during it (a wider hold switch or more hold capacitance).
+The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. In scratch copies of the deck with the level printed every clock, the half level dips by 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises and before p1 moves. Only the codes with Cd1 on vhp and vhn see it, so we take it to be the charge of integrator 1's far-plate switches on p1e (30/60 um) kicking the Cd1 plates, which the generator's output cannot hold through the edge while vrefp, vrefn and vcm sit on 1 nF. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4), which fits, because it made the p1e_b edge faster. The next steps are a slower p1e_b edge, or a lower impedance at vh during it (a wider hold switch or more hold capacitance). That account does not hold. The probe and stiff-source runs in the section above find the level rising through the edge, and an error of the integrator side of its own.
 
 With the generator extracted (`signoff sim signoff/modulator.toml dac_levels --corner tt` and `--corner ff_hot`, one core each) the worst code reads 0.0916 % at tt and 0.0729 % at ff_hot at reltol 1e-4. The ±1 codes are too large at tt and too small at ff_hot, so the kick changes sign between the corners. The same runs at reltol 3e-4 read 0.0908 % and 0.0724 %, with every code within 0.0024 % of Vr of the 1e-4 run, in 58 % and 62 % of the CPU time (651 against 1127 s at tt, 634 against 1029 s at ff_hot). The deck now runs at 3e-4 to keep CI within its time, and should go back to 1e-4 once the worst code comes near the limit.

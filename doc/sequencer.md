@@ -14,15 +14,18 @@ rst_n is taken through two reset flops. Reset is asserted at once and released o
 
 | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| non-overlap, phase 1 to phase 2 | 2.98 ns | 4.10 ns | 2.23 ns |
-| non-overlap, phase 2 to phase 1 | 2.86 ns | 3.91 ns | 2.16 ns |
-| p1e before p1 | 1.91 ns | 2.97 ns | 1.49 ns |
-| s2e falling before s2 falling | 1.62 ns | 1.85 ns | 1.18 ns |
-| s3e falling before s3_b rising | 1.93 ns | 1.75 ns | 1.45 ns |
-| s2 falling to s3 rising | 2.51 ns | 2.77 ns | 1.87 ns |
-| s2e rising before sh falling | 0.72 ns | 0.52 ns | 0.51 ns |
+| non-overlap, phase 1 to phase 2 | 3.31 ns | 4.52 ns | 2.46 ns |
+| non-overlap, phase 2 to phase 1 | 3.87 ns | 5.23 ns | 2.89 ns |
+| p1e before p1, mid-points | 0.89 ns | 1.04 ns | 0.68 ns |
+| p1e below 10 % of vccd before p1_b leaves vss (1 %) | -3.49 ns | -6.66 ns | -2.82 ns |
+| s2e falling before s2 falling | 2.35 ns | 3.28 ns | 1.76 ns |
+| s3e falling before s3_b rising | 2.23 ns | 2.26 ns | 1.70 ns |
+| s2 falling to s3 rising | 3.03 ns | 3.25 ns | 2.22 ns |
+| s2e rising before sh falling | 0.61 ns | 0.39 ns | 0.45 ns |
 
-These come from benches/sequencer.sp through `signoff sim` on the schematic, with 400 fF on p1 and p2 and the other lines loaded as in the bench, in fast mode.
+These come from `signoff sim signoff/modulator.toml sequencer --corner tt,ss_cold,ff_hot` on the schematic in fast mode, with every line loaded as in the modulator. The loads are the estimated wire of spice/sd_modulator.sp, the switch gates of int1_network and int2_network from doc/networks.md, the generator's own gates and the level_select and comparator inputs (590 fF on p1e_b, 600 fF on p1_b). The generator's gates were measured on its schematic by an AC run at 1 MHz with each line low and then high, and the bench takes the mean (for example 58 and 146 fF on p1, 114 and 339 fF on s2_b). The bench used to load p1 and p2 with 400 fF and p1e_b with 200 fF.
+
+Bottom-plate sampling needs the far plates of integrator 1 let go before its plate switches begin to open. The row p1e_off_before_p1_b asks for p1e below 10 % of vccd before p1_b leaves vss, and it is missed at every corner by 2.8 to 6.7 ns. The complement p1_b leads p1 by one inverter and starts to rise while p1e is still falling, because p1 trails p1e by only one delay cell. With p1_b rising, the pfet halves of the plate switches let the plates move while the far plate still conducts, which fits the code-dependent far-plate voltage found in the DAC (doc/modulator.md). More delay cells between the early and late taps of the phase 1 line were tried on copies of the bench (each cell adds about 0.38 ns at tt, and phase 2 waits for p1, so the non-overlap stays). Four and seven more cells bring the lead to -1.97 and -0.81 ns at tt, -5.28 and -4.23 ns at ss_cold and -1.74 and -0.89 ns at ff_hot, so the delay alone does not meet the row. The slow part is the fall of p1e itself, which is driven from p1e_b through one inv_2 and so waits for p1e_b to rise under its 590 fF. Driving p1e and p1e_b each from the early tap with stronger cells is the next thing to try.
 
 ## Level select
 
