@@ -195,5 +195,5 @@ Before design work started, three independent reviews of the plan, each given on
    * - G7
      - CI took 83 minutes for 575 CPU minutes before the model's runs, its fault, dac_levels in low-power mode, the block runs of model_gap_pct and the flow were added, and faults run after every row on a share of the cores.
      - serious
-     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench, later taken out (charge balance at ff_hot with lp); the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. The landed commit 52c96a4 passed on the CI machine in 109 minutes. A schedule with twice as many slots as cores for the modulator's configuration was run in the CI run of 39fd41e here: 119 minutes for 906 CPU minutes, the whole-modulator runs at 50.6 CPU minutes each under three runs to a core, so it was taken out. CPU per bench is now summed over each run's processes (sdm/cpu_time.py). Not met: the CPU time alone is over the budget (signoff/pending, ci_time).
+     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench, later taken out (charge balance at ff_hot with lp); the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. The landed commit 52c96a4 passed on the CI machine in 109 minutes. A schedule with twice as many slots as cores for the modulator's configuration was run in the CI run of 39fd41e here: 119 minutes for 906 CPU minutes, the whole-modulator runs at 50.6 CPU minutes each under three runs to a core, so it was taken out. CPU per bench is now summed over each run's processes (sdm/cpu_time.py). Device bypass was tried and not taken (it moved the offset readings, the DAC levels and the half level). The model and start-up faults now aim at rows of our own that judge two and one of their rows' runs under the same limits. The CI run of 24f8029 here passed in 65.8 minutes for 497 CPU minutes; the CI machine took 109 and 120 minutes with the same schedule before that cut, so the budget is not yet shown there (signoff/pending, ci_time).
      - The CI run of every landing, against 100 minutes.

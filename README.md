@@ -18,11 +18,11 @@ This is the ADC core of a microcontroller's analog front end: a second-order, fi
  +------------------+
 ```
 
-The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer function (1 - z^-1)^2 and thresholds at +-0.05 V and +-0.15 V on x2. Leaf cells are xschem schematics in xschem/, and the levels above them are SPICE in spice/. doc/ has a design note for each group of blocks and the design review table.
+The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer function (1 - z^-1)^2 and thresholds at +-0.05 V and +-0.15 V on x2. Leaf cells are xschem schematics in xschem/, and the levels above them are SPICE in spice/. doc/datasheet.md is the datasheet, and doc/ also has a design note for each group of blocks and the design review table.
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Everything other than the generator is schematic. "CI" is one run of `bash .ci/run` in a fresh clone of commit 39fd41e with an empty HOME on this machine, with nothing else running; it ended SIGNOFF OPEN on both configurations (exit 0), with only the rows of signoff/pending missed. Its .ci/run scheduled the two configurations differently from the one in the repository (see CI time), which changes no figure.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Everything other than the generator is schematic. "CI" is one run of `bash .ci/run` in a fresh clone of commit 24f8029 with an empty HOME on this machine, with nothing else running; it ended SIGNOFF OPEN on both configurations (exit 0), with only the rows of signoff/pending missed. Every figure of a bench that did not change since the CI run of 39fd41e read the same in both runs (values.csv compared).
 
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|
@@ -41,7 +41,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | bias_startup, ramp and zero-current start | 0.98 to 1.02 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | CI |
 | dac_levels (a row of our own), codes off their level | 0 | 0 / 0 | 0 / 0 | 0 / 0 | CI |
 | dac_linearity (a row of our own) | 0.02 % of Vr max | 0.080 / 0.052 % (unmet) | 0.006 / 0.024 % (lp unmet) | 0.086 / 0.135 % (unmet) | CI, KLU, reltol 3e-4 |
-| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own) | 1 ns min | 2.86, 1.62, 1.93 ns | 3.91, 1.85, 1.75 ns | 2.16, 1.18, 1.45 ns | CI |
+| phase_nonoverlap, halfref_reset_lead, halfref_hold_lead (rows of our own), modulator line loads | 1 ns min | 3.31, 2.34, 2.23 ns | 4.52, 3.28, 2.26 ns | 2.46, 1.76, 1.70 ns | CI |
+| p1e_off_before_p1_b (a row of our own), p1e below 10 % of vccd before p1_b leaves vss | 0 ns min | -3.49 ns (unmet) | -6.66 ns (unmet) | -2.82 ns (unmet) | CI |
 | reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 5 / 2 | 0 / 0, clock 5 / 3 | 0 / 0, clock 5 / 3 | CI, 24 clocks |
 | halfref_start (a row of our own), error at fs clock 4 after a ramp | 1 % of Vr/2 max | 0.0070 / 0.0221 % | 0.0892 / 0.0062 % | 0.0168 / 0.0046 % | CI |
 | sndr_fast, model, samples 1 to 3 | 66 dB min | 66.14 dB | 70.65 dB | 69.34 dB | CI |
@@ -50,26 +51,28 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | decimator_bench, decimator_reset | 0 | 0, 0 | | | CI |
 | decimator setup / hold slack, violations | 0 ns min, 0 | 5.29 / 0.14 ns, 0 | | | CI (the flow's own slow and fast corners) |
 
-All four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup 2.4e-9), narrow_integrators (14 decimator failures), no_replica_startup (halfref_start 49.4 % at ss_cold) and half_switch_narrow (sndr_fast 57.0 dB at tt sample 3), and the layout fault of halfref.toml. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md. The integrators' settling at ss_cold is a design target recorded in doc/amplifiers.md, from before the last two rounds' sequencer changes.
+All four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup 2.4e-9), narrow_integrators (14 decimator failures), no_replica_startup (halfref_start_ss_cold_fast, 49.4 %) and half_switch_narrow (sndr_fast_tt, 57.72 dB at tt sample 2), and the layout fault of halfref.toml (halfref_error_nominal, 0.0759 %). sndr_fast_tt and halfref_start_ss_cold_fast are rows of our own that judge two and one of the runs of sndr_fast and halfref_start under the same limits, so that the faults rerun only those. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md. The integrators' settling at ss_cold is a design target recorded in doc/amplifiers.md, from before the last two rounds' sequencer changes.
 
 ## CI time
 
-The CI budget is 100 minutes on 8 cores, and it is not met. Commit 52c96a4 passed on the CI machine in 6520 s (109 minutes), and e3d5b2c, with the same schedule and the CPU sampler, in 7180 s (119.7 minutes, 20 s short of the 120-minute stop). That schedule, the two configurations side by side on one slot a core with the generator's niced, is the one of .ci/run now. The CI run of 39fd41e on this machine (clean clone, empty HOME, nothing else running) tried another: the modulator's configuration on twice as many slots as cores, so that its later rows run beside its eight whole-modulator runs, and the generator's at the same priority. It passed in 119 minutes for 906 CPU minutes. With three runs to a core the whole-modulator runs took about 100 minutes of wall time and 50.6 CPU minutes each, against about 36 to 40 with eight runs on eight cores, so that schedule is out again. Its CPU table, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run now prints):
+The CI budget is 100 minutes on 8 cores. The CI run of 24f8029 on this machine (clean clone, empty HOME, nothing else running) passed in 65.8 minutes for 497 CPU minutes, with the two configurations side by side on one slot a core and the generator's niced, which is the schedule of .ci/run. The modulator's configuration ended after 55 minutes and its four faults took 122 s, since the model and start-up faults now rerun two runs and one run in place of nine and six. On the CI machine the same schedule took 6520 s (109 minutes) for 52c96a4 and 7180 s (119.7 minutes, 20 s short of the 120-minute stop) for e3d5b2c, with the faults still on all of their rows' runs, so the budget is not yet shown there (signoff/pending, ci_time).
+
+CPU minutes per bench and fault of the CI run of 24f8029, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run prints):
 
 | Bench or fault | Runs | CPU minutes |
 |---|---|---|
-| modulator (whole transistor modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks) | 8 | 404.9 |
-| halfref (extracted, maximum step tclk/25) | 31 | 216.0 |
-| dac_levels (KLU, reltol 3e-4, both modes) | 6 | 83.1 |
-| model (block decks and Icarus) | 9 | 52.3 |
-| reset_ramp (24 clocks) | 6 | 46.1 |
-| fault half_switch_narrow (model) | 9 | 43.7 |
-| halfref_start | 6 | 19.4 |
-| fault no_replica_startup (halfref_start) | 6 | 15.3 |
-| fault x_along_p1 (halfref, nominal row) | 1 | 5.0 |
-| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 6, 1, 1, 4, 1 | 5.1, 4.5, 0.2, 0.3, 0.1, 0.0, 0.2, 0.0, 0.0 |
+| modulator (whole transistor modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks) | 8 | 249.1 |
+| halfref (extracted, maximum step tclk/25) | 31 | 111.1 |
+| dac_levels (KLU, reltol 3e-4, both modes) | 6 | 41.7 |
+| model (block decks and Icarus) | 9 | 39.2 |
+| reset_ramp (24 clocks) | 6 | 24.3 |
+| halfref_start | 6 | 9.2 |
+| fault half_switch_narrow (model, sndr_fast_tt) | 2 | 5.8 |
+| fault x_along_p1 (halfref, nominal row) | 1 | 2.6 |
+| fault no_replica_startup (halfref_start_ss_cold_fast) | 1 | 1.9 |
+| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 4, 1, 1, 3, 1 | 2.6, 2.1, 0.1, 0.2, 0.0, 0.0, 0.3, 0.0, 0.0 |
 
-The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed (two of the six startup runs of the fault no_startup were). Even packed on eight cores, 906 CPU minutes is over the budget, so the budget needs less simulation rather than another schedule. The whole-modulator runs and the halfref row are most of it, and both are held at their tolerances by the accuracy they need: the tolerances, maximum steps, device bypass and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md. What is left to try is in signoff/pending (ci_time).
+The same decks took about twice these CPU minutes in the CI run of 39fd41e on this machine (modulator 404.9, halfref 216.0, dac_levels 83.1), which had the modulator's configuration on twice as many slots as cores and the generator's not niced, so the machine's speed under load differs between runs by as much as the cuts tried here. The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed (two of the six startup runs and three of the six of the fault no_startup were). The tolerances, maximum steps, device bypass and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md.
 
 ## Set-up and use
 
@@ -97,4 +100,4 @@ Outside CI, benches/design.toml holds the design benches that have no row (settl
 | sdm | loop equations, spectrum and SNDR, sinc2 mean, raw-file reader, the modulator bench, plots |
 | signoff | modulator.toml, halfref.toml, the locked limits and the pending list |
 | tests | measurement tests, test decks in tests/cases, planted faults in tests/faults |
-| doc | design review, design notes, crossings, layout pictures |
+| doc | datasheet, design review, design notes, crossings, layout pictures |
