@@ -170,7 +170,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - G2
      - The stated cause of the DAC miss (a dip of the half level while p1e_b rises) did not fit the +-1 codes reading large at tt, and the sequencer bench loaded p1e_b with 200 fF where the modulator has 590 fF and read only true-line mid-points.
      - serious
-     - Scratch copies of the dac_levels deck with the Cd1 and far plates probed at the far-plate switch's turn-off, and with vh from a stiff 10 ohm, 1 nF source (doc/modulator.md). The half level rises by 0.11 to 0.18 % of Vr through the edge, and with a stiff vh the integrator side alone reads 0.22 % at tt and 0.018 % at ff_hot, with the far plates 0.8 to 1.9 mV apart for nonzero codes, so both sides contribute and partly cancel at tt. The sequencer bench now carries the modulator's line loads, and the new row p1e_off_before_p1_b finds p1_b leaving vss 2.8 to 6.7 ns before p1e is below 10 % of vccd. The circuit is not mended yet.
+     - Scratch copies of the dac_levels deck with the Cd1 and far plates probed at the far-plate switch's turn-off, and with vh from a stiff 10 ohm, 1 nF source (doc/modulator.md). The half level rises by 0.11 to 0.18 % of Vr through the edge, and with a stiff vh the integrator side alone reads 0.22 % at tt and 0.018 % at ff_hot, with the far plates 0.8 to 1.9 mV apart for nonzero codes, so both sides contribute and partly cancel at tt. The sequencer bench now carries the modulator's line loads, and the new row p1e_off_before_p1_b finds p1_b leaving vss 2.8 to 6.7 ns before p1e is below 10 % of vccd. Driving p1e straight from the early tap meets that row on copies of the decks and takes dac_linearity to 0.034 / 0.023 % at tt and under 0.02 % at ss_cold and ff_hot; in its CI run (stopped after 57 minutes) model_gap_pct read 1.608 % at ss_cold in fast mode against 0.5 %, so the circuit is not changed yet.
      - The scratch runs in doc/modulator.md; row p1e_off_before_p1_b at every corner (unmet); dac_linearity (unmet); the pending list.
    * - G3
      - halfref_ota's own bench sank an ideal 10 uA (2.5 uA with lp) where bias_gen gives about 44 % more at ff_hot.

@@ -128,6 +128,8 @@ The old note blamed a dip of the half level while p1e_b rises, but a dip would m
 
 Two things come out of it. The generator's output is not held through the edge. Before p1e_b moves the plates sit on their levels within 0.02 %, but by the time the far plate opens the half level has risen by 1.1 to 1.4 mV (0.11 to 0.18 %), so a rise, not a dip, as the review said. The integrator side has an error of its own. With a stiff vh the sampled Cd1 voltage of every nonzero code is too large by about the same amount (0.26 to 0.28 % at tt for both v = ±1 and ±2), while the v = 0 codes are right within 0.002 %. An error that does not scale with the level is what the endpoint fit turns into a ±1 error, and at tt it is 0.22 % with the stiff source. At the same instant the far plates are 0.8 to 1.9 mV apart for nonzero codes and 0.02 mV apart for v = 0, so the far-plate switch is still carrying charge that depends on the code when it opens. At tt the two effects partly cancel, which is why the circuit reads 0.079 % there and would read more with either one removed. At ff_hot the integrator side is small (0.018 % with the stiff source) and the generator's rise sets the error. A first try at the edge order was run on copies of the same decks, with 4 and 7 more delay cells between the early and late taps of the phase 1 line (p1 and p1_b later than p1e, the generator's phases with them). error_pct went from 0.080 to 0.078 and 0.074 % at tt and from 0.086 to 0.071 and 0.067 % at ff_hot, but from 0.006 to 0.022 and 0.029 % at ss_cold, all in fast mode, so the delay alone is not the repair. So both sides have to be mended. The generator needs a lower impedance at vh through the p1e and p1 edges, and the far-plate turn-off must stop depending on the code (for example a far-plate switch with matched impedance on both sides, or a longer gap between p1e and p1 so the plates have settled before the far plate opens).
 
+The integrator side follows the edge order. A sequencer that drives p1e straight from the early tap with a buf_8, and p1e_b with an inv_4, in place of p1e through one inv_2 behind p1e_b (doc/sequencer.md), was tried on copies of the dac_levels decks of the CI run of 24f8029: error_pct 0.034 / 0.023 % at tt, 0.018 / 0.011 % at ss_cold and 0.014 / 0.0065 % at ff_hot (fast / lp), against 0.080 / 0.052, 0.006 / 0.024 and 0.086 / 0.135 %, wrong_codes 0. In a clean-clone CI run of that sequencer (commit f49a407, stopped after 57 minutes for lack of session time) the model read sndr_lp 74.15 to 75.49 dB at tt, 77.64 to 78.65 dB at ff_hot and 77.94 to 80.02 dB at ss_cold, and sndr_fast 67.58 dB or more. The eight whole-modulator runs read mean errors of 0.041 to 0.167 %, within the 1 % of dc_mean, but model_gap_pct was 1.608 % at ss_cold in fast mode against 0.5 %, a row met before (0.015 %), and 0.03 to 0.18 % elsewhere. The change is not in the circuit, because it breaks the model's agreement at ss_cold, whose cause (the earlier p1e rise, which leaves 2.1 ns between p2 falling and the far plate closing there, or a block deck of the model) is not found yet. What is left at tt (the ±1 codes off by 0.033 % with opposite signs) has not been split between the generator and the integrator with the new edges.
+
 ## Open
 
 dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because at the default 1e-3 the level read for one code moved from one occurrence to the next by more than the row's limit (a scratch copy at 1e-4 read 0.13 % at tt where the deck at 1e-3 read 0.016 %). With the generator's phase-1 switches as single native nfets (doc/halfref.md) and the deck at 1e-4, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot` on the schematic gives:

@@ -25,7 +25,7 @@ rst_n is taken through two reset flops. Reset is asserted at once and released o
 
 These come from `signoff sim signoff/modulator.toml sequencer --corner tt,ss_cold,ff_hot` on the schematic in fast mode, with every line loaded as in the modulator. The loads are the estimated wire of spice/sd_modulator.sp, the switch gates of int1_network and int2_network from doc/networks.md, the generator's own gates and the level_select and comparator inputs (590 fF on p1e_b, 600 fF on p1_b). The generator's gates were measured on its schematic by an AC run at 1 MHz with each line low and then high, and the bench takes the mean (for example 58 and 146 fF on p1, 114 and 339 fF on s2_b). The bench used to load p1 and p2 with 400 fF and p1e_b with 200 fF.
 
-Bottom-plate sampling needs the far plates of integrator 1 let go before its plate switches begin to open. The row p1e_off_before_p1_b asks for p1e below 10 % of vccd before p1_b leaves vss, and it is missed at every corner by 2.8 to 6.7 ns. The complement p1_b leads p1 by one inverter and starts to rise while p1e is still falling, because p1 trails p1e by only one delay cell. With p1_b rising, the pfet halves of the plate switches let the plates move while the far plate still conducts, which fits the code-dependent far-plate voltage found in the DAC (doc/modulator.md). More delay cells between the early and late taps of the phase 1 line were tried on copies of the bench (each cell adds about 0.38 ns at tt, and phase 2 waits for p1, so the non-overlap stays). Four and seven more cells bring the lead to -1.97 and -0.81 ns at tt, -5.28 and -4.23 ns at ss_cold and -1.74 and -0.89 ns at ff_hot, so the delay alone does not meet the row. The slow part is the fall of p1e itself, which is driven from p1e_b through one inv_2 and so waits for p1e_b to rise under its 590 fF. Driving p1e and p1e_b each from the early tap with stronger cells is the next thing to try.
+Bottom-plate sampling needs the far plates of integrator 1 let go before its plate switches begin to open. The row p1e_off_before_p1_b asks for p1e below 10 % of vccd before p1_b leaves vss, and it is missed at every corner by 2.8 to 6.7 ns. The complement p1_b leads p1 by one inverter and starts to rise while p1e is still falling, because p1 trails p1e by only one delay cell. With p1_b rising, the pfet halves of the plate switches let the plates move while the far plate still conducts, which fits the code-dependent far-plate voltage found in the DAC (doc/modulator.md). More delay cells between the early and late taps of the phase 1 line were tried on copies of the bench (each cell adds about 0.38 ns at tt, and phase 2 waits for p1, so the non-overlap stays). Four and seven more cells bring the lead to -1.97 and -0.81 ns at tt, -5.28 and -4.23 ns at ss_cold and -1.74 and -0.89 ns at ff_hot, so the delay alone does not meet the row. The slow part is the fall of p1e itself, which is driven from p1e_b through one inv_2 and so waits for p1e_b to rise under its 590 fF. Driving p1e from the early tap e1 with a buf_8, and p1e_b with an inv_4, was tried on copies of the bench: the lead becomes 0.21 ns at tt, 0.10 ns at ss_cold and 0.13 ns at ff_hot, so the row is met, while p1, p1_b and every generator phase keep their timing. p1e then rises earlier, and the phase 2 to phase 1 gap falls to 1.78, 2.10 and 1.31 ns, still over the 1 ns of phase_nonoverlap. It is not in the circuit, because in a CI run of it model_gap_pct read 1.608 % at ss_cold in fast mode (doc/modulator.md, with its DAC figures).
 
 ## Level select
 
