@@ -113,6 +113,8 @@ In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed 
 
 The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV for Vr = 799.81 mV, while the halfref bench with PWL phases read 399.97 mV. Giving the generator references of its own did not change it. In the PWL bench, delaying each true phase line by 0.15 ns behind its complement, as the sequencer's drivers do, moved the level to 400.88 mV, and the s3 pair alone did it (400.87 mV). At the end of step 2 the leading s3_b opens the pfet halves of every step 2 switch while the nfet halves still conduct. The p-side C2 plate (on vrefp, carried by its pfet) floats first and takes the injection of its pfet, while the loop is still closed through the nfet halves of the C3 and C4 feedback switches, so the OTA moves charge onto C4. C4 floats through step 3 and keeps that charge, which enters the level. The fix is an early s3 (s3e, four delay cells ahead of s3) that drives only C4's feedback switches, so C4 is let go first. With it the PWL bench with the skew reads 399.98 mV, and the dac_levels deck reads the level at 399.97 mV for Vr = 799.98 mV at tt. The row halfref_hold_lead holds s3e at least 1 ns ahead of s3_b.
 
+The redraw of bias_gen and int1_network broke three patches of tests/faults (no_startup, half_switch_narrow, miswired_vrefn), because a patch matches the schematic's text, coordinates included, and the sheets were drawn anew. Each patch was made again from the new sheet with the same device or label change, and each gives the same faulty netlist as the old patch on the old sheet (sorted device lines compared). A redraw must come with its patches.
+
 ## Where the DAC error comes from
 
 The old note blamed a dip of the half level while p1e_b rises, but a dip would make the ±1 codes small, and at tt they read large. Scratch copies of the dac_levels deck of the CI run of 39fd41e (generator extracted, reltol 3e-4, KLU) separate the two sides. The probe copy saves the Cd1 plates (cdp - cdn), the far plates (farp - farn) and the half level, and reads them where p1e crosses vccd/2 on its way down, which is when the far-plate nfet lets go of the charge. The stiff copy also disconnects the generator's outputs from vhp and vhn and drives them from 1.0839 V and 0.6839 V through 10 ohm with 1 nF, so every generator-side cause is gone. Each figure below is the mean over the two places of a code in the sequence, in % of Vr.
@@ -143,6 +145,6 @@ dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because a
 
 Since the review of the drawn generator both rows run at lp 0 and 1. Low-power mode, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot --at lp=1` with the generator extracted (this round, not a CI run): error_pct 0.052 % at tt, 0.024 % at ss_cold, 0.135 % at ff_hot, wrong_codes 0 at each. So the DAC misses in low-power mode as in fast mode, and at ff_hot by more.
 
-The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. In scratch copies of the deck with the level printed every clock, the half level dips by 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises and before p1 moves. Only the codes with Cd1 on vhp and vhn see it, so we take it to be the charge of integrator 1's far-plate switches on p1e (30/60 um) kicking the Cd1 plates, which the generator's output cannot hold through the edge while vrefp, vrefn and vcm sit on 1 nF. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4), which fits, because it made the p1e_b edge faster. The next steps are a slower p1e_b edge, or a lower impedance at vh during it (a wider hold switch or more hold capacitance). That account does not hold. The probe and stiff-source runs in the section above find the level rising through the edge, and an error of the integrator side of its own.
+The v = 0 and ±2 codes sit on their levels, and the half level held just before phase 1 ends is right, so the error sits on the ±1 codes. An earlier note read a dip of the half level of 0.5 mV at tt and 1.1 mV at ff_hot while p1e_b rises, in scratch copies that printed the level every clock, and took it for the far-plate switches kicking the Cd1 plates. That account does not hold, because a dip would make the ±1 codes small. The probe and stiff-source runs in the section above find the level rising through the edge, and an error of the integrator side of its own. A sequencer with stronger phase-1 drivers and p1 four cells after p1e (branch work of that round, not taken) made tt worse (0.13 % against 0.055 % at reltol 1e-4).
 
 With the generator extracted (`signoff sim signoff/modulator.toml dac_levels --corner tt` and `--corner ff_hot`, one core each) the worst code reads 0.0916 % at tt and 0.0729 % at ff_hot at reltol 1e-4. The ±1 codes are too large at tt and too small at ff_hot, so the kick changes sign between the corners. The same runs at reltol 3e-4 read 0.0908 % and 0.0724 %, with every code within 0.0024 % of Vr of the 1e-4 run, in 58 % and 62 % of the CPU time (651 against 1127 s at tt, 634 against 1029 s at ff_hot). The deck now runs at 3e-4 to keep CI within its time, and should go back to 1e-4 once the worst code comes near the limit.
