@@ -8,7 +8,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols layout layout-png test signoff modulator crossings sweep clean
+.PHONY: all deps netlist symbols layout extract layout-png test signoff modulator crossings sweep clean
 
 all: netlist
 
@@ -48,6 +48,18 @@ build/layout/.done: $(wildcard layout/*.tcl)
 	done
 	touch $@
 
+# The generator's netlist for simulation: Magic's extraction through the sign-off tool (its wiring
+# capacitance and net names), with the parallel fingers of each transistor merged into one device of
+# nf fingers, which ngspice evaluates once in place of once a finger
+extract: build/pex/halfref.spice
+
+# The tool's match names the nets after the schematic, so a schematic change extracts again too
+build/pex/halfref.spice: build/layout/.done layout/extract.toml sdm/fingers.py spice/halfref.sp \
+  build/xschem/halfref_ota.spice build/xschem/halfref_core.spice | deps
+	signoff extract layout/extract.toml halfref
+	@mkdir -p build/pex
+	$(PYTHON) -m sdm.fingers build/extracted/halfref.spice $@
+
 # Pictures of the drawn cells for the layout note
 layout-png: layout
 	for cell in $(LAYOUTS); do \
@@ -64,11 +76,11 @@ $(VENV)/.done: requirements.txt
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist extract
 	signoff run signoff/modulator.toml
 
 # Typical whole-modulator run in fast mode
-modulator: deps netlist
+modulator: deps netlist extract
 	signoff sim signoff/modulator.toml modulator --corner tt --at lp=0
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
@@ -83,7 +95,7 @@ CROSSINGS := \
   ff_passives_high_hot:ff_passives_high_hot:1.98:85
 CROSSING_CORES ?= 6
 
-crossings: netlist
+crossings: netlist extract
 	@mkdir -p build/crossings
 	for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr : ' '); \
@@ -109,8 +121,8 @@ clean:
 # Sinc3 decimator: Icarus testbench and reset test, then the OpenROAD flow on sky130hd
 .PHONY: decimator flow
 
-decimator:
+decimator: extract
 	signoff sim signoff/modulator.toml decimator
 
-flow:
+flow: extract
 	signoff sim signoff/modulator.toml flow

@@ -11,11 +11,13 @@ First-integrator OTA loop gain in its switched-capacitor network, both phases
 * run with the series voltage injected and one with the shunt current. The CMFB loop sits
 * inside the OTA, so its return ratio comes from the impedance of the cmfb node, closed
 * and with the sinks' drains held at AC ground (Blackman), T = Znull / Zclosed - 1.
-* The 1e12 H inductors are DC paths only. Across Ci1 they stand for the charge that reset
-* leaves, and the servo stands for the steady state of the switched CMFB, which .op can't
-* find because the cmfb node has no DC path.
+* The 1e12 H inductors are DC paths only. Across Ci1 they hold the summing nodes at vcm and
+* the outputs at the CMFB's level, as in operation, and the servo stands for the steady state
+* of the switched CMFB, which .op can't find because the cmfb node has no DC path. The CMFB
+* puts the outputs at kcm * vcm, the share of vcm in the refresh charge (7 um squares to vcm,
+* 3.5 um squares to vss, with the kit's typical MIM edge bias).
 
-.subckt int1_loop vdda vss vccd vcm vin lp ph=1 vz=0 iz=0 icm=0 cnull=1e-18
+.subckt int1_loop vdda vss vccd vcm vin lp ph=1 vz=0 iz=0 icm=0 cnull=1e-18 kcm=0.793
 xbias vdda vss vccd lp ib ib2 ibh bias_gen
 vib2 ib2 vdda 0
 vibh ibh vdda 0
@@ -44,7 +46,7 @@ iinjn vss mn dc 0 ac {iz} 180
 icmfb vss xota.cmfb dc 0 ac {icm}
 cnullp xota.np vss {cnull}
 cnulln xota.nn vss {cnull}
-bservo servo vss v = v(xota.vbn) + 50 * (0.5 * (v(outp) + v(outn)) - v(vcm))
+bservo servo vss v = v(xota.vbn) + 50 * (0.5 * (v(outp) + v(outn)) - {kcm} * v(vcm))
 lservo servo xota.cmfb 1e12
 
 * int1_network with its phases held, DAC at code 0 and reset open
@@ -52,8 +54,10 @@ vdz dz vss {ph*vccd}
 vdzb dz_b vss {(1-ph)*vccd}
 xnetwork vdda vss vin vin vcm vcm vcm vcm vcm sump sumn outp outn p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd
 + vss vccd vss vccd dz dz_b vss vccd vss vccd int1_network
-lci1p outp sump 1e12
-lci1n outn sumn 1e12
+lci1p outp cip 1e12
+eci1p sump cip vcm vss {1 - kcm}
+lci1n outn cin 1e12
+eci1n sumn cin vcm vss {1 - kcm}
 
 * next stage: int2_network samples x1 in phase 2, its summing node and output at vcm
 xload vdda vss outp outn vcm vcm vcm vcm vcm vcm vcm p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd

@@ -10,11 +10,12 @@ Second-integrator OTA loop gain in its switched-capacitor network, both phases
 * run with the series voltage injected and one with the shunt current. The CMFB loop sits
 * inside the OTA, so its return ratio comes from the impedance of the cmfb node, closed
 * and with the sinks' drains held at AC ground (Blackman), T = Znull / Zclosed - 1.
-* The 1e12 H inductors are DC paths only. Across Ci2 they stand for the charge that reset
-* leaves, and the servo stands for the steady state of the switched CMFB, which .op can't
-* find because the cmfb node has no DC path.
+* The 1e12 H inductors are DC paths only. Across Ci2 they hold the summing nodes where they
+* sit in operation, and the servo stands for the steady state of the switched CMFB, which .op
+* can't find because the cmfb node has no DC path. x1 runs at 0.79 vcm, and the charge of Cs2
+* lifts the summing nodes by dsum times vcm (0.11 V in a transient at tt).
 
-.subckt int2_loop vdda vss vccd vcm vin lp ph=1 vz=0 iz=0 icm=0 cnull=1e-18
+.subckt int2_loop vdda vss vccd vcm vin lp ph=1 vz=0 iz=0 icm=0 cnull=1e-18 dsum=0.12
 xbias vdda vss vccd lp ib1 ib ibh bias_gen
 vib1 ib1 vdda 0
 vibh ibh vdda 0
@@ -51,8 +52,10 @@ vuz uz vss {ph*vccd}
 vuzb uz_b vss {(1-ph)*vccd}
 xnetwork vdda vss vin vin vcm vcm vcm sump sumn outp outn p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd
 + vss vccd uz uz_b vss vccd vss vccd uz uz_b vss vccd int2_network
-lci2p outp sump 1e12
-lci2n outn sumn 1e12
+lci2p outp cip 1e12
+eci2p sump cip vcm vss {dsum}
+lci2n outn cin 1e12
+eci2n sumn cin vcm vss {dsum}
 
 * next stage: four comparator inputs per side, 3.6 fF each while lat is low (the lighter load)
 cq1 outp vss 14.4f

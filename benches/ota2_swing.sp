@@ -8,9 +8,10 @@ ota2_swing: second-integrator OTA gain against its differential output level, ph
 
 * The loop is broken at the OTA inputs as in the ota2 bench. A DC level of vd/2 in each series
 * source moves the differential output to vd, because the 1e12 H inductors across Ci2 close the loop
-* at DC, and the gain is read at 1 kHz with the series injection.
+* at DC, and the gain is read at 1 kHz with the series injection. The summing nodes sit dsum
+* times vcm above vcm, where x1's lower level leaves them in operation (as in the ota2 bench).
 
-.subckt int2_loop vdda vss vccd vcm vin lp ph=1 vd=0
+.subckt int2_loop vdda vss vccd vcm vin lp ph=1 vd=0 dsum=0.12
 xbias vdda vss vccd lp ib1 ib ibh bias_gen
 vib1 ib1 vdda 0
 vibh ibh vdda 0
@@ -42,8 +43,10 @@ vuz uz vss {ph*vccd}
 vuzb uz_b vss {(1-ph)*vccd}
 xnetwork vdda vss vin vin vcm vcm vcm sump sumn outp outn p1 p1_b p1 p1_b p2 p2_b p2 p2_b vss vccd
 + vss vccd uz uz_b vss vccd vss vccd uz uz_b vss vccd int2_network
-lci2p outp sump 1e12
-lci2n outn sumn 1e12
+lci2p outp cip 1e12
+eci2p sump cip vcm vss {dsum}
+lci2n outn cin 1e12
+eci2n sumn cin vcm vss {dsum}
 
 * next stage: four comparator inputs per side, 3.6 fF each while lat is low (the lighter load)
 cq1 outp vss 14.4f

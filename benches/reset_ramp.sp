@@ -76,7 +76,8 @@ save v(x1d) v(x2d) v(therm3) v(therm2) v(therm1) v(therm0) v(vrefp) v(vrefn)
 * from clock 5 at every corner in both modes, and the worst step is read over clocks 10 to 23.
 let clocks = 24
 let tstop = (124.7 + 4*clocks + 1)*tclk
-let tmax = tclk/5
+* 5 ns in both modes: with lp, tclk/5 (20 ns) let one 9 ns step flip the synchronizer's first flop
+let tmax = 5n
 tran 1n $&tstop 0 $&tmax
 
 * every fs clock after release: states before phase 1, the code, and the selects in each phase

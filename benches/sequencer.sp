@@ -80,4 +80,9 @@ cfs fs_clk 0 20f
 .meas tran tp1bleave when v(p1_b)={0.01*vccd} rise=last from={12*tclk} to={24*tclk}
 .meas tran p1e_off_lead_ns param='(tp1bleave-tp1eoff)*1e9'
 
+* one thread per run
+.control
+set num_threads=1
+.endc
+
 .end

@@ -170,8 +170,8 @@ Before design work started, three independent reviews of the plan, each given on
    * - G2
      - The stated cause of the DAC miss (a dip of the half level while p1e_b rises) did not fit the +-1 codes reading large at tt, and the sequencer bench loaded p1e_b with 200 fF where the modulator has 590 fF and read only true-line mid-points.
      - serious
-     - Scratch copies of the dac_levels deck with the Cd1 and far plates probed at the far-plate switch's turn-off, and with vh from a stiff 10 ohm, 1 nF source (doc/modulator.md). The half level rises by 0.11 to 0.18 % of Vr through the edge, and with a stiff vh the integrator side alone reads 0.22 % at tt and 0.018 % at ff_hot, with the far plates 0.8 to 1.9 mV apart for nonzero codes, so both sides contribute and partly cancel at tt. The sequencer bench now carries the modulator's line loads, and the new row p1e_off_before_p1_b finds p1_b leaving vss 2.8 to 6.7 ns before p1e is below 10 % of vccd. Driving p1e straight from the early tap meets that row on copies of the decks and takes dac_linearity to 0.034 / 0.023 % at tt and under 0.02 % at ss_cold and ff_hot; in its CI run (stopped after 57 minutes) model_gap_pct read 1.608 % at ss_cold in fast mode against 0.5 %, so the circuit is not changed yet.
-     - The scratch runs in doc/modulator.md; row p1e_off_before_p1_b at every corner (unmet); dac_linearity (unmet); the pending list.
+     - Scratch copies of the dac_levels deck with the Cd1 and far plates probed at the far-plate switch's turn-off, and with vh from a stiff 10 ohm, 1 nF source (doc/modulator.md). The half level rises by 0.11 to 0.18 % of Vr through the edge, and with a stiff vh the integrator side alone reads 0.22 % at tt and 0.018 % at ff_hot, with the far plates 0.8 to 1.9 mV apart for nonzero codes, so both sides contribute and partly cancel at tt. The sequencer bench now carries the modulator's line loads, and the new row p1e_off_before_p1_b finds p1_b leaving vss 2.8 to 6.7 ns before p1e is below 10 % of vccd. p1e is now driven straight from the early tap: the row reads 0.10 ns at the least, and dac_linearity 0.032 / 0.023 % at tt and under 0.02 % at ss_cold and ff_hot, with model_gap_pct 0.18 % at the most (CI run of 927c5f5).
+     - The scratch runs in doc/modulator.md; row p1e_off_before_p1_b at every corner; dac_linearity (unmet at tt); the pending list.
    * - G3
      - halfref_ota's own bench sank an ideal 10 uA (2.5 uA with lp) where bias_gen gives about 44 % more at ff_hot.
      - serious
@@ -195,5 +195,15 @@ Before design work started, three independent reviews of the plan, each given on
    * - G7
      - CI took 83 minutes for 575 CPU minutes before the model's runs, its fault, dac_levels in low-power mode, the block runs of model_gap_pct and the flow were added, and faults run after every row on a share of the cores.
      - serious
-     - The two configurations run side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; reltol 2e-3 and 8 settling clocks in the modulator bench, later taken out (charge balance at ff_hot with lp); the layout fault on a one-run row of our own; reset_ramp over 24 clocks; each fault on the shortest bench it can fail. The CI run of 34917a9 took 91 minutes on this machine (637 CPU minutes), still over the budget, and in it 16 of the 30 halfref runs passed the tool's 30 minutes behind the modulator's runs; the halfref bench now has 90. trtol 20 in the modulator bench, tried in that run, broke the runs' charge balance and was taken out again. The landed commit 52c96a4 passed on the CI machine in 109 minutes. A schedule with twice as many slots as cores for the modulator's configuration was run in the CI run of 39fd41e here: 119 minutes for 906 CPU minutes, the whole-modulator runs at 50.6 CPU minutes each under three runs to a core, so it was taken out. CPU per bench is now summed over each run's processes (sdm/cpu_time.py). Device bypass was tried and not taken (it moved the offset readings, the DAC levels and the half level). The model and start-up faults now aim at rows of our own that judge two and one of their rows' runs under the same limits. The CI run of 24f8029 here passed in 65.8 minutes for 497 CPU minutes; the CI machine took 109 and 120 minutes with the same schedule before that cut, so the budget is not yet shown there (signoff/pending, ci_time).
+     - Taken: the two configurations side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; the layout fault on a one-run row of our own, and each other fault on the shortest bench it can fail; reset_ramp over 24 clocks; the model's comparator deck at tclk/10 and the crossing row in fast mode alone; the generator's extraction with its fingers merged; one ngspice thread in every deck; CPU per bench summed over each run's processes (sdm/cpu_time.py) and a progress line every 10 minutes in .ci/run. Tried and taken out or not taken, each for a figure it moved or for no gain: reltol 2e-3 and trtol 20 in the modulator bench (integrator 1's charge balance), twice as many slots as cores, device bypass, other solver options, slower clk edges, huge pages, eight halfref samples and two-stage delay cells in the sequencer (doc/modulator.md, Simulation time). The CI run of 24f8029 here passed in 65.8 minutes, and a2d94f5 landed in 102.6; the landings of 2d355a9, 254554a, ffb8718, 1397f32 and af28194 did not finish within 120 minutes. CI runs on the session's own machine, and at its speed in the CI run of d8f000a (168 minutes, 1252.8 CPU minutes) the runs of the specification's rows alone fill the 8 cores for about 122 minutes, so what CI runs is left to the lock owner (signoff/pending, ci_time).
      - The CI run of every landing, against 100 minutes.
+   * - X1
+     - Fast-mode SNDR 56.1 dB at 1.62 V and 85 C with fast transistors, ota_int1's pfet cascodes in triode.
+     - serious
+     - ota_int1's outputs at 0.79 vcm through its CMFB refresh charge, pfet cascodes 200 / 1 um, then p1e from the sequencer's early tap, which mended the +-1 DAC level: 69.72 dB at the least.
+     - Row sndr_fast_hot_low_supply.
+   * - X2
+     - One seeded model run resolves SNDR to about 1 dB: comparator offsets moved by 0.06 mV moved sndr_fast by up to 1 dB.
+     - moderate
+     - None yet; more seeds or a longer record cost model CPU time.
+     - doc/model.md, CPU time; signoff/pending (model_resolution).

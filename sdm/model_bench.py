@@ -1,4 +1,5 @@
-"""Block runs at one corner and sample, then the real-number model at -3 dBFS in both modes."""
+"""Block runs at one corner and sample, then the real-number model at -3 dBFS in both modes, or in the
+mode that SIGNOFF_LP names."""
 
 import argparse
 import math
@@ -157,9 +158,13 @@ cwt19 t19 0 10f
 {loads}
 .save v(lat) v(therm3) v(therm2) v(therm1) v(therm0) v(x3p) v(x3n) v(x2p) v(x2n) v(x1p) v(x1n) v(x0p) v(x0n)
 .options method=gear
+* A maximum step of tclk/10: without one, ngspice took the 100 ps output step as its largest, 41,600
+* points and 43 s for tt sample 1 against 3,400 points and 4.7 s. The threshold is read between the
+* two strobes either side of the flip, and x2 moves 2 mV a strobe; the four offsets of that sample
+* moved by 0.06 mV or less, and over nine runs one flip moved by one strobe (doc/model.md).
 .control
 set num_threads=1
-tran 100p {tstop}
+tran 100p {tstop} 0 {tmax}
 write {raw} v(lat) v(therm3) v(therm2) v(therm1) v(therm0) v(x3p) v(x3n) v(x2p) v(x2n) v(x1p) v(x1n) v(x0p) v(x0n)
 .endc
 .end
@@ -433,7 +438,7 @@ def _run_comparators(folder, header, netlist, supply):
     tclk = 25e-9
     ramps, loads, tstop = comparator_ramps(tclk)
     deck.write_text(COMPARATOR_DECK.format(header=header, netlist=netlist, sources=SOURCES.format(lp=0),
-                                           ramps=ramps, loads=loads, tstop=f"{tstop:.6e}",
+                                           ramps=ramps, loads=loads, tstop=f"{tstop:.6e}", tmax=f"{tclk / 10:.6e}",
                                            raw="comparators.raw"))
     result = folder / "comparators.raw"
     result.unlink(missing_ok=True)
@@ -571,6 +576,19 @@ def model_figures(params, lp, count=2 ** 15, level_dbfs=-3.0, seed=1, folder=Non
     return sndr_db(samples, cycles, band), sfdr_db(samples, cycles, band), codes
 
 
+def run_modes(setting):
+    """Modes to run: both where the mode pin is not set, else the one it names (0 or 1)."""
+    if setting.strip() == "":
+        return (0, 1)
+    try:
+        lp = float(setting)
+    except ValueError:
+        lp = None
+    if lp not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_LP must be 0 or 1, not {setting!r}")
+    return (int(lp),)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=None, help="run folder; default SIGNOFF_DIR, else build/model")
@@ -582,8 +600,15 @@ def main(argv=None):
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model")
     seed = args.seed if args.seed is not None else int(float(os.environ.get("SIGNOFF_SEED", "0") or 0)) + 1
 
+    # A row that names the mode pin (at = {lp = 0}) judges that mode alone, so the run leaves out the
+    # other mode's block decks and model run; without it, both modes run.
     try:
-        params = block_parameters(folder)
+        modes = run_modes(os.environ.get("SIGNOFF_LP", ""))
+    except ValueError as error:
+        sys.stderr.write(f"{error}\n")
+        return 2
+    try:
+        params = block_parameters(folder, modes=modes)
     except MeasureError as error:
         sys.stderr.write(f"block runs failed: {error}\n")
         return 1

@@ -70,6 +70,11 @@ cfs fs_clk 0 10f
 * see doc/modulator.md.
 .options klu trtol=10
 .tran {tstep} {tstop}
+* one thread, as the sign-off tool's .spiceinit also sets; ngspice's default of two, outside the tool,
+* took about 30 % more CPU time for the same solution, bit for bit
+.control
+set num_threads=1
+.endc
 .end
 """
 

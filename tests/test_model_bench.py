@@ -134,3 +134,16 @@ def test_parameter_file_round_trip_and_garbled_lines(tmp_path):
     path.write_text("unknown_term 1\n")
     with pytest.raises(MeasureError):
         model_bench.read_params(path)
+
+
+def test_run_modes_follow_the_mode_pin():
+    assert model_bench.run_modes("") == (0, 1)
+    assert model_bench.run_modes("0") == (0,)
+    assert model_bench.run_modes("1") == (1,)
+    assert model_bench.run_modes("1.0") == (1,)
+
+
+def test_run_modes_refuse_a_garbled_mode_pin():
+    for setting in ("2", "-1", "0.5", "fast", "nan"):
+        with pytest.raises(ValueError):
+            model_bench.run_modes(setting)

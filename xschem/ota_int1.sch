@@ -74,12 +74,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 0 0 0 {name=MS2 W=440 L=2 nf=88 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 200 0 0 {name=MC1 W=100 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 200 0 0 {name=MC1 W=200 L=1 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pmos cascodes, wide for the fold pole} 1130 194 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 200 0 1 {name=MC2 W=100 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {pmos cascodes, wide to stay saturated at 1.62 V and 85 C} 1130 194 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 200 0 1 {name=MC2 W=200 L=1 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -527,3 +527,165 @@ T {bias} 60 -170 0 0 0.4 0.4 {}
 T {folded cascode, nmos input pair} 1420 -170 0 0 0.4 0.4 {}
 T {switched-capacitor CMFB} 100 710 0 0 0.4 0.4 {}
 T {set a holds vcm against vbn in p1 and sits between the output and cmfb in p2, set b in the opposite phases} 100 750 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1400 0 0 {name=CRapz model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1370 3 0 {name=l200 lab=rap_g}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 1520 0 0 {name=MNapz1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1520 2 0 {name=MPapz1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 220 1550 2 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 120 1520 0 0 {name=l202 lab=p1}
+C {devices/lab_pin.sym} 320 1520 0 1 {name=l203 lab=p1_b}
+C {devices/lab_pin.sym} 160 1520 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 280 1520 0 0 {name=l205 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1520 0 0 {name=MNapz3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1520 2 0 {name=MPapz3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 520 1550 2 0 {name=l206 lab=outp}
+C {devices/lab_pin.sym} 420 1520 0 0 {name=l207 lab=p2}
+C {devices/lab_pin.sym} 620 1520 0 1 {name=l208 lab=p2_b}
+C {devices/lab_pin.sym} 460 1520 0 1 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 580 1520 0 0 {name=l210 lab=vdda}
+C {devices/lab_wire.sym} 360 1460 0 0 {name=l211 lab=rapz_o}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=CRanz model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1370 3 0 {name=l212 lab=ran_g}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1520 0 0 {name=MNanz1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1520 2 0 {name=MPanz1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 860 1550 2 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 760 1520 0 0 {name=l214 lab=p1}
+C {devices/lab_pin.sym} 960 1520 0 1 {name=l215 lab=p1_b}
+C {devices/lab_pin.sym} 800 1520 0 1 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 920 1520 0 0 {name=l217 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1520 0 0 {name=MNanz3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1520 2 0 {name=MPanz3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 1160 1550 2 0 {name=l218 lab=outn}
+C {devices/lab_pin.sym} 1060 1520 0 0 {name=l219 lab=p2}
+C {devices/lab_pin.sym} 1260 1520 0 1 {name=l220 lab=p2_b}
+C {devices/lab_pin.sym} 1100 1520 0 1 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 1220 1520 0 0 {name=l222 lab=vdda}
+C {devices/lab_wire.sym} 1000 1460 0 0 {name=l223 lab=ranz_o}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1400 0 0 {name=CRbpz model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1370 3 0 {name=l224 lab=rbp_g}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1520 0 0 {name=MNbpz1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 1520 2 0 {name=MPbpz1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 1500 1550 2 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 1400 1520 0 0 {name=l226 lab=p2}
+C {devices/lab_pin.sym} 1600 1520 0 1 {name=l227 lab=p2_b}
+C {devices/lab_pin.sym} 1440 1520 0 1 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 1560 1520 0 0 {name=l229 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 1520 0 0 {name=MNbpz3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1520 2 0 {name=MPbpz3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 1800 1550 2 0 {name=l230 lab=outp}
+C {devices/lab_pin.sym} 1700 1520 0 0 {name=l231 lab=p1}
+C {devices/lab_pin.sym} 1900 1520 0 1 {name=l232 lab=p1_b}
+C {devices/lab_pin.sym} 1740 1520 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 1860 1520 0 0 {name=l234 lab=vdda}
+C {devices/lab_wire.sym} 1640 1460 0 0 {name=l235 lab=rbpz_o}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 1400 0 0 {name=CRbnz model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1370 3 0 {name=l236 lab=rbn_g}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2060 1520 0 0 {name=MNbnz1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 1520 2 0 {name=MPbnz1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 2140 1550 2 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 2040 1520 0 0 {name=l238 lab=p2}
+C {devices/lab_pin.sym} 2240 1520 0 1 {name=l239 lab=p2_b}
+C {devices/lab_pin.sym} 2080 1520 0 1 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 2200 1520 0 0 {name=l241 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 1520 0 0 {name=MNbnz3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 1520 2 0 {name=MPbnz3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 2440 1550 2 0 {name=l242 lab=outn}
+C {devices/lab_pin.sym} 2340 1520 0 0 {name=l243 lab=p1}
+C {devices/lab_pin.sym} 2540 1520 0 1 {name=l244 lab=p1_b}
+C {devices/lab_pin.sym} 2380 1520 0 1 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 2500 1520 0 0 {name=l246 lab=vdda}
+C {devices/lab_wire.sym} 2280 1460 0 0 {name=l247 lab=rbnz_o}
+N 160 1490 280 1490 {lab=rapz_o}
+N 160 1550 220 1550 {lab=vss}
+N 220 1550 280 1550 {lab=vss}
+N 460 1490 580 1490 {lab=rapz_o}
+N 460 1550 520 1550 {lab=outp}
+N 520 1550 580 1550 {lab=outp}
+N 280 1490 280 1460 {lab=rapz_o}
+N 280 1460 360 1460 {lab=rapz_o}
+N 360 1460 360 1430 {lab=rapz_o}
+N 460 1490 460 1460 {lab=rapz_o}
+N 460 1460 360 1460 {lab=rapz_o}
+N 800 1490 920 1490 {lab=ranz_o}
+N 800 1550 860 1550 {lab=vss}
+N 860 1550 920 1550 {lab=vss}
+N 1100 1490 1220 1490 {lab=ranz_o}
+N 1100 1550 1160 1550 {lab=outn}
+N 1160 1550 1220 1550 {lab=outn}
+N 920 1490 920 1460 {lab=ranz_o}
+N 920 1460 1000 1460 {lab=ranz_o}
+N 1000 1460 1000 1430 {lab=ranz_o}
+N 1100 1490 1100 1460 {lab=ranz_o}
+N 1100 1460 1000 1460 {lab=ranz_o}
+N 1440 1490 1560 1490 {lab=rbpz_o}
+N 1440 1550 1500 1550 {lab=vss}
+N 1500 1550 1560 1550 {lab=vss}
+N 1740 1490 1860 1490 {lab=rbpz_o}
+N 1740 1550 1800 1550 {lab=outp}
+N 1800 1550 1860 1550 {lab=outp}
+N 1560 1490 1560 1460 {lab=rbpz_o}
+N 1560 1460 1640 1460 {lab=rbpz_o}
+N 1640 1460 1640 1430 {lab=rbpz_o}
+N 1740 1490 1740 1460 {lab=rbpz_o}
+N 1740 1460 1640 1460 {lab=rbpz_o}
+N 2080 1490 2200 1490 {lab=rbnz_o}
+N 2080 1550 2140 1550 {lab=vss}
+N 2140 1550 2200 1550 {lab=vss}
+N 2380 1490 2500 1490 {lab=rbnz_o}
+N 2380 1550 2440 1550 {lab=outn}
+N 2440 1550 2500 1550 {lab=outn}
+N 2200 1490 2200 1460 {lab=rbnz_o}
+N 2200 1460 2280 1460 {lab=rbnz_o}
+N 2280 1460 2280 1430 {lab=rbnz_o}
+N 2380 1490 2380 1460 {lab=rbnz_o}
+N 2380 1460 2280 1460 {lab=rbnz_o}
+T {vss share of the refresh charge puts the outputs at 0.79 vcm, for pmos headroom at 1.62 V} 100 1300 0 0 0.3 0.3 {}
+T {one fifth of the refresh cap} 380 1390 0 0 0.2 0.2 {}

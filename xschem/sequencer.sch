@@ -153,11 +153,11 @@ C {devices/lab_pin.sym} 2140 1500 0 1 {name=l115 sig_type=std_logic lab=s3e_b}
 C {sky130_stdcells/inv_2.sym} 2400 1500 0 0 {name=xs3e_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2360 1500 0 0 {name=l116 sig_type=std_logic lab=s3e_b}
 C {devices/lab_pin.sym} 2440 1500 0 1 {name=l117 sig_type=std_logic lab=s3e}
-C {sky130_stdcells/inv_2.sym} 2100 0 0 0 {name=xp1e_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 2100 0 0 0 {name=xp1e_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l68 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 2140 0 0 1 {name=l69 sig_type=std_logic lab=p1e_b}
-C {sky130_stdcells/inv_2.sym} 2400 0 0 0 {name=xp1e_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2360 0 0 0 {name=l70 sig_type=std_logic lab=p1e_b}
+C {sky130_stdcells/buf_8.sym} 2400 0 0 0 {name=xp1e_d VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2360 0 0 0 {name=l70 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 2440 0 0 1 {name=l71 sig_type=std_logic lab=p1e}
 C {sky130_stdcells/inv_2.sym} 2100 200 0 0 {name=xp1_bd VGND=vss VNB=vss VPB=vccd VPWR=vccd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l72 sig_type=std_logic lab=l1}

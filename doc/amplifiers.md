@@ -10,7 +10,9 @@ The pfet cascode gate of ota_int1 comes from a diode of the standard pfet_01v8. 
 
 The top sources carry more than the tail in both amplifiers (220 against 200 uA in ota_int1, 87 against 80 uA in ota_int2, at tt in fast mode), so a fully steered pair never starves a fold node and the outputs slew with the whole tail current.
 
-The common mode is controlled by a switched-capacitor CMFB on the sink gates (cmfb). Two MIM sense capacitors CS1, CS2 tie the outputs to cmfb. Four MIM refresh capacitors are charged to vcm and vbn on their two plates, set a in p1 and set b in p2, and each set is connected between an output and cmfb during the other phase. The outputs therefore see the same load in both phases. The sinks are sized to carry their current with cmfb close to vbn, which is what puts the output common mode close to vcm. At tt cmfb sits 5 and 8 mV below vbn in ota_int1 (fast and lp) and 7 and 21 mV below in ota_int2.
+The common mode is controlled by a switched-capacitor CMFB on the sink gates (cmfb). Two MIM sense capacitors CS1, CS2 tie the outputs to cmfb. Four MIM refresh capacitors are charged to vcm and vbn on their two plates, set a in p1 and set b in p2, and each set is connected between an output and cmfb during the other phase. The outputs therefore see the same load in both phases. The sinks are sized to carry their current with cmfb close to vbn, which is what puts the output common mode of ota_int2 close to vcm. At tt cmfb sits 4 and 7 mV below vbn in ota_int1 (fast and lp) and 7 and 21 mV below in ota_int2.
+
+ota_int1 runs its outputs below vcm. Each of its refresh capacitors (7 x 7 um, to vcm) has a partner of 3.5 x 3.5 um on the same cmfb-side plate whose other plate is charged to vss, so the refresh charge holds the outputs at vcm times the vcm share of the refresh capacitance, 0.79 vcm or 0.71 V. The reason is headroom at 1.62 V. Above the outputs the top source and the pfet cascode need about 0.53 V together with fast transistors at 85 C, and with the outputs at vcm only 0.72 V were left, so the cascodes sat at the edge of triode. Below the outputs the sinks and the nfet cascodes need less than 0.4 V at every corner. The summing nodes stay close to vcm in operation, because Cs1 and Cd1 bring charge centred on vcm in every phase 1, and Ci1 holds the difference. Integrator 2 sees the lower x1 as a common-mode step through Cs2, which lifts its summing nodes by about 0.1 V. A scratch copy of the model's DAC deck at tt in fast mode, held at code 0 for 30 fs clocks, settled with x1 at 0.713 V, integrator 1's summing nodes at 0.889 V and integrator 2's at 1.009 V.
 
 ## Ports
 
@@ -28,14 +30,14 @@ Typical corner, fast mode, from .op runs of the ota1 and ota2 decks with their p
 |---|---|---|
 | input pair MI1, MI2 (nfet_01v8_lvt) | 105 / 1.5 um, nf 15 (158 um^2), 80 uA, gm 1.59 mS | 4 / 0.5 um, 40 uA, gm 0.40 mS |
 | top sources MS1, MS2 (pfet_01v8_lvt) | 440 / 2 um, nf 88, 220 uA | 90 / 1 um, nf 18, 87 uA |
-| pfet cascodes MC1, MC2 | 100 / 1 um | 36 / 0.75 um |
+| pfet cascodes MC1, MC2 | 200 / 1 um, nf 40 | 36 / 0.75 um |
 | nfet cascodes MC3, MC4 | 35 / 1 um | 10 / 0.5 um |
 | sinks MK1, MK2 (gate cmfb) | 90 / 2 um, 120 uA | 35 / 2 um, 47 uA |
 | tail MT | 100 / 1 um, 200 uA | 40 / 1 um, 80 uA |
 | pfet cascode bias diode MPBC | pfet_01v8, 10 / 1 um | pfet_01v8_lvt, 2 / 2 um |
 | nfet cascode bias diode MNBC | 1 / 3 um | 1 / 3 um |
-| CMFB sense / refresh caps (MIM) | 10 x 10 um / 7 x 7 um | 5 x 5 um / 3.5 x 3.5 um |
-| fold node / sink drain / tail node | 1.39 V / 0.30 V / 0.31 V | 1.42 V / 0.30 V / 0.18 V |
+| CMFB sense / refresh caps (MIM) | 10 x 10 um / 7 x 7 um to vcm with 3.5 x 3.5 um to vss | 5 x 5 um / 3.5 x 3.5 um |
+| input / output / fold node / sink drain / tail node | 0.90 / 0.71 / 1.33 / 0.29 / 0.30 V | 1.01 / 0.90 / 1.42 / 0.30 / 0.27 V |
 
 The CMFB switches are transmission gates of nfet_01v8_lvt 1 / 0.15 um and pfet_01v8_lvt 1 / 0.35 um. In ota_int2 the top sources are 1 um long and the pfet cascodes 0.75 um, both to keep the fold-node capacitance low for the phase 2 margin.
 
@@ -61,18 +63,18 @@ All figures are from the schematics with `signoff sim signoff/modulator.toml BEN
 
 | Bench | Figure | tt fast | tt lp | ss_cold fast | ss_cold lp | ff_hot fast | ff_hot lp | Limit |
 |---|---|---|---|---|---|---|---|---|
-| ota1 | pm_deg | 71.9 | 74.7 | 71.4 | 84.8 | 65.9 | 70.1 | 60 min |
-| ota1 | cm_pm_deg | 93.1 | 96.5 | 93.3 | 96.2 | 93.9 | 96.9 | 45 min |
-| ota1 | gain_db | 64.6 | 66.1 | 64.1 | 64.0 | 63.9 | 67.3 | 60 design |
-| ota1 | ugf_mhz, phase 1 / phase 2 | 61 / 118 | 22 / 42 | 60 / 134 | 17 / 36 | 74 / 135 | 29 / 53 | |
-| ota2 | pm_deg | 69.5 | 70.9 | 75.2 | 77.8 | 65.2 | 66.4 | 60 min |
-| ota2 | cm_pm_deg | 95.1 | 93.3 | 94.3 | 90.9 | 101.3 | 93.3 | 45 min |
-| ota2 | gain_db | 53.6 | 54.2 | 52.3 | 51.1 | 53.3 | 56.0 | 50 design |
-| ota2 | ugf_mhz, phase 1 / phase 2 | 45 / 265 | 20 / 118 | 44 / 251 | 14 / 89 | 54 / 305 | 27 / 152 | |
+| ota1 | pm_deg | 70.7 | 73.7 | 77.3 | 81.5 | 64.4 | 69.3 | 60 min |
+| ota1 | cm_pm_deg | 93.0 | 96.4 | 95.5 | 97.3 | 94.0 | 96.6 | 45 min |
+| ota1 | gain_db | 67.3 | 66.3 | 67.1 | 64.5 | 64.9 | 67.3 | 60 design |
+| ota1 | ugf_mhz, phase 1 / phase 2 | 60 / 114 | 21 / 41 | 57 / 117 | 16 / 32 | 73 / 133 | 28 / 52 | |
+| ota2 | pm_deg | 69.1 | 70.5 | 74.8 | 77.3 | 64.5 | 66.0 | 60 min |
+| ota2 | cm_pm_deg | 91.9 | 92.1 | 87.2 | 89.9 | 93.1 | 92.9 | 45 min |
+| ota2 | gain_db | 53.8 | 54.3 | 52.5 | 51.3 | 53.6 | 56.1 | 50 design |
+| ota2 | ugf_mhz, phase 1 / phase 2 | 45 / 269 | 20 / 119 | 41 / 256 | 14 / 91 | 55 / 311 | 27 / 153 | |
 | ota2_swing | swing_6db_v | 0.55 | 0.96 | 0.55 | 0.84 | 0.53 | 1.05 | above the 0.42 V peak of x2 |
 | settling | int1_window_error_pct | 0.010 | 0.006 | 0.045 | 0.004 | 0.006 | 0.019 | 0.05 max |
 | settling | int2_window_error_pct | 0.307 | 0.010 | 0.251 | 0.193 | 0.117 | 0.074 | 0.5 max |
-| settling | idda_ua | 1202 | 313 | 777 | 198 | 1738 | 460 | 1300 / 350 at tt, our own margin |
+| settling | idda_ua | 1202 | 313 | 777 | 198 | 1738 | 460 | 1300 / 350 at tt, our own margin; the three settling rows are from the circuit before the change of ota_int1 (Settling, below) |
 | startup | start_ratio, ramp and zero start | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 0.98 to 1.02 (first cut, not rerun) |
 
 In both OTA decks the worst phase is phase 2 (holding), where the feedback factor is highest and the load lightest. The margins dropped from the first cut's figures partly because the decks now carry the real networks and the measured comparator load, which is lighter than the 50 fF per side the first cut assumed.
@@ -83,7 +85,7 @@ With tests/faults/no_startup.patch applied to a copy, bias_startup is missed at 
 
 benches/ota1.sp and benches/ota2.sp place the OTA in its own network leaf, int1_network or int2_network, with the phase lines held for one phase through 50 ohm and a real bias_gen, so the switches and capacitors are the ones the modulator has. The DAC sits at code 0 and the reset switches are open. Integrator 1 drives int2_network as its next stage, whose Cs2 takes x1 in phase 2, with the summing node and output of integrator 2 on vcm. Integrator 2 drives four comparator inputs per side at 3.6 fF each, their load while lat is low, which is the lighter of the two and so the worse for the margin. The wire loads of the integrator and modulator levels are added as capacitors.
 
-The differential loop is broken at the OTA inputs with Middlebrook's double injection (a series voltage run and a shunt current run, T = (Tv Ti - 1) / (Tv + Ti + 2)). The CMFB loop is inside the OTA and has no port to break it, so we take its return ratio from the impedance of the cmfb node (Blackman), once closed and once with the sink drains held at AC ground by 1 F capacitors, T = Znull / Zclosed - 1. The operating point needs two DC-only helpers. A 1e12 H inductor across each Ci stands for the charge that reset leaves, and a servo through a 1e12 H inductor stands for the steady state of the switched CMFB, because the cmfb node has no DC path. Each deck runs one copy of the network eight times (two phases, four injections) with alterparam and reset. The sweep starts at 1 kHz so that the servo does not disturb the CM return ratio, and gain_db is read at 1 kHz, well below the open-loop pole.
+The differential loop is broken at the OTA inputs with Middlebrook's double injection (a series voltage run and a shunt current run, T = (Tv Ti - 1) / (Tv + Ti + 2)). The CMFB loop is inside the OTA and has no port to break it, so we take its return ratio from the impedance of the cmfb node (Blackman), once closed and once with the sink drains held at AC ground by 1 F capacitors, T = Znull / Zclosed - 1. The operating point needs two DC-only helpers. A 1e12 H inductor across each Ci, in series with a source for the common-mode voltage that Ci holds in operation (0.21 vcm in integrator 1, whose outputs sit at 0.79 vcm, and 0.12 vcm the other way in integrator 2, whose summing nodes x1's lower level lifts), stands for the charge that operation leaves, and a servo through a 1e12 H inductor stands for the steady state of the switched CMFB, because the cmfb node has no DC path. Each deck runs one copy of the network eight times (two phases, four injections) with alterparam and reset. The sweep starts at 1 kHz so that the servo does not disturb the CM return ratio, and gain_db is read at 1 kHz, well below the open-loop pole.
 
 benches/settling.sp runs both integrators in their networks with bias_gen, the sequencer, level_select, the half-reference generator and the quantizer, all as in the modulator, and drives the thermometer code and the input from the bench. After six clocks at code 0 the pattern (u, v) = (+0.04 V, -2), (-0.04 V, +2), (-0.04 V, +2), (+0.04 V, -2) repeats twice. It injects 0.84 V differential through Cs1 and Cd1, the largest step of the loop equations at -1 dBFS (u = 0.036 V with v = -2), so x1 moves by 0.21 V and x2 by 0.4 V and 0.19 V. That is more than the 0.30 V that the loop equations give as the largest x2 step. The same deck then runs again with every slot four times longer, and each error is the step of the real clock less the step of the slow one, as a share of the step. The deck prints the worst of the last four steps at the end of phase 1 (p1e falling), when Cs2 samples x1 (p2e falling) and when the quantizer latches x2 (lat rising), and 40 ns after p1e rises (160 ns in low-power mode). The clock edge that ends phase 1 moves both outputs by about 0.1 % some 2 ns before p1e falls, in both runs alike, so the 40 ns error is taken against the slow run 5 ns before its p1e falls. The deck also writes the fast run's waveforms and prints the vdda current. No row reads its figures, and it is run by hand with `signoff sim`.
 
@@ -106,7 +108,7 @@ The input pair is unchanged, and the larger currents lower the thermal part a li
 
 ## Settling
 
-Both integrators in their networks with the real sequencer, bias and quantizer, from benches/settling.sp (`signoff sim benches/design.toml settling --corner C --at lp=0,1`, schematic). Each figure is the worst error of the last four steps, as a share of the step. Integrator 1 steps by 0.21 V at x1 and integrator 2 by 0.4 V and 0.19 V at x2. In fast mode p1e is high for 47 ns, in low-power mode for 197 ns.
+Both integrators in their networks with the real sequencer, bias and quantizer, from benches/settling.sp (`signoff sim benches/design.toml settling --corner C --at lp=0,1`, schematic). The table and the plot are from the circuit before ota_int1's outputs moved to 0.79 vcm and its pfet cascodes widened to 200 / 1 um. A rerun on the present circuit at the three corners in both modes, started beside four model runs with more processes than cores, was stopped by the sign-off tool at its 30-minute limit with no figure, and has not been repeated. Each figure is the worst error of the last four steps, as a share of the step. Integrator 1 steps by 0.21 V at x1 and integrator 2 by 0.4 V and 0.19 V at x2. In fast mode p1e is high for 47 ns, in low-power mode for 197 ns.
 
 | Corner, mode | int1 at 40 ns (160 ns) | int1 at the end of phase 1 | int1 when Cs2 samples it | int2 at 40 ns (160 ns) | int2 at the end of phase 1 | int2 when the quantizer latches |
 |---|---|---|---|---|---|---|
@@ -130,12 +132,12 @@ benches/ota2_swing.sp (`signoff sim benches/design.toml ota2_swing --corner C --
 
 | Corner, mode | Gain at zero swing | Swing at -6 dB |
 |---|---|---|
-| ss_cold, fast | 52.3 dB | 0.55 V |
-| ss_cold, lp | 51.1 dB | 0.84 V |
-| tt, fast | 53.6 dB | 0.55 V |
-| tt, lp | 54.2 dB | 0.96 V |
-| ff_hot, fast | 53.3 dB | 0.53 V |
-| ff_hot, lp | 56.0 dB | 1.05 V |
+| ss_cold, fast | 52.5 dB | 0.55 V |
+| ss_cold, lp | 51.3 dB | 0.84 V |
+| tt, fast | 53.8 dB | 0.55 V |
+| tt, lp | 54.3 dB | 0.96 V |
+| ff_hot, fast | 53.6 dB | 0.53 V |
+| ff_hot, lp | 56.1 dB | 1.05 V |
 
 The loop run peaks at 0.42 V at x2 at -1 dBFS. At ss_cold the real-number model clips x2 at 0.55 V in fast mode and 0.84 V in low-power mode, which leaves 0.13 V and 0.42 V of margin. The smallest swing of all is 0.53 V at ff_hot in fast mode, still 0.11 V above the peak. The output runs out at the top, where the pfet cascodes leave saturation, so the swing trades against the gain through the pfet cascode bias. In a trial with MPBC at 4 / 2 um and 18 / 0.75 um cascodes the swing was 0.64 V and the gain 45 dB.
 
@@ -161,7 +163,24 @@ The loop run peaks at 0.42 V at x2 at -1 dBFS. At ss_cold the real-number model 
 | ota_int2 swing 0.445 V at ss_cold in fast mode | the pfet cascodes' Vdsat of 0.14 V left too little room above vcm at 1.62 V | wider pfet cascodes (36 / 0.75 um) and a slightly wider cascode bias diode (2 / 2 um), 0.55 V |
 | ota1 deck lost its operating point at ss_cold in low-power mode with a 150 / 1 um input pair | .op did not converge with the wider, shorter pair | input pair kept at 105 / 1.5 um |
 | int1 error at 40 ns read 0.14 % at ss_cold while the end of phase read 0.009 % | the clock edge that ends phase 1 moves both outputs by about 0.1 % some 2 ns before p1e falls, in the reference run too | the 40 ns error is taken against the reference 5 ns before its p1e falls |
+| ota_int1 gain 46.7 dB and the ±1 DAC levels 0.41 to 0.45 % of Vr off in fast mode at 1.62 V and 85 C with fast transistors, fast-mode SNDR 56.1 dB on the model | with the outputs at vcm only 0.72 V was left for the top source and the pfet cascode, whose Vdsat add to 0.53 V there, so the cascodes sat at the edge of triode | outputs at 0.79 vcm from a vss share of the refresh charge, pfet cascodes 200 / 1 um, then p1e driven from the sequencer's early tap (below) |
+
+### Fast-mode SNDR at 1.62 V and 85 C
+
+The specification's ranges allow fast transistors at 1.62 V and 85 C, which no sign-off corner had. There the model read 56.09 to 56.99 dB in fast mode, and 65.02 to 66.23 dB with slow transistors (`signoff sim signoff/modulator.toml model --corner ff_hot --at vdd=1.62 --at vccd=1.62 --samples 3`, and `--corner ss_cold --at temp=85`, on a2d94f5). The model rerun on sample 1's saved parameters with the four DAC levels at their ideal values gave 68.76 and 70.82 dB, so the cost was integrator 1's steps, and an .op of the ota1 deck at the fast crossing put the pfet cascodes at 0.27 V across against a Vdsat of 0.27 V, with 0.45 V on the top sources.
+
+Three changes were tried on scratch copies of the ota1 deck, each read as the phase 1 gain at 1 kHz at the fast crossing:
+
+1. The pfet cascode gate from a swept source in place of MPBC. The best split gave 49.0 dB, because the two devices together lack room.
+2. The outputs moved below vcm with the summing nodes kept at vcm, at the best gate voltage: 57.4 dB at 0.15 V down and 58.9 dB at 0.2 V. Wider top sources only made it worse, since the mirror gives them more current.
+3. The outputs 0.19 V down with pfet cascodes of 200 / 1 um: 60.5 dB, and 64.2 dB with slow transistors. Cascodes of 300 / 1 um gained another 0.6 dB for 1.2 degrees of phase margin at ff_hot, and were not taken.
+
+The third is in the circuit, with MPBC as before. In the CI run of 2d355a9, ota1_pm reads 64.4 deg at ff_hot in fast mode at the least, sndr_fast_hot_low_supply 66.90 to 67.93 dB at the fast crossing and 69.01 to 69.16 dB at the slow one, and sndr_fast 67.95 dB at tt, its worst (66.14 dB before). The generator's level as integrator 1 loads it, which the model's DAC deck reads at the end of phase 1, moved by -0.0005 to -0.0015 % of Vr at tt in fast mode in samples 1 to 4 (0.0202 % against 0.0210 % in sample 4; `signoff sim signoff/modulator.toml model --corner tt --samples 4` on a2d94f5 and on the change), so integrator 1's new operating point does not load the half level more.
+
+The row does not hold on every mismatch draw. Both configurations now simulate the generator with the parallel fingers of each transistor merged (doc/layout.md), which draws other mismatch samples for it. With that netlist sample 3 at the fast crossing reads 65.98 dB, with 68.59 and 67.17 dB in samples 1 and 2 and 69.22 to 69.76 dB with slow transistors (`signoff sim signoff/modulator.toml model --corner ff_hot,ss_cold --at vdd=1.62 --at vccd=1.62 --at temp=85 --at lp=0`, and the same in the CI run of 86cd546). The finger-by-finger netlist, rerun the same way from a copy of the configuration, gave the figures of the CI run of 2d355a9 again. Over the six fast-crossing runs of the two netlists the SNDR falls monotonically with the ±1 level error of the model's DAC deck, from 68.59 dB at 0.066 % of Vr to 65.98 dB at 0.122 %. That error is the generator's own error as integrator 1 loads it plus 0.119 to 0.136 %. The draws that passed had the generator 0.020 to 0.067 % low, which offset part of it, and the missing one 0.003 % low. What is left is the ±1 DAC error of dac_linearity, so the row stayed on signoff/pending until that was mended.
+
+That error was mended at the far-plate edge, the second attempt: the sequencer now drives p1e from its early tap, so the far plates are let go before the plate switches open (doc/sequencer.md, doc/modulator.md). On the model the row reads 69.95 to 70.45 dB with fast transistors and 69.72 to 70.54 dB with slow ones over samples 1 to 3, and sndr_fast 68.27 dB at the least, at tt (`signoff sim signoff/modulator.toml model`, generator extracted, and the CI run of 927c5f5). The model's DAC deck puts the ±1 levels within 0.75 mV of half the ±2 levels over the nine samples and both modes (0.094 % of Vr, tt sample 2 in fast mode), against 1.13 mV before, so the SNDR no longer rests on the generator's draw. Low-power SNDR moved the other way at ss_cold. Sample 2 reads 74.37 dB there, against 77.38 dB at the least before, with its +1 level 0.69 mV above half the +2 level in that mode, so sndr_lp, which missed at tt and ff_hot before, now misses at ss_cold alone (signoff/pending). The bitstream mean error of the whole modulator at tt with lp rose from 0.07 to 0.56 % of full scale, within its 1 % (doc/modulator.md).
 
 ## Open points
 
-The int1 error at 40 ns at ss_cold in fast mode (0.045 %) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench was run at tt and ss_cold with these amplifiers, so its figures at ff_hot and under mismatch are still the first cut's. The dac_levels bench, which reads each code as the first step after a reset release, reads 1.22 % of Vr at tt and 1.73 % at ss_cold with these amplifiers (`signoff sim signoff/modulator.toml dac_levels --corner C`, schematic), against 0.27 % and 1.64 % with the first cut, while the settling bench shows both integrators accurate in clocked steady state. The larger sink gates put more capacitance on cmfb against the unchanged sense capacitors, which would slow the CMFB on its way out of the held reset state, but this was not traced.
+The int1 error at 40 ns at ss_cold in fast mode (0.045 % on the circuit before the change of ota_int1, not rerun since) is within 10 % of its target. The bias legs of bias_gen have no cascode, so their output moves about 6 % between 1.6 and 2.0 V of supply. The modulator bench was run at tt and ss_cold with these amplifiers, so its figures at ff_hot and under mismatch are still the first cut's. The dac_levels bench, which reads each code as the first step after a reset release, reads 1.22 % of Vr at tt and 1.73 % at ss_cold with these amplifiers (`signoff sim signoff/modulator.toml dac_levels --corner C`, schematic), against 0.27 % and 1.64 % with the first cut, while the settling bench shows both integrators accurate in clocked steady state. The larger sink gates put more capacitance on cmfb against the unchanged sense capacitors, which would slow the CMFB on its way out of the held reset state, but this was not traced.

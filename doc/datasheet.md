@@ -11,7 +11,7 @@ Features:
 - sinc3 decimator with a word-valid flag across reset and mode changes
 - supply 1.62 to 1.98 V, -40 to 85 C
 
-Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 24f8029 (`bash .ci/run`, 8 cores), whose figures equal those of the earlier CI run of 39fd41e wherever the bench did not change, in which the half-reference generator is simulated extracted in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
+Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst). In both runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
 
 ## Block diagram
 
@@ -70,27 +70,28 @@ Min and max are over the three corners, and over the mismatch samples where a ro
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3 | 66.14 | 66.14 | 71.68 | 66 min | model, CI |
-| SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 69.78 (unmet) | 70.34 (unmet) | 79.61 | 76 min | model, CI |
-| SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 71.59 | 72.61 | 86.42 | 85 (stretch) | model, CI |
-| Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.051 / 0.005 | 0.053 / 0.048 | 0.127 / 0.165 | 1 % FS max | schematic, generator extracted, CI |
-| Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.155 | | 0.195 | 1 % FS max | schematic, generator extracted, CI |
-| Model against transistors, fast / lp | same DC input and clocks | 0.015 / 0.000 | 0.055 / 0.043 | 0.089 / 0.110 | 0.5 % FS max | model and schematic, CI |
-| Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.061 | | 0.104 | 0.5 % FS max | model and schematic, CI |
-| Half-level error, fast / lp | worst of 5 samples | 0.0119 / 0.0099 | 0.0119 / 0.0134 | 0.0224 (unmet) / 0.0168 | 0.02 % of Vr max | extracted, CI |
-| Half-level error without mismatch | tt fast | | 0.0051 | | 0.02 % of Vr max | extracted, CI |
-| DAC level error, worst code, fast / lp | endpoint fit, 16 codes | 0.006 / 0.024 | 0.080 / 0.052 | 0.086 / 0.135 | 0.02 % of Vr max (our own, unmet) | schematic, generator extracted, CI |
-| Half level after a supply-ramp start, fast / lp | fs clock 4 after release | 0.0070 / 0.0046 | 0.0070 / 0.0221 | 0.0892 / 0.0221 | 1 % of Vr/2 max (our own) | schematic, generator extracted, CI |
+| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3 | 68.27 | 68.27 | 71.04 | 66 min | model, CI |
+| SNDR, fast mode, at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.95 / 69.72 | | 70.45 / 70.54 | 66 min | model, CI |
+| SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 74.37 (unmet) | 76.23 | 80.64 | 76 min | model, CI |
+| SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 77.13 | 78.88 | 91.08 | 85 (stretch) | model, CI |
+| Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.103 / 0.044 | 0.151 / 0.559 | 0.173 / 0.559 | 1 % FS max | schematic, generator extracted, CI |
+| Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.413 | 1 % FS max | schematic, generator extracted, CI |
+| Model against transistors, fast / lp | same DC input and clocks | 0.064 / 0.043 | 0.153 / 0.180 | 0.180 / 0.180 | 0.5 % FS max | model and schematic, CI |
+| Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.162 | | 0.174 | 0.5 % FS max | model and schematic, CI |
+| Half-level error, fast / lp | worst of 5 samples | 0.0119 / 0.0069 | 0.0119 / 0.0159 | 0.0244 (unmet) / 0.0159 | 0.02 % of Vr max | extracted, CI |
+| Half-level error without mismatch | tt fast | | 0.0045 | | 0.02 % of Vr max | extracted, CI |
+| DAC level error, worst code, fast / lp | endpoint fit, 16 codes | 0.013 / 0.007 | 0.032 / 0.023 | 0.032 / 0.023 | 0.02 % of Vr max (our own, unmet at tt) | schematic, generator extracted, CI |
+| Half level after a supply-ramp start, fast / lp | fs clock 4 after release | 0.0088 / 0.0053 | 0.0088 / 0.0211 | 0.0904 / 0.0211 | 1 % of Vr/2 max (our own) | schematic, generator extracted, CI |
 | Half-reference OTA DC gain, fast / lp | on bias_gen's ibh leg | 86.6 / 81.0 | 94.1 / 91.6 | 94.1 / 91.6 | 70 dB min | schematic, CI |
 | Half-reference OTA phase margin, fast / lp | worst phase | 80.9 / 81.4 | 85.1 / 86.4 | 88.7 / 87.1 | 60 deg min | schematic, CI |
 | Half-reference OTA CM phase margin, fast / lp | | 88.1 / 88.1 | 89.0 / 88.1 | 93.9 / 89.2 | 45 deg min | schematic, CI |
-| ota_int1 phase margin, fast / lp | into its next-stage load | 65.9 / 70.1 | 71.9 / 74.7 | 71.9 / 84.8 | 60 deg min | schematic, CI |
-| ota_int1 CM phase margin, fast / lp | | 93.1 / 96.2 | 93.1 / 96.5 | 93.9 / 96.9 | 45 deg min | schematic, CI |
-| ota_int2 phase margin, fast / lp | into the quantizer | 65.2 / 66.4 | 69.5 / 70.9 | 75.2 / 77.8 | 60 deg min | schematic, CI |
-| ota_int2 CM phase margin, fast / lp | | 94.3 / 90.9 | 95.1 / 93.3 | 101.3 / 93.3 | 45 deg min | schematic, CI |
+| ota_int1 phase margin, fast / lp | into its next-stage load | 64.4 / 69.3 | 70.7 / 73.7 | 77.3 / 81.5 | 60 deg min | schematic, CI |
+| ota_int1 CM phase margin, fast / lp | | 93.0 / 96.4 | 93.0 / 96.4 | 95.5 / 97.3 | 45 deg min | schematic, CI |
+| ota_int2 phase margin, fast / lp | into the quantizer | 64.5 / 66.0 | 69.1 / 70.5 | 74.8 / 77.3 | 60 deg min | schematic, CI |
+| ota_int2 CM phase margin, fast / lp | | 87.2 / 89.9 | 91.9 / 92.1 | 93.1 / 92.9 | 45 deg min | schematic, CI |
 | Bias start-up, ramp and zero start | current over a held instance | 1.00 | 1.00 | 1.00 | 0.98 to 1.02 | schematic, CI |
-| Phase non-overlap | worst edge, modulator line loads | 2.46 | 3.31 | 4.52 | 1 ns min (our own) | schematic, CI |
-| p1e off before p1_b leaves vss | p1e below 10 %, p1_b above 1 % of vccd | -6.66 (unmet) | -3.49 (unmet) | -2.82 (unmet) | 0 ns min (our own) | schematic, CI |
+| Phase non-overlap | worst edge, modulator line loads | 1.31 | 1.78 | 2.10 | 1 ns min (our own) | schematic, CI |
+| p1e off before p1_b leaves vss | p1e below 10 %, p1_b above 1 % of vccd | 0.10 | 0.21 | 0.21 | 0 ns min (our own) | schematic, CI |
 
 The two SNDR rows and the SFDR row come from the model, which takes every block parameter from short block decks at the same corner and sample, and the four nonzero DAC levels from a deck of integrator 1 with the extracted generator (doc/model.md). Its noise is an estimate from .noise of ota_int1 and the kT/C of the sampling capacitors, because ngspice devices are silent in a transient.
 
@@ -98,19 +99,19 @@ The two SNDR rows and the SFDR row come from the model, which takes every block 
 
 | Current | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Limit | Source |
 |---|---|---|---|---|---|
-| vdda, in operation | 1244 / 324 uA | 802 / 204 uA | 1803 / 482 uA | 1500 / 400 uA max at tt | schematic, generator extracted, CI |
-| vrefp source (vrefn sinks the same within 2 %) | 28.1 / 22.1 uA | 27.1 / 20.5 uA | 29.8 / 24.5 uA | | same runs |
+| vdda, in operation | 1247 / 325 uA | 806 / 205 uA | 1804 / 482 uA | 1500 / 400 uA max at tt | schematic, generator extracted, CI |
+| vrefp source (vrefn sinks the same within 2 %) | 28.1 / 22.1 uA | 27.0 / 20.4 uA | 29.7 / 24.5 uA | | same runs |
 
-The vdda current is averaged over the measured clocks of the whole-modulator runs. The reference current is the mean drop across the 10 ohm source resistor over the same clocks, read from the raw files of the whole-modulator runs of the CI run of 39fd41e, whose figures equal those of 24f8029; about 20 uA of it is the quantizer's reference ladder, which does not scale with the clock. The vcm current and the vccd current were not measured, because the modulator bench does not save them.
+The vdda current is averaged over the measured clocks of the whole-modulator runs. The reference current is the mean drop across the 10 ohm source resistor over the same clocks, read from the raw files of the same whole-modulator runs; about 20 uA of it is the quantizer's reference ladder, which does not scale with the clock. The vcm current and the vccd current were not measured, because the modulator bench does not save them.
 
 ## SNDR against input level and spectra
 
-The level sweep and the spectra come from the model with the block parameters of tt sample 1 (`make sweep SWEEP_PARAMS=...`, doc/model.md), 2^15 samples a level and 2^16 for the spectra.
+The level sweep and the spectra come from the model with the block parameters of tt sample 1 of the CI run of 927c5f5 (`make sweep SWEEP_PARAMS=...`, doc/model.md), 2^15 samples a level and 2^16 for the spectra.
 
 | Input (dBFS) | -60 | -40 | -20 | -10 | -5 | -3 | 0 |
 |---|---|---|---|---|---|---|---|
-| SNDR fast (dB) | 14.3 | 34.9 | 54.5 | 62.6 | 66.5 | 67.0 | 49.2 |
-| SNDR low power (dB) | 14.2 | 38.7 | 62.0 | 68.6 | 70.4 | 71.3 | 53.3 |
+| SNDR fast (dB) | 14.1 | 34.5 | 54.9 | 65.2 | 69.0 | 69.7 | 49.2 |
+| SNDR low power (dB) | 19.2 | 41.7 | 62.5 | 72.8 | 76.7 | 76.8 | 53.3 |
 
 At 0 dBFS the loop overloads, so the usable input is -3 dBFS and below.
 
@@ -126,37 +127,37 @@ The half-level error of the extracted generator over the five mismatch samples o
 
 | Corner | Fast mode, samples 1 to 5 | Low-power mode, samples 1 to 5 |
 |---|---|---|
-| tt | 0.0059, 0.0036, 0.0053, 0.0103, 0.0119 | 0.0025, 0.0077, 0.0126, 0.0113, 0.0134 |
-| ss_cold | 0.0224, 0.0210, 0.0086, 0.0071, 0.0127 | 0.0168, 0.0079, 0.0070, 0.0034, 0.0006 |
-| ff_hot | 0.0008, 0.0028, 0.0061, 0.0075, 0.0135 | 0.0099, 0.0070, 0.0010, 0.0011, 0.0067 |
+| tt | 0.0119, 0.0000, 0.0024, 0.0085, 0.0112 | 0.0141, 0.0106, 0.0072, 0.0159, 0.0108 |
+| ss_cold | 0.0084, 0.0139, 0.0039, 0.0171, 0.0244 | 0.0018, 0.0054, 0.0001, 0.0138, 0.0034 |
+| ff_hot | 0.0179, 0.0175, 0.0104, 0.0073, 0.0058 | 0.0069, 0.0047, 0.0009, 0.0032, 0.0026 |
 
 The DAC levels that integrator 1 integrates, from the model bench's DAC deck in each mismatch sample, in V for Vr = 0.8 V (the ideal +1 level is 0.4 V and the +2 level 0.8 V):
 
 | Corner, sample | +1 fast / lp | -1 fast / lp | +2 fast / lp |
 |---|---|---|---|
-| tt, 1 | 0.40203 / 0.40199 | -0.40174 / -0.40128 | 0.80199 / 0.80182 |
-| tt, 2 | 0.40215 / 0.40192 | -0.40162 / -0.40138 | 0.80189 / 0.80184 |
-| tt, 3 | 0.40215 / 0.40215 | -0.40182 / -0.40130 | 0.80196 / 0.80181 |
-| ss_cold, 1 | 0.40011 / 0.40073 | -0.39991 / -0.40032 | 0.79984 / 0.80052 |
-| ss_cold, 2 | 0.39997 / 0.40045 | -0.39994 / -0.40038 | 0.79961 / 0.80048 |
-| ss_cold, 3 | 0.39992 / 0.40058 | -0.39980 / -0.40036 | 0.79976 / 0.80064 |
-| ff_hot, 1 | 0.40049 / 0.40070 | -0.40054 / -0.40028 | 0.80244 / 0.80283 |
-| ff_hot, 2 | 0.40068 / 0.40055 | -0.40061 / -0.40022 | 0.80224 / 0.80260 |
-| ff_hot, 3 | 0.40066 / 0.40060 | -0.40065 / -0.40039 | 0.80242 / 0.80281 |
+| tt, 1 | 0.40023 / 0.40021 | -0.40008 / -0.39988 | 0.79949 / 0.79965 |
+| tt, 2 | 0.40061 / 0.40031 | -0.40019 / -0.40017 | 0.79971 / 0.79979 |
+| tt, 3 | 0.40020 / 0.40014 | -0.40016 / -0.39999 | 0.79977 / 0.79985 |
+| ss_cold, 1 | 0.39968 / 0.39967 | -0.39958 / -0.39967 | 0.79922 / 0.79919 |
+| ss_cold, 2 | 0.40011 / 0.40030 | -0.39973 / -0.39996 | 0.79932 / 0.79923 |
+| ss_cold, 3 | 0.39941 / 0.39962 | -0.39947 / -0.39962 | 0.79939 / 0.79934 |
+| ff_hot, 1 | 0.39988 / 0.39996 | -0.39960 / -0.39978 | 0.79887 / 0.79963 |
+| ff_hot, 2 | 0.40005 / 0.40004 | -0.39978 / -0.39993 | 0.79930 / 0.79980 |
+| ff_hot, 3 | 0.39999 / 0.39997 | -0.39975 / -0.39984 | 0.79927 / 0.79985 |
 
-Against half the +2 level, the +1 level sits 1.0 to 1.2 mV high at tt and 0.4 to 0.7 mV low at ff_hot in either mode (0.05 to 0.15 % of Vr), and within 0.2 mV in fast mode at ss_cold. That is the DAC error under Limitations.
+Against half the ±2 levels, the ±1 levels sit within 0.75 mV (0.094 % of Vr, tt sample 2 in fast mode), and within 0.5 mV in every other sample and mode but low-power mode in ss_cold sample 2 (0.69 mV). The +1 level is the one that sits out, outward, in each of those.
 
 ## Timing
 
 | Parameter | Value | Source |
 |---|---|---|
 | clk | four clocks per sample, 40 MHz (fast) or 10 MHz (lp), 50 % duty | design |
-| Phases | Johnson counter, phase 1 in slots 0 and 1, phase 2 in slots 2 and 3, non-overlap 2.46 ns or more | schematic, CI |
+| Phases | Johnson counter, phase 1 in slots 0 and 1, phase 2 in slots 2 and 3, non-overlap 1.31 ns or more | schematic, CI |
 | therm valid | slot 3, a quarter of a sample before the fs_clk rising edge that the decimator samples on | design |
-| Reset release to the first code that follows the loop | the fifth code after release in fast mode, the second or third in low-power mode, at every corner | schematic, generator extracted, CI (reset_ramp) |
+| Reset release to the first code that follows the loop | fs clock 4 or 5 after release in fast mode and clock 0 to 4 in low-power mode, counting the first clock after release as 0, at every corner | schematic, generator extracted, CI (reset_ramp) |
 | Decimator words invalid after reset | words 1 to 4 (word_valid low) | RTL, decimator bench |
 | Bias start after a supply ramp | bias_gen within 2 % of a held instance after the zero start at 2 us, every corner | schematic, CI (startup) |
-| Half level after a supply-ramp start | within 0.09 % of Vr/2 at fs clock 4 after release, once the bias has had 30 fs clocks | schematic, generator extracted, CI (halfref_start) |
+| Half level after a supply-ramp start, fast / lp | fs clock 4 after release | 0.0088 / 0.0053 | 0.0088 / 0.0211 | 0.0904 / 0.0211 | 1 % of Vr/2 max (our own) | schematic, generator extracted, CI |
 
 lp may change at any time. bias_gen switches its outputs at once, and the decimator takes the new ratio at the next frame boundary and flags the three words after it invalid. How many samples the loop itself needs after an lp change, and whether clk may change frequency in the same sample, has not been simulated (the model run switching lp mid-record is on the pending list), so hold the loop in reset across a mode change until that is done.
 
@@ -178,7 +179,7 @@ The routed decimator has 5.29 ns of setup slack and 0.14 ns of hold slack at the
 
 ## Drawn half-reference generator
 
-The generator (halfref_ota with halfref_core) is drawn in Magic from Tcl, with the capacitors in a common centroid. It passes DRC and LVS, and its area is 79356 um^2 (CI). Its figures above come from the extracted netlist, which has the wiring capacitance but not the wire resistance.
+The generator (halfref_ota with halfref_core) is drawn in Magic from Tcl, with the capacitors in a common centroid. It passes DRC and LVS, and its area is 79356 um^2 (CI). Its figures above come from the extracted netlist, which has the wiring capacitance but not the wire resistance, with the parallel fingers of each transistor merged into one device.
 
 ![Drawn half-reference generator](halfref_layout.png)
 
@@ -186,12 +187,12 @@ The generator (halfref_ota with halfref_core) is drawn in Magic from Tcl, with t
 
 These rows of signoff/pending are open, and the datasheet's figures are those of the CI run named above.
 
-- The ±1 DAC levels as integrator 1 integrates them are off by up to 0.080 % of Vr at tt and 0.135 % at ff_hot in low-power mode, against our own 0.02 %. Both the generator's output, which rises by 0.11 to 0.18 % of Vr through the end of phase 1, and the far-plate turn-off of integrator 1 contribute (doc/modulator.md).
-- Low-power SNDR is 70.34 dB at tt and 69.78 dB at ff_hot against 76 dB, because of that DAC error; with the ±1 levels on the line of the ±2 levels the model gives 79.6 dB at tt (doc/model.md).
-- The half level misses in fast mode at ss_cold in two of five mismatch samples (0.0224 and 0.0210 % against 0.02 %).
-- The far-plate phase p1e is not off before p1_b leaves vss, by 2.8 to 6.7 ns (row p1e_off_before_p1_b, our own).
-- SFDR in low-power mode is 71.6 to 86.4 dB against the 85 dB stretch goal.
+- The ±1 DAC levels as integrator 1 integrates them are off by up to 0.032 % of Vr at tt in fast mode and 0.023 % in low-power mode, against our own 0.02 %, and within it at ss_cold and ff_hot (doc/modulator.md).
+- Low-power SNDR is 74.37 dB at ss_cold in mismatch sample 2 against 76 dB (79.91 and 80.64 dB in the other two), where the model's DAC deck puts the +1 level 0.69 mV above half the +2 level.
+- The half level misses in fast mode at ss_cold, 0.0244 % in sample 5 against 0.02 %.
+- The bitstream mean error at tt in low-power mode is 0.56 % of full scale, within the 1 % of the specification but up from 0.07 % before p1e was driven from the sequencer's early tap, and the whole-modulator runs there and in tt sample 2 fit integrator 1 with a leak of about 0.5 % a clock. The cause is not traced (doc/modulator.md).
+- SFDR in low-power mode is 77.1 to 91.1 dB against the 85 dB stretch goal, which only ff_hot meets in all three samples.
 - The generator's supply tracks are not strapped, and the extraction has no wire resistance (design review G5).
 - Not measured: the vcm and vccd currents, a mode change during operation, the -1 dBFS clipping margin at ss_cold and ff_hot.
-- The integrator amplifiers lose gain at the crossing of 1.62 V and 85 C with fast transistors (doc/crossings.md).
-- CI passed in 66 minutes on this machine, but took 109 and 120 minutes on the CI machine before this round's cuts.
+- ota_int2 falls below its 50 dB design target at 1.62 V and 85 C in fast mode, 38.8 dB with fast transistors, and the half level misses there without mismatch (0.0386 %, doc/crossings.md).
+- CI took 163 minutes on this machine in the run named above, on a slow day and with other runs beside it, and the landings of 2d355a9 and 254554a did not finish within the CI machine's 120 minutes, against a 100-minute budget.

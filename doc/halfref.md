@@ -274,8 +274,11 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | Eight samples in place of twelve with the hold capacitors started at the half level (.ic v(vhp) = 1.085 V, v(vhn) = 0.685 V), tried for CI time at ss_cold in fast mode (samples 1 to 5, extracted) | the slow start is not in Ch: after eight samples the level still moved by -379 to +77 uV over the last sample (25 uV at tt), and with twelve samples sample 2 read 0.02088 % with a drift of -31.5 uV, against 0.02101 % and -30.7 uV from the reset .op alone | the bench keeps twelve samples from the reset .op. The mode that carries the start is still to be found; the common-mode loop of the OTA, which starts from wherever .op leaves its gate line, is the first candidate |
 | The slow start of the halfref bench, looked for on the schematic at ss_cold in fast mode (samples 1 and 2, scratch copies of the deck with the OTA's gate line and outputs saved) | the reset .op leaves the OTA's outputs at 0.04 V and its gate line vcmfb at 0.81 V, since the switched CMFB gives the gate line no DC path, and after release the output common mode recovers through the refresh capacitors by about 0.45 a sample, with the level following it. A DC servo at the .op (vcmfb driven through 1e12 H to the output CM plus vbcm minus vcm, which leaves the refresh capacitors at their clocked charge) starts the outputs at 0.896 V: sample 2 then settles by sample 3 (0.0007 %), but sample 1 still reads 28 % low at the first sample, which kicks the output CM, and takes nine samples. With .ic on vhp and vhn as well, the first samples still read 12 and 36 % low | not taken; the bench keeps twelve samples from the reset .op. The first sample after release, not the hold capacitors or the gate line alone, carries the start |
 | Device bypass (`.options bypass=1`) in the halfref bench, tried for CI time on copies of the decks of the CI run of 39fd41e (extracted) and through `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` | it saved only 13 % of the CPU time (312 against 361 s at tt with lp, sample 1) and moved the level: by -8 and -10 uV in low-power mode (tt and ss_cold, sample 1), and by +17.9, +7.7, +3.5, -8.9 and +9.1 uV at ss_cold in fast mode (samples 1 to 5), with the drift over the last sample up from about 1 to 5 or 6 uV in low-power mode. In halfref_start it read 0.070 / 0.051 % at tt and 0.042 / 0.032 % at ss_cold against 0.007 / 0.022 % and 0.089 / 0.006 % without it | not taken in any generator deck |
+| itl4 40 and trapezoidal damping (xmu 0.4) in the halfref bench, tried for CI time on a copy of the deck of the CI run of 2d355a9 (tt, fast mode, sample 1, extracted), one ngspice alone | as it stands the deck took 15,886 time points with 28 % of them rejected, 4.1 Newton iterations a point and 68 % of the time in loading the devices; most points fall in the half clk period after each rising clk edge, three periods of four, where the generator settles at reltol 1e-4. itl4 40 gave the same iterations and points, so every rejection is the truncation error's. xmu 0.4 gave 1.6 % fewer points and moved the level by -8 uV (error_pct 0.00694 against 0.00594 %) | not taken |
 
 ## Open issues
+
+Both configurations now simulate the generator with the parallel fingers of each transistor merged (doc/layout.md), and a merged device draws one mismatch sample for all its fingers. In the CI run of 86cd546 the row's worst samples are 0.0185 / 0.0207 % at tt, 0.0515 / 0.0148 % at ss_cold and 0.0152 / 0.0123 % at ff_hot (fast / lp), so ss_cold in fast mode (sample 2) and tt in low-power mode (sample 5) miss, against 0.0224 % at ss_cold in fast mode and met elsewhere with the finger-by-finger netlist. Without mismatch the level is the same, 0.0051 % at tt in fast mode. In the CI run of 927c5f5, whose sequencer has two more drivers and so draws the samples in another order, the worst samples are 0.0119 / 0.0159 % at tt, 0.0244 / 0.0138 % at ss_cold and 0.0179 / 0.0069 % at ff_hot, so only ss_cold in fast mode misses (sample 5), and the level without mismatch reads 0.0045 %. The miss at ss_cold in fast mode is the unsettled case below: that draw reads 400.412 mV with a drift of -38 uV over the last sample and X at 6.2 mV at the end of its reset, against -10 uV and 0.6 mV in sample 1.
 
 At ss_cold in fast mode the bench reads the level before some draws have settled. A scratch copy of benches/halfref.sp that prints the level after every sample (sample 2, extracted, run by a helper in the previous round) read 0.0808, 0.0503, 0.0337, 0.0256 and 0.0216 % of Vr at samples 8 to 12, each step about half of the one before. Twenty samples from the reset .op (copies of the CI decks of 34917a9, extracted, reltol 1e-4, maximum step tclk/25) settle it at 0.01794 %, with a drift of 0.7 uV over the last sample. Sample 1, though, reads 0.02221 % at twenty samples with a drift of -2.6 uV (0.02243 % at twelve), below Vr/2, so one draw misses on a settled level and the miss is not only the slow step 3 settling of the section Settling under mismatch carried from sample to sample.
 

@@ -78,11 +78,19 @@ Both lengths are set in layout/halfref_core.tcl, and both need a new look at the
 
 ## Use in the modulator
 
-The whole-modulator configuration takes the extracted generator once halfref replaces halfref_ota and halfref_core in `[library] cells` and in the `cell` list of the modulator bench, with a `[[cell]]` entry that names `layout = "build/layout/halfref.gds"` and `schematic = ["spice/halfref.sp", "build/xschem/halfref_ota.spice", "build/xschem/halfref_core.spice"]`. A scratch copy of signoff/modulator.toml changed this way passes `signoff validate`, and `signoff extract` on it matches halfref. The benches of that configuration were not run with it, and benches/halfref_ota.sp, which instantiates halfref_ota alone, has not been checked against it.
+signoff/modulator.toml lists halfref as a `[[cell]]` with its layout, its schematics (spice/halfref.sp and the netlists of halfref_ota and halfref_core) and the extracted netlist below, so every deck of that configuration that holds the whole generator (the modulator, dac_levels, reset_ramp and the model's DAC decks) simulates it extracted. benches/halfref_ota.sp instantiates halfref_ota alone and includes the two leaf schematics as plain SPICE.
+
+## Extracted netlist
+
+`make extract` writes the netlist that both configurations simulate, build/pex/halfref.spice. The sign-off tool extracts the layout with Magic (`signoff extract layout/extract.toml halfref`, wiring capacitance only, net names from the schematic), and sdm/fingers.py then merges the parallel fingers of each transistor into one device with nf fingers. Magic writes every finger as a device of its own, 312 transistors that merge into 123, and ngspice evaluates each device at every Newton iteration. Fingers merge when they share the model, the length, the finger width, the gate, the body and the pair of source and drain nets. The merged device has their summed width, and each side gets the junction areas and perimeters that the fingers have on that net. The MIM units and every wiring capacitor stay as extracted. Both configurations name the file with `extracted`, so the tool matches it against the schematic in LVS (158 devices and 22 ports) and reads its wiring from it (3591 fF).
+
+A merged device draws one mismatch sample where its fingers drew one each. The kit scales the sigma with the whole gate area, so the spread is the same, but a seed gives other samples than it gave the finger-by-finger netlist.
+
+The two netlists were compared at tt without mismatch on scratch copies of the generated decks, each run once with one thread. The halfref bench in fast mode read 0.00513 % of Vr with the merged netlist and 0.00508 % with Magic's, in 467 and 643 CPU seconds. A whole-modulator deck over the first 25 fs clocks (reset, running and release) gave the same 19 codes with both, x1 within 2.5 mV, in 344 and 383 CPU seconds.
 
 ## Results
 
-All figures are from the extracted layout. DRC, LVS and extraction were run with `signoff run signoff/halfref.toml --only drc,lvs,pex`, and the wiring and coupling tables with `signoff extract signoff/halfref.toml halfref` followed by `python3 layout/wiring.py` on build/extracted/halfref.spice.
+All figures are from the extracted layout. DRC, LVS and extraction were run with `signoff run signoff/halfref.toml --only drc,lvs,pex`, and the wiring and coupling tables with `signoff extract` followed by `python3 layout/wiring.py` on build/extracted/halfref.spice, Magic's netlist before the fingers are merged.
 
 | Check | Result |
 |---|---|

@@ -82,14 +82,14 @@ Every figure is the same to 0.01 dB with clipping off, so x2 stays inside the sw
 
 ### Level sweep and spectra
 
-`make sweep SWEEP_PARAMS=<run folder of tt sample 1 above>` ran the model with that sample's parameter files (2^15 samples a level, 2^16 for the spectra). Plain `make sweep` runs the block decks first, on the schematic generator at tt, and was not run.
+`make sweep SWEEP_PARAMS=<folder>` ran the model with the parameter files of tt sample 1 from the model bench of the CI run of 2d355a9 (2^15 samples a level, 2^16 for the spectra). Plain `make sweep` runs the block decks first, on the schematic generator at tt, and was not run.
 
 | Input (dBFS) | -60 | -40 | -20 | -10 | -5 | -3 | 0 |
 |---|---|---|---|---|---|---|---|
-| SNDR fast (dB) | 14.3 | 34.9 | 54.5 | 62.6 | 66.5 | 67.0 (2^16) | 49.2 |
-| SNDR low power (dB) | 14.2 | 38.7 | 62.0 | 68.6 | 70.4 | 71.3 (2^16) | 53.3 |
+| SNDR fast (dB) | 13.3 | 34.4 | 54.8 | 63.6 | 67.7 | 68.6 (2^16) | 49.4 |
+| SNDR low power (dB) | 12.0 | 37.6 | 59.5 | 70.3 | 74.2 | 74.3 (2^16) | 53.4 |
 
-At 0 dBFS the loop overloads. The SFDR of the 2^16-sample spectra is 72.2 dB in fast mode and 73.3 dB in low-power mode.
+At 0 dBFS the loop overloads. The SFDR of the 2^16-sample spectra is 74.0 dB in fast mode and 78.0 dB in low-power mode.
 
 ![SNDR against input level](model_sndr_sweep.png)
 
@@ -111,6 +111,12 @@ The DAC deck now runs with KLU. Standalone at tt (`python3 -m sdm.model_bench --
 
 KLU is as close to the reference as the default solver in fast mode and closer in low-power mode, where a change of 0.002 % of Vr in the ±1 level moves sndr_lp by about 0.5 dB. That sensitivity is the resolution of the model's low-power figures: one DAC deck reads each level once, at reltol 3e-4. The bench also runs three block decks at a time in place of two, so that a run takes about one DAC deck's wall time when cores are free.
 
+Three more changes were tried for CI time after the CI run of 2d355a9 timed out on the CI machine. Each was run on this machine with one ngspice thread.
+
+- The comparator deck gave ngspice no maximum step, so ngspice took the 100 ps output step as its largest: 41,633 time points and 42.8 CPU seconds for the deck of tt sample 1 from that CI run, run alone. With a maximum step of tclk/10 (2.5 ns) the same deck took 3,403 points and 4.7 s, and the four offsets moved by 0.000, +0.058, -0.061 and -0.001 mV. The threshold is the mean of x2 at the two strobes either side of the flip, and x2 moves 2 mV from strobe to strobe, so the step moves the read through x2 at those strobes (here by 0.06 mV at most), and by 2 mV only where the flip moves to the next strobe. Across the nine runs of sndr_fast (`signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3`, generator extracted, against the CI run of 2d355a9) it did move once: comparator 1 of ff_hot sample 3 read +1.28 mV in place of -0.79 mV. The SNDR figures moved by up to 1 dB either way (sndr_fast over the nine runs 67.95 to 71.97 dB before and 68.28 to 72.43 dB after, ss_cold sample 2 71.82 to 70.86 dB; sndr_lp there 79.36 to 78.72 dB). Changes this small in the terms move the model's figures that much, so a single seeded model run resolves its SNDR to about 1 dB; the step is one such change. The bench now takes tclk/10.
+- A row that names the mode pin runs one mode. sndr_fast_hot_low_supply judges fast mode alone and now says lp = 0, so its six runs leave out the low-power DAC deck, the low-power OTA decks and the low-power model run. The fast-mode figures are unchanged (66.90, 67.21 and 67.93 dB with fast transistors, samples 2, 1 and 3, equal to the CI run of 2d355a9; 69.04 and 69.01 dB for slow-transistor samples 2 and 3, also equal, and 69.53 against 69.16 dB for sample 1; the comparator deck above changed in all six runs).
+- The DAC decks at reltol 1e-3 in place of 3e-4 were not taken. The DAC deck of tt sample 1 took 71 s in place of 128 s, with level_p1_error_pct 0.0721 % against 0.0736 % in fast mode. Over all nine runs, though, the low-power levels moved by up to 0.022 % of Vr (ss_cold sample 3: 0.0153 to 0.0371 %), and sndr_lp by up to 2.9 dB. In one run the deck failed outright: at tt with 1.62 V and 85 C (a corner that no row asks for), sample 2 read its x1 steps out of order.
+
 ## Planted fault
 
 tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that puts vhp on Cd1 for the +1 code from 12 to 1.2 um. With it, `signoff sim` at tt on a patched copy read level_p1_error_pct 0.35 to 0.42 % and sndr_fast 58.0 and 58.6 dB (samples 1 and 2), against 66.86 and 66.92 without it, so spec:sndr_fast fails. In the CI run of 39fd41e the fault, aimed at sndr_fast, read 57.0 dB at tt sample 3. It now aims at sndr_fast_tt, a row of our own with sndr_fast's limit on samples 1 and 2 at tt, so that it reruns two model runs at the end of CI instead of nine; `signoff sim signoff/modulator.toml model --corner tt --samples 2` on a patched copy read 58.87 and 57.72 dB there.
@@ -124,3 +130,9 @@ tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that
 | the first DAC deck read 0.64 % of Vr on the +-1 levels and an int2 gain of 0.4 to 0.7 | two clocks after reset were too few, the generator's output was still rising | three clocks before the measured codes |
 | the sweep gave one SNDR for every level | numpy's repr of a float went into +amplitude and Icarus read it as zero | the plusargs are formatted as plain numbers |
 | `signoff sim ... --corner tt` started six ngspice at once | the rows have samples = 3, and each sample ran its two DAC decks | runs by hand use `--samples 2 -j 1` |
+| the CI run of 2d355a9 passed 120 minutes on the CI machine and was stopped | the six model runs of sndr_fast_hot_low_supply ran both modes, about 5 % more CPU time on a CI run that had taken 102.6 minutes there, and the comparator deck stepped at 100 ps | the row's runs take fast mode alone, the comparator deck a maximum step of tclk/10, and the generator's extraction has its fingers merged (README, CI time; the CI machine's time is still not shown) |
+| the landing of 254554a passed 120 minutes on the CI machine too (the CI run of 86cd546 here took 140 minutes) | the whole-modulator and halfref runs, about three quarters of the CPU time; no solver setting tried cuts them without moving a figure (doc/modulator.md, Simulation time) | not mended |
+| the landing of ffb8718 passed 120 minutes on the CI machine as well, and printed nothing after the tests | the CI's CPU time, about 1,070 minutes on this machine, is the sum of the runs that the rows fix; the decks already ran on one thread, a loaded machine cost them little, and the sequencer's transistors cost about 7 % of a whole-modulator run (doc/modulator.md, Simulation time) | not mended; .ci/run now prints a progress line every 10 minutes, so the next stop shows how far CI got |
+| the landing of 1397f32 passed 120 minutes as well, with 51 deck runs begun at 110 minutes | the speed of the machine CI runs on, the session's own: its decks take less CPU time a run than those of a2d94f5, which landed in 102.6 minutes, and the CI run of 4325692 here spent about twice the CPU minutes of the CI run of 24f8029 on each bench (doc/modulator.md, Simulation time) | not mended: device bypass and two-stage delay cells in the sequencer cut 12 to 32 % of some decks, but bypass moves integrator 1 and the cells do not track the kit's over the corners |
+| the landing of af28194 passed 120 minutes as well, with 59 deck runs begun at 110 minutes | the same machine speed: in the CI run of d8f000a here the runs of the specification's rows alone took about 980 CPU minutes, about 122 minutes of the 8 cores (doc/modulator.md, Simulation time) | not mended; what CI runs, or how long, is the lock owner's to decide (signoff/pending, ci_time) |
+| in the CI run of 990762d here (183.7 minutes) the tool stopped eight of the halfref row's 30 runs, all at tt, at the bench's 120 minutes of wall time, so halfref_error read no value | the same machine speed; the generator's configuration runs niced, so that the modulator's longer chain goes first, and its runs wait behind the modulator's eight long runs | not mended (signoff/pending, ci_time): a longer limit would not help a CI stopped at 120 minutes |

@@ -23,21 +23,20 @@ Under the sign-off tool the same script reads $SIGNOFF_HEADER and $SIGNOFF_NETLI
 
 ## Results at the typical corner
 
-Schematic, one run of the bench in each mode on this machine (ngspice 45, one thread, with four to six other simulations beside it), made before the bench's trtol was raised to 10.
+Schematic with the generator extracted, the tt runs of the bench in the CI run of 2d355a9.
 
 | Figure | Fast mode | Low-power mode |
 |---|---|---|
-| code_mean | 0.6014 | 0.6002 |
-| mean_error_pct | 0.081 % FS | 0.003 % FS |
-| idda_ua | 909 uA | 242 uA |
+| code_mean | 0.6014 | 0.6016 |
+| mean_error_pct | 0.083 % FS | 0.073 % FS |
+| idda_ua | 1247 uA | 325 uA |
 | ota1_offset_mv | 0.000 (no mismatch) | 0.000 (no mismatch) |
-| CPU time of the run | 44 min | 50 min |
 
 ![x1 and the code, fast mode](modulator_fast_tt.png)
 
 ![x1 and the code, low-power mode](modulator_lp_tt.png)
 
-The plots are drawn from the raw files of the two runs above with `python3 -m sdm.plot_run build/modulator/modulator.raw PNG`.
+The plots are drawn from the raw files of the two runs above with `python3 -m sdm.plot_run RAW PNG --title TITLE`.
 
 ## Offset readings and the model's agreement
 
@@ -93,19 +92,43 @@ More settings of the whole-modulator deck were tried for CI time on a copy of it
 
 Device bypass (`.options bypass=1`, off by default in the installed ngspice) was tried for CI time as well and not taken. On a copy of the whole-modulator deck over 40 fs clocks it cut the time by 37 % (193 against 307 s at tt in fast mode), and over whole runs (`signoff sim signoff/modulator.toml modulator --corner tt,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=0 --samples 2`, generator extracted, eleven to thirteen runs on the eight cores) a run took about 30 CPU minutes against 36 to 40. Every row still passed, but the transistor run itself moved. Without mismatch, where the circuit is symmetric, ota1_offset_mv read 0.106 mV at tt in fast mode in place of zero, the running offset 0.79 mV in place of 0.21 mV, and model_gap_pct rose from 0.055 to 0.107 % at tt and from 0.089 to 0.143 % at ff_hot in fast mode. In mismatch samples 1 and 2 it read 0.217 and 0.186 % against 0.104 and 0.061 % in the CI run of 39fd41e. The same option in the dac_levels deck read error_pct 0.175 / 0.083 % at tt (fast / lp) against 0.080 / 0.052 %, with single codes scattered by up to 0.17 % of Vr, so a bypassed device's held charge is too coarse for levels read to 0.02 % of Vr.
 
+After the CI run of 2d355a9 was stopped at 120 minutes on the CI machine, more settings were tried on a copy of that run's whole-modulator deck at tt in fast mode, cut to its first 25 fs clocks (4 of reset, 12 running, 2 of reset and 7 more), one ngspice alone on this machine. As it stands the cut deck took 166 CPU seconds for 6,245 time points, 12 % of them rejected, with 5.6 Newton iterations a point; ngspice's rusage put 76 % of the time in loading the devices and 12 % in factoring. About half of the points sit at the two clock edges of each clk period, and a clk period in reset still takes 34. The option newtrunc gave the same iterations and points. Trapezoidal damping (xmu 0.4 and 0.25 in place of 0.5) gave 6,117 and 5,949 points and 34,203 and 34,534 iterations against 6,245 and 34,803, within 2 %. A clock from a B source with tanh edges of the same 80 ps (10 to 90 %), which has no breakpoints, took 85 s and 1,509 points, but the sequencer lost clock edges: 13 fs clocks in place of 19, with other codes. So the breakpoints of the clock source keep the logic right at a maximum step of tclk/5. None of these was taken.
+
+The landing of 254554a did not finish within the CI machine's 120 minutes either, so this round measured where a whole run's time goes before cutting anything. A copy of the tt fast-mode deck of the CI run of 86cd546, cut to its first 28 fs clocks and run with ngspice's accounting, has 6,057 equations and 6,285 accepted points (915 rejected) for 39,764 Newton iterations, and 64 % of its time goes in loading the devices. Every clk edge costs about 14 points, since the clock source's breakpoints cut the step to 10 ps, and the phase edges take most of the rest (about 250 points a fs clock in all). Slower clk edges save points: 300 ps, 500 ps, 1 ns and 2 ns edges took 2.5, 5, 9 and 12 % fewer iterations, and the DAC deck of the model took 9 % fewer points with 1 ns edges. They are not taken, because with 1 ns and 2 ns edges the Johnson counter skipped and repeated slots at this deck's settings (doc/sequencer.md), which a short sequencer run at a 50 ps step shows to be the solution's and not the circuit's. The halfref bench gained nothing from 1 ns edges (64,521 against 66,518 iterations), nor from Gear integration (87,753), itl4 30 (the same run), xmu 0.3 (65,957) or newtrunc (the same run). abstol 1e-10 and 1e-9 and vntol 1e-5 left the whole-modulator deck within 2 % of its iterations. Huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), four runs beside four without, took 250 against 255 s on average, within the scatter. A deck's CPU time grows with the load beside it: the halfref deck took 290 s of wall time with seven other runs on the machine and 249 s with three, for the same 64,521 iterations, and its 1 ns variant 191 s with one or two. On that day a CPU minute with every core busy bought less work than one on a quiet machine; the load test of the next round found little of that.
+
+The landing of ffb8718 passed the CI machine's 120 minutes as well, so this round measured again, on a copy of the whole-modulator deck at tt in fast mode cut to 19 fs clocks (2 of reset, 2 running, 1 of reset and 14 more), written by `python -m sdm.modulator_bench` outside the tool with the generator's schematic and run with ngspice's accounting. Its 258 points a fs clock fall about half on the eight clk edges (about 15 each, the four falling edges included, where the Johnson counter does nothing) and half in the phase events after the rising edges.
+- Threads: outside the tool the deck ran ngspice's default of two threads, 280 CPU seconds of analysis against 213 with one, for the same 5,216 points and a bit-identical raw file. The tool's .spiceinit sets one thread, so CI's runs were on one already; the deck and the sequencer bench now set it themselves, as every other deck does.
+- Load: eight copies side by side took 207 to 247 CPU seconds each, and sixteen copies beside seven other runs (23 processes on the eight cores) 237 to 249 s, against 268 s for one copy beside one other run. On this day a run's CPU time hardly grew with the load.
+- Sequencer: with the parallel fingers of the sequencer's inv_2, inv_4 and buf_8 cells merged into one device each (64 fewer transistors, the same circuit) the transient took 3 % less time, and with each dlygate4sd3 replaced as well by a two-stage cell of four transistors (144 fewer, its delay not matched) 7 % less. The sequencer's transistors are therefore not the lead that the earlier rounds named.
+- Block decks: starting model_gap_pct's three block decks beside the transient (tried in sdm/modulator_bench.py) saves no CPU time and would put up to 32 ngspice of about 0.65 GB each on the 24 GB machine at the start of CI, so it was taken out again.
+- Tolerance: chgtol 1e-15 with 1 ns clk edges, and chgtol 1e-16 with a tanh clock that has no breakpoints, bring the logic's small charges under the truncation-error control, but they took 9,876 and 10,158 points against 5,216 and about 1.6 times the CPU time.
+- The same day, runs of the long benches (`signoff sim`, one thread each, up to twenty processes on the eight cores) took: halfref 4.8 CPU minutes at tt in fast mode without mismatch (alone; 15,825 points, 27 % of them rejected, 3,472 equations) and 6.7 on average at ss_cold and ff_hot in both modes; at tt, dac_levels 15.8, reset_ramp 9.6, halfref_start 4.3 and model 5.4 a run. The CI run of 927c5f5 had 14.4, 8.8 and 5.5 CPU minutes a run for dac_levels, reset_ramp and model, so its CPU minutes were not inflated much by its schedule either.
+
+The landing of 1397f32 passed the 120 minutes as well; its CI had begun 51 deck runs at 110 minutes. CI runs on the submitting session's own machine right after the stop, so its time is this machine's. This round ran the decks by hand with the sign-off tool's own start-up file (ngspice's hsa mode for the kit; without it the halfref deck at tt read the generator's vdda current as 444 in place of 522 uA and took a third less time, so hand runs without it do not stand for the tool's).
+- Since the last landing: `signoff sim signoff/halfref.toml halfref --corner tt --at lp=0 --samples 0` took 436 CPU seconds at 1397f32 and 561 at a2d94f5, side by side, and a copy of the whole-modulator deck at tt in fast mode cut to 40 fs clocks (by hand, without the start-up file) 475 against 532. So each run is cheaper than at the last landing, which took 102.6 minutes, and the CI run of 4325692 spent about twice the CPU minutes of the CI run of 24f8029 on each bench: the machine's speed, not the work, moved the CI time past 120 minutes. The same copy run alone took 475 s as well, so the load beside it did not set its time.
+- Falling clk edges: with a fall time of 1 ns or 3 ns in place of 100 ps the 40-clock copy took 478 and 457 s against 475 s, and the halfref deck at tt 468 against 436 s. Their points cost little.
+- KLU in the halfref deck: 426 against 436 s at tt in fast mode, and the low-power run was stopped unfinished after 9.7 CPU minutes, more than the 8.8 it takes without KLU. Not taken.
+- Eight samples in place of twelve in the halfref deck: 333 against 436 s, but the level moved by 19 uV (error_pct 0.0069 against 0.0045 % at tt in fast mode, 25 uV of drift over the last sample). Not taken.
+- Device bypass on the 40-clock copy, with the start-up file: 456 against 584 s, 22 % less. In the 12 running clocks before the second reset the two runs took other codes from the fourth clock on, and after it x1 moved apart from 0.1 mV at the first clock to 1.4 to 2.6 mV ten to twenty clocks later, with codes parting at some clocks. Not taken.
+- Delay cells: with the sequencer's 24 dlygate4sd3 cells replaced in the tool's cell netlists by a two-stage cell (an inverter of 0.42 um width and 1.5 um length, then the kit cell's output inverter; 4 transistors in place of 8), the halfref deck at tt took 323 against 474 s (32 % less; level 399.990 against 400.036 mV), the 40-clock copy 516 against 584 s (12 % less), and `dac_levels` at tt in fast mode 1026 against 1160 s (12 % less; error_pct 0.0265 against 0.0324 %). The delays of such a cell do not follow the kit's cell over the corners. One cell loaded by the next (ngspice, kit models): the kit's cell takes 0.40 ns at tt, 0.31 to 0.35 ns at ss_cold and 0.29 to 0.30 ns at ff_hot; the two-stage cell closest to it at tt (an input nfet of 2 um length, a 1 um wide pfet of 1 um length) takes 0.46 / 0.50 ns (rising / falling) at tt, 0.60 / 0.86 ns at ss_cold and 0.39 / 0.34 ns at ff_hot, and with an input pfet of 0.5 or 0.6 um length the falling delay at ss_cold is 0.18 or 0.94 ns, so the kit's pfet bins there leave no smooth choice. At ss_cold every delay of the sequencer would about double and cut into the settling windows that halfref_error already misses there. Not taken; a sequencer with fewer slow delay stages is the lead this round leaves.
+
+The split of the CI run of d8f000a (1252.8 CPU minutes, README, CI time) between the specification's rows and our own, from its per-bench CPU minutes: the eight whole-modulator runs (dc_mean, dc_mean_tt, dc_mean_mismatch, model_agreement, model_agreement_mismatch, idd_fast and idd_lp) 618.5; the halfref row's 30 runs about 268 (277.1 for 31, the nominal run of halfref_error_nominal taken at an equal share); the model's nine runs of sndr_fast, sndr_lp and sfdr_lp about 80 (97.2 for 15, where the six fast-mode runs of sndr_fast_hot_low_supply spanned about 3.5 minutes of wall time in their folders against about 10.5 for a run of both modes, so each was taken as a third); halfref_ota, ota1, ota2, startup, the decimator, DRC and the cell netlists 12.7. That is about 980 CPU minutes, which fill the 8 cores for about 122 minutes before any row of our own runs. The rows and faults of our own took about 255 (dac_levels 108.6, reset_ramp 64.3, halfref_start 24.3, the sequencer 7.3, the model's six runs about 18, the nominal halfref run about 9, the faults about 26). None of the cuts above takes a figure-neutral share of that, and CI needs about 40 % less CPU time to finish within 100 minutes at that speed. Leaving out every row of our own would still not bring CI under 120 minutes on this machine; only fewer runs of the specification's rows, cheaper runs of them or a faster machine would. On 2026-12-27 `signoff sim signoff/halfref.toml halfref --corner tt --at lp=0` (the nominal run and samples 1 to 5, one ngspice thread each, nothing else running) took 41.2 CPU minutes, 412 s a run, against 436 s for the nominal run alone the round before, so the machine ran at about the speed of the CI run of d8f000a.
+
 ## Start from a supply ramp
 
 benches/reset_ramp.sp starts the whole modulator from a 2 us ramp of vdda, vccd, the references, vcm and the input (0.3 of full scale), with clk running, and releases rst_n a third of the way into a clock period once the bias has had 30 fs clocks (fast mode) to settle. It reads x1 and x2 before every phase 1 and the code during it, and compares each integration with the loop equations. The first fs clock from which every integration is within 1 % of a level step is valid_clock. It also counts the phases 1 with other than one level per side selected, and the phases 2 with any selected (reset_one_level).
 
 | Corner | valid_clock fast / lp | worst x1 / x2 step after clock 10, fast (% of a level step) | select faults |
 |---|---|---|---|
-| tt | 5 / 2 | 0.39 / 0.30 | 0 |
-| ss_cold | 5 / 4 | 0.12 / 0.53 | 0 |
-| ff_hot | 5 / 3 | 0.30 / 0.32 | 0 |
+| tt | 4 / 0 | 0.38 / 0.36 | 0 |
+| ss_cold | 4 / 4 | 0.27 / 0.56 | 0 |
+| ff_hot | 5 / 0 | 0.48 / 0.55 | 0 |
 
-These come from `signoff sim signoff/modulator.toml reset_ramp --corner C --at lp=0,1` on the schematic with the start-up device of halfref_ota (doc/halfref.md). So the first code that follows the loop is the fifth after the release in either mode, and a decimator must treat the words that hold the first five codes as invalid. Before the start-up device the generator's replica branch stayed without current after the ramp, and the ±1 levels were wrong for more than 40 clocks at ss_cold and for 28 at tt in fast mode.
+These come from the CI run of 927c5f5 (generator extracted, 24 fs clocks after release). So the first code that follows the loop is at the latest the sixth after the release in either mode, counting the first as clock 0, and a decimator must treat the words that hold the first six codes as invalid. The deck takes a maximum step of 5 ns in both modes. With lp, its earlier tclk/5 (20 ns) let one 9 ns step flip the first flop of the sequencer's reset synchronizer at ff_hot in the CI run of 86cd546, which read 44 select faults (doc/sequencer.md). Before the start-up device of halfref_ota (doc/halfref.md) the generator's replica branch stayed without current after the ramp, and the ±1 levels were wrong for more than 40 clocks at ss_cold and for 28 at tt in fast mode.
 
 ## Design failures
+
+With p1e driven from the early tap, the planted fault half_switch_narrow (the +1 switch pfet of int1_network at 1.2 um in place of 12 um) was not caught in the CI run of 927c5f5: sndr_fast_tt read 68.18 and 66.96 dB with it, against 59.74 dB before. The far plates now open before the plate switches, so the narrow switch moves the +1 level by only 0.031 and 0.039 % of Vr. The fault is kept as it is and listed as a miss on signoff/pending, because dac_linearity, which would see it, fails at tt without it.
 
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 16 clocks and was not affected.
 
@@ -130,11 +153,11 @@ The old note blamed a dip of the half level while p1e_b rises, but a dip would m
 
 Two things come out of it. The generator's output is not held through the edge. Before p1e_b moves the plates sit on their levels within 0.02 %, but by the time the far plate opens the half level has risen by 1.1 to 1.4 mV (0.11 to 0.18 %), so a rise, not a dip, as the review said. The integrator side has an error of its own. With a stiff vh the sampled Cd1 voltage of every nonzero code is too large by about the same amount (0.26 to 0.28 % at tt for both v = ±1 and ±2), while the v = 0 codes are right within 0.002 %. An error that does not scale with the level is what the endpoint fit turns into a ±1 error, and at tt it is 0.22 % with the stiff source. At the same instant the far plates are 0.8 to 1.9 mV apart for nonzero codes and 0.02 mV apart for v = 0, so the far-plate switch is still carrying charge that depends on the code when it opens. At tt the two effects partly cancel, which is why the circuit reads 0.079 % there and would read more with either one removed. At ff_hot the integrator side is small (0.018 % with the stiff source) and the generator's rise sets the error. A first try at the edge order was run on copies of the same decks, with 4 and 7 more delay cells between the early and late taps of the phase 1 line (p1 and p1_b later than p1e, the generator's phases with them). error_pct went from 0.080 to 0.078 and 0.074 % at tt and from 0.086 to 0.071 and 0.067 % at ff_hot, but from 0.006 to 0.022 and 0.029 % at ss_cold, all in fast mode, so the delay alone is not the repair. So both sides have to be mended. The generator needs a lower impedance at vh through the p1e and p1 edges, and the far-plate turn-off must stop depending on the code (for example a far-plate switch with matched impedance on both sides, or a longer gap between p1e and p1 so the plates have settled before the far plate opens).
 
-The integrator side follows the edge order. A sequencer that drives p1e straight from the early tap with a buf_8, and p1e_b with an inv_4, in place of p1e through one inv_2 behind p1e_b (doc/sequencer.md), was tried on copies of the dac_levels decks of the CI run of 24f8029: error_pct 0.034 / 0.023 % at tt, 0.018 / 0.011 % at ss_cold and 0.014 / 0.0065 % at ff_hot (fast / lp), against 0.080 / 0.052, 0.006 / 0.024 and 0.086 / 0.135 %, wrong_codes 0. In a clean-clone CI run of that sequencer (commit f49a407, stopped after 57 minutes for lack of session time) the model read sndr_lp 74.15 to 75.49 dB at tt, 77.64 to 78.65 dB at ff_hot and 77.94 to 80.02 dB at ss_cold, and sndr_fast 67.58 dB or more. The eight whole-modulator runs read mean errors of 0.041 to 0.167 %, within the 1 % of dc_mean, but model_gap_pct was 1.608 % at ss_cold in fast mode against 0.5 %, a row met before (0.015 %), and 0.03 to 0.18 % elsewhere. The change is not in the circuit, because it breaks the model's agreement at ss_cold, whose cause (the earlier p1e rise, which leaves 2.1 ns between p2 falling and the far plate closing there, or a block deck of the model) is not found yet. What is left at tt (the ±1 codes off by 0.033 % with opposite signs) has not been split between the generator and the integrator with the new edges.
+The integrator side follows the edge order, and the sequencer now drives p1e straight from the early tap with a buf_8, and p1e_b with an inv_4, in place of p1e through one inv_2 behind p1e_b (doc/sequencer.md). In the CI run of 927c5f5 the dac_levels deck reads error_pct 0.032 / 0.023 % at tt, 0.013 / 0.010 % at ss_cold and 0.017 / 0.007 % at ff_hot (fast / lp), against 0.075 / 0.045, 0.004 / 0.024 and 0.078 / 0.123 % before, with wrong_codes 0, so only tt misses the row's 0.02 %. The same sequencer had been tried on an earlier circuit (commit f49a407, a CI run stopped after 57 minutes), where model_gap_pct read 1.608 % at ss_cold in fast mode. On the present circuit that run reads 0.064 %, and the eight whole-modulator runs read model_gap_pct 0.04 to 0.18 %. They read mean errors of 0.04 to 0.56 % of full scale, though, against 0.01 to 0.31 % before, and at tt with lp and in tt sample 2 the step fit finds a leak of 0.53 and 0.54 % a clock, against 0.01 to 0.04 % in the other runs. p1e now rises 1.78 ns after p2 falls at tt (3.87 ns before), while the complement p2_b is still on its way up, so the far plates may reach vcm before integrator 1's phase 2 switches are fully off. That is not traced yet. A p1e that rises from the late tap and falls from the early one would keep the old gap at the rise.
 
 ## Open
 
-dac_linearity is not met. The dac_levels deck now runs at reltol 1e-4, because at the default 1e-3 the level read for one code moved from one occurrence to the next by more than the row's limit (a scratch copy at 1e-4 read 0.13 % at tt where the deck at 1e-3 read 0.016 %). With the generator's phase-1 switches as single native nfets (doc/halfref.md) and the deck at 1e-4, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot` on the schematic gives:
+dac_linearity is met at ss_cold and ff_hot and not at tt, 0.032 / 0.023 % in fast / low-power mode in the CI run of 927c5f5, since p1e lets go of the far plates first. At ff_hot in fast mode it reads 0.0167 %, 0.0033 % under the limit, which is more than the 0.0024 % by which reltol 3e-4 moved any code against 1e-4 (below), so the deck stays at 3e-4. The history of the row follows. The dac_levels deck ran at reltol 1e-4, because at the default 1e-3 the level read for one code moved from one occurrence to the next by more than the row's limit (a scratch copy at 1e-4 read 0.13 % at tt where the deck at 1e-3 read 0.016 %). With the generator's phase-1 switches as single native nfets (doc/halfref.md) and the deck at 1e-4, `signoff sim signoff/modulator.toml dac_levels --corner tt,ss_cold,ff_hot` on the schematic gives:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
