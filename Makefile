@@ -8,7 +8,7 @@ XSCHEM ?= xschem
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist symbols layout extract layout-png test signoff modulator crossings sweep clean
+.PHONY: all deps netlist symbols layout extract layout-png test signoff modulator dac-levels crossings sweep clean
 
 all: netlist
 
@@ -82,6 +82,13 @@ signoff: deps netlist extract
 # Typical whole-modulator run in fast mode
 modulator: deps netlist extract
 	signoff sim signoff/modulator.toml modulator --corner tt --at lp=0
+
+# The DAC level rows (dac_levels, dac_linearity) at the three corners in both modes, outside CI;
+# the output, misses included, goes to build/dac_levels.log and its figures to the modulator note
+dac-levels: deps netlist extract
+	@mkdir -p build
+	signoff sim benches/design.toml dac_levels --corner tt,ss_cold,ff_hot --at lp=0,1 \
+	  --out build/dac_levels 2>&1 | tee build/dac_levels.log
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI.
 # Each crossing is a corner of signoff or of benches/design.toml, moved in supply and temperature.

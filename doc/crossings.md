@@ -15,7 +15,7 @@ The sign-off corners put slow with cold and fast with hot. The specification's r
 
 ## Results
 
-Fast mode / low-power mode in each cell. Rows marked with a limit are the locked or own rows of signoff/modulator.toml and signoff/halfref.limits.toml; the others are design targets (ota_int1 60 dB, ota_int2 50 dB). The halfref_ota and halfref rows were run again after the generator's amplifier was resized (doc/halfref.md, Settling under mismatch), on commit 670eebf, with the same commands for those two benches alone (`--out build/crossings/NAME_halfref_ota` and `NAME_halfref`). The ota1 rows come from the same command for that bench alone, run after ota_int1's outputs were moved to 0.79 vcm (doc/amplifiers.md), on the circuit of 2d355a9. The dac_levels and sequencer rows come from their commands alone on the circuit of 927c5f5, with p1e driven from the sequencer's early tap (doc/sequencer.md). The model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply of signoff/modulator.toml, worst of samples 1 to 3 in the CI run of 927c5f5 (generator extracted with its fingers merged).
+Fast mode / low-power mode in each cell. Rows marked with a limit are the locked or own rows of signoff/modulator.toml, benches/design.toml (the DAC level rows) and signoff/halfref.limits.toml; the others are design targets (ota_int1 60 dB, ota_int2 50 dB). The halfref_ota and halfref rows were run again after the generator's amplifier was resized (doc/halfref.md, Settling under mismatch), on commit 670eebf, with the same commands for those two benches alone (`--out build/crossings/NAME_halfref_ota` and `NAME_halfref`). The ota1 rows come from the same command for that bench alone, run after ota_int1's outputs were moved to 0.79 vcm (doc/amplifiers.md), on the circuit of 2d355a9. The dac_levels and sequencer rows come from their commands alone on the circuit of 927c5f5, with p1e driven from the sequencer's early tap (doc/sequencer.md). The model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply of signoff/modulator.toml, worst of samples 1 to 3 in the CI run of 927c5f5 (generator extracted with its fingers merged).
 
 | Figure | Limit | slow_hot | slow_cold_high_supply | fast_hot_low_supply |
 |---|---|---|---|---|

@@ -66,19 +66,19 @@ The corners of every table are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
 
 ## Electrical characteristics
 
-Min and max are over the three corners, and over the mismatch samples where a row has them. Typ is tt without mismatch where there is such a run, otherwise the worst tt sample.
+Min and max are over the three corners, and over the mismatch samples where a row has them; the fast-mode SNDR row also takes in the two crossings of the supply and temperature ranges that the corners leave out (1.62 V and 85 C with fast and with slow transistors). Typ is tt without mismatch where there is such a run, otherwise the worst tt sample.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3 | 68.27 | 68.27 | 71.04 | 66 min | model, CI |
-| SNDR, fast mode, at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.95 / 69.72 | | 70.45 / 70.54 | 66 min | model, CI |
+| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3, at the three corners and at 1.62 V and 85 C with fast and with slow transistors | 68.27 | 68.27 | 71.04 | 66 min | model, CI |
+| of which at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.95 / 69.72 | | 70.45 / 70.54 | 66 min | model, CI |
 | SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 74.37 (unmet) | 76.23 | 80.64 | 76 min | model, CI |
 | SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 77.13 | 78.88 | 91.08 | 85 (stretch) | model, CI |
 | Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.103 / 0.044 | 0.151 / 0.559 | 0.173 / 0.559 | 1 % FS max | schematic, generator extracted, CI |
 | Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.413 | 1 % FS max | schematic, generator extracted, CI |
 | Model against transistors, fast / lp | same DC input and clocks | 0.064 / 0.043 | 0.153 / 0.180 | 0.180 / 0.180 | 0.5 % FS max | model and schematic, CI |
 | Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.162 | | 0.174 | 0.5 % FS max | model and schematic, CI |
-| Half-level error, fast / lp | worst of 5 samples | 0.0119 / 0.0069 | 0.0119 / 0.0159 | 0.0244 (unmet) / 0.0159 | 0.02 % of Vr max | extracted, CI |
+| Half-level error, fast / lp | worst of 5 samples | 0.0120 / 0.0069 | 0.0120 / 0.0160 | 0.0253 (unmet) / 0.0160 | 0.02 % of Vr max | extracted, `signoff sim` of the halfref row (Half level and DAC levels over mismatch) |
 | Half-level error without mismatch | tt fast | | 0.0045 | | 0.02 % of Vr max | extracted, CI |
 | DAC level error, worst code, fast / lp | endpoint fit, 16 codes | 0.013 / 0.007 | 0.032 / 0.023 | 0.032 / 0.023 | 0.02 % of Vr max (our own, unmet at tt) | schematic, generator extracted, CI |
 | Half level after a supply-ramp start, fast / lp | fs clock 4 after release | 0.0088 / 0.0053 | 0.0088 / 0.0211 | 0.0904 / 0.0211 | 1 % of Vr/2 max (our own) | schematic, generator extracted, CI |
@@ -123,13 +123,13 @@ At 0 dBFS the loop overloads, so the usable input is -3 dBFS and below.
 
 ## Half level and DAC levels over mismatch
 
-The half-level error of the extracted generator over the five mismatch samples of CI, in % of Vr:
+The half-level error of the extracted generator over the five mismatch samples, in % of Vr, from `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 5` with the bench's .ic start and 9 samples (doc/halfref.md, Bench settling):
 
 | Corner | Fast mode, samples 1 to 5 | Low-power mode, samples 1 to 5 |
 |---|---|---|
-| tt | 0.0119, 0.0000, 0.0024, 0.0085, 0.0112 | 0.0141, 0.0106, 0.0072, 0.0159, 0.0108 |
-| ss_cold | 0.0084, 0.0139, 0.0039, 0.0171, 0.0244 | 0.0018, 0.0054, 0.0001, 0.0138, 0.0034 |
-| ff_hot | 0.0179, 0.0175, 0.0104, 0.0073, 0.0058 | 0.0069, 0.0047, 0.0009, 0.0032, 0.0026 |
+| tt | 0.0120, 0.0002, 0.0024, 0.0083, 0.0111 | 0.0140, 0.0106, 0.0072, 0.0160, 0.0109 |
+| ss_cold | 0.0078, 0.0148, 0.0034, 0.0143, 0.0253 | 0.0018, 0.0052, 0.0001, 0.0137, 0.0034 |
+| ff_hot | 0.0178, 0.0176, 0.0105, 0.0073, 0.0058 | 0.0069, 0.0049, 0.0007, 0.0031, 0.0026 |
 
 The DAC levels that integrator 1 integrates, from the model bench's DAC deck in each mismatch sample, in V for Vr = 0.8 V (the ideal +1 level is 0.4 V and the +2 level 0.8 V):
 
@@ -189,7 +189,7 @@ These rows of signoff/pending are open, and the datasheet's figures are those of
 
 - The ±1 DAC levels as integrator 1 integrates them are off by up to 0.032 % of Vr at tt in fast mode and 0.023 % in low-power mode, against our own 0.02 %, and within it at ss_cold and ff_hot (doc/modulator.md).
 - Low-power SNDR is 74.37 dB at ss_cold in mismatch sample 2 against 76 dB (79.91 and 80.64 dB in the other two), where the model's DAC deck puts the +1 level 0.69 mV above half the +2 level.
-- The half level misses in fast mode at ss_cold, 0.0244 % in sample 5 against 0.02 %.
+- The half level misses in fast mode at ss_cold, 0.0253 % in sample 5 against 0.02 %, on a settled level.
 - The bitstream mean error at tt in low-power mode is 0.56 % of full scale, within the 1 % of the specification but up from 0.07 % before p1e was driven from the sequencer's early tap, and the whole-modulator runs there and in tt sample 2 fit integrator 1 with a leak of about 0.5 % a clock. The cause is not traced (doc/modulator.md).
 - SFDR in low-power mode is 77.1 to 91.1 dB against the 85 dB stretch goal, which only ff_hot meets in all three samples.
 - The generator's supply tracks are not strapped, and the extraction has no wire resistance (design review G5).

@@ -79,9 +79,22 @@ Note that the ref and vcm switches of C1 and C2 are sized as a pair. When s2 and
 
 ## Bench
 
-benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held), reset is released 4.37 clocks in, and 12 samples follow (1.4 us in fast mode, 5.5 us with lp). The bench ran 16 samples before, and 10 samples were tried against 16 on the schematic in fast mode without mismatch: the level agreed within 0.8 uV at tt and 0.3 uV at ss_cold, for a third less CPU time, so 12 leaves margin (drift over the last sample 1.1 and 6.6 uV at sample 10, `signoff sim signoff/halfref.toml halfref --schematic --corner tt,ss_cold --at lp=0 --samples 0` on a copy with the shorter run). Two cheaper settings were tried for CI time on copies of the deck, extracted and with mismatch. A maximum step of tclk/100 in place of tclk/250 read both tt samples in fast mode within 1 uV and saved 12 % of the time. With reltol 3e-4 as well, five samples at ss_cold in fast mode moved by up to 27 uV against the CI run of 677a1c9, which is too much of the 160 uV limit, so the deck keeps 1e-4 and tclk/250.
+benches/halfref.sp runs the generator as it sits in the modulator. Its bias is the ibh leg of a schematic bias_gen (ib1 and ib2 return to vdda), and its phases come from a schematic sequencer, both included as plain SPICE with the kit's sky130_fd_sc_hd cells and not listed as cells in signoff/halfref.toml. clk (100 ps edges through 50 ohm, 40 MHz in fast mode and 10 MHz with lp), rst_n and lp come through the source impedances of spice/sd_modulator.sp and benches/dac_levels.sp, and vdda and vccd through 0.2 ohm. Every phase line carries the estimated wire of spice/sd_modulator.sp and the gate loads of int1_network and int2_network from doc/networks.md (for example 0.53 pF plus 60 fF on p1_b and p1e_b), and lat, lat_b and fs_clk the loads of benches/dac_levels.sp. The hold capacitors and the Cd1 load with its switches are as before. The .op is taken in reset (slot 2 held) with the amplifier's outputs, its CMFB gate line and the hold capacitors started near their running values by .ic, reset is released 4.37 clocks in, and 9 samples follow (1.1 us in fast mode, 4.3 us with lp); Bench settling below has the reason and the runs. Two cheaper settings were tried for CI time on copies of the deck, extracted and with mismatch. A maximum step of tclk/100 in place of tclk/250 read both tt samples in fast mode within 1 uV and saved 12 % of the time. With reltol 3e-4 as well, five samples at ss_cold in fast mode moved by up to 27 uV against the CI run of 677a1c9, which is too much of the 160 uV limit, so the deck keeps 1e-4 and tclk/250.
 
 The complement phase lines lead the true lines by one inverter and rise slowly under their gate loads (p1e_b takes about 3 ns at tt), so the end of phase 1 is not one edge. The bench reads the level 0.2 ns before the first of those edges (p1e_b leaving vss, taken as 1 % of vccd), which is the settled level the old bench read before its ideal edges, and x 0.2 ns before s2e_b leaves vss. It also prints vh_edge_mv, the level where p1e crosses vccd/2, which is what integrator 1 freezes, and cm_mv, drift_uv (change over the last sample) and idd_ua (the generator's own vdda current).
+
+### Bench settling
+
+In reset the phases are held, and the switched CMFB of halfref_ota has no DC path, so the .op left the amplifier's output common mode wherever the leakage of its switches put it: 83 mV at tt and 237 and 263 mV at ss_cold in fast mode (samples 1 and 5), against a running 884 to 890 mV. The first samples kicked it up, it settled with a time constant of about 1.5 samples, and the level followed it. Copies of the tool's decks (extracted, reltol 1e-4, maximum step tclk/25, fast mode) that print the level 0.2 ns before p1e_b leaves vss at every sample, run alone by ngspice with the tool's start-up file:
+
+| Run | tt, no mismatch | ss_cold, sample 1 | ss_cold, sample 5 |
+|---|---|---|---|
+| from the reset .op, sample 12 (the bench before) | 400.0365 mV, drift -0.8 uV | 399.9328 mV, drift 3.3 uV | 399.8045 mV, drift -6.3 uV |
+| from the reset .op, sample 24 | 400.0360 mV | 399.9360 mV | 399.7978 mV |
+| with the .ic, sample 9 (the bench now) | 400.0361 mV, drift -0.5 uV | 399.9369 mV, drift -0.8 uV | 399.7970 mV, drift 1.5 uV |
+| with the .ic, sample 16 | 400.0360 mV | 399.9346 mV | 399.7978 mV |
+
+With the .ic the output common mode starts 20 to 40 mV from its running value in place of 0.6 to 0.8 V, and at sample 9 the level is within 0.9 uV of the level after 24 samples from the reset .op, where the bench before read sample 5 at ss_cold 6.7 uV short of it (0.0244 against 0.0252 % of Vr), with a drift of up to 25.5 uV over its last sample in that corner's five draws (`signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` on 2751150). The whole row with the new bench, `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 5` (extracted), reads the worst sample at 0.0120 / 0.0160 % at tt, 0.0253 / 0.0137 % at ss_cold and 0.0178 / 0.0069 % at ff_hot (fast / lp), against 0.0119 / 0.0159, 0.0244 / 0.0138 and 0.0179 / 0.0069 % with the bench before (CI run of 927c5f5), and the drift over the last sample is at most 4.1 uV in any of the 30 runs. Outside ss_cold in fast mode every one of the 25 draws moved by 0.0002 % of Vr (1.6 uV) or less; at ss_cold in fast mode the five draws moved by -0.0028 to +0.0009 % (sample 4 by 22 uV), the draws that had not settled in the bench before. Without mismatch the row halfref_error_nominal reads 0.0045 % at tt in fast mode with either bench (0.0045438 %). A run of 9 samples is about 43 clock periods of the 55 of 12 samples, and the 16-sample decks took 545 to 578 CPU seconds against 823 to 863 for 24, so a run takes about a fifth less time.
 
 ## Results
 
@@ -271,6 +284,7 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | CI over its time (the run after the model and decimator round was stopped at 120 minutes) with the halfref bench at 4.6 to 9 CPU minutes a run, 42 runs in CI | ngspice takes the output step (tclk/250) as its maximum step when none is given, so every phase was cut into 0.1 ns steps (0.4 ns with lp) | a maximum step of tclk/25. `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0,1 --samples 2`, extracted, both settings side by side: error_pct 0.02174 / 0.02158 % against 0.02243 / 0.02101 % in fast mode (samples 1 / 2) and 0.01668 / 0.00791 % against 0.01679 / 0.00788 % with lp, in 5.6 against 7.1 to 8.0 minutes (fast) and 5.9 against 9.0 minutes (lp). At tt in fast mode, samples 1 and 2 moved by +0.0002 and +0.0005 %. The row's figures carry about 0.0007 % of Vr from this setting |
 | KLU in the halfref bench, tried for CI time: a low-power run on the extracted generator at tt had not finished after 30 minutes, against about 5 minutes without it (it read the level within 0.4 uV of the default solver at tt in fast mode) | not traced; the default sparse solver is kept | benches/halfref.sp keeps the default solver, with a comment that says why |
 | reltol 3e-4 in the halfref bench, tried again for CI time with the maximum step of tclk/25 (37 % fewer iterations) | at ss_cold in fast mode the level still settles at the read point, and the looser tolerance moves it: error_pct 0.02245 / 0.02156 / 0.01165 / 0.00714 / 0.01284 % against 0.02243 / 0.02101 / 0.00864 / 0.00710 / 0.01274 % at reltol 1e-4 (samples 1 to 5, extracted, copies of the decks of the CI run of 34917a9 run side by side), so sample 3 moved by 24 uV of the 160 uV limit. With lp (sample 2) and at tt in fast mode (sample 1) it moved by 0.4 and 0.6 uV. trtol 20 at reltol 1e-4 moved sample 2 at ss_cold by 30 uV | reltol 1e-4 and trtol at its default are kept |
+| The bench read the level before it had settled: at ss_cold in fast mode the five draws still moved by up to 25.5 uV over their last sample, and sample 5 read 0.0244 % against 0.0252 % after 24 samples | the .op in reset, where the switched CMFB of halfref_ota has no DC path, left the amplifier's output common mode at 0.08 to 0.26 V, and it came up to its running 0.88 V over the first samples with a time constant of about 1.5 samples, taking the level with it | .ic on the outputs (0.885 V), the CMFB gate line (0.71 V) and the hold capacitors (vcm +- Vr/4), and 9 samples in place of 12: within 0.9 uV of the 24-sample level in three traced draws, about a fifth less CPU time a run (Bench settling) |
 | Eight samples in place of twelve with the hold capacitors started at the half level (.ic v(vhp) = 1.085 V, v(vhn) = 0.685 V), tried for CI time at ss_cold in fast mode (samples 1 to 5, extracted) | the slow start is not in Ch: after eight samples the level still moved by -379 to +77 uV over the last sample (25 uV at tt), and with twelve samples sample 2 read 0.02088 % with a drift of -31.5 uV, against 0.02101 % and -30.7 uV from the reset .op alone | the bench keeps twelve samples from the reset .op. The mode that carries the start is still to be found; the common-mode loop of the OTA, which starts from wherever .op leaves its gate line, is the first candidate |
 | The slow start of the halfref bench, looked for on the schematic at ss_cold in fast mode (samples 1 and 2, scratch copies of the deck with the OTA's gate line and outputs saved) | the reset .op leaves the OTA's outputs at 0.04 V and its gate line vcmfb at 0.81 V, since the switched CMFB gives the gate line no DC path, and after release the output common mode recovers through the refresh capacitors by about 0.45 a sample, with the level following it. A DC servo at the .op (vcmfb driven through 1e12 H to the output CM plus vbcm minus vcm, which leaves the refresh capacitors at their clocked charge) starts the outputs at 0.896 V: sample 2 then settles by sample 3 (0.0007 %), but sample 1 still reads 28 % low at the first sample, which kicks the output CM, and takes nine samples. With .ic on vhp and vhn as well, the first samples still read 12 and 36 % low | not taken; the bench keeps twelve samples from the reset .op. The first sample after release, not the hold capacitors or the gate line alone, carries the start |
 | Device bypass (`.options bypass=1`) in the halfref bench, tried for CI time on copies of the decks of the CI run of 39fd41e (extracted) and through `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` | it saved only 13 % of the CPU time (312 against 361 s at tt with lp, sample 1) and moved the level: by -8 and -10 uV in low-power mode (tt and ss_cold, sample 1), and by +17.9, +7.7, +3.5, -8.9 and +9.1 uV at ss_cold in fast mode (samples 1 to 5), with the drift over the last sample up from about 1 to 5 or 6 uV in low-power mode. In halfref_start it read 0.070 / 0.051 % at tt and 0.042 / 0.032 % at ss_cold against 0.007 / 0.022 % and 0.089 / 0.006 % without it | not taken in any generator deck |

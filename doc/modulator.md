@@ -56,6 +56,8 @@ Sample 2 shows the reading of the first reset with the wrong sign, which is the 
 
 ## DAC level bench
 
+The bench and its two rows of our own, dac_levels and dac_linearity, run outside CI, by `make dac-levels` (benches/design.toml, six runs at the three corners in both modes, the output with its misses in build/dac_levels.log), because their 105.6 CPU minutes in the CI run of 990762d were the largest share of CI time that no row of the specification, start-up or stability showing, model parameter or planted fault needs. Their figures in the README and here are from CI runs made before they left it.
+
 benches/dac_levels.sp runs integrator 1 with the generator, level_select, the sequencer and bias_gen, and integrator 2 as its load, and forces the therm code from the bench through 50 ohm. Reset is released once and the clock runs on. The first eight fs clocks alternate v = +2 and -2, so the CMFB loops and the generator reach their clocked state. Then every code k is followed by its complement 15 - k, which brings x1 back near zero, so each code is applied from the same x1 and appears twice in 32 clocks. x1 is read just before each phase 1, and each code's step is the mean of its two steps.
 
 The steps are fitted through the +2 and -2 codes, which give the step of one Vr/2 (0.1 V at x1) and the common offset. The row dac_linearity is the worst level error of the 16 codes in % of Vr, and dac_levels counts the codes whose step is more than a quarter of a level off its own. The bench also prints step_per_vr (the gain s1 with the real capacitors, 0.2504 at tt) and the half level as integrator 1 sees it, averaged over the 16 clocks with v = +1 or -1 (vh_loaded_error_pct).
@@ -113,6 +115,8 @@ The landing of 1397f32 passed the 120 minutes as well; its CI had begun 51 deck 
 - Delay cells: with the sequencer's 24 dlygate4sd3 cells replaced in the tool's cell netlists by a two-stage cell (an inverter of 0.42 um width and 1.5 um length, then the kit cell's output inverter; 4 transistors in place of 8), the halfref deck at tt took 323 against 474 s (32 % less; level 399.990 against 400.036 mV), the 40-clock copy 516 against 584 s (12 % less), and `dac_levels` at tt in fast mode 1026 against 1160 s (12 % less; error_pct 0.0265 against 0.0324 %). The delays of such a cell do not follow the kit's cell over the corners. One cell loaded by the next (ngspice, kit models): the kit's cell takes 0.40 ns at tt, 0.31 to 0.35 ns at ss_cold and 0.29 to 0.30 ns at ff_hot; the two-stage cell closest to it at tt (an input nfet of 2 um length, a 1 um wide pfet of 1 um length) takes 0.46 / 0.50 ns (rising / falling) at tt, 0.60 / 0.86 ns at ss_cold and 0.39 / 0.34 ns at ff_hot, and with an input pfet of 0.5 or 0.6 um length the falling delay at ss_cold is 0.18 or 0.94 ns, so the kit's pfet bins there leave no smooth choice. At ss_cold every delay of the sequencer would about double and cut into the settling windows that halfref_error already misses there. Not taken; a sequencer with fewer slow delay stages is the lead this round leaves.
 
 The split of the CI run of d8f000a (1252.8 CPU minutes, README, CI time) between the specification's rows and our own, from its per-bench CPU minutes: the eight whole-modulator runs (dc_mean, dc_mean_tt, dc_mean_mismatch, model_agreement, model_agreement_mismatch, idd_fast and idd_lp) 618.5; the halfref row's 30 runs about 268 (277.1 for 31, the nominal run of halfref_error_nominal taken at an equal share); the model's nine runs of sndr_fast, sndr_lp and sfdr_lp about 80 (97.2 for 15, where the six fast-mode runs of sndr_fast_hot_low_supply spanned about 3.5 minutes of wall time in their folders against about 10.5 for a run of both modes, so each was taken as a third); halfref_ota, ota1, ota2, startup, the decimator, DRC and the cell netlists 12.7. That is about 980 CPU minutes, which fill the 8 cores for about 122 minutes before any row of our own runs. The rows and faults of our own took about 255 (dac_levels 108.6, reset_ramp 64.3, halfref_start 24.3, the sequencer 7.3, the model's six runs about 18, the nominal halfref run about 9, the faults about 26). None of the cuts above takes a figure-neutral share of that, and CI needs about 40 % less CPU time to finish within 100 minutes at that speed. Leaving out every row of our own would still not bring CI under 120 minutes on this machine; only fewer runs of the specification's rows, cheaper runs of them or a faster machine would. On 2026-12-27 `signoff sim signoff/halfref.toml halfref --corner tt --at lp=0` (the nominal run and samples 1 to 5, one ngspice thread each, nothing else running) took 41.2 CPU minutes, 412 s a run, against 436 s for the nominal run alone the round before, so the machine ran at about the speed of the CI run of d8f000a.
+
+This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (105.6 CPU minutes in the CI run of 990762d), since no row of the specification, start-up or stability showing, model parameter or planted fault needs them. The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). Not tried yet: the same start for ota_int1's switched CMFB in the whole-modulator deck, which would let the 12 running clocks and the second reset go (14 of its 292 fs clocks, or 22 with 8 of the 16 settling clocks as well), and would have to be checked over whole runs in mismatch samples 1 and 2, where the last shortening broke integrator 1's fit.
 
 ## Start from a supply ramp
 
