@@ -11,7 +11,7 @@ Features:
 - sinc3 decimator with a word-valid flag across reset and mode changes
 - supply 1.62 to 1.98 V, -40 to 85 C
 
-Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst). In both runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
+Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst), and so did the CI run of 0d22c38 for every row's worst but the half level, which it reads with the halfref bench started near its running state (the half-level figures below are that run's). In both runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
 
 ## Block diagram
 
@@ -78,7 +78,7 @@ Min and max are over the three corners, and over the mismatch samples where a ro
 | Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.413 | 1 % FS max | schematic, generator extracted, CI |
 | Model against transistors, fast / lp | same DC input and clocks | 0.064 / 0.043 | 0.153 / 0.180 | 0.180 / 0.180 | 0.5 % FS max | model and schematic, CI |
 | Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.162 | | 0.174 | 0.5 % FS max | model and schematic, CI |
-| Half-level error, fast / lp | worst of 5 samples | 0.0120 / 0.0069 | 0.0120 / 0.0160 | 0.0253 (unmet) / 0.0160 | 0.02 % of Vr max | extracted, `signoff sim` of the halfref row (Half level and DAC levels over mismatch) |
+| Half-level error, fast / lp | worst of 5 samples | 0.0120 / 0.0069 | 0.0120 / 0.0160 | 0.0253 (unmet) / 0.0160 | 0.02 % of Vr max | extracted, CI run of 0d22c38 |
 | Half-level error without mismatch | tt fast | | 0.0045 | | 0.02 % of Vr max | extracted, CI |
 | DAC level error, worst code, fast / lp | endpoint fit, 16 codes | 0.013 / 0.007 | 0.032 / 0.023 | 0.032 / 0.023 | 0.02 % of Vr max (our own, unmet at tt) | schematic, generator extracted, CI |
 | Half level after a supply-ramp start, fast / lp | fs clock 4 after release | 0.0088 / 0.0053 | 0.0088 / 0.0211 | 0.0904 / 0.0211 | 1 % of Vr/2 max (our own) | schematic, generator extracted, CI |
@@ -123,7 +123,7 @@ At 0 dBFS the loop overloads, so the usable input is -3 dBFS and below.
 
 ## Half level and DAC levels over mismatch
 
-The half-level error of the extracted generator over the five mismatch samples, in % of Vr, from `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 5` with the bench's .ic start and 9 samples (doc/halfref.md, Bench settling):
+The half-level error of the extracted generator over the five mismatch samples, in % of Vr, from the CI run of 0d22c38 with the bench's .ic start and 9 samples (doc/halfref.md, Bench settling; `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 5` read the same 30 values):
 
 | Corner | Fast mode, samples 1 to 5 | Low-power mode, samples 1 to 5 |
 |---|---|---|
@@ -195,4 +195,4 @@ These rows of signoff/pending are open, and the datasheet's figures are those of
 - The generator's supply tracks are not strapped, and the extraction has no wire resistance (design review G5).
 - Not measured: the vcm and vccd currents, a mode change during operation, the -1 dBFS clipping margin at ss_cold and ff_hot.
 - ota_int2 falls below its 50 dB design target at 1.62 V and 85 C in fast mode, 38.8 dB with fast transistors, and the half level misses there without mismatch (0.0386 %, doc/crossings.md).
-- CI took 163 minutes on this machine in the run named above, on a slow day and with other runs beside it, and the landings of 2d355a9 and 254554a did not finish within the CI machine's 120 minutes, against a 100-minute budget.
+- CI takes longer than its 100-minute budget: 143.7 minutes on this machine in the CI run of 0d22c38, and the landings of 2d355a9 to af28194 did not finish within 120 minutes (README, CI time).

@@ -94,7 +94,7 @@ In reset the phases are held, and the switched CMFB of halfref_ota has no DC pat
 | with the .ic, sample 9 (the bench now) | 400.0361 mV, drift -0.5 uV | 399.9369 mV, drift -0.8 uV | 399.7970 mV, drift 1.5 uV |
 | with the .ic, sample 16 | 400.0360 mV | 399.9346 mV | 399.7978 mV |
 
-With the .ic the output common mode starts 20 to 40 mV from its running value in place of 0.6 to 0.8 V, and at sample 9 the level is within 0.9 uV of the level after 24 samples from the reset .op, where the bench before read sample 5 at ss_cold 6.7 uV short of it (0.0244 against 0.0252 % of Vr), with a drift of up to 25.5 uV over its last sample in that corner's five draws (`signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` on 2751150). The whole row with the new bench, `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 5` (extracted), reads the worst sample at 0.0120 / 0.0160 % at tt, 0.0253 / 0.0137 % at ss_cold and 0.0178 / 0.0069 % at ff_hot (fast / lp), against 0.0119 / 0.0159, 0.0244 / 0.0138 and 0.0179 / 0.0069 % with the bench before (CI run of 927c5f5), and the drift over the last sample is at most 4.1 uV in any of the 30 runs. Outside ss_cold in fast mode every one of the 25 draws moved by 0.0002 % of Vr (1.6 uV) or less; at ss_cold in fast mode the five draws moved by -0.0028 to +0.0009 % (sample 4 by 22 uV), the draws that had not settled in the bench before. Without mismatch the row halfref_error_nominal reads 0.0045 % at tt in fast mode with either bench (0.0045438 %). A run of 9 samples is about 43 clock periods of the 55 of 12 samples, and the 16-sample decks took 545 to 578 CPU seconds against 823 to 863 for 24, so a run takes about a fifth less time.
+With the .ic the output common mode starts 20 to 40 mV from its running value in place of 0.6 to 0.8 V, and at sample 9 the level is within 0.9 uV of the level after 24 samples from the reset .op, where the bench before read sample 5 at ss_cold 6.7 uV short of it (0.0244 against 0.0252 % of Vr), with a drift of up to 25.5 uV over its last sample in that corner's five draws (`signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` on 2751150). The whole row with the new bench, `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold,ff_hot --at lp=0,1 --samples 5` (extracted), reads the worst sample at 0.0120 / 0.0160 % at tt, 0.0253 / 0.0137 % at ss_cold and 0.0178 / 0.0069 % at ff_hot (fast / lp), against 0.0119 / 0.0159, 0.0244 / 0.0138 and 0.0179 / 0.0069 % with the bench before (CI run of 927c5f5), and the drift over the last sample is at most 4.1 uV in any of the 30 runs. Outside ss_cold in fast mode every one of the 25 draws moved by 0.0002 % of Vr (1.6 uV) or less; at ss_cold in fast mode the five draws moved by -0.0028 to +0.0009 % (sample 4 by 22 uV), the draws that had not settled in the bench before. Without mismatch the row halfref_error_nominal reads 0.0045 % at tt in fast mode with either bench (0.0045438 %). The CI run of 0d22c38 read the same 31 values. A run of 9 samples is about 43 clock periods of the 55 of 12 samples, and the 16-sample decks took 545 to 578 CPU seconds against 823 to 863 for 24, so a run takes about a fifth less time.
 
 ## Results
 
