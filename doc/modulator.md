@@ -116,7 +116,7 @@ The landing of 1397f32 passed the 120 minutes as well; its CI had begun 51 deck 
 
 The split of the CI run of d8f000a (1252.8 CPU minutes, README, CI time) between the specification's rows and our own, from its per-bench CPU minutes: the eight whole-modulator runs (dc_mean, dc_mean_tt, dc_mean_mismatch, model_agreement, model_agreement_mismatch, idd_fast and idd_lp) 618.5; the halfref row's 30 runs about 268 (277.1 for 31, the nominal run of halfref_error_nominal taken at an equal share); the model's nine runs of sndr_fast, sndr_lp and sfdr_lp about 80 (97.2 for 15, where the six fast-mode runs of sndr_fast_hot_low_supply spanned about 3.5 minutes of wall time in their folders against about 10.5 for a run of both modes, so each was taken as a third); halfref_ota, ota1, ota2, startup, the decimator, DRC and the cell netlists 12.7. That is about 980 CPU minutes, which fill the 8 cores for about 122 minutes before any row of our own runs. The rows and faults of our own took about 255 (dac_levels 108.6, reset_ramp 64.3, halfref_start 24.3, the sequencer 7.3, the model's six runs about 18, the nominal halfref run about 9, the faults about 26). None of the cuts above takes a figure-neutral share of that, and CI needs about 40 % less CPU time to finish within 100 minutes at that speed. Leaving out every row of our own would still not bring CI under 120 minutes on this machine; only fewer runs of the specification's rows, cheaper runs of them or a faster machine would. On 2026-12-27 `signoff sim signoff/halfref.toml halfref --corner tt --at lp=0` (the nominal run and samples 1 to 5, one ngspice thread each, nothing else running) took 41.2 CPU minutes, 412 s a run, against 436 s for the nominal run alone the round before, so the machine ran at about the speed of the CI run of d8f000a.
 
-This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (105.6 CPU minutes in the CI run of 990762d), since no row of the specification, start-up or stability showing, model parameter or planted fault needs them. The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). Not tried yet: the same start for ota_int1's switched CMFB in the whole-modulator deck, which would let the 12 running clocks and the second reset go (14 of its 292 fs clocks, or 22 with 8 of the 16 settling clocks as well), and would have to be checked over whole runs in mismatch samples 1 and 2, where the last shortening broke integrator 1's fit.
+This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (DAC level bench, above). The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). Not tried yet: the same start for ota_int1's switched CMFB in the whole-modulator deck, which would let the 12 running clocks and the second reset go (14 of its 292 fs clocks, or 22 with 8 of the 16 settling clocks as well), and would have to be checked over whole runs in mismatch samples 1 and 2, where the last shortening broke integrator 1's fit.
 
 ## Start from a supply ramp
 
