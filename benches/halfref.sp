@@ -15,15 +15,11 @@
 .param tclk={lp > 0.5 ? 100n : 25n}
 .param trelease={4.37*tclk}
 .param samples=9
-* The operating point is taken in reset with the phases held, where the switched CMFB of halfref_ota
-* has no DC path, so it left the amplifier's output common mode at 0.08 to 0.26 V (tt, ss_cold), and
-* the first samples kicked it up to its running 0.88 V with a time constant of about 1.5 samples; the
-* level followed it and was still moving by up to 25 uV a sample after 12 samples at ss_cold. So
-* the operating point starts the outputs, the CMFB gate line and the hold capacitors near their
-* running values, and 9 samples follow (doc/halfref.md, Bench settling). The gate line is
-* xota.vcmfb in the schematic and xota_vcmfb in the extracted netlist; the sign-off tool writes the
-* first as the second when it runs the extracted netlist, and ngspice ignores a name that the
-* netlist does not have, with a warning.
+* The reset .op leaves the switched CMFB of halfref_ota without a DC path and its output common mode
+* far from its running 0.88 V, so the outputs, the CMFB gate line and the hold capacitors start near
+* their running values, and 9 samples then settle the level (doc/halfref.md, Bench settling). The gate
+* line is xota.vcmfb in the schematic and xota_vcmfb extracted; the sign-off tool writes the first as
+* the second in an extracted run, and ngspice ignores a name the netlist lacks, with a warning.
 .ic v(xdut.op)=0.885 v(xdut.on)=0.885 v(vhp)=1.085 v(vhn)=0.685
 .ic v(xdut.xota_vcmfb)=0.71 v(xdut.xota.vcmfb)=0.71
 .param tstop={trelease + (4*samples + 3)*tclk}

@@ -284,7 +284,7 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | CI over its time (the run after the model and decimator round was stopped at 120 minutes) with the halfref bench at 4.6 to 9 CPU minutes a run, 42 runs in CI | ngspice takes the output step (tclk/250) as its maximum step when none is given, so every phase was cut into 0.1 ns steps (0.4 ns with lp) | a maximum step of tclk/25. `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0,1 --samples 2`, extracted, both settings side by side: error_pct 0.02174 / 0.02158 % against 0.02243 / 0.02101 % in fast mode (samples 1 / 2) and 0.01668 / 0.00791 % against 0.01679 / 0.00788 % with lp, in 5.6 against 7.1 to 8.0 minutes (fast) and 5.9 against 9.0 minutes (lp). At tt in fast mode, samples 1 and 2 moved by +0.0002 and +0.0005 %. The row's figures carry about 0.0007 % of Vr from this setting |
 | KLU in the halfref bench, tried for CI time: a low-power run on the extracted generator at tt had not finished after 30 minutes, against about 5 minutes without it (it read the level within 0.4 uV of the default solver at tt in fast mode) | not traced; the default sparse solver is kept | benches/halfref.sp keeps the default solver, with a comment that says why |
 | reltol 3e-4 in the halfref bench, tried again for CI time with the maximum step of tclk/25 (37 % fewer iterations) | at ss_cold in fast mode the level still settles at the read point, and the looser tolerance moves it: error_pct 0.02245 / 0.02156 / 0.01165 / 0.00714 / 0.01284 % against 0.02243 / 0.02101 / 0.00864 / 0.00710 / 0.01274 % at reltol 1e-4 (samples 1 to 5, extracted, copies of the decks of the CI run of 34917a9 run side by side), so sample 3 moved by 24 uV of the 160 uV limit. With lp (sample 2) and at tt in fast mode (sample 1) it moved by 0.4 and 0.6 uV. trtol 20 at reltol 1e-4 moved sample 2 at ss_cold by 30 uV | reltol 1e-4 and trtol at its default are kept |
-| The bench read the level before it had settled: at ss_cold in fast mode the five draws still moved by up to 25.5 uV over their last sample, and sample 5 read 0.0244 % against 0.0252 % after 24 samples | the .op in reset, where the switched CMFB of halfref_ota has no DC path, left the amplifier's output common mode at 0.08 to 0.26 V, and it came up to its running 0.88 V over the first samples with a time constant of about 1.5 samples, taking the level with it | .ic on the outputs (0.885 V), the CMFB gate line (0.71 V) and the hold capacitors (vcm +- Vr/4), and 9 samples in place of 12: within 0.9 uV of the 24-sample level in three traced draws, about a fifth less CPU time a run (Bench settling) |
+| The bench read the level before it had settled: at ss_cold in fast mode the five draws still moved by up to 25.5 uV over their last sample, and sample 5 read 0.0244 % against 0.0252 % after 24 samples | the .op in reset, where the switched CMFB of halfref_ota has no DC path, left the amplifier's output common mode at 0.08 to 0.26 V, and it came up to its running 0.88 V over the first samples with a time constant of about 1.5 samples, taking the level with it | .ic on the outputs (0.885 V), the CMFB gate line (0.71 V) and the hold capacitors (1.085 and 0.685 V, Vr/2 apart about that common mode), and 9 samples in place of 12: within 0.9 uV of the 24-sample level in three traced draws, about a fifth less CPU time a run (Bench settling) |
 | Eight samples in place of twelve with the hold capacitors started at the half level (.ic v(vhp) = 1.085 V, v(vhn) = 0.685 V), tried for CI time at ss_cold in fast mode (samples 1 to 5, extracted) | the slow start is not in Ch: after eight samples the level still moved by -379 to +77 uV over the last sample (25 uV at tt), and with twelve samples sample 2 read 0.02088 % with a drift of -31.5 uV, against 0.02101 % and -30.7 uV from the reset .op alone | the bench keeps twelve samples from the reset .op. The mode that carries the start is still to be found; the common-mode loop of the OTA, which starts from wherever .op leaves its gate line, is the first candidate |
 | The slow start of the halfref bench, looked for on the schematic at ss_cold in fast mode (samples 1 and 2, scratch copies of the deck with the OTA's gate line and outputs saved) | the reset .op leaves the OTA's outputs at 0.04 V and its gate line vcmfb at 0.81 V, since the switched CMFB gives the gate line no DC path, and after release the output common mode recovers through the refresh capacitors by about 0.45 a sample, with the level following it. A DC servo at the .op (vcmfb driven through 1e12 H to the output CM plus vbcm minus vcm, which leaves the refresh capacitors at their clocked charge) starts the outputs at 0.896 V: sample 2 then settles by sample 3 (0.0007 %), but sample 1 still reads 28 % low at the first sample, which kicks the output CM, and takes nine samples. With .ic on vhp and vhn as well, the first samples still read 12 and 36 % low | not taken; the bench keeps twelve samples from the reset .op. The first sample after release, not the hold capacitors or the gate line alone, carries the start |
 | Device bypass (`.options bypass=1`) in the halfref bench, tried for CI time on copies of the decks of the CI run of 39fd41e (extracted) and through `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` | it saved only 13 % of the CPU time (312 against 361 s at tt with lp, sample 1) and moved the level: by -8 and -10 uV in low-power mode (tt and ss_cold, sample 1), and by +17.9, +7.7, +3.5, -8.9 and +9.1 uV at ss_cold in fast mode (samples 1 to 5), with the drift over the last sample up from about 1 to 5 or 6 uV in low-power mode. In halfref_start it read 0.070 / 0.051 % at tt and 0.042 / 0.032 % at ss_cold against 0.007 / 0.022 % and 0.089 / 0.006 % without it | not taken in any generator deck |
@@ -292,9 +292,9 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 
 ## Open issues
 
-Both configurations now simulate the generator with the parallel fingers of each transistor merged (doc/layout.md), and a merged device draws one mismatch sample for all its fingers. In the CI run of 86cd546 the row's worst samples are 0.0185 / 0.0207 % at tt, 0.0515 / 0.0148 % at ss_cold and 0.0152 / 0.0123 % at ff_hot (fast / lp), so ss_cold in fast mode (sample 2) and tt in low-power mode (sample 5) miss, against 0.0224 % at ss_cold in fast mode and met elsewhere with the finger-by-finger netlist. Without mismatch the level is the same, 0.0051 % at tt in fast mode. In the CI run of 927c5f5, whose sequencer has two more drivers and so draws the samples in another order, the worst samples are 0.0119 / 0.0159 % at tt, 0.0244 / 0.0138 % at ss_cold and 0.0179 / 0.0069 % at ff_hot, so only ss_cold in fast mode misses (sample 5), and the level without mismatch reads 0.0045 %. The miss at ss_cold in fast mode is the unsettled case below: that draw reads 400.412 mV with a drift of -38 uV over the last sample and X at 6.2 mV at the end of its reset, against -10 uV and 0.6 mV in sample 1.
+Both configurations now simulate the generator with the parallel fingers of each transistor merged (doc/layout.md), and a merged device draws one mismatch sample for all its fingers. In the CI run of 86cd546 the row's worst samples are 0.0185 / 0.0207 % at tt, 0.0515 / 0.0148 % at ss_cold and 0.0152 / 0.0123 % at ff_hot (fast / lp), so ss_cold in fast mode (sample 2) and tt in low-power mode (sample 5) miss, against 0.0224 % at ss_cold in fast mode and met elsewhere with the finger-by-finger netlist. Without mismatch the level is the same, 0.0051 % at tt in fast mode. In the CI run of 927c5f5, whose sequencer has two more drivers and so draws the samples in another order, the worst samples are 0.0119 / 0.0159 % at tt, 0.0244 / 0.0138 % at ss_cold and 0.0179 / 0.0069 % at ff_hot, so only ss_cold in fast mode misses (sample 5), and the level without mismatch reads 0.0045 %. With the bench's .ic start that draw reads 0.0253 % on a settled level (Bench settling), so the miss is the circuit's and not the bench's.
 
-At ss_cold in fast mode the bench reads the level before some draws have settled. A scratch copy of benches/halfref.sp that prints the level after every sample (sample 2, extracted, run by a helper in the previous round) read 0.0808, 0.0503, 0.0337, 0.0256 and 0.0216 % of Vr at samples 8 to 12, each step about half of the one before. Twenty samples from the reset .op (copies of the CI decks of 34917a9, extracted, reltol 1e-4, maximum step tclk/25) settle it at 0.01794 %, with a drift of 0.7 uV over the last sample. Sample 1, though, reads 0.02221 % at twenty samples with a drift of -2.6 uV (0.02243 % at twelve), below Vr/2, so one draw misses on a settled level and the miss is not only the slow step 3 settling of the section Settling under mismatch carried from sample to sample.
+Before the bench's .ic start, at ss_cold in fast mode it read the level before some draws had settled. A scratch copy of benches/halfref.sp that prints the level after every sample (sample 2, extracted, run by a helper in the previous round) read 0.0808, 0.0503, 0.0337, 0.0256 and 0.0216 % of Vr at samples 8 to 12, each step about half of the one before. Twenty samples from the reset .op (copies of the CI decks of 34917a9, extracted, reltol 1e-4, maximum step tclk/25) settle it at 0.01794 %, with a drift of 0.7 uV over the last sample. Sample 1, though, reads 0.02221 % at twenty samples with a drift of -2.6 uV (0.02243 % at twelve), below Vr/2, so one draw misses on a settled level and the miss is not only the slow step 3 settling of the section Settling under mismatch carried from sample to sample.
 
 The generator now meets the level without mismatch at tt, ss_cold and ff_hot in both modes (schematic, see Results). What is left at ss_cold in fast mode is shared by the finite gain of the OTA at a 0.2 V swing per side (X at -0.04 mV in step 3, worth -0.05 mV), the end of the step 3 settling at the read point (time constant about 5 ns, worth some -0.04 mV) and the droop of vrefp and vrefn through their 10 ohm after C1 draws its charge in step 1 (-0.14 mV on the C1 plate, worth -0.04 mV). The pairing of the C1 and C2 ref and vcm switches leaves the steps 1 and 2 residues of opposite sign, so they partly cancel, and it is a balance between an lvt gate and a native nfet. Under mismatch, ff_hot in low-power mode is the tight case (0.0193 % worst of five samples, 0.0125 % without mismatch), and the five samples at tt and at ff_hot in fast mode were not run. The layout does not follow it yet (19 nfets of the core change to nfet_03v3_nvt at L = 0.5 um, eight pfets and the p1_b port go, and the four ref switches double in width).
 
