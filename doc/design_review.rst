@@ -145,13 +145,13 @@ Before design work started, three independent reviews of the plan, each given on
    * - F8
      - Under mismatch the transistor mean moved by +0.24 and +0.29 % of full scale, with far too little offset read at the end of reset to explain it.
      - serious
-     - The offset of ota_int1 read at the end of the first reset is about half of the running offset or less (V4). The modulator bench now reads it at the end of a second reset after 12 running clocks and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the model's mean is within 0.095 % of full scale of the transistors' at tt in fast mode in mismatch sample 1 (0.052 % without mismatch); without the offset term the gap is 0.165 %, and with the offset inferred from the run's own running x1 it is 0.015 %. Those three figures come from the modulator bench's model_gap run on the schematic with the extracted generator (signoff sim, tt, lp 0), not from a CI run. In the CI run of 39fd41e model_gap_pct is 0.000 to 0.110 % over the three corners in both modes and 0.104 and 0.061 % in mismatch samples 1 and 2.
-     - Rows model_agreement and model_agreement_mismatch; the bench prints model_gap_pct with and without each term (model_gap_no_offset_pct, model_gap_first_reset_offset_pct, model_gap_running_offset_pct, model_gap_deck_levels_pct).
+     - The offset of ota_int1 read at the end of the first reset is about half of the running offset or less (V4). The modulator bench now reads it at the end of reset with the CMFB gate line tied to its running value at the .op (V4) and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the model's mean is within 0.095 % of full scale of the transistors' at tt in fast mode in mismatch sample 1 (0.052 % without mismatch); without the offset term the gap is 0.165 %, and with the offset inferred from the run's own running x1 it is 0.015 %. Those three figures come from the modulator bench's model_gap run on the schematic with the extracted generator (signoff sim, tt, lp 0), not from a CI run. In the CI run of 39fd41e model_gap_pct is 0.000 to 0.110 % over the three corners in both modes and 0.104 and 0.061 % in mismatch samples 1 and 2.
+     - Rows model_agreement and model_agreement_mismatch; the bench prints model_gap_pct with and without each term (model_gap_no_offset_pct, model_gap_running_offset_pct, model_gap_deck_levels_pct).
    * - V4
      - The offset handed to the model was read at the end of the first reset, where the switched-capacitor CMFB still holds its operating-point value and a unity-gain reading gives about half of the offset.
      - serious
-     - A second reset of two fs clocks follows 12 running clocks, and ota1_offset_mv is read at its end; ota1_offset_first_reset_mv keeps the first reading. At tt in fast mode (signoff sim, schematic with the extracted generator): sample 1 -1.105 mV at the first reset against -1.021 mV at the second, sample 2 +0.248 mV against -1.079 mV.
-     - The modulator bench's two offset figures in every run; model_agreement_mismatch.
+     - For the .op alone the bench ties each integrator amplifier's CMFB gate line through 1e12 H to its running value, and ota1_offset_mv is read at the end of reset. At tt in fast mode (signoff sim, schematic with the extracted generator) it reads 1.063 and 0.886 mV in samples 1 and 2, within 1 uV of a reading after 12 running clocks and a second reset, against 0.500 and 0.697 mV from the plain .op (doc/modulator.md, Offset readings).
+     - The modulator bench's offset figure in every run; model_agreement_mismatch.
    * - V5
      - fs_clk is held low through reset, so a decimator reset synchronously on fs_clk is never reset, and words just after reset were not marked invalid.
      - moderate

@@ -21,7 +21,7 @@ DECK = """* whole modulator at {fraction} of full scale, lp = {lp}
 .include "{netlist}"
 {levels}
 .param vref_p=1.3 vref_n=0.5 vcm_level=0.9 fraction={fraction}
-.param tclk={tclk} tfirst={tfirst} tsecond={tsecond} trelease={trelease}
+.param tclk={tclk} trelease={trelease}
 
 * supplies, references and input through their source impedances
 vdda_s vdda_src 0 {{vdd}}
@@ -42,18 +42,27 @@ rinp vinp_src vinp 100
 vinn_s vinn_src 0 {{vcm_level - fraction*(vref_p - vref_n)/2}}
 rinn vinn_src vinn 100
 
-* Clock, and reset released at an arbitrary clock phase. A second reset follows the first running
-* clocks, because only then does the switched-capacitor CMFB of ota_int1 hold its running value,
-* so only then does x1 in unity gain read the amplifier's whole offset.
+* Clock, and reset released at an arbitrary clock phase
 vclk_s clk_src 0 pulse(0 {{vccd}} {{tclk/2}} 100p 100p {{tclk/2 - 100p}} {{tclk}})
 rclk clk_src clk 50
-vrst_s rst_src 0 pwl(0 0 {{tfirst}} 0 {{tfirst + 100p}} {{vccd}} {{tsecond}} {{vccd}} {{tsecond + 100p}} 0
-+ {{trelease}} 0 {{trelease + 100p}} {{vccd}})
+vrst_s rst_src 0 pwl(0 0 {{trelease}} 0 {{trelease + 100p}} {{vccd}})
 rrst rst_src rst_n 50
 vlp_s lp_src 0 {{lp*vccd}}
 rlp lp_src lp 50
 
 xdut vdda 0 vccd vinp vinn vrefp vrefn vcm clk rst_n lp therm3 therm2 therm1 therm0 fs_clk sd_modulator
+
+* Reset holds the phases, so the .op finds the switched-CMFB gate lines with no DC path. For the .op
+* alone, each amplifier's gate line is tied through 1e12 H to its running value: the output common
+* mode plus the bias its refresh capacitors carry, vbn less 0.8 vcm for ota_int1 (level-shift
+* capacitors a fifth of the total) and vbn less vcm for ota_int2, which at tt is 8 and 31 mV from
+* the running value. The generator starts as in benches/halfref.sp, under either of its gate line's names.
+bcm1 cm1_target 0 v = (v(xdut.x1p) + v(xdut.x1n))/2 + v(xdut.xint1.xota.vbn) - 0.8*v(vcm)
+lcm1 cm1_target xdut.xint1.xota.cmfb 1e12
+bcm2 cm2_target 0 v = (v(xdut.x2p) + v(xdut.x2n))/2 + v(xdut.xint2.xota.vbn) - v(vcm)
+lcm2 cm2_target xdut.xint2.xota.cmfb 1e12
+.ic v(xdut.xhalf.op)=0.885 v(xdut.xhalf.on)=0.885 v(xdut.vhp)=1.085 v(xdut.vhn)=0.685
+.ic v(xdut.xhalf.xota_vcmfb)=0.71 v(xdut.xhalf.xota.vcmfb)=0.71
 
 * decimator inputs and routing
 ct3 therm3 0 10f
@@ -104,7 +113,7 @@ def integrator_steps(waves, trelease, supply, settle, length, least=8):
             "levels": {value: solution[2 + index] for index, value in enumerate(seen)}}
 
 
-def measure(waves, trelease, tclk, settle, length, supply, tfirst=None):
+def measure(waves, trelease, tclk, settle, length, supply):
     """Figures of one run from its waveforms: the code's sinc2 mean against the input, vdda current, offsets."""
     time = waves["time"]
     therm = [waves[f"v(therm{bit})"] for bit in range(4)]
@@ -124,8 +133,6 @@ def measure(waves, trelease, tclk, settle, length, supply, tfirst=None):
     figures = {"code_mean": mean_code, "input_fs": vin / vr, "input_v": vin, "vr_v": vr,
                "mean_error_pct": abs(mean_code / 2 - vin / vr) * 100, "idda_ua": idda * 1e6,
                "ota1_offset_mv": offset * 1e3}
-    if tfirst is not None:
-        figures["ota1_offset_first_reset_mv"] = np.interp(tfirst - 0.2 * tclk, time, x1) * 1e3
     return figures
 
 
@@ -134,7 +141,7 @@ def model_gap(figures, steps, folder, header, netlist, lp, settle, length, seed)
 
     The block decks give the terms that the corner sets. The terms that mismatch sets come from
     this run alone, because a block deck draws its own mismatch: the offset of ota_int1 at the end
-    of the second reset and the DAC steps of integrator 1 for each code the run used. The codes that
+    of reset and the DAC steps of integrator 1 for each code the run used. The codes that
     the run did not use keep the DAC deck's levels, and the comparator offsets are left out.
     """
     from sdm import model_bench
@@ -150,7 +157,6 @@ def model_gap(figures, steps, folder, header, netlist, lp, settle, length, seed)
 
     variants = {"model_gap_pct": {},
                 "model_gap_no_offset_pct": {"ota1_offset": 0.0},
-                "model_gap_first_reset_offset_pct": {"ota1_offset": figures.get("ota1_offset_first_reset_mv", 0) / 1e3},
                 "model_gap_running_offset_pct": {"ota1_offset": running},
                 "model_gap_deck_levels_pct": {LEVEL_NAMES[value]: corner[LEVEL_NAMES[value]]
                                               for value in steps["levels"]}}
@@ -177,8 +183,6 @@ def parse(argv):
     parser.add_argument("--settle", type=int, default=16, help="fs clocks after release before the mean")
     parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
     parser.add_argument("--reset", type=int, default=4, help="fs clocks in the first reset")
-    parser.add_argument("--running", type=int, default=12, help="fs clocks between the two resets")
-    parser.add_argument("--second-reset", type=int, default=2, help="fs clocks in the second reset")
     parser.add_argument("--lp", type=int, default=None, help="mode pin; default from SIGNOFF_LP, else 0")
     parser.add_argument("--dir", default=None, help="run folder; default SIGNOFF_DIR, else build/modulator")
     return parser.parse_args(argv)
@@ -209,15 +213,13 @@ def main(argv=None):
     tclk = 100e-9 if lp else 25e-9
     period = 4 * tclk
     # each release a third of the way into a clock period
-    tfirst = args.reset * period + 0.37 * tclk
-    tsecond = tfirst + args.running * period
-    trelease = tsecond + args.second_reset * period
+    trelease = args.reset * period + 0.37 * tclk
     clocks = args.settle + args.length + 2
     tstop = trelease + clocks * period
     levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist))
     deck = folder / "modulator.sp"
     deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
-                                tclk=tclk, tfirst=tfirst, tsecond=tsecond, trelease=trelease, tstop=tstop, tstep=tclk / 5))
+                                tclk=tclk, trelease=trelease, tstop=tstop, tstep=tclk / 5))
 
     log = folder / "modulator.log"
     result = folder / "modulator.raw"
@@ -237,7 +239,7 @@ def main(argv=None):
         sys.stderr.write(f"the transient stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s\n")
         return 1
     supply = float(os.environ.get("SIGNOFF_VCCD", vdd))
-    figures = measure(waves, trelease, tclk, args.settle, args.length, supply, tfirst)
+    figures = measure(waves, trelease, tclk, args.settle, args.length, supply)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()

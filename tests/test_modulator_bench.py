@@ -117,12 +117,10 @@ def test_integrator_steps_need_two_codes():
         integrator_steps(waves, trelease, SUPPLY, 16, 256)
 
 
-def test_the_offset_of_each_reset_is_read_at_its_own_end():
+def test_the_offset_is_read_at_the_end_of_reset():
     waves, trelease = waves_for(np.tile([1, 0, 1, 0, 1], 60), offset=1.5e-3)
     time = waves["time"]
-    tfirst = trelease - 3 * PERIOD
-    x1 = np.where(time < tfirst, 0.7e-3, np.where(time < trelease, 1.5e-3, 0.1))
+    x1 = np.where(time < trelease - 3 * PERIOD, 0.7e-3, np.where(time < trelease, 1.5e-3, 0.1))
     waves["v(xdut.x1p)"], waves["v(xdut.x1n)"] = 0.9 + x1 / 2, 0.9 - x1 / 2
-    figures = measure(waves, trelease, TCLK, 32, 256, SUPPLY, tfirst)
+    figures = measure(waves, trelease, TCLK, 32, 256, SUPPLY)
     assert figures["ota1_offset_mv"] == pytest.approx(1.5, rel=1e-6)
-    assert figures["ota1_offset_first_reset_mv"] == pytest.approx(0.7, rel=1e-6)

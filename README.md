@@ -56,7 +56,7 @@ Three of the four circuit and logic faults of modulator.toml were caught in CI: 
 
 ## CI time
 
-The CI budget is 100 minutes on 8 cores, and a CI run is stopped at 120. CI runs on the submitting session's own machine, right after the session stops, so its time is that machine's. The landing of a2d94f5 took 102.6 minutes; those of 2d355a9, 254554a, ffb8718, 1397f32 and af28194 did not finish within the 120. On this machine, with nothing else running, the CI run of 990762d took 183.7 minutes for 1241.5 CPU minutes, and the CI run of 0d22c38 on 2026-12-27, with the DAC level rows moved out of CI (`make dac-levels`) and the halfref bench started near its running state with 9 samples (doc/halfref.md, Bench settling), took 143.7 minutes for 1069.1 CPU minutes. Its figures are in the results table above; both configurations ended SIGNOFF OPEN (exit 0), and the tool stopped none of the halfref runs. .ci/run prints a line every 10 minutes with the minutes elapsed, the deck runs begun, the simulators running and the memory available, so that a CI stopped from outside shows how far it got.
+The CI budget is 100 minutes on 8 cores, and a CI run is stopped at 120. CI runs on the submitting session's own machine, right after the session stops, so its time is that machine's. The landing of a2d94f5 took 102.6 minutes; those of 2d355a9, 254554a, ffb8718, 1397f32, af28194 and 5624b5c did not finish within the 120. On this machine, with nothing else running, the CI run of 990762d took 183.7 minutes for 1241.5 CPU minutes, and the CI run of 0d22c38 on 2026-12-27, with the DAC level rows moved out of CI (`make dac-levels`) and the halfref bench started near its running state with 9 samples (doc/halfref.md, Bench settling), took 143.7 minutes for 1069.1 CPU minutes. Its figures are in the results table above; both configurations ended SIGNOFF OPEN (exit 0), and the tool stopped none of the halfref runs. .ci/run prints a line every 10 minutes with the minutes elapsed, the deck runs begun, the simulators running and the memory available, so that a CI stopped from outside shows how far it got.
 
 The CPU time is the sum of the runs that the rows fix. In the CI run of 0d22c38 the runs of the specification's rows (the eight whole-modulator runs 602.5 CPU minutes, 30 of the 31 halfref runs about 219.5, 9 of the 15 model runs about 67, the amplifier benches, DRC and the rest 11.6) took about 900 CPU minutes, which alone fill the 8 cores for about 113 minutes; the rows and faults of our own took about 155 (doc/modulator.md, Simulation time, has the cuts tried and how the split is estimated; signoff/pending, ci_time). CPU minutes per bench and fault of the CI run of 0d22c38, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run prints), with those of the CI run of 990762d:
 

@@ -289,6 +289,7 @@ A run of the bench takes 1.2 CPU minutes at tt in low-power mode (75 s by /usr/b
 | The slow start of the halfref bench, looked for on the schematic at ss_cold in fast mode (samples 1 and 2, scratch copies of the deck with the OTA's gate line and outputs saved) | the reset .op leaves the OTA's outputs at 0.04 V and its gate line vcmfb at 0.81 V, since the switched CMFB gives the gate line no DC path, and after release the output common mode recovers through the refresh capacitors by about 0.45 a sample, with the level following it. A DC servo at the .op (vcmfb driven through 1e12 H to the output CM plus vbcm minus vcm, which leaves the refresh capacitors at their clocked charge) starts the outputs at 0.896 V: sample 2 then settles by sample 3 (0.0007 %), but sample 1 still reads 28 % low at the first sample, which kicks the output CM, and takes nine samples. With .ic on vhp and vhn as well, the first samples still read 12 and 36 % low | not taken; the bench keeps twelve samples from the reset .op. The first sample after release, not the hold capacitors or the gate line alone, carries the start |
 | Device bypass (`.options bypass=1`) in the halfref bench, tried for CI time on copies of the decks of the CI run of 39fd41e (extracted) and through `signoff sim signoff/halfref.toml halfref --corner ss_cold --at lp=0 --samples 5` | it saved only 13 % of the CPU time (312 against 361 s at tt with lp, sample 1) and moved the level: by -8 and -10 uV in low-power mode (tt and ss_cold, sample 1), and by +17.9, +7.7, +3.5, -8.9 and +9.1 uV at ss_cold in fast mode (samples 1 to 5), with the drift over the last sample up from about 1 to 5 or 6 uV in low-power mode. In halfref_start it read 0.070 / 0.051 % at tt and 0.042 / 0.032 % at ss_cold against 0.007 / 0.022 % and 0.089 / 0.006 % without it | not taken in any generator deck |
 | itl4 40 and trapezoidal damping (xmu 0.4) in the halfref bench, tried for CI time on a copy of the deck of the CI run of 2d355a9 (tt, fast mode, sample 1, extracted), one ngspice alone | as it stands the deck took 15,886 time points with 28 % of them rejected, 4.1 Newton iterations a point and 68 % of the time in loading the devices; most points fall in the half clk period after each rising clk edge, three periods of four, where the generator settles at reltol 1e-4. itl4 40 gave the same iterations and points, so every rejection is the truncation error's. xmu 0.4 gave 1.6 % fewer points and moved the level by -8 uV (error_pct 0.00694 against 0.00594 %) | not taken |
+| Six samples in place of nine with the .ic start, tried for CI time (copies of the bench through `signoff sim signoff/halfref.toml halfref --corner tt,ss_cold --at lp=0 --samples 5`, extracted, beside the same command with nine) | six samples are about 28 % fewer clock periods, but the level is not settled there: the twelve runs moved by -22.9 to +16.3 uV against nine samples (tt sample 4 by +16.3 uV, ss_cold sample 4 by -22.9 uV), ss_cold sample 5 read 0.0267 against 0.0253 % and the nominal run 0.0049 against 0.0045 %, with up to 24.2 uV of drift over the last sample against 4.1 uV with nine | not taken; the bench keeps nine samples |
 
 ## Open issues
 

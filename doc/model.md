@@ -137,3 +137,4 @@ tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that
 | the landing of af28194 passed 120 minutes as well, with 59 deck runs begun at 110 minutes | the same machine speed: in the CI run of d8f000a here the runs of the specification's rows alone took about 980 CPU minutes, about 122 minutes of the 8 cores (doc/modulator.md, Simulation time) | not mended; what CI runs, or how long, is the lock owner's to decide (signoff/pending, ci_time) |
 | in the CI run of 990762d here (183.7 minutes) the tool stopped eight of the halfref row's 30 runs, all at tt, at the bench's 120 minutes of wall time, so halfref_error read no value | the same machine speed; the generator's configuration runs niced, so that the modulator's longer chain goes first, and its runs wait behind the modulator's eight long runs | not mended (signoff/pending, ci_time): a longer limit would not help a CI stopped at 120 minutes |
 | the CI run of 0d22c38 here took 143.7 minutes (1069.1 CPU minutes), after the DAC level rows left CI and the halfref bench went to 9 samples from an .ic start | at this machine's speed the runs of the specification's rows alone took about 900 CPU minutes, about 113 minutes of the 8 cores, and the eight whole-modulator runs about 80 minutes of wall time each before the other rows of their configuration could start | not mended (signoff/pending, ci_time) |
+| the landing of 5624b5c passed 120 minutes as well, with 49 deck runs begun at 110 minutes | the same machine speed as the CI run of 0d22c38 here, whose circuit and benches it carried | not mended (signoff/pending, ci_time) |

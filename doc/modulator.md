@@ -4,7 +4,7 @@ spice/sd_modulator.sp joins the leaves through the levels integrator1, integrato
 
 ## Modulator bench
 
-`python3 -m sdm.modulator_bench` writes one deck around sd_modulator with the plan's source impedances (references and vcm 10 ohm with 1 nF, the input 100 ohm per side, clk with 100 ps edges through 50 ohm, rst_n and lp through 50 ohm). The input is 0.3 of full scale DC (0.24 V differential). Reset is held for 4 fs clocks and released at 0.37 of a clock period, so the release falls at an arbitrary point of the clock. After 8 fs clocks to settle (reset_ramp finds every integration on the loop from the fifth fs clock; 16 before the CI run of 2ddec9e), the five-level code is read at each rising edge of fs_clk and averaged with sinc2 weights (a triangle spanning 256 clocks). The bench prints
+`python3 -m sdm.modulator_bench` writes one deck around sd_modulator with the plan's source impedances (references and vcm 10 ohm with 1 nF, the input 100 ohm per side, clk with 100 ps edges through 50 ohm, rst_n and lp through 50 ohm). The input is 0.3 of full scale DC (0.24 V differential). Reset is held for 4 fs clocks and released at 0.37 of a clock period, so the release falls at an arbitrary point of the clock. After 16 fs clocks to settle (reset_ramp finds every integration on the loop from the fifth fs clock), the five-level code is read at each rising edge of fs_clk and averaged with sinc2 weights (a triangle spanning 256 clocks). The bench prints
 
 | Figure | Meaning |
 |---|---|
@@ -12,12 +12,11 @@ spice/sd_modulator.sp joins the leaves through the levels integrator1, integrato
 | input_fs | (vinp - vinn) / (vrefp - vrefn) at the pins, averaged over the window |
 | mean_error_pct | abs(code_mean / 2 - input_fs) in % of full scale |
 | idda_ua | mean vdda current over the window |
-| ota1_offset_mv | x1 at the end of the second reset, which is the offset of ota_int1 in unity gain with its CMFB at its running value |
-| ota1_offset_first_reset_mv | the same reading at the end of the first reset, kept for comparison |
+| ota1_offset_mv | x1 at the end of reset, which is the offset of ota_int1 in unity gain with its CMFB at its running value |
 | model_gap_pct | abs(model mean - transistor mean) in % of full scale, on the same DC input and clocks |
 | model_gap_*_pct, model_* | the gap without each mismatch term, and every parameter the model was given |
 
-Reset is held for 4 fs clocks, released for 12 running clocks, and held again for 2 before the release that starts the measurement. Only after running clocks does the switched-capacitor CMFB of ota_int1 hold its running value, so only then does x1 in unity gain read the amplifier's whole offset.
+In reset the sequencer holds slot 2, so the switched-capacitor CMFB of each integrator's amplifier does not switch, and the .op finds its gate line with no DC path. For the .op alone the deck ties each gate line through 1e12 H to the value that the refresh capacitors hold it at in operation (the output common mode plus vbn less 0.8 vcm for ota_int1, plus vbn less vcm for ota_int2), and starts the generator as benches/halfref.sp does. The inductor carries no current worth counting once the transient starts. So at the end of the one reset x1 in unity gain reads the whole offset of ota_int1 with its CMFB at its running value, which the bench reached before only after 12 running clocks and a second reset (Simulation time).
 
 Under the sign-off tool the same script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs at each corner and mismatch sample. Run by hand it takes the typical corner and build/xschem.
 
@@ -40,19 +39,21 @@ The plots are drawn from the raw files of the two runs above with `python3 -m sd
 
 ## Offset readings and the model's agreement
 
-After the transient the bench fits integrator 1's step for each code from the run's own x1, read 0.05 of a period before each rising edge of fs_clk (a least-squares fit of a constant, a gain on x1 and one step per code, over the 256 clocks of the mean). It then runs the model's block decks for the terms the corner sets (the DAC deck of its mode, ota_int1 and ota_int2), takes the terms that mismatch sets from the run (the offset at the second reset and the step of every code the run used), runs the model on the same DC input and clock count, and prints model_gap_pct with its variants. The comparator offsets are left out, since the run gives no reading of them.
+After the transient the bench fits integrator 1's step for each code from the run's own x1, read 0.05 of a period before each rising edge of fs_clk (a least-squares fit of a constant, a gain on x1 and one step per code, over the 256 clocks of the mean). It then runs the model's block decks for the terms the corner sets (the DAC deck of its mode, ota_int1 and ota_int2), takes the terms that mismatch sets from the run (the offset at the end of reset and the step of every code the run used), runs the model on the same DC input and clock count, and prints model_gap_pct with its variants. The comparator offsets are left out, since the run gives no reading of them.
 
-At tt in fast mode (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0`, schematic with the extracted generator, samples 0 to 2, this round, not a CI run):
+At tt in fast mode (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, schematic with the extracted generator, not a CI run), with the offset also read as the bench read it before, from a copy of that bench run the same way:
 
 | Figure | no mismatch | sample 1 | sample 2 |
 |---|---|---|---|
-| ota1_offset_first_reset_mv | | -1.105 | +0.248 |
-| ota1_offset_mv (second reset) | | -1.021 | -1.079 |
-| model_gap_pct | 0.052 | 0.095 | not recorded |
-| model_gap_no_offset_pct | | 0.165 | not recorded |
-| model_gap_running_offset_pct | | 0.015 | not recorded |
+| ota1_offset_mv, end of reset | 0.000 | 1.063 | 0.886 |
+| the same at the end of a second reset after 12 running clocks | 0.000 | 1.063 | 0.887 |
+| the same at the end of a reset from the plain .op | 0.000 | 0.500 | 0.697 |
+| ota1_running_offset_mv | 0.606 | 1.673 | 1.603 |
+| model_gap_pct | 0.150 | 0.156 | 0.168 |
+| model_gap_no_offset_pct | 0.150 | 0.424 | 0.397 |
+| model_gap_running_offset_pct | 0.006 | 0.009 | 0.009 |
 
-Sample 2 shows the reading of the first reset with the wrong sign, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the offset from the second reset the gap at sample 1 is about half of what it is without it. The offset inferred from the fit's constant term (model_gap_running_offset_pct) closes it to 0.015 %; what is left without mismatch is an input-referred shift of about +0.2 mV. In the CI run of 39fd41e, model_gap_pct reads 0.055 / 0.043 % at tt, 0.015 / 0.000 % at ss_cold and 0.089 / 0.110 % at ff_hot (fast / lp), and 0.104 and 0.061 % in mismatch samples 1 and 2.
+A reset from the plain .op, with the CMFB gate line wherever the .op left it, reads about half of the offset, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the gate line tied to its running value the reading matches the one after running clocks within 1 uV. With that offset the gap under mismatch is less than half of what it is without it, and the offset inferred from the fit's constant term closes it to 0.009 %. What is left without mismatch is an input-referred shift of about +0.6 mV.
 
 ## DAC level bench
 
@@ -116,7 +117,7 @@ The landing of 1397f32 passed the 120 minutes as well; its CI had begun 51 deck 
 
 The split of the CI run of d8f000a (1252.8 CPU minutes, README, CI time) between the specification's rows and our own, from its per-bench CPU minutes: the eight whole-modulator runs (dc_mean, dc_mean_tt, dc_mean_mismatch, model_agreement, model_agreement_mismatch, idd_fast and idd_lp) 618.5; the halfref row's 30 runs about 268 (277.1 for 31, the nominal run of halfref_error_nominal taken at an equal share); the model's nine runs of sndr_fast, sndr_lp and sfdr_lp about 80 (97.2 for 15, where the six fast-mode runs of sndr_fast_hot_low_supply spanned about 3.5 minutes of wall time in their folders against about 10.5 for a run of both modes, so each was taken as a third); halfref_ota, ota1, ota2, startup, the decimator, DRC and the cell netlists 12.7. That is about 980 CPU minutes, which fill the 8 cores for about 122 minutes before any row of our own runs. The rows and faults of our own took about 255 (dac_levels 108.6, reset_ramp 64.3, halfref_start 24.3, the sequencer 7.3, the model's six runs about 18, the nominal halfref run about 9, the faults about 26). None of the cuts above takes a figure-neutral share of that, and CI needs about 40 % less CPU time to finish within 100 minutes at that speed. Leaving out every row of our own would still not bring CI under 120 minutes on this machine; only fewer runs of the specification's rows, cheaper runs of them or a faster machine would. On 2026-12-27 `signoff sim signoff/halfref.toml halfref --corner tt --at lp=0` (the nominal run and samples 1 to 5, one ngspice thread each, nothing else running) took 41.2 CPU minutes, 412 s a run, against 436 s for the nominal run alone the round before, so the machine ran at about the speed of the CI run of d8f000a.
 
-This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (DAC level bench, above). The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). Not tried yet: the same start for ota_int1's switched CMFB in the whole-modulator deck, which would let the 12 running clocks and the second reset go (14 of its 292 fs clocks, or 22 with 8 of the 16 settling clocks as well), and would have to be checked over whole runs in mismatch samples 1 and 2, where the last shortening broke integrator 1's fit.
+This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (DAC level bench, above). The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). The round after it took the same kind of start into the whole-modulator deck: the gate lines of the two integrators' switched CMFB tied to their running values for the .op alone, and the generator started as in its own bench, so the 12 running clocks and the second reset are gone (278 in place of 292 fs clocks). Cut copies of the two decks at tt in fast mode (30 and 44 fs clocks, written by `python3 -m sdm.modulator_bench` by hand with the schematic generator) followed one trajectory from the eighth clock after release, x1 within 0.05 mV and its common mode within 0.1 mV, at about 241 time points a fs clock in both. Over whole runs (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, `--corner ss_cold,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=1 --samples 0`, generator extracted, the eight runs side by side on the eight cores) the offset read at the end of reset matches the second-reset reading within 1 uV (Offset readings), every mean error and model_gap_pct is within 0.01 % of full scale of the CI run of 0d22c38 and every idda within 1 uA, except at tt in low-power mode, where the bench before had slipped (Design failures): 0.115 against 0.559 % and 0.107 against 0.180 %. The transients took 1,767 to 2,172 s of ngspice's analysis time on that day. A window started 8 in place of 16 clocks after release, read from the same eight runs, moved the mean error by -0.006 to +0.009 % of full scale and model_gap_pct by no more than the model's noise seed does (0.02 %), and was not taken for its 8 clocks. Six samples in place of nine in the halfref bench were tried as well and not taken (doc/halfref.md, Problems met).
 
 ## Start from a supply ramp
 
@@ -141,6 +142,8 @@ In the dac_levels bench, measures of a differential voltage `v(x1p,x1n)` failed 
 The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV for Vr = 799.81 mV, while the halfref bench with PWL phases read 399.97 mV. Giving the generator references of its own did not change it. In the PWL bench, delaying each true phase line by 0.15 ns behind its complement, as the sequencer's drivers do, moved the level to 400.88 mV, and the s3 pair alone did it (400.87 mV). At the end of step 2 the leading s3_b opens the pfet halves of every step 2 switch while the nfet halves still conduct. The p-side C2 plate (on vrefp, carried by its pfet) floats first and takes the injection of its pfet, while the loop is still closed through the nfet halves of the C3 and C4 feedback switches, so the OTA moves charge onto C4. C4 floats through step 3 and keeps that charge, which enters the level. The fix is an early s3 (s3e, four delay cells ahead of s3) that drives only C4's feedback switches, so C4 is let go first. With it the PWL bench with the skew reads 399.98 mV, and the dac_levels deck reads the level at 399.97 mV for Vr = 799.98 mV at tt. The row halfref_hold_lead holds s3e at least 1 ns ahead of s3_b.
 
 The redraw of bias_gen and int1_network broke three patches of tests/faults (no_startup, half_switch_narrow, miswired_vrefn), because a patch matches the schematic's text, coordinates included, and the sheets were drawn anew. Each patch was made again from the new sheet with the same device or label change, and each gives the same faulty netlist as the old patch on the old sheet (sorted device lines compared). A redraw must come with its patches.
+
+The bench's figure at tt in low-power mode carried slips of the sequencer. Its mean error read 0.559 % of full scale in every CI run since 927c5f5, against 0.04 to 0.18 % at the other corners and modes, with a fitted leak of 0.54 % a clock. A rerun of that bench (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=1 --samples 0`, with x2, vh and the CMFB gate line saved as well) showed fs_clk periods of 0.5 and 1.5 of a period after release, where the Johnson counter skipped and repeated a slot, and four clocks of the mean (58, 78, 146 and 214) whose step on x1 was off its code's by more than 2 mV. In tt sample 2 in fast mode two clocks (25 and 39) were off, which is the leak of 0.53 % the same runs fitted there. The sequencer bench, at a 50 ps step, counts every period, so we read these slips as the deck's solution at its maximum step of tclk/5 and its trtol of 10, not as the circuit's. The bench that starts from one reset with the gate lines tied (Modulator bench) reads no clock off by 2 mV in any of its eight runs, and 0.115 % at tt with lp, although fs_clk read intervals of 0.75 of a period in three of them (tt in both modes, ss_cold in fast mode) and one of 1.5 among the settling clocks of tt sample 2, which were not traced. A slip can still come in any run, because where it falls depends on the whole trajectory, so a mean error or gap that jumps between runs of one corner should first be checked for fs_clk periods other than one.
 
 ## Where the DAC error comes from
 
