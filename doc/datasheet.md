@@ -11,7 +11,7 @@ Features:
 - sinc3 decimator with a word-valid flag across reset and mode changes
 - supply 1.62 to 1.98 V, -40 to 85 C
 
-Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst), and so did the CI run of 0d22c38 for every row's worst but the half level, which it reads with the halfref bench started near its running state (the half-level figures below are that run's). In both runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
+Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst), and so did the CI run of 0d22c38 for every row's worst but the half level, which it reads with the halfref bench started near its running state (the half-level figures below are that run's). The CI run of bdca1cf repeated every row's worst but the whole-modulator figures (mean error and model against transistors), which come from that run, whose bench starts from one reset. In these runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
 
 ## Block diagram
 
@@ -74,10 +74,10 @@ Min and max are over the three corners, and over the mismatch samples where a ro
 | of which at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.95 / 69.72 | | 70.45 / 70.54 | 66 min | model, CI |
 | SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 74.37 (unmet) | 76.23 | 80.64 | 76 min | model, CI |
 | SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 77.13 | 78.88 | 91.08 | 85 (stretch) | model, CI |
-| Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.103 / 0.044 | 0.151 / 0.559 | 0.173 / 0.559 | 1 % FS max | schematic, generator extracted, CI |
-| Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.413 | 1 % FS max | schematic, generator extracted, CI |
-| Model against transistors, fast / lp | same DC input and clocks | 0.064 / 0.043 | 0.153 / 0.180 | 0.180 / 0.180 | 0.5 % FS max | model and schematic, CI |
-| Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.162 | | 0.174 | 0.5 % FS max | model and schematic, CI |
+| Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.106 / 0.044 | 0.148 / 0.115 | 0.176 / 0.165 | 1 % FS max | schematic, generator extracted, CI run of bdca1cf |
+| Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.416 | 1 % FS max | schematic, generator extracted, CI run of bdca1cf |
+| Model against transistors, fast / lp | same DC input and clocks | 0.061 / 0.043 | 0.150 / 0.107 | 0.186 / 0.159 | 0.5 % FS max | model and schematic, CI run of bdca1cf |
+| Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.156 | | 0.168 | 0.5 % FS max | model and schematic, CI run of bdca1cf |
 | Half-level error, fast / lp | worst of 5 samples | 0.0120 / 0.0069 | 0.0120 / 0.0160 | 0.0253 (unmet) / 0.0160 | 0.02 % of Vr max | extracted, CI run of 0d22c38 |
 | Half-level error without mismatch | tt fast | | 0.0045 | | 0.02 % of Vr max | extracted, CI |
 | DAC level error, worst code, fast / lp | endpoint fit, 16 codes | 0.013 / 0.007 | 0.032 / 0.023 | 0.032 / 0.023 | 0.02 % of Vr max (our own, unmet at tt) | schematic, generator extracted, CI |
@@ -190,9 +190,7 @@ These rows of signoff/pending are open, and the datasheet's figures are those of
 - The ±1 DAC levels as integrator 1 integrates them are off by up to 0.032 % of Vr at tt in fast mode and 0.023 % in low-power mode, against our own 0.02 %, and within it at ss_cold and ff_hot (doc/modulator.md).
 - Low-power SNDR is 74.37 dB at ss_cold in mismatch sample 2 against 76 dB (79.91 and 80.64 dB in the other two), where the model's DAC deck puts the +1 level 0.69 mV above half the +2 level.
 - The half level misses in fast mode at ss_cold, 0.0253 % in sample 5 against 0.02 %, on a settled level.
-- The bitstream mean error at tt in low-power mode is 0.56 % of full scale, within the 1 % of the specification but up from 0.07 % before p1e was driven from the sequencer's early tap, and the whole-modulator runs there and in tt sample 2 fit integrator 1 with a leak of about 0.5 % a clock. The cause is not traced (doc/modulator.md).
 - SFDR in low-power mode is 77.1 to 91.1 dB against the 85 dB stretch goal, which only ff_hot meets in all three samples.
 - The generator's supply tracks are not strapped, and the extraction has no wire resistance (design review G5).
 - Not measured: the vcm and vccd currents, a mode change during operation, the -1 dBFS clipping margin at ss_cold and ff_hot.
 - ota_int2 falls below its 50 dB design target at 1.62 V and 85 C in fast mode, 38.8 dB with fast transistors, and the half level misses there without mismatch (0.0386 %, doc/crossings.md).
-- CI takes longer than its 100-minute budget: 143.7 minutes on this machine in the CI run of 0d22c38, and the landings of 2d355a9 to af28194 did not finish within 120 minutes (README, CI time).

@@ -134,7 +134,7 @@ tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that
 | the landing of 254554a passed 120 minutes on the CI machine too (the CI run of 86cd546 here took 140 minutes) | the whole-modulator and halfref runs, about three quarters of the CPU time; no solver setting tried cuts them without moving a figure (doc/modulator.md, Simulation time) | not mended |
 | the landing of ffb8718 passed 120 minutes on the CI machine as well, and printed nothing after the tests | the CI's CPU time, about 1,070 minutes on this machine, is the sum of the runs that the rows fix; the decks already ran on one thread, a loaded machine cost them little, and the sequencer's transistors cost about 7 % of a whole-modulator run (doc/modulator.md, Simulation time) | not mended; .ci/run now prints a progress line every 10 minutes, so the next stop shows how far CI got |
 | the landing of 1397f32 passed 120 minutes as well, with 51 deck runs begun at 110 minutes | the speed of the machine CI runs on, the session's own: its decks take less CPU time a run than those of a2d94f5, which landed in 102.6 minutes, and the CI run of 4325692 here spent about twice the CPU minutes of the CI run of 24f8029 on each bench (doc/modulator.md, Simulation time) | not mended: device bypass and two-stage delay cells in the sequencer cut 12 to 32 % of some decks, but bypass moves integrator 1 and the cells do not track the kit's over the corners |
-| the landing of af28194 passed 120 minutes as well, with 59 deck runs begun at 110 minutes | the same machine speed: in the CI run of d8f000a here the runs of the specification's rows alone took about 980 CPU minutes, about 122 minutes of the 8 cores (doc/modulator.md, Simulation time) | not mended; what CI runs, or how long, is the lock owner's to decide (signoff/pending, ci_time) |
-| in the CI run of 990762d here (183.7 minutes) the tool stopped eight of the halfref row's 30 runs, all at tt, at the bench's 120 minutes of wall time, so halfref_error read no value | the same machine speed; the generator's configuration runs niced, so that the modulator's longer chain goes first, and its runs wait behind the modulator's eight long runs | not mended (signoff/pending, ci_time): a longer limit would not help a CI stopped at 120 minutes |
-| the CI run of 0d22c38 here took 143.7 minutes (1069.1 CPU minutes), after the DAC level rows left CI and the halfref bench went to 9 samples from an .ic start | at this machine's speed the runs of the specification's rows alone took about 900 CPU minutes, about 113 minutes of the 8 cores, and the eight whole-modulator runs about 80 minutes of wall time each before the other rows of their configuration could start | not mended (signoff/pending, ci_time) |
-| the landing of 5624b5c passed 120 minutes as well, with 49 deck runs begun at 110 minutes | the same machine speed as the CI run of 0d22c38 here, whose circuit and benches it carried | not mended (signoff/pending, ci_time) |
+| the landing of af28194 passed 120 minutes as well, with 59 deck runs begun at 110 minutes | the same machine speed: in the CI run of d8f000a here the runs of the specification's rows alone took about 980 CPU minutes, about 122 minutes of the 8 cores (doc/modulator.md, Simulation time) | not mended; what CI runs, or how long, is the lock owner's to decide (README, CI time) |
+| in the CI run of 990762d here (183.7 minutes) the tool stopped eight of the halfref row's 30 runs, all at tt, at the bench's 120 minutes of wall time, so halfref_error read no value | the same machine speed; the generator's configuration runs niced, so that the modulator's longer chain goes first, and its runs wait behind the modulator's eight long runs | not mended (README, CI time): a longer limit would not help a CI stopped at 120 minutes |
+| the CI run of 0d22c38 here took 143.7 minutes (1069.1 CPU minutes), after the DAC level rows left CI and the halfref bench went to 9 samples from an .ic start | at this machine's speed the runs of the specification's rows alone took about 900 CPU minutes, about 113 minutes of the 8 cores, and the eight whole-modulator runs about 80 minutes of wall time each before the other rows of their configuration could start | not mended (README, CI time) |
+| the landing of 5624b5c passed 120 minutes as well, with 49 deck runs begun at 110 minutes | the same machine speed as the CI run of 0d22c38 here, whose circuit and benches it carried | the whole-modulator bench from one reset saves about 5 % of its runs; the CI run of bdca1cf here took 74.9 minutes, with every bench at about half the CPU minutes of 0d22c38, so the machine's speed on the day decides most of it (README, CI time) |

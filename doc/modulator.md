@@ -117,7 +117,7 @@ The landing of 1397f32 passed the 120 minutes as well; its CI had begun 51 deck 
 
 The split of the CI run of d8f000a (1252.8 CPU minutes, README, CI time) between the specification's rows and our own, from its per-bench CPU minutes: the eight whole-modulator runs (dc_mean, dc_mean_tt, dc_mean_mismatch, model_agreement, model_agreement_mismatch, idd_fast and idd_lp) 618.5; the halfref row's 30 runs about 268 (277.1 for 31, the nominal run of halfref_error_nominal taken at an equal share); the model's nine runs of sndr_fast, sndr_lp and sfdr_lp about 80 (97.2 for 15, where the six fast-mode runs of sndr_fast_hot_low_supply spanned about 3.5 minutes of wall time in their folders against about 10.5 for a run of both modes, so each was taken as a third); halfref_ota, ota1, ota2, startup, the decimator, DRC and the cell netlists 12.7. That is about 980 CPU minutes, which fill the 8 cores for about 122 minutes before any row of our own runs. The rows and faults of our own took about 255 (dac_levels 108.6, reset_ramp 64.3, halfref_start 24.3, the sequencer 7.3, the model's six runs about 18, the nominal halfref run about 9, the faults about 26). None of the cuts above takes a figure-neutral share of that, and CI needs about 40 % less CPU time to finish within 100 minutes at that speed. Leaving out every row of our own would still not bring CI under 120 minutes on this machine; only fewer runs of the specification's rows, cheaper runs of them or a faster machine would. On 2026-12-27 `signoff sim signoff/halfref.toml halfref --corner tt --at lp=0` (the nominal run and samples 1 to 5, one ngspice thread each, nothing else running) took 41.2 CPU minutes, 412 s a run, against 436 s for the nominal run alone the round before, so the machine ran at about the speed of the CI run of d8f000a.
 
-This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (DAC level bench, above). The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). The round after it took the same kind of start into the whole-modulator deck: the gate lines of the two integrators' switched CMFB tied to their running values for the .op alone, and the generator started as in its own bench, so the 12 running clocks and the second reset are gone (278 in place of 292 fs clocks). Cut copies of the two decks at tt in fast mode (30 and 44 fs clocks, written by `python3 -m sdm.modulator_bench` by hand with the schematic generator) followed one trajectory from the eighth clock after release, x1 within 0.05 mV and its common mode within 0.1 mV, at about 241 time points a fs clock in both. Over whole runs (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, `--corner ss_cold,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=1 --samples 0`, generator extracted, the eight runs side by side on the eight cores) the offset read at the end of reset matches the second-reset reading within 1 uV (Offset readings), every mean error and model_gap_pct is within 0.01 % of full scale of the CI run of 0d22c38 and every idda within 1 uA, except at tt in low-power mode, where the bench before had slipped (Design failures): 0.115 against 0.559 % and 0.107 against 0.180 %. The transients took 1,767 to 2,172 s of ngspice's analysis time on that day. A window started 8 in place of 16 clocks after release, read from the same eight runs, moved the mean error by -0.006 to +0.009 % of full scale and model_gap_pct by no more than the model's noise seed does (0.02 %), and was not taken for its 8 clocks. Six samples in place of nine in the halfref bench were tried as well and not taken (doc/halfref.md, Problems met).
+This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (DAC level bench, above). The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). The round after it took the same kind of start into the whole-modulator deck: the gate lines of the two integrators' switched CMFB tied to their running values for the .op alone, and the generator started as in its own bench, so the 12 running clocks and the second reset are gone (278 in place of 292 fs clocks). Cut copies of the two decks at tt in fast mode (30 and 44 fs clocks, written by `python3 -m sdm.modulator_bench` by hand with the schematic generator) followed one trajectory from the eighth clock after release, x1 within 0.05 mV and its common mode within 0.1 mV, at about 241 time points a fs clock in both. Over whole runs (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, `--corner ss_cold,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=1 --samples 0`, generator extracted, the eight runs side by side on the eight cores) the offset read at the end of reset matches the second-reset reading within 1 uV (Offset readings), every mean error and model_gap_pct is within 0.01 % of full scale of the CI run of 0d22c38 and every idda within 1 uA, except at tt in low-power mode, where the bench before had slipped (Design failures): 0.115 against 0.559 % and 0.107 against 0.180 %. The transients took 1,767 to 2,172 s of ngspice's analysis time on that day. A window started 8 in place of 16 clocks after release, read from the same eight runs, moved the mean error by -0.006 to +0.009 % of full scale and model_gap_pct by no more than the model's noise seed does (0.02 %), and was not taken for its 8 clocks. Six samples in place of nine in the halfref bench were tried as well and not taken (doc/halfref.md, Problems met). The CI run of bdca1cf, with this bench, took 74.9 minutes for 564.6 CPU minutes, about half the CPU minutes of the CI run of 0d22c38 on every bench, the unchanged ones too, so the machine's speed on the day made most of that difference (README, CI time).
 
 ## Start from a supply ramp
 
@@ -160,7 +160,7 @@ The old note blamed a dip of the half level while p1e_b rises, but a dip would m
 
 Two things come out of it. The generator's output is not held through the edge. Before p1e_b moves the plates sit on their levels within 0.02 %, but by the time the far plate opens the half level has risen by 1.1 to 1.4 mV (0.11 to 0.18 %), so a rise, not a dip, as the review said. The integrator side has an error of its own. With a stiff vh the sampled Cd1 voltage of every nonzero code is too large by about the same amount (0.26 to 0.28 % at tt for both v = ±1 and ±2), while the v = 0 codes are right within 0.002 %. An error that does not scale with the level is what the endpoint fit turns into a ±1 error, and at tt it is 0.22 % with the stiff source. At the same instant the far plates are 0.8 to 1.9 mV apart for nonzero codes and 0.02 mV apart for v = 0, so the far-plate switch is still carrying charge that depends on the code when it opens. At tt the two effects partly cancel, which is why the circuit reads 0.079 % there and would read more with either one removed. At ff_hot the integrator side is small (0.018 % with the stiff source) and the generator's rise sets the error. A first try at the edge order was run on copies of the same decks, with 4 and 7 more delay cells between the early and late taps of the phase 1 line (p1 and p1_b later than p1e, the generator's phases with them). error_pct went from 0.080 to 0.078 and 0.074 % at tt and from 0.086 to 0.071 and 0.067 % at ff_hot, but from 0.006 to 0.022 and 0.029 % at ss_cold, all in fast mode, so the delay alone is not the repair. So both sides have to be mended. The generator needs a lower impedance at vh through the p1e and p1 edges, and the far-plate turn-off must stop depending on the code (for example a far-plate switch with matched impedance on both sides, or a longer gap between p1e and p1 so the plates have settled before the far plate opens).
 
-The integrator side follows the edge order, and the sequencer now drives p1e straight from the early tap with a buf_8, and p1e_b with an inv_4, in place of p1e through one inv_2 behind p1e_b (doc/sequencer.md). In the CI run of 927c5f5 the dac_levels deck reads error_pct 0.032 / 0.023 % at tt, 0.013 / 0.010 % at ss_cold and 0.017 / 0.007 % at ff_hot (fast / lp), against 0.075 / 0.045, 0.004 / 0.024 and 0.078 / 0.123 % before, with wrong_codes 0, so only tt misses the row's 0.02 %. The same sequencer had been tried on an earlier circuit (commit f49a407, a CI run stopped after 57 minutes), where model_gap_pct read 1.608 % at ss_cold in fast mode. On the present circuit that run reads 0.064 %, and the eight whole-modulator runs read model_gap_pct 0.04 to 0.18 %. They read mean errors of 0.04 to 0.56 % of full scale, though, against 0.01 to 0.31 % before, and at tt with lp and in tt sample 2 the step fit finds a leak of 0.53 and 0.54 % a clock, against 0.01 to 0.04 % in the other runs. p1e now rises 1.78 ns after p2 falls at tt (3.87 ns before), while the complement p2_b is still on its way up, so the far plates may reach vcm before integrator 1's phase 2 switches are fully off. That is not traced yet. A p1e that rises from the late tap and falls from the early one would keep the old gap at the rise.
+The integrator side follows the edge order, and the sequencer now drives p1e straight from the early tap with a buf_8, and p1e_b with an inv_4, in place of p1e through one inv_2 behind p1e_b (doc/sequencer.md). In the CI run of 927c5f5 the dac_levels deck reads error_pct 0.032 / 0.023 % at tt, 0.013 / 0.010 % at ss_cold and 0.017 / 0.007 % at ff_hot (fast / lp), against 0.075 / 0.045, 0.004 / 0.024 and 0.078 / 0.123 % before, with wrong_codes 0, so only tt misses the row's 0.02 %. The same sequencer had been tried on an earlier circuit (commit f49a407, a CI run stopped after 57 minutes), where model_gap_pct read 1.608 % at ss_cold in fast mode. On the present circuit that run reads 0.064 %, and the eight whole-modulator runs read model_gap_pct 0.04 to 0.18 %. They read mean errors of 0.04 to 0.56 % of full scale, though, against 0.01 to 0.31 % before, and at tt with lp and in tt sample 2 the step fit finds a leak of 0.53 and 0.54 % a clock, against 0.01 to 0.04 % in the other runs. Those two came from slips of the sequencer in the deck (Design failures); the bench that starts from one reset reads 0.115 % at tt with lp and a leak of 0.02 to 0.04 % a clock in every run. p1e now rises 1.78 ns after p2 falls at tt (3.87 ns before), while the complement p2_b is still on its way up, so the far plates may reach vcm before integrator 1's phase 2 switches are fully off. That is not traced yet. A p1e that rises from the late tap and falls from the early one would keep the old gap at the rise.
 
 ## Open
 
