@@ -182,7 +182,7 @@ def parse(argv):
     parser.add_argument("--fraction", type=float, default=0.3, help="DC input as a fraction of full scale")
     parser.add_argument("--settle", type=int, default=16, help="fs clocks after release before the mean")
     parser.add_argument("--length", type=int, default=256, help="fs clocks of the sinc2 mean")
-    parser.add_argument("--reset", type=int, default=4, help="fs clocks in the first reset")
+    parser.add_argument("--reset", type=int, default=4, help="fs clocks in reset")
     parser.add_argument("--lp", type=int, default=None, help="mode pin; default from SIGNOFF_LP, else 0")
     parser.add_argument("--dir", default=None, help="run folder; default SIGNOFF_DIR, else build/modulator")
     return parser.parse_args(argv)
@@ -212,7 +212,7 @@ def main(argv=None):
 
     tclk = 100e-9 if lp else 25e-9
     period = 4 * tclk
-    # each release a third of the way into a clock period
+    # release a third of the way into a clock period
     trelease = args.reset * period + 0.37 * tclk
     clocks = args.settle + args.length + 2
     tstop = trelease + clocks * period
