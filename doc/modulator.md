@@ -53,7 +53,7 @@ At tt in fast mode (`signoff sim signoff/modulator.toml modulator --corner tt --
 | model_gap_no_offset_pct | 0.150 | 0.424 | 0.397 |
 | model_gap_running_offset_pct | 0.006 | 0.009 | 0.009 |
 
-A reset from the plain .op, with the CMFB gate line wherever the .op left it, reads about half of the offset, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the gate line tied to its running value the reading matches the one after running clocks within 1 uV. With that offset the gap under mismatch is less than half of what it is without it, and the offset inferred from the fit's constant term closes it to 0.009 %. What is left without mismatch is an input-referred shift of about +0.6 mV.
+A reset from the plain .op, with the CMFB gate line wherever the .op left it, reads 47 and 79 % of the offset in samples 1 and 2, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the gate line tied to its running value the reading matches the one after running clocks within 1 uV. With that offset the gap under mismatch is less than half of what it is without it, and the offset inferred from the fit's constant term closes it to 0.009 %. What is left without mismatch is an input-referred shift of about +0.6 mV.
 
 ## DAC level bench
 
