@@ -145,7 +145,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - F8
      - Under mismatch the transistor mean moved by +0.24 and +0.29 % of full scale, with far too little offset read at the end of reset to explain it.
      - serious
-     - The offset of ota_int1 read at the end of the first reset is about half of the running offset or less (V4). The modulator bench now reads it at the end of reset with the CMFB gate line tied to its running value at the .op (V4) and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the model's mean is within 0.095 % of full scale of the transistors' at tt in fast mode in mismatch sample 1 (0.052 % without mismatch); without the offset term the gap is 0.165 %, and with the offset inferred from the run's own running x1 it is 0.015 %. Those three figures come from the modulator bench's model_gap run on the schematic with the extracted generator (signoff sim, tt, lp 0), not from a CI run. In the CI run of 39fd41e model_gap_pct is 0.000 to 0.110 % over the three corners in both modes and 0.104 and 0.061 % in mismatch samples 1 and 2.
+     - The offset of ota_int1 read at the end of a reset from the plain .op is 47 and 79 % of it in samples 1 and 2 (V4). The modulator bench now reads it at the end of reset with the CMFB gate line tied to its running value at the .op, and fits integrator 1's steps per code from the run's own x1 (V7). With those terms the gap under mismatch is less than half of the gap without the offset term (doc/modulator.md, Offset readings), and in the CI run of bdca1cf model_gap_pct is 0.043 to 0.186 % over the three corners in both modes and 0.156 and 0.168 % in mismatch samples 1 and 2.
      - Rows model_agreement and model_agreement_mismatch; the bench prints model_gap_pct with and without each term (model_gap_no_offset_pct, model_gap_running_offset_pct, model_gap_deck_levels_pct).
    * - V4
      - The offset handed to the model was read at the end of the first reset, where the switched-capacitor CMFB still holds its operating-point value and a unity-gain reading gives about half of the offset.

@@ -32,7 +32,7 @@ The command bench `model` (`python3 -m sdm.model_bench`) runs short decks of its
 | x2_swing | differential output where the gain of ota_int2 has fallen by 6 dB | AC sweep of ota_int2 in its phase 1 network |
 | noise_white, noise_flicker | kT/C of Cs1 and Cd1 (8kT/C a sample) and the white and 1/f parts of ota_int1, referred to u with (Cs1 + Cd1)/Cs1 = 2 | .noise of ota_int1 in its phase 1 network, without KLU |
 
-The DAC deck is the shortest that gives clocked steady state. Reset is released after one fs clock, three clocks follow while the generator's output and the CMFB loops come up (the generator's output comes up over those clocks, but from the reset .op it can still be 0.4 to 0.7 mV off its level at the measured ±1 codes, Failures met), and then the codes +2, -2, +1 and -1 are applied once each, so x1 returns to zero and x2 stays within 0.4 V. x1 and x2 are read just before each phase 1. The bench prints the generator's own level (generator_error_pct, at the end of each phase 1 with v = +-1) beside the level integrator 1 integrates (level_p1_error_pct, the +-1 levels against half of the +-2 levels, in % of Vr).
+The DAC deck is the shortest that gives clocked steady state. Reset is released after one fs clock, three clocks follow while the generator's output and the CMFB loops come up (from the reset .op the generator can still be 0.2 to 0.5 mV off its settled level at the measured ±1 codes, as in ss_cold sample 2 with lp, Failures met), and then the codes +2, -2, +1 and -1 are applied once each, so x1 returns to zero and x2 stays within 0.4 V. x1 and x2 are read just before each phase 1. The bench prints the generator's own level (generator_error_pct, at the end of each phase 1 with v = +-1) beside the level integrator 1 integrates (level_p1_error_pct, the +-1 levels against half of the +-2 levels, in % of Vr).
 
 The noise is an estimate from .noise, because ngspice devices are silent in transient. The white part is the output noise above 10 kHz over the low-frequency gain, as the charge moved at the end of phase 1 samples it, and is drawn as one Gaussian sample a clock. The flicker part is read at 10 to 100 Hz and is drawn from 14 first-order sections half a decade apart, whose sum follows 1/f from fs/10 down to about 1 Hz at 10 MHz. Every run that has noise says so in its output.
 
