@@ -212,6 +212,19 @@ cfs fs_clk 0 10f
 clat lat 0 40f
 clatb lat_b 0 40f
 
+* The start of the whole-modulator deck (sdm/modulator_bench.py; doc/model.md, Failures met): the
+* reset .op leaves the switched-CMFB gate lines with no DC path and the generator far from its level,
+* which it was still settling to when the +-1 codes were read. For the .op alone each
+* integrator amplifier's gate line is tied through 1e12 H to the output common mode plus the bias
+* its refresh capacitors carry (vbn less 0.8 vcm for ota_int1, vbn less vcm for ota_int2), and the
+* generator starts as in benches/halfref.sp, under either of its gate line's names.
+bcm1 cm1_target 0 v = (v(x1p) + v(x1n))/2 + v(xint1.xota.vbn) - 0.8*v(vcm)
+lcm1 cm1_target xint1.xota.cmfb 1e12
+bcm2 cm2_target 0 v = (v(x2p) + v(x2n))/2 + v(xint2.xota.vbn) - v(vcm)
+lcm2 cm2_target xint2.xota.cmfb 1e12
+.ic v(xhalf.op)=0.885 v(xhalf.on)=0.885 v(vhp)=1.085 v(vhn)=0.685
+.ic v(xhalf.xota_vcmfb)=0.71 v(xhalf.xota.vcmfb)=0.71
+
 ex1 x1d 0 x1p x1n 1
 ex2 x2d 0 x2p x2n 1
 evr vrd 0 vrefp vrefn 1

@@ -45,14 +45,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | p1e_off_before_p1_b (a row of our own), p1e below 10 % of vccd before p1_b leaves vss | 0 ns min | 0.21 ns | 0.10 ns | 0.13 ns | CI |
 | reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 4 / 0 | 0 / 0, clock 4 / 4 | 0 / 0, clock 5 / 0 | CI, 24 clocks, maximum step 5 ns |
 | halfref_start (a row of our own), error at fs clock 4 after a ramp | 1 % of Vr/2 max | 0.0088 / 0.0211 % | 0.0904 / 0.0053 % | 0.0165 / 0.0056 % | CI |
-| sndr_fast, model, samples 1 to 3 | 66 dB min | 68.27 dB | 69.67 dB | 69.16 dB | CI |
-| sndr_fast_hot_low_supply (a row of our own), model, 1.62 V and 85 C, samples 1 to 3 | 66 dB min | | 69.72 dB (ss transistors, passives high) | 69.95 dB (ff transistors, passives low) | CI |
-| sndr_lp, model, samples 1 to 3 | 76 dB min | 76.23 dB | 74.37 dB (sample 2, unmet) | 78.34 dB | CI; the +-1 DAC level (doc/model.md) |
-| sfdr_lp (stretch), model | 85 dB | 78.9 dB | 77.1 dB | 88.8 dB | CI |
+| sndr_fast, model, samples 1 to 3 | 66 dB min | 69.81 dB | 70.38 dB | 69.98 dB | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| sndr_fast_hot_low_supply (a row of our own), model, 1.62 V and 85 C, samples 1 to 3 | 66 dB min | | 70.23 dB (ss transistors, passives high) | 69.70 dB (ff transistors, passives low) | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| sndr_lp, model, samples 1 to 3 | 76 dB min | 77.93 dB | 78.47 dB | 78.15 dB | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| sfdr_lp (stretch), model | 85 dB | 82.8 dB | 82.6 dB | 87.9 dB | model, `signoff sim` with the DAC deck start (doc/model.md) |
 | decimator_bench, decimator_reset | 0 | 0, 0 | | | CI |
 | decimator setup / hold slack, violations | 0 ns min, 0 | 5.29 / 0.14 ns, 0 | | | CI (the flow's own slow and fast corners) |
 
-Three of the four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup), narrow_integrators (decimator failures) and no_replica_startup (halfref_start_ss_cold_fast), and so was the layout fault of halfref.toml (halfref_error_nominal, 0.0764 %). half_switch_narrow was not: with the far plates let go first, its narrow +1 switch leaves sndr_fast_tt at 66.96 dB at the least (signoff/pending). sndr_fast_tt and halfref_start_ss_cold_fast are rows of our own that judge two and one of the runs of sndr_fast and halfref_start under the same limits, so that the faults rerun only those. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md; the model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply above. The integrators' settling is a design target recorded in doc/amplifiers.md.
+Three of the four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup), narrow_integrators (decimator failures) and no_replica_startup (halfref_start_ss_cold_fast), and so was the layout fault of halfref.toml (halfref_error_nominal, 0.0764 %). half_switch_narrow was not: with the far plates let go first, its narrow +1 switch leaves sndr_fast_tt at 70.12 dB at the least (a patched copy through `signoff sim`, with the DAC deck's start of doc/model.md; signoff/pending). sndr_fast_tt and halfref_start_ss_cold_fast are rows of our own that judge two and one of the runs of sndr_fast and halfref_start under the same limits, so that the faults rerun only those. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md; the model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply above. The integrators' settling is a design target recorded in doc/amplifiers.md.
 
 ## CI time
 

@@ -70,10 +70,10 @@ Min and max are over the three corners, and over the mismatch samples where a ro
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3, at the three corners and at 1.62 V and 85 C with fast and with slow transistors | 68.27 | 68.27 | 71.04 | 66 min | model, CI |
-| of which at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.95 / 69.72 | | 70.45 / 70.54 | 66 min | model, CI |
-| SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 74.37 (unmet) | 76.23 | 80.64 | 76 min | model, CI |
-| SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 77.13 | 78.88 | 91.08 | 85 (stretch) | model, CI |
+| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3, at the three corners and at 1.62 V and 85 C with fast and with slow transistors | 69.70 | 69.81 | 72.02 | 66 min | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| of which at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.70 / 70.23 | | 69.98 / 70.70 | 66 min | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 77.93 | 77.93 | 80.65 | 76 min | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 82.64 | 82.83 | 90.92 | 85 (stretch) | model, `signoff sim` with the DAC deck start (doc/model.md) |
 | Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.106 / 0.044 | 0.148 / 0.115 | 0.176 / 0.165 | 1 % FS max | schematic, generator extracted, CI run of bdca1cf |
 | Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.416 | 1 % FS max | schematic, generator extracted, CI run of bdca1cf |
 | Model against transistors, fast / lp | same DC input and clocks | 0.061 / 0.043 | 0.150 / 0.107 | 0.186 / 0.159 | 0.5 % FS max | model and schematic, CI run of bdca1cf |
@@ -106,12 +106,12 @@ The vdda current is averaged over the measured clocks of the whole-modulator run
 
 ## SNDR against input level and spectra
 
-The level sweep and the spectra come from the model with the block parameters of tt sample 1 of the CI run of 927c5f5 (`make sweep SWEEP_PARAMS=...`, doc/model.md), 2^15 samples a level and 2^16 for the spectra.
+The level sweep and the spectra come from the model with the block parameters of tt sample 1 of the run `signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3`, with the DAC deck's start of doc/model.md (`make sweep SWEEP_PARAMS=...`, doc/model.md), 2^15 samples a level and 2^16 for the spectra, whose runs give the -3 dBFS column.
 
 | Input (dBFS) | -60 | -40 | -20 | -10 | -5 | -3 | 0 |
 |---|---|---|---|---|---|---|---|
-| SNDR fast (dB) | 14.1 | 34.5 | 54.9 | 65.2 | 69.0 | 69.7 | 49.2 |
-| SNDR low power (dB) | 19.2 | 41.7 | 62.5 | 72.8 | 76.7 | 76.8 | 53.3 |
+| SNDR fast (dB) | 15.0 | 34.9 | 54.9 | 65.0 | 69.4 | 69.9 | 49.1 |
+| SNDR low power (dB) | 22.8 | 42.7 | 63.2 | 72.2 | 77.3 | 77.2 | 53.3 |
 
 At 0 dBFS the loop overloads, so the usable input is -3 dBFS and below.
 
@@ -188,9 +188,8 @@ The generator (halfref_ota with halfref_core) is drawn in Magic from Tcl, with t
 These rows of signoff/pending are open, and the datasheet's figures are those of the CI run named above.
 
 - The ±1 DAC levels as integrator 1 integrates them are off by up to 0.032 % of Vr at tt in fast mode and 0.023 % in low-power mode, against our own 0.02 %, and within it at ss_cold and ff_hot (doc/modulator.md).
-- Low-power SNDR is 74.37 dB at ss_cold in mismatch sample 2 against 76 dB (79.91 and 80.64 dB in the other two), where the model's DAC deck puts the +1 level 0.69 mV above half the +2 level.
 - The half level misses in fast mode at ss_cold, 0.0253 % in sample 5 against 0.02 %, on a settled level.
-- SFDR in low-power mode is 77.1 to 91.1 dB against the 85 dB stretch goal, which only ff_hot meets in all three samples.
+- SFDR in low-power mode is 82.6 to 90.9 dB against the 85 dB stretch goal, which ff_hot meets in all three samples and tt and ss_cold in one and two of them.
 - The generator's supply tracks are not strapped, and the extraction has no wire resistance (design review G5).
 - Not measured: the vcm and vccd currents, a mode change during operation, the -1 dBFS clipping margin at ss_cold and ff_hot.
 - ota_int2 falls below its 50 dB design target at 1.62 V and 85 C in fast mode, 38.8 dB with fast transistors, and the half level misses there without mismatch (0.0386 %, doc/crossings.md).

@@ -32,7 +32,7 @@ The command bench `model` (`python3 -m sdm.model_bench`) runs short decks of its
 | x2_swing | differential output where the gain of ota_int2 has fallen by 6 dB | AC sweep of ota_int2 in its phase 1 network |
 | noise_white, noise_flicker | kT/C of Cs1 and Cd1 (8kT/C a sample) and the white and 1/f parts of ota_int1, referred to u with (Cs1 + Cd1)/Cs1 = 2 | .noise of ota_int1 in its phase 1 network, without KLU |
 
-The DAC deck is the shortest that gives clocked steady state. Reset is released after one fs clock, three clocks follow while the generator's output and the CMFB loops come up (from the reset .op the generator can still be 0.2 to 0.5 mV off its settled level at the measured ±1 codes, as in ss_cold sample 2 with lp, Failures met), and then the codes +2, -2, +1 and -1 are applied once each, so x1 returns to zero and x2 stays within 0.4 V. x1 and x2 are read just before each phase 1. The bench prints the generator's own level (generator_error_pct, at the end of each phase 1 with v = +-1) beside the level integrator 1 integrates (level_p1_error_pct, the +-1 levels against half of the +-2 levels, in % of Vr).
+The DAC deck is the shortest that gives clocked steady state. Reset is released after one fs clock, three clocks follow while the CMFB loops and the integrators come to their clocked state, and then the codes +2, -2, +1 and -1 are applied once each, so x1 returns to zero and x2 stays within 0.4 V. The deck starts as the whole-modulator deck does (doc/modulator.md): for the reset .op alone each integrator amplifier's switched-CMFB gate line is tied through 1e12 H to its running value, and the generator starts from the .ic of benches/halfref.sp, because from the plain reset .op the generator was still settling when the ±1 codes were read (Failures met). x1 and x2 are read just before each phase 1. The bench prints the generator's own level (generator_error_pct, at the end of each phase 1 with v = +-1) beside the level integrator 1 integrates (level_p1_error_pct, the +-1 levels against half of the +-2 levels, in % of Vr).
 
 The noise is an estimate from .noise, because ngspice devices are silent in transient. The white part is the output noise above 10 kHz over the low-frequency gain, as the charge moved at the end of phase 1 samples it, and is drawn as one Gaussian sample a clock. The flicker part is read at 10 to 100 Hz and is drawn from 14 first-order sections half a decade apart, whose sum follows 1/f from fs/10 down to about 1 Hz at 10 MHz. Every run that has noise says so in its output.
 
@@ -119,7 +119,7 @@ Three more changes were tried for CI time after the CI run of 2d355a9 timed out 
 
 ## Planted fault
 
-tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that puts vhp on Cd1 for the +1 code from 12 to 1.2 um. With it, `signoff sim` at tt on a patched copy read level_p1_error_pct 0.35 to 0.42 % and sndr_fast 58.0 and 58.6 dB (samples 1 and 2), against 66.86 and 66.92 without it, so spec:sndr_fast fails. In the CI run of 39fd41e the fault, aimed at sndr_fast, read 57.0 dB at tt sample 3. It now aims at sndr_fast_tt, a row of our own with sndr_fast's limit on samples 1 and 2 at tt, so that it reruns two model runs at the end of CI instead of nine; `signoff sim signoff/modulator.toml model --corner tt --samples 2` on a patched copy read 58.87 and 57.72 dB there.
+tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that puts vhp on Cd1 for the +1 code from 12 to 1.2 um. With it, `signoff sim` at tt on a patched copy read level_p1_error_pct 0.35 to 0.42 % and sndr_fast 58.0 and 58.6 dB (samples 1 and 2), against 66.86 and 66.92 without it, so spec:sndr_fast fails. In the CI run of 39fd41e the fault, aimed at sndr_fast, read 57.0 dB at tt sample 3. It now aims at sndr_fast_tt, a row of our own with sndr_fast's limit on samples 1 and 2 at tt, so that it reruns two model runs at the end of CI instead of nine; `signoff sim signoff/modulator.toml model --corner tt --samples 2` on a patched copy read 58.87 and 57.72 dB there. Since p1e lets go of the far plates before the plate switches open, the fault is no longer caught (doc/modulator.md, signoff/pending).
 
 ## Failures met
 
@@ -137,5 +137,5 @@ tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that
 | the landing of af28194 passed 120 minutes as well, with 59 deck runs begun at 110 minutes | the same machine speed: in the CI run of d8f000a here the runs of the specification's rows alone took about 980 CPU minutes, about 122 minutes of the 8 cores (doc/modulator.md, Simulation time) | not mended; what CI runs, or how long, is the lock owner's to decide (README, CI time) |
 | in the CI run of 990762d here (183.7 minutes) the tool stopped eight of the halfref row's 30 runs, all at tt, at the bench's 120 minutes of wall time, so halfref_error read no value | the same machine speed; the generator's configuration runs niced, so that the modulator's longer chain goes first, and its runs wait behind the modulator's eight long runs | not mended (README, CI time): a longer limit would not help a CI stopped at 120 minutes |
 | the CI run of 0d22c38 here took 143.7 minutes (1069.1 CPU minutes), after the DAC level rows left CI and the halfref bench went to 9 samples from an .ic start | at this machine's speed the runs of the specification's rows alone took about 900 CPU minutes, about 113 minutes of the 8 cores, and the eight whole-modulator runs about 80 minutes of wall time each before the other rows of their configuration could start | not mended (README, CI time) |
-| sndr_lp read 74.37 dB at ss_cold in mismatch sample 2 (CI runs of 927c5f5 to bdca1cf), where the DAC deck put the +1 level 0.69 mV above half the +2 level in low-power mode | the deck reads the ±1 codes at the fifth and sixth clocks after release, while the generator still settles from the reset .op, which leaves the common mode of its amplifier far from its running value (doc/halfref.md, Bench settling): in that deck the level at the end of each phase 1 read 18.0, 223.1, 418.9, 404.1, 401.5, 400.7 and 400.4 mV over its seven clocks | not mended yet. A copy of that deck from the CI run of bdca1cf (generator extracted, the rest schematic) with the generator started as in benches/halfref.sp (.ic), run by hand with the tool's start-up file, held the level at 400.2 mV from the first clock and read the +1 and -1 levels 0.20 and 0.17 mV off half of the ±2 levels, in place of 0.69 and 0.34 mV (0.28 and 0.18 mV with the CMFB gate lines tied as well); the model with those levels gave 79.1 and 78.6 dB at seed 3 by hand, where the same hand run with the CI levels gives 74.9 dB. The deck needs that start, with a CI run of every model row |
+| sndr_lp read 74.37 dB at ss_cold in mismatch sample 2 (CI runs of 927c5f5 to bdca1cf), where the DAC deck put the +1 level 0.69 mV above half the +2 level in low-power mode | the deck reads the ±1 codes at the fifth and sixth clocks after release, while the generator still settles from the reset .op, which leaves the common mode of its amplifier far from its running value (doc/halfref.md, Bench settling): in that deck the level at the end of each phase 1 read 18.0, 223.1, 418.9, 404.1, 401.5, 400.7 and 400.4 mV over its seven clocks | the deck starts as the whole-modulator deck does: the generator from the .ic of benches/halfref.sp and the integrators' CMFB gate lines tied for the .op alone (commit after d2c6e00). `signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3` then read the generator within 0.12 mV of 400.2 mV over that deck's seven clocks in low-power mode, the +1 level of ss_cold sample 2 with lp 0.028 % of Vr off in place of 0.064 %, and sndr_lp 78.47 dB there; the worst of the nine runs is 77.93 dB (tt sample 2). Before the fix, a copy of that deck from the CI run of bdca1cf (generator extracted, the rest schematic) with the generator started as in benches/halfref.sp (.ic), run by hand with the tool's start-up file, held the level at 400.2 mV from the first clock and read the +1 and -1 levels 0.20 and 0.17 mV off half of the ±2 levels, in place of 0.69 and 0.34 mV (0.28 and 0.18 mV with the CMFB gate lines tied as well); the model with those levels gave 79.1 and 78.6 dB at seed 3 by hand, where the same hand run with the CI levels gives 74.9 dB |
 | the landing of 5624b5c passed 120 minutes as well, with 49 deck runs begun at 110 minutes | the same machine speed as the CI run of 0d22c38 here, whose circuit and benches it carried | the whole-modulator bench from one reset saves about 5 % of its runs; the CI run of bdca1cf here took 74.9 minutes, with every bench at about half the CPU minutes of 0d22c38, so the machine's speed on the day decides most of it (README, CI time) |

@@ -133,7 +133,7 @@ These come from the CI run of 927c5f5 (generator extracted, 24 fs clocks after r
 
 ## Design failures
 
-With p1e driven from the early tap, the planted fault half_switch_narrow (the +1 switch pfet of int1_network at 1.2 um in place of 12 um) was not caught in the CI run of 927c5f5: sndr_fast_tt read 68.18 and 66.96 dB with it, against 59.74 dB before. The far plates now open before the plate switches, so the narrow switch moves the +1 level by only 0.031 and 0.039 % of Vr. The fault is kept as it is and listed as a miss on signoff/pending, because dac_linearity, which would see it, fails at tt without it.
+With p1e driven from the early tap, the planted fault half_switch_narrow (the +1 switch pfet of int1_network at 1.2 um in place of 12 um) was not caught in the CI run of 927c5f5: sndr_fast_tt read 68.18 and 66.96 dB with it, against 59.74 dB before. The far plates now open before the plate switches, so the narrow switch moves the +1 level by only 0.031 and 0.039 % of Vr. With the model's DAC deck started as the whole-modulator deck is (doc/model.md), a patched copy through `signoff sim signoff/modulator.toml model --corner tt --samples 2 --at lp=0` read 70.12 and 70.19 dB, the +1 level moved by 0.006 and 0.004 % of Vr. The fault is kept as it is and listed as a miss on signoff/pending, because dac_linearity, which would see it, fails at tt without it.
 
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 16 clocks and was not affected.
 
