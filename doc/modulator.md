@@ -73,6 +73,8 @@ Two scratch copies of the deck show that it reads a known error (signoff sim at 
 
 The first cut read every code as the first step after a reset release. That step is short while the CMFB of ota_int1 leaves its held state, and the readings were 0.27 % at tt and 1.64 % at ss_cold. In clocked steady state the same circuits read 0.137 %, 0.045 % and 0.013 % at tt, ss_cold and ff_hot.
 
+The start that the model's DAC deck and the whole-modulator deck take (the generator from the .ic of benches/halfref.sp, the integrators' CMFB gate lines tied for the .op alone) was tried in this deck and not taken. `signoff sim benches/design.toml dac_levels --corner tt,ss_cold,ff_hot --at lp=0,1` on a copy (generator extracted) read error_pct 0.032 / 0.023 % at tt, 0.014 % at ss_cold in fast mode and 0.018 / 0.007 % at ff_hot (fast / lp), within 0.001 % of Vr of the CI run of 927c5f5, since the eight warm-up clocks settle the generator as well. At ss_cold with lp it read 29.86 %: a rerun of that deck with p1 written out shows p1 rising 3 in place of 4 clk periods after the one before at 176.6 periods, a slip of the sequencer in the deck's solution (Design failures), in the last measured clock, where the code was integrated twice and the half level rose to 412.6 mV. The bench keeps the reset .op start, which read 0.010 % there.
+
 ## Simulation time
 
 One whole run is about 300 fs clocks of a circuit of about 1,000 transistors, about half of them sky130_fd_sc_hd logic. ngspice's accounting of a 1.1 us window showed about 280 accepted time points in every fs clock, most of them at the clock edges, and close to six Newton iterations at each point. Almost all of the time is spent evaluating devices. Three changes brought a run from the first estimate of 75 minutes to the figures above: KLU in place of the default sparse solver (the matrix has 6,000 equations), a leaner sequencer (see the sequencer note), and a maximum step of a fifth of the clock period, since the step is set by the truncation error at every edge anyway. The bench uses a truncation-error tolerance (trtol) of 10 in place of ngspice's 7, which cut the Newton iterations by 9 % and moved x1 by about 1 mV in a six-clock comparison, with the same codes.
@@ -143,7 +145,7 @@ The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV fo
 
 The redraw of bias_gen and int1_network broke three patches of tests/faults (no_startup, half_switch_narrow, miswired_vrefn), because a patch matches the schematic's text, coordinates included, and the sheets were drawn anew. Each patch was made again from the new sheet with the same device or label change, and each gives the same faulty netlist as the old patch on the old sheet (sorted device lines compared). A redraw must come with its patches.
 
-The bench's figure at tt in low-power mode carried slips of the sequencer. Its mean error read 0.559 % of full scale in every CI run since 927c5f5, against 0.04 to 0.18 % at the other corners and modes, with a fitted leak of 0.54 % a clock. A rerun of that bench (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=1 --samples 0`, with x2, vh and the CMFB gate line saved as well) showed fs_clk periods of 0.5 and 1.5 of a period after release, where the Johnson counter skipped and repeated a slot, and four clocks of the mean (58, 78, 146 and 214) whose step on x1 was off its code's by more than 2 mV. In tt sample 2 in fast mode two clocks (25 and 39) were off, which is the leak of 0.53 % the same runs fitted there. The sequencer bench, at a 50 ps step, counts every period, so we read these slips as the deck's solution at its maximum step of tclk/5 and its trtol of 10, not as the circuit's. The bench that starts from one reset with the gate lines tied (Modulator bench) reads no clock off by 2 mV in any of its eight runs, and 0.115 % at tt with lp, although fs_clk read intervals of 0.75 of a period in three of them (tt in both modes, ss_cold in fast mode) and one of 1.5 among the settling clocks of tt sample 2, which were not traced. A slip can still come in any run, because where it falls depends on the whole trajectory, so a mean error or gap that jumps between runs of one corner should first be checked for fs_clk periods other than one.
+The bench's figure at tt in low-power mode carried slips of the sequencer. Its mean error read 0.559 % of full scale in every CI run since 927c5f5, against 0.04 to 0.18 % at the other corners and modes, with a fitted leak of 0.54 % a clock. A rerun of that bench (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=1 --samples 0`, with x2, vh and the CMFB gate line saved as well) showed fs_clk periods of 0.5 and 1.5 of a period after release, where the Johnson counter skipped and repeated a slot, and four clocks of the mean (58, 78, 146 and 214) whose step on x1 was off its code's by more than 2 mV. In tt sample 2 in fast mode two clocks (25 and 39) were off, which is the leak of 0.53 % the same runs fitted there. The sequencer bench, at a 50 ps step, counts every period, so we read these slips as the deck's solution at its maximum step of tclk/5 and its trtol of 10, not as the circuit's. The bench that starts from one reset with the gate lines tied (Modulator bench) reads no clock off by 2 mV in any of its eight runs, and 0.115 % at tt with lp, although fs_clk read intervals of 0.75 of a period in three of them (tt in both modes, ss_cold in fast mode) and one of 1.5 among the settling clocks of tt sample 2, which were not traced. A slip can still come in any run, because where it falls depends on the whole trajectory, so a mean error or gap that jumps between runs of one corner should first be checked for fs_clk periods other than one. The same kind of slip came in a copy of the dac_levels deck with another start, at ss_cold with lp (DAC level bench); that deck has the same maximum step of tclk/5.
 
 ## Where the DAC error comes from
 
