@@ -22,7 +22,7 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Both take Magic's extraction with the parallel fingers of each transistor merged into one device (`make extract`, doc/layout.md). Everything other than the generator is schematic. "CI" is the run of `bash .ci/run` in a fresh clone of commit 4325692 with an empty HOME on this machine, with nothing else running; its circuit, benches and figures are those of the CI run of 927c5f5 before it, to the last digit that the reports print. The CI run of 0d22c38 read the same worst value for every row of the table still in CI, except halfref_error, whose figures are from that run with the halfref bench started near its running state. The CI run of bdca1cf read the same worst value as 0d22c38 for every other row, and its own figures for the whole-modulator rows (dc_mean, dc_mean_mismatch, model_agreement), which the table gives, with the whole-modulator bench started from one reset. Both configurations ended SIGNOFF OPEN (exit 0): every miss of that run is on signoff/pending, the planted fault half_switch_narrow, which is not caught, among them as a listed miss. The generator's figures moved from those of the CI run of 86cd546 partly because the sequencer's two new drivers change the order of the mismatch draws.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Both take Magic's extraction with the parallel fingers of each transistor merged into one device (`make extract`, doc/layout.md). Everything other than the generator is schematic. "CI" is the run of `bash .ci/run` in a fresh clone of commit 4325692 with an empty HOME on this machine, with nothing else running; its circuit, benches and figures are those of the CI run of 927c5f5 before it, to the last digit that the reports print. The CI run of 0d22c38 read the same worst value for every row of the table still in CI, except halfref_error, whose figures are from that run with the halfref bench started near its running state. The CI run of bdca1cf read the same worst value as 0d22c38 for every other row, and its own figures for the whole-modulator rows (dc_mean, dc_mean_mismatch), which the table gives, with the whole-modulator bench started from one reset. The CI run of 934f892, whose model DAC deck starts the same way (doc/model.md), read the same values as bdca1cf for every row but those that the model gives (sndr_fast, sndr_fast_hot_low_supply, sndr_lp, sfdr_lp, model_agreement), which the table gives from that run. Both configurations ended SIGNOFF OPEN (exit 0): every miss of that run is on signoff/pending, the planted fault half_switch_narrow, which is not caught, among them as a listed miss. The generator's figures moved from those of the CI run of 86cd546 partly because the sequencer's two new drivers change the order of the mismatch draws.
 
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | layout fault x_along_p1, halfref_error_nominal with the fault | must fail | 0.0764 %, caught | | | CI |
 | dc_mean_tt, dc_mean, bitstream mean error at 0.3 FS (generator extracted) | 1 % FS max | 0.148 / 0.115 % | 0.106 / 0.044 % | 0.176 / 0.165 % | CI run of bdca1cf |
 | dc_mean_mismatch, tt fast, samples 1 and 2 | 1 % FS max | 0.407 / 0.416 % | | | CI run of bdca1cf |
-| model_agreement, model_agreement_mismatch | 0.5 % FS max | 0.150 / 0.107 %, samples 0.156, 0.168 % | 0.061 / 0.043 % | 0.186 / 0.159 % | CI run of bdca1cf |
+| model_agreement, model_agreement_mismatch | 0.5 % FS max | 0.156 / 0.122 %, samples 0.162, 0.177 % | 0.070 / 0.046 % | 0.174 / 0.168 % | CI run of 934f892 |
 | idd_fast, idd_lp, vdda current | 1500 / 400 uA max at tt | 1247 / 325 uA | 806 / 205 uA | 1804 / 482 uA | CI |
 | halfref_gain (on bias_gen's ibh) | 70 dB min | 94.1 / 91.6 dB | 90.6 / 86.4 dB | 86.6 / 81.0 dB | CI |
 | halfref_pm / halfref_cm_pm | 60 / 45 deg min | 85.1 / 86.4, 89.0 / 88.1 deg | 88.7 / 87.1, 93.9 / 89.2 deg | 80.9 / 81.4, 88.1 / 88.9 deg | CI |
@@ -45,32 +45,32 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
 | p1e_off_before_p1_b (a row of our own), p1e below 10 % of vccd before p1_b leaves vss | 0 ns min | 0.21 ns | 0.10 ns | 0.13 ns | CI |
 | reset_one_level (a row of our own), and the first valid fs clock after release | 0 | 0 / 0, clock 4 / 0 | 0 / 0, clock 4 / 4 | 0 / 0, clock 5 / 0 | CI, 24 clocks, maximum step 5 ns |
 | halfref_start (a row of our own), error at fs clock 4 after a ramp | 1 % of Vr/2 max | 0.0088 / 0.0211 % | 0.0904 / 0.0053 % | 0.0165 / 0.0056 % | CI |
-| sndr_fast, model, samples 1 to 3 | 66 dB min | 69.81 dB | 70.38 dB | 69.98 dB | model, `signoff sim` with the DAC deck start (doc/model.md) |
-| sndr_fast_hot_low_supply (a row of our own), model, 1.62 V and 85 C, samples 1 to 3 | 66 dB min | | 70.23 dB (ss transistors, passives high) | 69.70 dB (ff transistors, passives low) | model, `signoff sim` with the DAC deck start (doc/model.md) |
-| sndr_lp, model, samples 1 to 3 | 76 dB min | 77.93 dB | 78.47 dB | 78.15 dB | model, `signoff sim` with the DAC deck start (doc/model.md) |
-| sfdr_lp (stretch), model | 85 dB | 82.8 dB | 82.6 dB | 87.9 dB | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| sndr_fast, model, samples 1 to 3 | 66 dB min | 69.81 dB | 70.38 dB | 69.98 dB | CI run of 934f892 |
+| sndr_fast_hot_low_supply (a row of our own), model, 1.62 V and 85 C, samples 1 to 3 | 66 dB min | | 70.23 dB (ss transistors, passives high) | 69.70 dB (ff transistors, passives low) | CI run of 934f892 |
+| sndr_lp, model, samples 1 to 3 | 76 dB min | 77.93 dB | 78.47 dB | 78.15 dB | CI run of 934f892 |
+| sfdr_lp (stretch), model | 85 dB | 82.8 dB | 82.6 dB | 87.9 dB | CI run of 934f892 |
 | decimator_bench, decimator_reset | 0 | 0, 0 | | | CI |
 | decimator setup / hold slack, violations | 0 ns min, 0 | 5.29 / 0.14 ns, 0 | | | CI (the flow's own slow and fast corners) |
 
-Three of the four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup), narrow_integrators (decimator failures) and no_replica_startup (halfref_start_ss_cold_fast), and so was the layout fault of halfref.toml (halfref_error_nominal, 0.0764 %). half_switch_narrow was not: with the far plates let go first, its narrow +1 switch leaves sndr_fast_tt at 70.12 dB at the least (a patched copy through `signoff sim`, with the DAC deck's start of doc/model.md; signoff/pending). sndr_fast_tt and halfref_start_ss_cold_fast are rows of our own that judge two and one of the runs of sndr_fast and halfref_start under the same limits, so that the faults rerun only those. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md; the model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply above. The integrators' settling is a design target recorded in doc/amplifiers.md.
+Three of the four circuit and logic faults of modulator.toml were caught in CI: no_startup (bias_startup), narrow_integrators (decimator failures) and no_replica_startup (halfref_start_ss_cold_fast), and so was the layout fault of halfref.toml (halfref_error_nominal, 0.0764 %). half_switch_narrow was not: with the far plates let go first, its narrow +1 switch leaves sndr_fast_tt at 70.12 dB at the least (the fault's runs in the CI run of 934f892; signoff/pending). sndr_fast_tt and halfref_start_ss_cold_fast are rows of our own that judge two and one of the runs of sndr_fast and halfref_start under the same limits, so that the faults rerun only those. Runs of each block's shortest bench at the crossings of the specification's ranges are in doc/crossings.md; the model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply above. The integrators' settling is a design target recorded in doc/amplifiers.md.
 
 ## CI time
 
-The CI budget is 100 minutes on 8 cores, and a CI run is stopped at 120. CI runs on the submitting session's own machine, right after the session stops, so its time is that machine's, and that machine's speed has varied by about a factor of two between sessions. The landing of a2d94f5 took 102.6 minutes; those of 2d355a9, 254554a, ffb8718, 1397f32, af28194 and 5624b5c did not finish within the 120. On this machine, with nothing else running, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, and the CI run of bdca1cf on 2026-12-27, whose whole-modulator bench starts from one reset with the CMFB gate lines tied to their running values (doc/modulator.md, Modulator bench), took 74.9 minutes for 564.6 CPU minutes. That bench saves 14 of 292 fs clocks a run, about 5 %; the rest of the difference is the machine's speed on the day, since every bench, the unchanged ones too, took about half the CPU minutes of 0d22c38. Its figures are in the results table above; both configurations ended SIGNOFF OPEN (exit 0), and the tool stopped none of the halfref runs. .ci/run prints a line every 10 minutes with the minutes elapsed, the deck runs begun, the simulators running and the memory available, so that a CI stopped from outside shows how far it got.
+The CI budget is 100 minutes on 8 cores, and a CI run is stopped at 120. CI runs on the submitting session's own machine, right after the session stops, so its time is that machine's, and that machine's speed has varied by about a factor of two between sessions. The landing of a2d94f5 took 102.6 minutes; those of 2d355a9, 254554a, ffb8718, 1397f32, af28194 and 5624b5c did not finish within the 120. The landing of d2c6e00 (the circuit and benches of bdca1cf) took 88.7 minutes. On this machine, with nothing else running, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, and the CI run of bdca1cf on 2026-12-27, whose whole-modulator bench starts from one reset with the CMFB gate lines tied to their running values (doc/modulator.md, Modulator bench), took 74.9 minutes for 564.6 CPU minutes. That bench saves 14 of 292 fs clocks a run, about 5 %; the rest of the difference is the machine's speed on the day, since every bench, the unchanged ones too, took about half the CPU minutes of 0d22c38. The CI run of 934f892 on 2026-12-28, whose only change to a simulation is the model DAC deck's start (doc/model.md), took 90.9 minutes for 685.6 CPU minutes, with every bench, the unchanged ones too, at about 1.2 times the CPU minutes of bdca1cf. Its figures are in the results table above; both configurations ended SIGNOFF OPEN (exit 0), and the tool stopped none of the halfref runs. .ci/run prints a line every 10 minutes with the minutes elapsed, the deck runs begun, the simulators running and the memory available, so that a CI stopped from outside shows how far it got.
 
-The CPU time is the sum of the runs that the rows fix. In the CI run of bdca1cf the runs of the specification's rows (the eight whole-modulator runs, 30 of the 31 halfref runs, 9 of the 15 model runs, the amplifier benches, DRC and the rest) took about 475 of the 564.6 CPU minutes (doc/modulator.md, Simulation time, has the cuts tried and how the split is estimated). CPU minutes per bench and fault, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run prints), with those of the CI run of 0d22c38:
+The CPU time is the sum of the runs that the rows fix. In the CI run of 934f892 the runs of the specification's rows (the eight whole-modulator runs, 30 of the 31 halfref runs, 9 of the 15 model runs, the amplifier benches, DRC and the rest) took about 560 of the 685.6 CPU minutes (doc/modulator.md, Simulation time, has the cuts tried and how the split is estimated). CPU minutes per bench and fault, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run prints), with those of the CI run of bdca1cf:
 
-| Bench or fault | Runs | CPU minutes, bdca1cf | 0d22c38 |
+| Bench or fault | Runs | CPU minutes, 934f892 | bdca1cf |
 |---|---|---|---|
-| modulator (whole transistor modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks; one reset with the CMFB gate lines tied at the .op, in place of 12 running clocks and a second reset in 0d22c38) | 8 | 317.7 | 602.5 |
-| halfref (extracted, fingers merged, maximum step tclk/25, .ic start and 9 samples) | 31 | 113.1 | 226.8 |
-| model (block decks and Icarus), of which 6 runs for sndr_fast_hot_low_supply in fast mode alone | 15 | 53.5 | 81.8 |
-| reset_ramp (24 clocks, maximum step 5 ns) | 6 | 38.9 | 64.5 |
-| halfref_start | 6 | 12.5 | 28.5 |
-| fault half_switch_narrow (model, sndr_fast_tt) | 2 | 7.9 | 16.6 |
-| fault x_along_p1 (halfref, nominal row) | 1 | 2.4 | 7.2 |
-| fault no_replica_startup (halfref_start_ss_cold_fast) | 1 | 2.0 | 6.3 |
-| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 6, 1, 1, 6, 1 | 4.4, 3.0, 0.2, 0.1, 0.0, 0.0, 0.3, 0.0, 0.0 | 9.8, 7.2, 0.5, 0.4, 0.2, 0.1, 0.4, 0.2, 0.1 |
+| modulator (whole transistor modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks; one reset with the CMFB gate lines tied at the .op) | 8 | 378.2 | 317.7 |
+| halfref (extracted, fingers merged, maximum step tclk/25, .ic start and 9 samples) | 31 | 137.1 | 113.1 |
+| model (block decks and Icarus; the DAC deck from the tied start in 934f892), of which 6 runs for sndr_fast_hot_low_supply in fast mode alone | 15 | 59.8 | 53.5 |
+| reset_ramp (24 clocks, maximum step 5 ns) | 6 | 52.5 | 38.9 |
+| halfref_start | 6 | 20.4 | 12.5 |
+| fault half_switch_narrow (model, sndr_fast_tt) | 2 | 10.2 | 7.9 |
+| fault x_along_p1 (halfref, nominal row) | 1 | 3.3 | 2.4 |
+| fault no_replica_startup (halfref_start_ss_cold_fast) | 1 | 3.2 | 2.0 |
+| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 3, 1, 1, 5, 1 | 4.8, 4.5, 0.3, 0.1, 0.0, 0.1, 0.3, 0.0, 0.0 | 4.4, 3.0, 0.2, 0.1, 0.0, 0.0, 0.3, 0.0, 0.0 |
 
 The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed. The tolerances, maximum steps, device bypass, schedules and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md.
 

@@ -179,7 +179,7 @@ The third is in the circuit, with MPBC as before. In the CI run of 2d355a9, ota1
 
 The row does not hold on every mismatch draw. Both configurations now simulate the generator with the parallel fingers of each transistor merged (doc/layout.md), which draws other mismatch samples for it. With that netlist sample 3 at the fast crossing reads 65.98 dB, with 68.59 and 67.17 dB in samples 1 and 2 and 69.22 to 69.76 dB with slow transistors (`signoff sim signoff/modulator.toml model --corner ff_hot,ss_cold --at vdd=1.62 --at vccd=1.62 --at temp=85 --at lp=0`, and the same in the CI run of 86cd546). The finger-by-finger netlist, rerun the same way from a copy of the configuration, gave the figures of the CI run of 2d355a9 again. Over the six fast-crossing runs of the two netlists the SNDR falls monotonically with the ±1 level error of the model's DAC deck, from 68.59 dB at 0.066 % of Vr to 65.98 dB at 0.122 %. That error is the generator's own error as integrator 1 loads it plus 0.119 to 0.136 %. The draws that passed had the generator 0.020 to 0.067 % low, which offset part of it, and the missing one 0.003 % low. What is left is the ±1 DAC error of dac_linearity, so the row stayed on signoff/pending until that was mended.
 
-That error was mended at the far-plate edge, the second attempt: the sequencer now drives p1e from its early tap, so the far plates are let go before the plate switches open (doc/sequencer.md, doc/modulator.md). On the model the row reads 69.70 to 69.98 dB with fast transistors and 70.23 to 70.70 dB with slow ones over samples 1 to 3, and sndr_fast 69.81 dB at the least, at tt (`signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3`, generator extracted, with the DAC deck started as the whole-modulator deck is, doc/model.md). That deck puts the ±1 levels within 0.44 mV of half the ±2 levels over the nine samples and both modes (ss_cold sample 2 in fast mode), and sndr_lp reads 77.93 dB at the least (tt sample 2). The bitstream mean error of the whole modulator reads 0.04 to 0.18 % of full scale over the corners and modes, and 0.41 and 0.42 % in tt samples 1 and 2, within its 1 % (CI run of bdca1cf, doc/modulator.md).
+That error was mended at the far-plate edge, the second attempt: the sequencer now drives p1e from its early tap, so the far plates are let go before the plate switches open (doc/sequencer.md, doc/modulator.md). On the model the row reads 69.70 to 69.98 dB with fast transistors and 70.23 to 70.70 dB with slow ones over samples 1 to 3, and sndr_fast 69.81 dB at the least, at tt (`signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3` and the CI run of 934f892, generator extracted, with the DAC deck started as the whole-modulator deck is, doc/model.md). That deck puts the ±1 levels within 0.44 mV of half the ±2 levels over the nine samples and both modes (ss_cold sample 2 in fast mode), and sndr_lp reads 77.93 dB at the least (tt sample 2). The bitstream mean error of the whole modulator reads 0.04 to 0.18 % of full scale over the corners and modes, and 0.41 and 0.42 % in tt samples 1 and 2, within its 1 % (CI run of bdca1cf, doc/modulator.md).
 
 ## Open points
 

@@ -15,7 +15,7 @@ The sign-off corners put slow with cold and fast with hot. The specification's r
 
 ## Results
 
-Fast mode / low-power mode in each cell. Rows marked with a limit are the locked or own rows of signoff/modulator.toml, benches/design.toml (the DAC level rows) and signoff/halfref.limits.toml; the others are design targets (ota_int1 60 dB, ota_int2 50 dB). The halfref_ota and halfref rows were run again after the generator's amplifier was resized (doc/halfref.md, Settling under mismatch), on commit 670eebf, with the same commands for those two benches alone (`--out build/crossings/NAME_halfref_ota` and `NAME_halfref`). The ota1 rows come from the same command for that bench alone, run after ota_int1's outputs were moved to 0.79 vcm (doc/amplifiers.md), on the circuit of 2d355a9. The dac_levels and sequencer rows come from their commands alone on the circuit of 927c5f5, with p1e driven from the sequencer's early tap (doc/sequencer.md). The model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply of signoff/modulator.toml, worst of samples 1 to 3 in the CI run of 927c5f5 (generator extracted with its fingers merged).
+Fast mode / low-power mode in each cell. Rows marked with a limit are the locked or own rows of signoff/modulator.toml, benches/design.toml (the DAC level rows) and signoff/halfref.limits.toml; the others are design targets (ota_int1 60 dB, ota_int2 50 dB). The halfref_ota and halfref rows were run again after the generator's amplifier was resized (doc/halfref.md, Settling under mismatch), on commit 670eebf, with the same commands for those two benches alone (`--out build/crossings/NAME_halfref_ota` and `NAME_halfref`). The ota1 rows come from the same command for that bench alone, run after ota_int1's outputs were moved to 0.79 vcm (doc/amplifiers.md), on the circuit of 2d355a9. The dac_levels and sequencer rows come from their commands alone on the circuit of 927c5f5, with p1e driven from the sequencer's early tap (doc/sequencer.md). The model's fast-mode SNDR at the two hot, low-supply crossings is the row sndr_fast_hot_low_supply of signoff/modulator.toml, worst of samples 1 to 3 in the CI run of 934f892, with the model's DAC deck started as the whole-modulator deck is (doc/model.md; generator extracted with its fingers merged).
 
 | Figure | Limit | slow_hot | slow_cold_high_supply | fast_hot_low_supply |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Fast mode / low-power mode in each cell. Rows marked with a limit are the locked
 | halfref error_pct, no mismatch | 0.02 max | 0.0056 / 0.0036 | 0.0033 / 0.0043 | **0.0386** / 0.0054 |
 | dac_levels wrong_codes | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | dac_linearity error_pct | 0.02 max | 0.013 / 0.012 | **0.026** / **0.023** | **0.047** / **0.038** |
-| sndr_fast (model, samples 1 to 3) | 66 dB min | 69.72 | | 69.95 |
+| sndr_fast (model, samples 1 to 3) | 66 dB min | 70.23 | | 69.70 |
 | phase_nonoverlap (sequencer, fast mode) | 1 ns min | 1.92 | 1.28 | 1.84 |
 | halfref_reset_lead / halfref_hold_lead | 1 ns min | 2.91 / 2.26 | 1.92 / 1.49 | 2.47 / 2.37 |
 | p1e_off_before_p1_b | 0 ns min | 0.11 | 0.05 | 0.22 |
@@ -54,7 +54,7 @@ Figures in bold miss their limit or target.
 
 ## What the crossings show
 
-Low supply with heat is the hard case for the integrator amplifiers. ota_int1, whose outputs sit at 0.79 vcm to keep its pfet cascodes in saturation there (doc/amplifiers.md, with the design note of the failure that led to it), has at least 60.6 dB at every crossing. The row sndr_fast_hot_low_supply holds the model's fast-mode SNDR at both hot, low-supply crossings to 66 dB, and it reads 69.72 dB at the least in the CI run of 927c5f5, since p1e lets go of the far plates before the plate switches open (65.98 dB in the CI run of 86cd546, before that change). ota_int2 still falls below its 50 dB design target there in fast mode (38.8 dB with fast transistors, 47.5 dB with slow ones, from the ota2 runs of e435bbc, whose bench still held the summing nodes at vcm), with its margins above 65 degrees, so it stays on signoff/pending (crossing_gain).
+Low supply with heat is the hard case for the integrator amplifiers. ota_int1, whose outputs sit at 0.79 vcm to keep its pfet cascodes in saturation there (doc/amplifiers.md, with the design note of the failure that led to it), has at least 60.6 dB at every crossing. The row sndr_fast_hot_low_supply holds the model's fast-mode SNDR at both hot, low-supply crossings to 66 dB, and it reads 69.70 dB at the least in the CI run of 934f892, since p1e lets go of the far plates before the plate switches open (65.98 dB in the CI run of 86cd546, before that change). ota_int2 still falls below its 50 dB design target there in fast mode (38.8 dB with fast transistors, 47.5 dB with slow ones, from the ota2 runs of e435bbc, whose bench still held the summing nodes at vcm), with its margins above 65 degrees, so it stays on signoff/pending (crossing_gain).
 
 In low-power mode at 1.62 V and 85 C with slow transistors, a dac_levels run at the deck's reltol of 3e-4 once read 6 wrong codes, because the sequencer's Johnson counter lost one clk period after 152 periods. A rerun that saved the counter shows q1 taking the new value of q0 at the same clk edge, both changing at one time point, as if q0 had no clock-to-output delay. The same run at reltol 1e-4 kept every period and read 0.079 %, and the previous ota_int1 at 3e-4 kept every period too (0.083 %), so we counted it as an integration error of the loose tolerance and not as a fault of the circuit. That was on the circuit of 2d355a9. On the present circuit the run at 3e-4 keeps every period, and the table gives it. A short sequencer run shows the same kind of error at the modulator deck's settings with slow clk edges (doc/sequencer.md).
 

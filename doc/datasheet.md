@@ -11,7 +11,7 @@ Features:
 - sinc3 decimator with a word-valid flag across reset and mode changes
 - supply 1.62 to 1.98 V, -40 to 85 C
 
-Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst), and so did the CI run of 0d22c38 for every row's worst but the half level, which it reads with the halfref bench started near its running state (the half-level figures below are that run's). The CI run of bdca1cf repeated every row's worst but the whole-modulator figures (mean error and model against transistors), which come from that run, whose bench starts from one reset. In these runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
+Every figure below names the run it comes from and whether it is from the real-number model, the schematic or the extracted layout. "CI" is the clean-clone CI run of commit 927c5f5 (`bash .ci/run`, 8 cores); the CI run of 4325692, on the same circuit and benches, gave the same figures (the per-corner mean errors, model gaps, currents and half-level errors, and every row's worst), and so did the CI run of 0d22c38 for every row's worst but the half level, which it reads with the halfref bench started near its running state (the half-level figures below are that run's). The CI run of bdca1cf repeated every row's worst but the whole-modulator figures (mean error and model against transistors), which come from that run, whose bench starts from one reset. The CI run of 934f892, whose model DAC deck starts the same way, repeated every figure of bdca1cf but those that the model gives (SNDR, SFDR and model against transistors), which come from that run. In these runs the half-reference generator is simulated extracted, with the parallel fingers of each transistor merged, in every deck that holds it and everything else is schematic. Rows that CI does not meet are marked unmet and listed under Limitations.
 
 ## Block diagram
 
@@ -70,14 +70,14 @@ Min and max are over the three corners, and over the mismatch samples where a ro
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3, at the three corners and at 1.62 V and 85 C with fast and with slow transistors | 69.70 | 69.81 | 72.02 | 66 min | model, `signoff sim` with the DAC deck start (doc/model.md) |
-| of which at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.70 / 70.23 | | 69.98 / 70.70 | 66 min | model, `signoff sim` with the DAC deck start (doc/model.md) |
-| SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 77.93 | 77.93 | 80.65 | 76 min | model, `signoff sim` with the DAC deck start (doc/model.md) |
-| SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 82.64 | 82.83 | 90.92 | 85 (stretch) | model, `signoff sim` with the DAC deck start (doc/model.md) |
+| SNDR, fast mode | -3 dBFS, OSR 32, samples 1 to 3, at the three corners and at 1.62 V and 85 C with fast and with slow transistors | 69.70 | 69.81 | 72.02 | 66 min | model, CI run of 934f892 |
+| of which at 1.62 V and 85 C | fast / slow transistors, samples 1 to 3 | 69.70 / 70.23 | | 69.98 / 70.70 | 66 min | model, CI run of 934f892 |
+| SNDR, low-power mode | -3 dBFS, OSR 64, samples 1 to 3 | 77.93 | 77.93 | 80.65 | 76 min | model, CI run of 934f892 |
+| SFDR, low-power mode | -3 dBFS, samples 1 to 3 | 82.64 | 82.83 | 90.92 | 85 (stretch) | model, CI run of 934f892 |
 | Bitstream mean error, fast / lp | 0.3 FS DC, sinc2 over 256 clocks | 0.106 / 0.044 | 0.148 / 0.115 | 0.176 / 0.165 | 1 % FS max | schematic, generator extracted, CI run of bdca1cf |
 | Bitstream mean error with mismatch, fast | tt, samples 1 and 2 | 0.407 | | 0.416 | 1 % FS max | schematic, generator extracted, CI run of bdca1cf |
-| Model against transistors, fast / lp | same DC input and clocks | 0.061 / 0.043 | 0.150 / 0.107 | 0.186 / 0.159 | 0.5 % FS max | model and schematic, CI run of bdca1cf |
-| Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.156 | | 0.168 | 0.5 % FS max | model and schematic, CI run of bdca1cf |
+| Model against transistors, fast / lp | same DC input and clocks | 0.070 / 0.046 | 0.156 / 0.122 | 0.174 / 0.168 | 0.5 % FS max | model and schematic, CI run of 934f892 |
+| Model against transistors with mismatch | tt fast, samples 1 and 2 | 0.162 | | 0.177 | 0.5 % FS max | model and schematic, CI run of 934f892 |
 | Half-level error, fast / lp | worst of 5 samples | 0.0120 / 0.0069 | 0.0120 / 0.0160 | 0.0253 (unmet) / 0.0160 | 0.02 % of Vr max | extracted, CI run of 0d22c38 |
 | Half-level error without mismatch | tt fast | | 0.0045 | | 0.02 % of Vr max | extracted, CI |
 | DAC level error, worst code, fast / lp | endpoint fit, 16 codes | 0.013 / 0.007 | 0.032 / 0.023 | 0.032 / 0.023 | 0.02 % of Vr max (our own, unmet at tt) | schematic, generator extracted, CI |
@@ -106,7 +106,7 @@ The vdda current is averaged over the measured clocks of the whole-modulator run
 
 ## SNDR against input level and spectra
 
-The level sweep and the spectra come from the model with the block parameters of tt sample 1 of the run `signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3`, with the DAC deck's start of doc/model.md (`make sweep SWEEP_PARAMS=...`, doc/model.md), 2^15 samples a level and 2^16 for the spectra, whose runs give the -3 dBFS column.
+The level sweep and the spectra come from the model with the block parameters of tt sample 1 of the run `signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3`, with the DAC deck's start of doc/model.md, whose parameters the CI run of 934f892 repeated (`make sweep SWEEP_PARAMS=...`, doc/model.md), 2^15 samples a level and 2^16 for the spectra, whose runs give the -3 dBFS column.
 
 | Input (dBFS) | -60 | -40 | -20 | -10 | -5 | -3 | 0 |
 |---|---|---|---|---|---|---|---|
@@ -131,21 +131,21 @@ The half-level error of the extracted generator over the five mismatch samples, 
 | ss_cold | 0.0078, 0.0148, 0.0034, 0.0143, 0.0253 | 0.0018, 0.0052, 0.0001, 0.0137, 0.0034 |
 | ff_hot | 0.0178, 0.0176, 0.0105, 0.0073, 0.0058 | 0.0069, 0.0049, 0.0007, 0.0031, 0.0026 |
 
-The DAC levels that integrator 1 integrates, from the model bench's DAC deck in each mismatch sample, in V for Vr = 0.8 V (the ideal +1 level is 0.4 V and the +2 level 0.8 V):
+The DAC levels that integrator 1 integrates, from the model bench's DAC deck in each mismatch sample of the CI run of 934f892, in V for Vr = 0.8 V (the ideal +1 level is 0.4 V and the +2 level 0.8 V):
 
 | Corner, sample | +1 fast / lp | -1 fast / lp | +2 fast / lp |
 |---|---|---|---|
-| tt, 1 | 0.40023 / 0.40021 | -0.40008 / -0.39988 | 0.79949 / 0.79965 |
-| tt, 2 | 0.40061 / 0.40031 | -0.40019 / -0.40017 | 0.79971 / 0.79979 |
-| tt, 3 | 0.40020 / 0.40014 | -0.40016 / -0.39999 | 0.79977 / 0.79985 |
-| ss_cold, 1 | 0.39968 / 0.39967 | -0.39958 / -0.39967 | 0.79922 / 0.79919 |
-| ss_cold, 2 | 0.40011 / 0.40030 | -0.39973 / -0.39996 | 0.79932 / 0.79923 |
-| ss_cold, 3 | 0.39941 / 0.39962 | -0.39947 / -0.39962 | 0.79939 / 0.79934 |
-| ff_hot, 1 | 0.39988 / 0.39996 | -0.39960 / -0.39978 | 0.79887 / 0.79963 |
-| ff_hot, 2 | 0.40005 / 0.40004 | -0.39978 / -0.39993 | 0.79930 / 0.79980 |
-| ff_hot, 3 | 0.39999 / 0.39997 | -0.39975 / -0.39984 | 0.79927 / 0.79985 |
+| tt, 1 | 0.40002 / 0.39995 | -0.39988 / -0.39981 | 0.79937 / 0.79935 |
+| tt, 2 | 0.40003 / 0.39999 | -0.39997 / -0.39995 | 0.79960 / 0.79947 |
+| tt, 3 | 0.40009 / 0.39999 | -0.40003 / -0.39990 | 0.79958 / 0.79953 |
+| ss_cold, 1 | 0.39944 / 0.39971 | -0.39938 / -0.39958 | 0.79918 / 0.79916 |
+| ss_cold, 2 | 0.39917 / 0.39988 | -0.39923 / -0.39978 | 0.79924 / 0.79921 |
+| ss_cold, 3 | 0.39938 / 0.39976 | -0.39940 / -0.39963 | 0.79933 / 0.79932 |
+| ff_hot, 1 | 0.39979 / 0.39980 | -0.39961 / -0.39968 | 0.79900 / 0.79937 |
+| ff_hot, 2 | 0.39987 / 0.39984 | -0.39976 / -0.39986 | 0.79935 / 0.79949 |
+| ff_hot, 3 | 0.39993 / 0.39984 | -0.39979 / -0.39976 | 0.79934 / 0.79954 |
 
-Against half the ±2 levels, the ±1 levels sit within 0.75 mV (0.094 % of Vr, tt sample 2 in fast mode), and within 0.5 mV in every other sample and mode but low-power mode in ss_cold sample 2 (0.69 mV). The +1 level is the one that sits out, outward, in each of those.
+Against half the ±2 levels, the ±1 levels sit within 0.44 mV (0.056 % of Vr, the +1 level of ss_cold sample 2 in fast mode), and within 0.34 mV in every other sample and mode. At tt and ff_hot the +1 level sits outward; at ss_cold in fast mode both ±1 levels sit inward.
 
 ## Timing
 

@@ -137,5 +137,5 @@ tests/faults/half_switch_narrow.patch narrows the pfet of the p-side switch that
 | the landing of af28194 passed 120 minutes as well, with 59 deck runs begun at 110 minutes | the same machine speed: in the CI run of d8f000a here the runs of the specification's rows alone took about 980 CPU minutes, about 122 minutes of the 8 cores (doc/modulator.md, Simulation time) | not mended; what CI runs, or how long, is the lock owner's to decide (README, CI time) |
 | in the CI run of 990762d here (183.7 minutes) the tool stopped eight of the halfref row's 30 runs, all at tt, at the bench's 120 minutes of wall time, so halfref_error read no value | the same machine speed; the generator's configuration runs niced, so that the modulator's longer chain goes first, and its runs wait behind the modulator's eight long runs | not mended (README, CI time): a longer limit would not help a CI stopped at 120 minutes |
 | the CI run of 0d22c38 here took 143.7 minutes (1069.1 CPU minutes), after the DAC level rows left CI and the halfref bench went to 9 samples from an .ic start | at this machine's speed the runs of the specification's rows alone took about 900 CPU minutes, about 113 minutes of the 8 cores, and the eight whole-modulator runs about 80 minutes of wall time each before the other rows of their configuration could start | not mended (README, CI time) |
-| sndr_lp read 74.37 dB at ss_cold in mismatch sample 2 (CI runs of 927c5f5 to bdca1cf), where the DAC deck put the +1 level 0.69 mV above half the +2 level in low-power mode | the deck reads the ±1 codes at the fifth and sixth clocks after release, while the generator still settles from the reset .op, which leaves the common mode of its amplifier far from its running value (doc/halfref.md, Bench settling): in that deck the level at the end of each phase 1 read 18.0, 223.1, 418.9, 404.1, 401.5, 400.7 and 400.4 mV over its seven clocks | the deck starts as the whole-modulator deck does: the generator from the .ic of benches/halfref.sp and the integrators' CMFB gate lines tied for the .op alone (commit after d2c6e00). `signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3` then read the generator within 0.12 mV of 400.2 mV over that deck's seven clocks in low-power mode, the +1 level of ss_cold sample 2 with lp 0.028 % of Vr off in place of 0.064 %, and sndr_lp 78.47 dB there; the worst of the nine runs is 77.93 dB (tt sample 2). Before the fix, a copy of that deck from the CI run of bdca1cf (generator extracted, the rest schematic) with the generator started as in benches/halfref.sp (.ic), run by hand with the tool's start-up file, held the level at 400.2 mV from the first clock and read the +1 and -1 levels 0.20 and 0.17 mV off half of the ±2 levels, in place of 0.69 and 0.34 mV (0.28 and 0.18 mV with the CMFB gate lines tied as well); the model with those levels gave 79.1 and 78.6 dB at seed 3 by hand, where the same hand run with the CI levels gives 74.9 dB |
+| sndr_lp read 74.37 dB at ss_cold in mismatch sample 2 (CI runs of 927c5f5 to bdca1cf), where the DAC deck put the +1 level 0.69 mV above half the +2 level in low-power mode | the deck reads the ±1 codes at the fifth and sixth clocks after release, while the generator still settles from the reset .op, which leaves the common mode of its amplifier far from its running value (doc/halfref.md, Bench settling): in that deck the level at the end of each phase 1 read 18.0, 223.1, 418.9, 404.1, 401.5, 400.7 and 400.4 mV over its seven clocks | the deck starts as the whole-modulator deck does: the generator from the .ic of benches/halfref.sp and the integrators' CMFB gate lines tied for the .op alone (commit 34cbd44). `signoff sim signoff/modulator.toml model --corner tt,ss_cold,ff_hot --samples 3`, and the CI run of 934f892 to the printed digit, then read the generator within 0.12 mV of 400.2 mV over that deck's seven clocks in low-power mode, the +1 level of ss_cold sample 2 with lp 0.028 % of Vr off in place of 0.064 %, and sndr_lp 78.47 dB there; the worst of the nine runs is 77.93 dB (tt sample 2). Before the fix, a copy of that deck from the CI run of bdca1cf (generator extracted, the rest schematic) with the generator started as in benches/halfref.sp (.ic), run by hand with the tool's start-up file, held the level at 400.2 mV from the first clock and read the +1 and -1 levels 0.20 and 0.17 mV off half of the ±2 levels, in place of 0.69 and 0.34 mV (0.28 and 0.18 mV with the CMFB gate lines tied as well); the model with those levels gave 79.1 and 78.6 dB at seed 3 by hand, where the same hand run with the CI levels gives 74.9 dB |
 | the landing of 5624b5c passed 120 minutes as well, with 49 deck runs begun at 110 minutes | the same machine speed as the CI run of 0d22c38 here, whose circuit and benches it carried | the whole-modulator bench from one reset saves about 5 % of its runs; the CI run of bdca1cf here took 74.9 minutes, with every bench at about half the CPU minutes of 0d22c38, so the machine's speed on the day decides most of it (README, CI time) |

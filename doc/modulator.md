@@ -53,7 +53,7 @@ At tt in fast mode (`signoff sim signoff/modulator.toml modulator --corner tt --
 | model_gap_no_offset_pct | 0.150 | 0.424 | 0.397 |
 | model_gap_running_offset_pct | 0.006 | 0.009 | 0.009 |
 
-A reset from the plain .op, with the CMFB gate line wherever the .op left it, reads 47 and 79 % of the offset in samples 1 and 2, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the gate line tied to its running value the reading matches the one after running clocks within 1 uV. With that offset the gap under mismatch is less than half of what it is without it, and the offset inferred from the fit's constant term closes it to 0.009 %. What is left without mismatch is an input-referred shift of about +0.6 mV.
+A reset from the plain .op, with the CMFB gate line wherever the .op left it, reads 47 and 79 % of the offset in samples 1 and 2, which is the cause the review gave for the mean moving under mismatch with too little offset to explain it. With the gate line tied to its running value the reading matches the one after running clocks within 1 uV. With that offset the gap under mismatch is less than half of what it is without it, and the offset inferred from the fit's constant term closes it to 0.009 %. What is left without mismatch is an input-referred shift of about +0.6 mV. With the model's DAC deck started from the same tie (CI run of 934f892; doc/model.md) the three columns read model_gap_pct 0.156, 0.162 and 0.177 %, model_gap_no_offset_pct 0.156, 0.430 and 0.397 % and model_gap_running_offset_pct 0.006, 0.009 and 0.003 %, with the offsets above unchanged.
 
 ## DAC level bench
 
@@ -135,7 +135,7 @@ These come from the CI run of 927c5f5 (generator extracted, 24 fs clocks after r
 
 ## Design failures
 
-With p1e driven from the early tap, the planted fault half_switch_narrow (the +1 switch pfet of int1_network at 1.2 um in place of 12 um) was not caught in the CI run of 927c5f5: sndr_fast_tt read 68.18 and 66.96 dB with it, against 59.74 dB before. The far plates now open before the plate switches, so the narrow switch moves the +1 level by only 0.031 and 0.039 % of Vr. With the model's DAC deck started as the whole-modulator deck is (doc/model.md), a patched copy through `signoff sim signoff/modulator.toml model --corner tt --samples 2 --at lp=0` read 70.12 and 70.19 dB, the +1 level moved by 0.006 and 0.004 % of Vr. The fault is kept as it is and listed as a miss on signoff/pending, because dac_linearity, which would see it, fails at tt without it.
+With p1e driven from the early tap, the planted fault half_switch_narrow (the +1 switch pfet of int1_network at 1.2 um in place of 12 um) was not caught in the CI run of 927c5f5: sndr_fast_tt read 68.18 and 66.96 dB with it, against 59.74 dB before. The far plates now open before the plate switches, so the narrow switch moves the +1 level by only 0.031 and 0.039 % of Vr. With the model's DAC deck started as the whole-modulator deck is (doc/model.md), a patched copy through `signoff sim signoff/modulator.toml model --corner tt --samples 2 --at lp=0` read 70.12 and 70.19 dB, the +1 level moved by 0.006 and 0.004 % of Vr, and the fault's run in the CI run of 934f892 read the same. The fault is kept as it is and listed as a miss on signoff/pending, because dac_linearity, which would see it, fails at tt without it.
 
 The first dac_levels run found the first two integrations after the start of the simulation short by 63 % and 2.6 %. The switched-capacitor CMFB of ota_int1 and the generator start from the operating point that ngspice finds with every phase held, which is not their clocked steady state. The dac_levels bench now releases reset twice before the first measured code. The modulator bench discards 16 clocks and was not affected.
 
