@@ -200,7 +200,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - X1
      - Fast-mode SNDR 56.1 dB at 1.62 V and 85 C with fast transistors, ota_int1's pfet cascodes in triode.
      - serious
-     - ota_int1's outputs at 0.79 vcm through its CMFB refresh charge, pfet cascodes 200 / 1 um, then p1e from the sequencer's early tap, which mended the +-1 DAC level: 69.72 dB at the least.
+     - ota_int1's outputs at 0.79 vcm through its CMFB refresh charge, pfet cascodes 200 / 1 um, then p1e from the sequencer's early tap, which mended the +-1 DAC level: 69.70 dB at the least (CI run of 934f892).
      - Row sndr_fast_hot_low_supply.
    * - X2
      - One seeded model run resolves SNDR to about 1 dB: comparator offsets moved by 0.06 mV moved sndr_fast by up to 1 dB.

@@ -58,4 +58,4 @@ Low supply with heat is the hard case for the integrator amplifiers. ota_int1, w
 
 In low-power mode at 1.62 V and 85 C with slow transistors, a dac_levels run at the deck's reltol of 3e-4 once read 6 wrong codes, because the sequencer's Johnson counter lost one clk period after 152 periods. A rerun that saved the counter shows q1 taking the new value of q0 at the same clk edge, both changing at one time point, as if q0 had no clock-to-output delay. The same run at reltol 1e-4 kept every period and read 0.079 %, and the previous ota_int1 at 3e-4 kept every period too (0.083 %), so we counted it as an integration error of the loose tolerance and not as a fault of the circuit. That was on the circuit of 2d355a9. On the present circuit the run at 3e-4 keeps every period, and the table gives it. A short sequencer run shows the same kind of error at the modulator deck's settings with slow clk edges (doc/sequencer.md).
 
-The half level now meets at every crossing but one. With the native switches and the resized amplifier, the cold case with low passives reads 0.017 / 0.001 %, where the previous round read 0.36 / 0.34 %, so crossing_cold_level is closed. With fast transistors at 1.62 V and 85 C it reads 0.039 % in fast mode, where the generator's amplifier has 73.8 dB, and finite gain alone accounts for about 0.028 % at that gain (1/(A beta) with beta 0.74). The sequencer's rows hold at every crossing, with 1.28 ns of non-overlap, a 1.49 ns hold lead and p1e off 0.05 ns before p1_b leaves vss at the least, all at 1.98 V and -40 C. The DAC level error meets its 0.02 % at the two slow crossings with low supply and misses at the other three, by the most with fast transistors at 1.62 V and 85 C (0.047 % in fast mode), where the model's SNDR still holds 69.95 dB (signoff/pending, dac_linearity). Start-up and the decode of every code hold at every crossing.
+The half level now meets at every crossing but one. With the native switches and the resized amplifier, the cold case with low passives reads 0.017 / 0.001 %, where the previous round read 0.36 / 0.34 %, so crossing_cold_level is closed. With fast transistors at 1.62 V and 85 C it reads 0.039 % in fast mode, where the generator's amplifier has 73.8 dB, and finite gain alone accounts for about 0.028 % at that gain (1/(A beta) with beta 0.74). The sequencer's rows hold at every crossing, with 1.28 ns of non-overlap, a 1.49 ns hold lead and p1e off 0.05 ns before p1_b leaves vss at the least, all at 1.98 V and -40 C. The DAC level error meets its 0.02 % at the two slow crossings with low supply and misses at the other three, by the most with fast transistors at 1.62 V and 85 C (0.047 % in fast mode), where the model's SNDR still holds 69.70 dB (CI run of 934f892; signoff/pending, dac_linearity). Start-up and the decode of every code hold at every crossing.
