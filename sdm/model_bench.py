@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from sdm import raw
-from sdm.modulator_bench import own_levels, standalone_files
+from sdm.modulator_bench import own_levels, standalone_files, tied_start
 from sdm.spectrum import sfdr_db, sndr_db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -212,18 +212,9 @@ cfs fs_clk 0 10f
 clat lat 0 40f
 clatb lat_b 0 40f
 
-* The start of the whole-modulator deck (sdm/modulator_bench.py; doc/model.md, Failures met): the
-* reset .op leaves the switched-CMFB gate lines with no DC path and the generator far from its level,
-* which it was still settling to when the +-1 codes were read. For the .op alone each
-* integrator amplifier's gate line is tied through 1e12 H to the output common mode plus the bias
-* its refresh capacitors carry (vbn less 0.8 vcm for ota_int1, vbn less vcm for ota_int2), and the
-* generator starts as in benches/halfref.sp, under either of its gate line's names.
-bcm1 cm1_target 0 v = (v(x1p) + v(x1n))/2 + v(xint1.xota.vbn) - 0.8*v(vcm)
-lcm1 cm1_target xint1.xota.cmfb 1e12
-bcm2 cm2_target 0 v = (v(x2p) + v(x2n))/2 + v(xint2.xota.vbn) - v(vcm)
-lcm2 cm2_target xint2.xota.cmfb 1e12
-.ic v(xhalf.op)=0.885 v(xhalf.on)=0.885 v(vhp)=1.085 v(vhn)=0.685
-.ic v(xhalf.xota_vcmfb)=0.71 v(xhalf.xota.vcmfb)=0.71
+* The whole-modulator deck's start (tied_start in sdm/modulator_bench.py): from the plain reset .op the
+* generator was still settling when the +-1 codes were read (doc/model.md, Failures met).
+{start}
 
 ex1 x1d 0 x1p x1n 1
 ex2 x2d 0 x2p x2n 1
@@ -471,7 +462,7 @@ def _run_dac(folder, header, netlist, lp):
     levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist)
                        if name != "sd_modulator")
     deck.write_text(DAC_DECK.format(lp=lp, header=header, netlist=netlist, levels=levels, tclk=tclk,
-                                    sources=SOURCES.format(lp=lp), therm=therm_sources(codes),
+                                    start=tied_start(), sources=SOURCES.format(lp=lp), therm=therm_sources(codes),
                                     tstop=f"{tstop:.6e}", tmax=f"{tclk / 5:.6e}", raw=f"dac_lp{lp}.raw"))
     result = folder / f"dac_lp{lp}.raw"
     result.unlink(missing_ok=True)

@@ -56,13 +56,9 @@ xdut vdda 0 vccd vinp vinn vrefp vrefn vcm clk rst_n lp therm3 therm2 therm1 the
 * alone, each amplifier's gate line is tied through 1e12 H to its running value: the output common
 * mode plus the bias its refresh capacitors carry, vbn less 0.8 vcm for ota_int1 (level-shift
 * capacitors a fifth of the total) and vbn less vcm for ota_int2, which at tt is 8 and 31 mV from
-* the running value. The generator starts as in benches/halfref.sp, under either of its gate line's names.
-bcm1 cm1_target 0 v = (v(xdut.x1p) + v(xdut.x1n))/2 + v(xdut.xint1.xota.vbn) - 0.8*v(vcm)
-lcm1 cm1_target xdut.xint1.xota.cmfb 1e12
-bcm2 cm2_target 0 v = (v(xdut.x2p) + v(xdut.x2n))/2 + v(xdut.xint2.xota.vbn) - v(vcm)
-lcm2 cm2_target xdut.xint2.xota.cmfb 1e12
-.ic v(xdut.xhalf.op)=0.885 v(xdut.xhalf.on)=0.885 v(xdut.vhp)=1.085 v(xdut.vhn)=0.685
-.ic v(xdut.xhalf.xota_vcmfb)=0.71 v(xdut.xhalf.xota.vcmfb)=0.71
+* the running value. The generator starts as in benches/halfref.sp, under either of its gate line's names
+* (tied_start, which the model's DAC deck shares).
+{start}
 
 * decimator inputs and routing
 ct3 therm3 0 10f
@@ -171,6 +167,26 @@ def model_gap(figures, steps, folder, header, netlist, lp, settle, length, seed)
     return gaps
 
 
+def tied_start(path=""):
+    """SPICE lines of the start that the DAC deck and the whole-modulator deck share.
+
+    For the reset .op alone each integrator amplifier's switched-CMFB gate line is tied through
+    1e12 H to its running value (the output common mode plus vbn, less 0.8 vcm for ota_int1, whose
+    level-shift capacitors are a fifth of the total, and less vcm for ota_int2), and the generator
+    starts from the .ic of benches/halfref.sp, under either name of its gate line (schematic and
+    extracted; ngspice ignores the one the netlist lacks, with a warning). path is the hierarchy
+    prefix of xint1, xint2, xhalf, x1p, x1n, x2p, x2n, vhp and vhn ("" or "xdut."); vcm is the bench's.
+    """
+    return "\n".join([
+        f"bcm1 cm1_target 0 v = (v({path}x1p) + v({path}x1n))/2 + v({path}xint1.xota.vbn) - 0.8*v(vcm)",
+        f"lcm1 cm1_target {path}xint1.xota.cmfb 1e12",
+        f"bcm2 cm2_target 0 v = (v({path}x2p) + v({path}x2n))/2 + v({path}xint2.xota.vbn) - v(vcm)",
+        f"lcm2 cm2_target {path}xint2.xota.cmfb 1e12",
+        f".ic v({path}xhalf.op)=0.885 v({path}xhalf.on)=0.885 v({path}vhp)=1.085 v({path}vhn)=0.685",
+        f".ic v({path}xhalf.xota_vcmfb)=0.71 v({path}xhalf.xota.vcmfb)=0.71",
+    ])
+
+
 def own_levels(netlist):
     """Levels to include: a drawn level (the extracted generator) comes in the cell netlist already."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"), re.M | re.I))
@@ -219,6 +235,7 @@ def main(argv=None):
     levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist))
     deck = folder / "modulator.sp"
     deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
+                                start=tied_start("xdut."),
                                 tclk=tclk, trelease=trelease, tstop=tstop, tstep=tclk / 5))
 
     log = folder / "modulator.log"
