@@ -195,7 +195,7 @@ Before design work started, three independent reviews of the plan, each given on
    * - G7
      - CI took 83 minutes for 575 CPU minutes before the model's runs, its fault, dac_levels in low-power mode, the block runs of model_gap_pct and the flow were added, and faults run after every row on a share of the cores.
      - serious
-     - Taken: the two configurations side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; the layout fault on a one-run row of our own, and each other fault on the shortest bench it can fail; reset_ramp over 24 clocks; the model's comparator deck at tclk/10 and the crossing row in fast mode alone; the generator's extraction with its fingers merged; one ngspice thread in every deck; the DAC level rows moved out of CI to make dac-levels; the halfref bench started near its running state by .ic, with 9 samples in place of 12; the whole-modulator bench started from one reset, with the CMFB gate lines tied to their running values at the .op, in place of 12 running clocks and a second reset; CPU per bench summed over each run's processes (sdm/cpu_time.py) and a progress line every 10 minutes in .ci/run. Tried and taken out or not taken, each for a figure it moved or for no gain: reltol 2e-3 and trtol 20 in the modulator bench (integrator 1's charge balance), twice as many slots as cores, device bypass, other solver options, slower clk edges, huge pages, eight and six halfref samples, a window 8 clocks after release and two-stage delay cells in the sequencer (doc/modulator.md, Simulation time). The CI run of 24f8029 here passed in 65.8 minutes, a2d94f5 landed in 102.6 and d2c6e00 in 88.7; the landings of 2d355a9, 254554a, ffb8718, 1397f32, af28194 and 5624b5c did not finish within 120 minutes. CI runs on the session's own machine, whose speed has varied by about two: its CI run of 0d22c38 took 143.7 minutes (1069.1 CPU minutes), that of bdca1cf 74.9 minutes (564.6 CPU minutes), about half the CPU minutes on every bench, and that of 934f892, whose model DAC deck starts from the same tied start, 90.9 minutes (685.6 CPU minutes) (README, CI time).
+     - Taken: the two configurations side by side, the generator's niced; KLU in the dac_levels and model DAC decks; a maximum step of tclk/25 in the halfref bench; the layout fault on a one-run row of our own, and each other fault on the shortest bench it can fail; reset_ramp over 24 clocks; the model's comparator deck at tclk/10 and the crossing row in fast mode alone; the generator's extraction with its fingers merged; one ngspice thread in every deck; the DAC level rows moved out of CI to make dac-levels; the halfref bench started near its running state by .ic, with 9 samples in place of 12; the whole-modulator bench started from one reset, with the CMFB gate lines tied to their running values at the .op, in place of 12 running clocks and a second reset; the sequencer's logic played back into its drivers in the whole-modulator deck from a run of the sequencer alone at the same corner, supply and sample, which cut the deck's transient to about 45 % of its CPU time (doc/modulator.md, Simulation time); CPU per bench summed over each run's processes (sdm/cpu_time.py) and a progress line every 10 minutes in .ci/run. Tried and taken out or not taken, each for a figure it moved or for no gain: reltol 2e-3 and trtol 20 in the modulator bench (integrator 1's charge balance), twice as many slots as cores, device bypass, other solver options, slower clk edges, huge pages, eight and six halfref samples, a window 8 clocks after release and two-stage delay cells in the sequencer (doc/modulator.md, Simulation time). The CI run of 24f8029 here passed in 65.8 minutes, a2d94f5 landed in 102.6 and d2c6e00 in 88.7; the landings of 2d355a9, 254554a, ffb8718, 1397f32, af28194 and 5624b5c did not finish within 120 minutes. CI runs on the session's own machine, whose speed has varied by about two: its CI run of 0d22c38 took 143.7 minutes (1069.1 CPU minutes), that of bdca1cf 74.9 minutes (564.6 CPU minutes), about half the CPU minutes on every bench, and that of 934f892, whose model DAC deck starts from the same tied start, 90.9 minutes (685.6 CPU minutes) (README, CI time).
      - The CI run of every landing, against 100 minutes.
    * - X1
      - Fast-mode SNDR 56.1 dB at 1.62 V and 85 C with fast transistors, ota_int1's pfet cascodes in triode.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sdm import bitstream, raw
+from sdm import bitstream, raw, sequencer_replay
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["integrator1", "integrator2", "quantizer", "halfref", "sd_modulator"]
@@ -103,6 +103,10 @@ def integrator_steps(waves, trelease, supply, settle, length, least=8):
     seen = [value for value in (-2, -1, 1, 2) if np.count_nonzero(code == value) >= least]
     if np.count_nonzero(code == 0) < least or not seen:
         raise ValueError("code 0 and one other code must each be seen to fit the integrator steps")
+    # the clocks of a code seen fewer than `least` times have no step of their own in the fit, so
+    # they stay out of it: left in, their whole step would fall on the gain term
+    fitted = np.isin(code, [0] + seen)
+    start, step, code = start[fitted], step[fitted], code[fitted]
     columns = [np.ones_like(step), start] + [(code == value).astype(float) for value in seen]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), step, rcond=None)
     return {"constant": solution[0], "leak": solution[1],
@@ -215,6 +219,58 @@ def standalone_files(folder, vdd, temp, lp):
     return header, netlist
 
 
+def run_ngspice(deck, result, log, folder):
+    """Run one deck in batch; an error message, or None if it ran and wrote its raw file."""
+    result.unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "-r", str(result), str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                              cwd=folder)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines() if line.startswith("Error") or "simulation(s) aborted" in line
+                or "Timestep too small" in line]
+    if done.returncode != 0 or problems or not result.exists():
+        return f"ngspice failed (exit {done.returncode}): {problems[:3]}; see {log}"
+    return None
+
+
+def sequencer_loads():
+    """The line loads of benches/sequencer.sp (capacitors from a sequencer port to ground)."""
+    text = (ROOT / "benches" / "sequencer.sp").read_text()
+    loads = [line for line in text.splitlines() if re.match(r"^c\S+\s+\S+\s+0\s+\S+f\s*$", line, re.I)]
+    if not loads:
+        raise sequencer_replay.ReplayError("no line loads found in benches/sequencer.sp")
+    return "\n".join(loads)
+
+
+def replay_levels(folder, header, netlist, tclk, trelease, supply):
+    """Record the sequencer alone, then write its replay and a copy of sd_modulator that uses it.
+
+    Returns the .include lines of the two files, or raises ReplayError.
+    """
+    ports, cells = sequencer_replay.sequencer_cells(Path(netlist).read_text(errors="replace"))
+    drivers, core, port_inputs = sequencer_replay.split(ports, cells)
+    release = 4.37 * tclk
+    stop = sequencer_replay.first_slot(release, tclk) + 3 * 4 * tclk + tclk
+    deck = folder / "sequencer.sp"
+    deck.write_text(sequencer_replay.record_deck(header, netlist, sequencer_loads(), ports, core, tclk, release, stop))
+    result = folder / "sequencer.raw"
+    error = run_ngspice(deck, result, folder / "sequencer.log", folder)
+    if error:
+        raise sequencer_replay.ReplayError(f"the sequencer recording failed: {error}")
+    origin, period, played = sequencer_replay.plan(raw.read_raw(result), core, supply, tclk, release)
+    replay = folder / "sequencer_replay.sp"
+    replay.write_text(sequencer_replay.replay_subckt(ports, drivers, port_inputs, origin, period, played,
+                                                     sequencer_replay.first_slot(trelease, tclk)))
+    text = (ROOT / "spice" / "sd_modulator.sp").read_text()
+    text, count = re.subn(r"^(xseq\s.*\s)sequencer\s*$", r"\1sequencer_replay", text, flags=re.M | re.I)
+    if count != 1:
+        raise sequencer_replay.ReplayError("spice/sd_modulator.sp has no one-line xseq instance of sequencer")
+    top = folder / "sd_modulator_replay.sp"
+    top.write_text("* spice/sd_modulator.sp with the sequencer played back (written by sdm/modulator_bench.py)\n"
+                   + text)
+    return f'.include "{replay}"\n.include "{top}"'
+
+
 def main(argv=None):
     args = parse(argv)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "modulator")
@@ -232,30 +288,29 @@ def main(argv=None):
     trelease = args.reset * period + 0.37 * tclk
     clocks = args.settle + args.length + 2
     tstop = trelease + clocks * period
-    levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist))
+    supply = float(os.environ.get("SIGNOFF_VCCD", vdd))
+    levels = "\n".join(f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in own_levels(netlist)
+                       if name != "sd_modulator")
+    try:
+        levels += "\n" + replay_levels(folder, header, netlist, tclk, trelease, supply)
+    except (sequencer_replay.ReplayError, raw.RawError, KeyError) as error:
+        sys.stderr.write(f"{error}\n")
+        return 1
     deck = folder / "modulator.sp"
     deck.write_text(DECK.format(fraction=args.fraction, lp=lp, header=header, netlist=netlist, levels=levels,
                                 start=tied_start("xdut."),
                                 tclk=tclk, trelease=trelease, tstop=tstop, tstep=tclk / 5))
 
-    log = folder / "modulator.log"
     result = folder / "modulator.raw"
-    result.unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "-r", str(result), str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                              cwd=folder)
-    text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines() if line.startswith("Error") or "simulation(s) aborted" in line
-                or "Timestep too small" in line]
-    if done.returncode != 0 or problems or not result.exists():
-        sys.stderr.write(f"ngspice failed (exit {done.returncode}): {problems[:3]}; see {log}\n")
+    error = run_ngspice(deck, result, folder / "modulator.log", folder)
+    if error:
+        sys.stderr.write(error + "\n")
         return 1
 
     waves = raw.read_raw(result)
     if waves["time"][-1] < tstop * 0.999:
         sys.stderr.write(f"the transient stopped at {waves['time'][-1]:.3e} s of {tstop:.3e} s\n")
         return 1
-    supply = float(os.environ.get("SIGNOFF_VCCD", vdd))
     figures = measure(waves, trelease, tclk, args.settle, args.length, supply)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

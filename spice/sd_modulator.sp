@@ -3,7 +3,6 @@
 .subckt sd_modulator vdda vss vccd vinp vinn vrefp vrefn vcm clk rst_n lp therm3 therm2 therm1 therm0 fs_clk
 
 xbias vdda vss vccd lp ib1 ib2 ibh bias_gen
-xseq vccd vss clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b s3e s3e_b sh sh_b lat lat_b rst rst_b fs_clk sequencer
 xsel vccd vss therm3 therm2 therm1 therm0 p1 dp2 dp2_b dp1 dp1_b dz dz_b dm1 dm1_b dm2 dm2_b
 + uap uap_b uaz uaz_b uam uam_b ubp ubp_b ubz ubz_b ubm ubm_b level_select
 xhalf vdda vss vrefp vrefn vcm ibh vhp vhn p1 p1_b s3e s3e_b p2 p2_b s2 s2_b s2e s2e_b s3 s3_b sh sh_b halfref
@@ -13,6 +12,9 @@ xint2 vdda vss x1p x1n vcm vrefp vrefn ib2 x2p x2n p1 p1_b p1e p1e_b p2 p2_b p2e
 + uap uap_b uaz uaz_b uam uam_b ubp ubp_b ubz ubz_b ubm ubm_b integrator2
 * the comparators' SR latches are cleared by the synchronised reset, so release comes with the counter
 xquant vdda vccd vss vrefp vrefn x2p x2n lat lat_b rst_b therm3 therm2 therm1 therm0 quantizer
+* The sequencer comes last, so that the mismatch that a sample draws for the analog blocks does not
+* depend on the logic's netlist (the whole-modulator bench plays the sequencer's core back).
+xseq vccd vss clk rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b s2 s2_b s2e s2e_b s3 s3_b s3e s3e_b sh sh_b lat lat_b rst rst_b fs_clk sequencer
 
 * est. wire: phase lines run 300 um along the integrators and the generator
 cwp1 p1 vss 60f

@@ -111,6 +111,19 @@ def test_integrator_steps_are_found_per_code():
     assert 2 not in found["levels"]
 
 
+def test_a_code_seen_too_few_times_to_fit_does_not_bend_the_leak():
+    # code +2 three times, under the fit's eight: its -0.2 V steps must not be read as leakage
+    rng = np.random.default_rng(7)
+    codes = rng.choice([0, 1], size=300, p=[0.4, 0.6])
+    codes[[40, 120, 200]] = 2
+    levels = {0: 0.0, 1: -0.1003, 2: -0.2006}
+    waves, trelease = steps_waves(codes, levels, constant=0.06)
+    found = integrator_steps(waves, trelease, SUPPLY, 16, 256)
+    assert 2 not in found["levels"]
+    assert found["leak"] == pytest.approx(-0.002, abs=1e-6)
+    assert found["levels"][1] == pytest.approx(-0.1003, abs=1e-6)
+
+
 def test_integrator_steps_need_two_codes():
     waves, trelease = steps_waves(np.zeros(300, dtype=int), {0: 0.0})
     with pytest.raises(ValueError):

@@ -22,7 +22,7 @@ The loop has two delaying integrators with s1 = s2 = 1/4, a noise transfer funct
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Both take Magic's extraction with the parallel fingers of each transistor merged into one device (`make extract`, doc/layout.md). Everything other than the generator is schematic. "CI" is the run of `bash .ci/run` in a fresh clone of commit 4325692 with an empty HOME on this machine, with nothing else running; its circuit, benches and figures are those of the CI run of 927c5f5 before it, to the last digit that the reports print. The CI run of 0d22c38 read the same worst value for every row of the table still in CI, except halfref_error, whose figures are from that run with the halfref bench started near its running state. The CI run of bdca1cf read the same worst value as 0d22c38 for every other row, and its own figures for the whole-modulator rows (dc_mean, dc_mean_mismatch), which the table gives, with the whole-modulator bench started from one reset. The CI run of 934f892, whose model DAC deck starts the same way (doc/model.md), read the same values as bdca1cf for every row but those that the model gives (sndr_fast, sndr_fast_hot_low_supply, sndr_lp, sfdr_lp, model_agreement), which the table gives from that run. Both configurations ended SIGNOFF OPEN (exit 0): every miss of that run is on signoff/pending, the planted fault half_switch_narrow, which is not caught, among them as a listed miss. The generator's figures moved from those of the CI run of 86cd546 partly because the sequencer's two new drivers change the order of the mismatch draws.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The drawn generator is judged after extraction in both configurations: signoff/halfref.toml holds its locked half-level row, and signoff/modulator.toml simulates it extracted in every deck that holds it whole. Both take Magic's extraction with the parallel fingers of each transistor merged into one device (`make extract`, doc/layout.md). Everything other than the generator is schematic. In the whole-modulator deck the sequencer's logic is played back into its transistor drivers from a run of the sequencer alone at the same corner, supply and mismatch sample (doc/modulator.md, Modulator bench); every other deck simulates the whole sequencer. "CI" is the run of `bash .ci/run` in a fresh clone of commit 4325692 with an empty HOME on this machine, with nothing else running; its circuit, benches and figures are those of the CI run of 927c5f5 before it, to the last digit that the reports print. The CI run of 0d22c38 read the same worst value for every row of the table still in CI, except halfref_error, whose figures are from that run with the halfref bench started near its running state. The CI run of bdca1cf read the same worst value as 0d22c38 for every other row, and its own figures for the whole-modulator rows (dc_mean, dc_mean_mismatch), which the table gives, with the whole-modulator bench started from one reset. The CI run of 934f892, whose model DAC deck starts the same way (doc/model.md), read the same values as bdca1cf for every row but those that the model gives (sndr_fast, sndr_fast_hot_low_supply, sndr_lp, sfdr_lp, model_agreement), which the table gives from that run. Both configurations ended SIGNOFF OPEN (exit 0): every miss of that run is on signoff/pending, the planted fault half_switch_narrow, which is not caught, among them as a listed miss. The generator's figures moved from those of the CI run of 86cd546 partly because the sequencer's two new drivers change the order of the mismatch draws.
 
 | Row | Limit | tt fast / lp | ss_cold fast / lp | ff_hot fast / lp | Source |
 |---|---|---|---|---|---|

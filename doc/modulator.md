@@ -18,6 +18,8 @@ spice/sd_modulator.sp joins the leaves through the levels integrator1, integrato
 
 In reset the sequencer holds slot 2, so the switched-capacitor CMFB of each integrator's amplifier does not switch, and the .op finds its gate line with no DC path. For the .op alone the deck ties each gate line through 1e12 H to the value that the refresh capacitors hold it at in operation (the output common mode plus vbn less 0.8 vcm for ota_int1, plus vbn less vcm for ota_int2), and starts the generator as benches/halfref.sp does. The inductor carries no current worth counting once the transient starts. So at the end of the one reset x1 in unity gain reads the whole offset of ota_int1 with its CMFB at its running value, which the bench reached before only after 12 running clocks and a second reset (Simulation time).
 
+The sequencer runs in two steps (sdm/sequencer_replay.py). Its logic sees nothing of the analog circuit but clk, rst_n, vccd and three of its own driver outputs (p1, p2 and s2, which close its NOR latches and the s3 gate), and after reset every node of it repeats each fs clock. So the bench first runs the sequencer alone (sequencer.sp in the run folder): the same cell netlist at the run's corner, supply, temperature and mismatch sample, the same clk and the same reset phase, every output loaded as in benches/sequencer.sp, with a truncation-error tolerance of 1 and a 200 ps maximum step, which puts each edge within 35 ps of a run at a 10 ps step. It records the inputs of the output drivers, the cells whose output is a port of the sequencer (the inv_2 pairs, inv_4, buf_8 and buf_2: eleven nodes). The whole-modulator deck then keeps those driver cells as transistors and feeds each driver input from a B source that plays the recording back: the recorded reset and release up to a quiet point about 7 ns (46 ns with lp) before the first slot, then the recording's third fs clock after the first slot, repeated, each as a piecewise-linear curve within 2 mV of the recorded one. The bench refuses a recording whose second and third fs clocks switch more than 50 ps apart, or whose level at the quiet point is not its level there in operation. The deck so holds 768 transistors in place of 1,126 (the sequencer's 474 become the drivers' 116), and no clk edge of its own: clk, whose source sets a breakpoint at each of its edges, now reaches no device, and the B sources set none. The counter can no longer slip in the deck (Design failures), and the recording, with its tighter tolerance, times the core better than the deck did, whose edges moved by up to 0.3 ns from one fs clock to the next.
+
 Under the sign-off tool the same script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs at each corner and mismatch sample. Run by hand it takes the typical corner and build/xschem.
 
 ## Results at the typical corner
@@ -121,6 +123,13 @@ The split of the CI run of d8f000a (1252.8 CPU minutes, README, CI time) between
 
 This round took two cuts from the project's own benches. The DAC level bench and its two rows left CI for `make dac-levels` (DAC level bench, above). The halfref bench starts the amplifier's outputs, its CMFB gate line and the hold capacitors near their running values and runs 9 samples in place of 12, about a fifth less CPU time a run, which also settles the level that the 12 samples left unsettled at ss_cold in fast mode (doc/halfref.md, Bench settling). With both, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, of which the specification's rows took about 900 (README, CI time). The round after it took the same kind of start into the whole-modulator deck: the gate lines of the two integrators' switched CMFB tied to their running values for the .op alone, and the generator started as in its own bench, so the 12 running clocks and the second reset are gone (278 in place of 292 fs clocks). Cut copies of the two decks at tt in fast mode (30 and 44 fs clocks, written by `python3 -m sdm.modulator_bench` by hand with the schematic generator) followed one trajectory from the eighth clock after release, x1 within 0.05 mV and its common mode within 0.1 mV, at about 241 time points a fs clock in both. Over whole runs (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, `--corner ss_cold,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=1 --samples 0`, generator extracted, the eight runs side by side on the eight cores) the offset read at the end of reset matches the second-reset reading within 1 uV (Offset readings), every mean error and model_gap_pct is within 0.01 % of full scale of the CI run of 0d22c38 and every idda within 1 uA, except at tt in low-power mode, where the bench before had slipped (Design failures): 0.115 against 0.559 % and 0.107 against 0.180 %. The transients took 1,767 to 2,172 s of ngspice's analysis time on that day. A window started 8 in place of 16 clocks after release, read from the same eight runs, moved the mean error by -0.006 to +0.009 % of full scale and model_gap_pct by no more than the model's noise seed does (0.02 %), and was not taken for its 8 clocks. Six samples in place of nine in the halfref bench were tried as well and not taken (doc/halfref.md, Problems met). The CI run of bdca1cf, with this bench, took 74.9 minutes for 564.6 CPU minutes, about half the CPU minutes of the CI run of 0d22c38 on every bench, the unchanged ones too, so the machine's speed on the day made most of that difference (README, CI time).
 
+The landing of 549cce9 (the circuit and benches of da9d790, whose CI run here took 90.5 minutes) did not finish within the CI machine's 120 minutes either; its CI had begun 32 deck runs at 80 minutes and 66 at 110, where the run here had begun 71 at 80. CI is bound by CPU time (684.1 CPU minutes fill the eight cores for 85.5 minutes), and the eight whole-modulator runs were 415 of them. This round therefore took the sequencer's logic out of the whole-modulator deck and plays it back from a run of the sequencer alone (Modulator bench, sdm/sequencer_replay.py). On 2026-12-28, one ngspice alone on this machine:
+- A copy of the tt fast-mode deck of the CI run of da9d790 cut to 1.6 us (16 fs clocks, 4 of them reset), with ngspice's accounting, took 213 s of analysis for 3,499 accepted points and 22,711 Newton iterations, 81 % of it loading the devices. The same copy with the sequencer's core played back from that deck's own nodes (a first cut with tanh edges) took 76 s for 3,001 points and 12,449 iterations. The points barely fell; the iterations fell by 45 % and the load of each by 39 %.
+- That copy's own sequencer edges moved by up to 0.3 ns from one fs clock to the next (s3r, the late s3 line, at its rising edge), so the deck's timing of the logic carried that error. Runs of the sequencer alone at tt in fast mode, against one at a 10 ps maximum step: a 50 ps maximum step at ngspice's truncation-error tolerance of 7 put the edges up to 63 ps off (10,005 points), 25 ps 18 ps off (19,747), and a tolerance of 1 with a 200 ps maximum step 35 ps off (4,474). In low-power mode a 100 ps and a 200 ps maximum step at a tolerance of 7 were 218 and 250 ps off the 50 ps run. The recording takes the tolerance of 1 and 200 ps, about 40 CPU seconds in fast mode and 90 to 115 with lp under load.
+- Whole runs, generator extracted: `signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, `--corner ss_cold,ff_hot --at lp=0,1 --samples 0` and `--corner tt --at lp=1 --samples 0`, the eight side by side, with a first recording at a 50 ps step, took 1,346 to 1,536 s of transient analysis a run, against 3,470 s at tt in fast mode in the CI run of da9d790, and with the final recording 1,560 to 1,642 s at tt with ten runs on the eight cores, where the transistor sequencer's runs beside them took 3,402 to 3,524 s. Without mismatch every idda was the CI run's within 0.02 uA. The mean errors read 0.141 / 0.125 % at tt, 0.100 / 0.032 % at ss_cold and 0.210 / 0.220 % at ff_hot (fast / lp), against 0.148 / 0.115, 0.106 / 0.044 and 0.176 / 0.165 % in the CI run of da9d790, and model_gap_pct 0.156 / 0.137, 0.162 / 0.067 and 0.232 / 0.238 %, against 0.156 / 0.122, 0.070 / 0.046 and 0.174 / 0.168 % (the ss_cold fast-mode and ff_hot low-power gaps refitted after the fix of the step fit below, from the same waveforms and block decks).
+- The recording's settings alone move those figures by as much. At tt in fast mode the recording at a tolerance of 1 (35 ps from the 10 ps run) read a mean error of 0.212 % and model_gap_pct 0.226 %, against 0.141 and 0.156 % with the 50 ps recording (63 ps off): 0.07 % of full scale from edges that moved by tens of ps. The mean error is the input-referred shift that the switches' charge leaves on integrator 1 (model_gap_running_offset_pct closes the gap to 0.006 %), and that charge follows the edges' timing, so either deck resolves it no better than its timing of the logic, which in the transistor deck was off by up to 0.3 ns. The figures move by less than the rows' margins: the largest mean error read is 0.44 % against dc_mean's 1 %, the largest gap 0.25 % against model_agreement's 0.5 %.
+- Removing the logic from the deck changed what a mismatch sample draws for the analog blocks (Design failures): sample 1 and 2 read ota1_offset_mv -0.522 and -1.288 mV in place of 1.063 and 0.886 mV, and the vdda currents moved as well. spice/sd_modulator.sp now instances the sequencer last. With that order the transistor sequencer and the replay read the same offsets (0.645 and 1.068 mV) and currents (1,281.8 and 1,168.6 uA) in samples 1 and 2 (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=0 --samples 2`, on a copy with the transistor sequencer instanced last and on the bench with the replay, at a tolerance of 1). Mean error 0.248 / 0.410 % and model_gap_pct 0.296 / 0.143 % with the transistor sequencer, 0.382 / 0.441 % and 0.244 / 0.177 % with the replay. The transistor run of sample 1 slipped: fs_clk periods of 0.52 and 0.73 at clocks 59 and 60 after release, one step of the mean's clock 44 off its code's by more than 2 mV, and a fitted leak of 2.1 % a clock. The replay's runs show no fs_clk period off one by more than 5 % and no step off by 2 mV.
+
 ## Start from a supply ramp
 
 benches/reset_ramp.sp starts the whole modulator from a 2 us ramp of vdda, vccd, the references, vcm and the input (0.3 of full scale), with clk running, and releases rst_n a third of the way into a clock period once the bias has had 30 fs clocks (fast mode) to settle. It reads x1 and x2 before every phase 1 and the code during it, and compares each integration with the loop equations. The first fs clock from which every integration is within 1 % of a level step is valid_clock. It also counts the phases 1 with other than one level per side selected, and the phases 2 with any selected (reset_one_level).
@@ -146,6 +155,12 @@ The generator's level was 0.09 % of Vr high at tt in the modulator, 400.69 mV fo
 The redraw of bias_gen and int1_network broke three patches of tests/faults (no_startup, half_switch_narrow, miswired_vrefn), because a patch matches the schematic's text, coordinates included, and the sheets were drawn anew. Each patch was made again from the new sheet with the same device or label change, and each gives the same faulty netlist as the old patch on the old sheet (sorted device lines compared). A redraw must come with its patches.
 
 The bench's figure at tt in low-power mode carried slips of the sequencer. Its mean error read 0.559 % of full scale in every CI run since 927c5f5, against 0.04 to 0.18 % at the other corners and modes, with a fitted leak of 0.54 % a clock. A rerun of that bench (`signoff sim signoff/modulator.toml modulator --corner tt --at lp=1 --samples 0`, with x2, vh and the CMFB gate line saved as well) showed fs_clk periods of 0.5 and 1.5 of a period after release, where the Johnson counter skipped and repeated a slot, and four clocks of the mean (58, 78, 146 and 214) whose step on x1 was off its code's by more than 2 mV. In tt sample 2 in fast mode two clocks (25 and 39) were off, which is the leak of 0.53 % the same runs fitted there. The sequencer bench, at a 50 ps step, counts every period, so we read these slips as the deck's solution at its maximum step of tclk/5 and its trtol of 10, not as the circuit's. The bench that starts from one reset with the gate lines tied (Modulator bench) reads no clock off by 2 mV in any of its eight runs, and 0.115 % at tt with lp, although fs_clk read intervals of 0.75 of a period in three of them (tt in both modes, ss_cold in fast mode) and one of 1.5 among the settling clocks of tt sample 2, which were not traced. A slip can still come in any run, because where it falls depends on the whole trajectory, so a mean error or gap that jumps between runs of one corner should first be checked for fs_clk periods other than one. The same kind of slip came in a copy of the dac_levels deck with another start, at ss_cold with lp (DAC level bench); that deck has the same maximum step of tclk/5.
+
+Taking the logic out of the whole-modulator deck changed the mismatch of every analog block in samples 1 and 2. ngspice draws each device's mismatch in the order in which it expands the netlist, and the sequencer was the second instance of sd_modulator, so with 358 fewer of its transistors in the deck every later device took another draw: ota1_offset_mv read -0.522 and -1.288 mV in place of 1.063 and 0.886 mV. The sequencer is now the last instance of spice/sd_modulator.sp, so the analog draws no longer depend on the logic's netlist, and the transistor sequencer and the replay read the same offsets and currents in each sample (Simulation time). The samples are new draws against every run before this order; the nominal runs did not move (the transistor deck read the CI run's tt fast-mode mean error to the printed digit).
+
+The same runs found a fault in the step fit of the bench's model comparison. At ss_cold in fast mode, ff_hot with lp and in tt sample 2 the fit read a leak of 10 to 25 % a clock and model_gap_pct 1.2 to 3.2 %. Each run had a code that came fewer than the fit's 8 times (code +2 two to four times): the fit gave that code no step of its own but kept its clocks, so their whole step fell on the gain term. The fit now leaves out the clocks of such a code (tests/test_modulator_bench.py has the case), and the same waveforms then read a leak of 0.01 to 0.03 % a clock and gaps of 0.16 to 0.24 %. None of the eight runs of the CI run of da9d790 had a code other than 0 and +1 in its 256 measured clocks (read from their raw files), so none had hit it.
+
+The replay's first check refused the recording whenever the two recorded fs clocks differed anywhere by more than 2 % of vccd. On edges of 6 V/ns that is 6 ps, under the recording's own scatter, and every recording at the tolerance of 1 failed it (e1 0.19 V apart at tt). The check now compares the times at which each node crosses vccd/2 in the two clocks, within 50 ps.
 
 ## Where the DAC error comes from
 

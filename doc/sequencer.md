@@ -27,6 +27,8 @@ These come from `signoff sim signoff/modulator.toml sequencer --corner tt,ss_col
 
 Bottom-plate sampling needs the far plates of integrator 1 let go before its plate switches begin to open. The row p1e_off_before_p1_b asks for p1e below 10 % of vccd before p1_b leaves vss, and it reads 0.21 ns at tt, 0.10 ns at ss_cold and 0.13 ns at ff_hot (0.05 ns at the least over the crossings, doc/crossings.md). p1_b trails the early tap by the late delay cell and one inverter, and p1e follows the early tap through its buf_8 alone. p1e used to be driven from p1e_b through one inv_2, so it waited for p1e_b to rise under its 590 fF and was still falling 2.8 to 6.7 ns after p1_b had started to rise. With p1_b rising, the pfet halves of the plate switches let the plates move while the far plate still conducted, which made the ±1 DAC levels code-dependent (doc/modulator.md). More delay cells between the early and late taps did not mend it: four and seven more cells brought the lead to -1.97 and -0.81 ns at tt, -5.28 and -4.23 ns at ss_cold and -1.74 and -0.89 ns at ff_hot. Since p1e now rises from the early tap too, the phase 2 to phase 1 gap is 1.78, 2.10 and 1.31 ns (3.87, 5.23 and 2.89 ns before), over the 1 ns of phase_nonoverlap.
 
+In the whole-modulator deck the sequencer's logic is not simulated with the rest: the bench records the inputs of the output drivers from a run of the sequencer alone at the same corner, supply, mismatch sample and clock, with the loads of the sequencer bench, and plays them back into the driver cells, which stay transistors (doc/modulator.md, Modulator bench). Every other deck that holds the sequencer (halfref, halfref_start, reset_ramp, the model's DAC deck, dac_levels) simulates it whole.
+
 ## Level select
 
 level_select turns the thermometer code into one level per side by counting its ones, so that all 16 codes are decoded, including the ones a healthy quantizer never gives. Each pair of bits is added with an AND, an XOR and a NOR, and the five counts (no ones to four ones) come from and2, a22o and a222oi gates. Each DAC select is a nand2 with the late phase 1, followed by an inverter, so every select is low outside phase 1 and exactly one level per side is on during it.
