@@ -131,11 +131,10 @@ def plan(waves, core, supply, tclk, trelease):
     start = first_slot(trelease, tclk)
     if time[-1] < start + 3 * period:
         raise ReplayError("the recording stops before three fs clocks after the first slot")
+    edges = {node: crossings(time, waves[f"v(xseq.{node})"], supply / 2) for node in core}
     phases = []
     for node in core:
-        wave = waves[f"v(xseq.{node})"]
-        edges = crossings(time, wave, supply / 2)
-        phases += list((edges[(edges > start) & (edges < start + 3 * period)] - start) % period)
+        phases += list((edges[node][(edges[node] > start) & (edges[node] < start + 3 * period)] - start) % period)
     if not phases:
         raise ReplayError("no core node switches after the release")
     phases = np.sort(phases)
@@ -149,20 +148,21 @@ def plan(waves, core, supply, tclk, trelease):
         wave = waves[f"v(xseq.{node})"]
         ahead = time <= start + origin
         reset_x, reset_y = compress(time[ahead] - start, wave[ahead])
-        cycles = [np.interp(start + origin + k * period + np.array([0.0, period]), time, wave) for k in (1, 2)]
-        edges = crossings(time, wave, supply / 2)
-        moved = [edges[(edges > start + origin + k * period) & (edges < start + origin + (k + 1) * period)]
+        # the third recorded fs clock after the quiet point: its level at both ends
+        ends = np.interp(start + origin + 2 * period + np.array([0.0, period]), time, wave)
+        times = edges[node]
+        moved = [times[(times > start + origin + k * period) & (times < start + origin + (k + 1) * period)]
                  - (start + origin + k * period) for k in (1, 2)]
         if len(moved[0]) != len(moved[1]) or np.any(np.abs(moved[0] - moved[1]) > JITTER):
             raise ReplayError(f"{node} switches at other times in the second and third recorded fs clocks "
                               f"({np.round(moved[0] * 1e9, 3)} against {np.round(moved[1] * 1e9, 3)} ns)")
-        if abs(reset_y[-1] - cycles[1][0]) > 0.02 * supply:
+        if abs(reset_y[-1] - ends[0]) > 0.02 * supply:
             raise ReplayError(f"{node} at the quiet point before the first slot ({reset_y[-1]:.3f} V) "
-                              f"is not its level there in operation ({cycles[1][0]:.3f} V)")
+                              f"is not its level there in operation ({ends[0]:.3f} V)")
         # the third recorded fs clock, at the recording's own time points and its two ends
         inside = (time > start + origin + 2 * period) & (time < start + origin + 3 * period)
         period_x = np.concatenate([[0.0], time[inside] - start - origin - 2 * period, [period]])
-        period_y = np.concatenate([[cycles[1][0]], wave[inside], [cycles[1][-1]]])
+        period_y = np.concatenate([[ends[0]], wave[inside], [ends[1]]])
         period_x, period_y = compress(period_x, period_y)
         out[node] = (reset_x, reset_y, period_x, period_y)
     return origin, period, out
