@@ -58,19 +58,19 @@ Three of the four circuit and logic faults of modulator.toml were caught in CI: 
 
 The CI budget is 100 minutes on 8 cores, and a CI run is stopped at 120. CI runs on the submitting session's own machine, right after the session stops, so its time is that machine's, and that machine's speed has varied by about a factor of two between sessions. The landing of a2d94f5 took 102.6 minutes; those of 2d355a9, 254554a, ffb8718, 1397f32, af28194 and 5624b5c did not finish within the 120. The landing of d2c6e00 (the circuit and benches of bdca1cf) took 88.7 minutes. On this machine, with nothing else running, the CI run of 0d22c38 took 143.7 minutes for 1069.1 CPU minutes, and the CI run of bdca1cf on 2026-12-27, whose whole-modulator bench starts from one reset with the CMFB gate lines tied to their running values (doc/modulator.md, Modulator bench), took 74.9 minutes for 564.6 CPU minutes. That bench saves 14 of 292 fs clocks a run, about 5 %; the rest of the difference is the machine's speed on the day, since every bench, the unchanged ones too, took about half the CPU minutes of 0d22c38. The CI run of 934f892 on 2026-12-28, whose only change to a simulation is the model DAC deck's start (doc/model.md), took 90.9 minutes for 685.6 CPU minutes, with every bench, the unchanged ones too, at about 1.2 times the CPU minutes of bdca1cf. The CI run of da9d790, which writes that start from one function for both decks with the same SPICE lines, took 90.5 minutes for 684.1 CPU minutes and read every value of 934f892 (values.csv of both configurations compared whole). Its figures are in the results table above; both configurations ended SIGNOFF OPEN (exit 0), and the tool stopped none of the halfref runs. The landing of 549cce9 (the benches of da9d790) did not finish within the 120 minutes. The CI run of 40b2228 here, whose whole-modulator deck plays the sequencer's logic back from a recording (doc/modulator.md, Simulation time), took 62.9 minutes for 462.3 CPU minutes; its eight whole-modulator runs took 184.8 CPU minutes against 414.8, the rest about what da9d790 took. It ended SIGNOFF FAIL for modulator.toml (exit 1): the bench refused the ss_cold fast-mode recording at its 50 ps limit on edge movement (51 ps), so dc_mean and model_agreement had no value there; the limit is now 100 ps, not yet through a CI run. The results table above is still that of the runs it names. .ci/run prints a line every 10 minutes with the minutes elapsed, the deck runs begun, the simulators running and the memory available, so that a CI stopped from outside shows how far it got.
 
-The CPU time is the sum of the runs that the rows fix. In the CI run of 934f892 the runs of the specification's rows (the eight whole-modulator runs, 30 of the 31 halfref runs, 9 of the 15 model runs, the amplifier benches, DRC and the rest) took about 560 of the 685.6 CPU minutes (doc/modulator.md, Simulation time, has the cuts tried and how the split is estimated). CPU minutes per bench and fault, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run prints), with those of the CI run of 934f892:
+The CPU time is the sum of the runs that the rows fix. In the CI run of 934f892 the runs of the specification's rows (the eight whole-modulator runs, 30 of the 31 halfref runs, 9 of the 15 model runs, the amplifier benches, DRC and the rest) took about 560 of the 685.6 CPU minutes (doc/modulator.md, Simulation time, has the cuts tried and how the split is estimated). CPU minutes per bench and fault, summed over the processes of each run by sdm/cpu_time.py (sampled every 2 s, which .ci/run prints), in the CI run of 40b2228 (which ended SIGNOFF FAIL, its ss_cold fast-mode whole-modulator run refused, so that bench's figure is for seven runs and a recording) and that of da9d790:
 
-| Bench or fault | Runs | CPU minutes, da9d790 | 934f892 |
+| Bench or fault | Runs | CPU minutes, 40b2228 | da9d790 |
 |---|---|---|---|
-| modulator (whole transistor modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks; one reset with the CMFB gate lines tied at the .op) | 8 | 414.8 | 378.2 |
-| halfref (extracted, fingers merged, maximum step tclk/25, .ic start and 9 samples) | 31 | 125.2 | 137.1 |
-| model (block decks and Icarus, the DAC deck from the tied start), of which 6 runs for sndr_fast_hot_low_supply in fast mode alone | 15 | 63.7 | 59.8 |
-| reset_ramp (24 clocks, maximum step 5 ns) | 6 | 38.6 | 52.5 |
-| halfref_start | 6 | 9.9 | 20.4 |
-| fault half_switch_narrow (model, sndr_fast_tt) | 2 | 8.9 | 10.2 |
-| fault x_along_p1 (halfref, nominal row) | 1 | 3.1 | 3.3 |
-| fault no_replica_startup (halfref_start_ss_cold_fast) | 1 | 2.3 | 3.2 |
-| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 4, 1, 1, 4, 1 | 4.9, 3.2, 0.3, 0.2, 0.0, 0.0, 0.4, 0.0, 0.0 | 4.8, 4.5, 0.3, 0.1, 0.0, 0.1, 0.3, 0.0, 0.0 |
+| modulator (whole modulator, generator extracted, reltol 1e-3, trtol 10, with its block decks; one reset with the CMFB gate lines tied at the .op; in 40b2228 the sequencer's logic played back from a recording of it alone) | 8 | 184.8 | 414.8 |
+| halfref (extracted, fingers merged, maximum step tclk/25, .ic start and 9 samples) | 31 | 119.3 | 125.2 |
+| model (block decks and Icarus, the DAC deck from the tied start), of which 6 runs for sndr_fast_hot_low_supply in fast mode alone | 15 | 72.6 | 63.7 |
+| reset_ramp (24 clocks, maximum step 5 ns) | 6 | 37.8 | 38.6 |
+| halfref_start | 6 | 9.5 | 9.9 |
+| fault half_switch_narrow (model, sndr_fast_tt) | 2 | 7.4 | 8.9 |
+| fault x_along_p1 (halfref, nominal row) | 1 | 3.5 | 3.1 |
+| fault no_replica_startup (halfref_start_ss_cold_fast) | 1 | 2.2 | 2.3 |
+| halfref_ota, sequencer, ota1, ota2, startup, decimator, DRC, faults no_startup and narrow_integrators | 6, 3, 6, 6, 4, 1, 1, 4, 1 | 8.2, 5.2, 0.3, 0.2, 0.1, 0.0, 0.4, 0.0, 0.0 | 4.9, 3.2, 0.3, 0.2, 0.0, 0.0, 0.4, 0.0, 0.0 |
 
 The flow bench does not appear, because flow/run_flow.py runs its tools in build/flow, outside the sign-off folders, and a process shorter than the 2 s between samples can be missed. The tolerances, maximum steps, device bypass, schedules and shorter runs tried for CI time are recorded, with their figures, in doc/modulator.md and doc/halfref.md.
 
